@@ -1,0 +1,5 @@
+import sys
+
+from zoma.cli import main
+
+sys.exit(main())

@@ -1,0 +1,432 @@
+from __future__ import annotations
+
+import itertools
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from zoma import cells as celldefs
+from zoma import kit as kitmod
+from zoma import sim
+
+NS = 1e-9
+PF = 1e-12
+
+# base index, ns and pF
+SLEWS = tuple(float(f"{x:.6g}") for x in np.geomspace(0.01, 1.5, 7))
+LOADS = tuple(float(f"{x:.6g}") for x in np.geomspace(0.0005, 0.322, 7))
+
+# stimulus timing, ns
+SETUP_SLEW = 0.05
+LOAD_EDGE = 0.5
+LOAD_RELEASE = 1.5
+SIDE_MOVE = 2.0
+EDGE = 8.0
+SETTLE = 6.0
+CAP_SLEW = 0.05
+CAP_WINDOW = 1.5
+
+RAIL_TOLERANCE = 0.1
+
+
+class CharacterisationError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    section: str
+    header: kitmod.Header
+
+    @property
+    def vdd(self) -> float:
+        return self.header.operating_conditions["voltage"]
+
+    @property
+    def temp(self) -> float:
+        return self.header.operating_conditions["temperature"]
+
+
+def open_corner(kit: kitmod.Kit, name: str) -> Corner:
+    header = kitmod.read_header(kit.liberty(name))
+    kitmod.section_files(kit.model_library, name)
+    return Corner(name=name, section=name, header=header)
+
+
+def ramp_per_slew(header: kitmod.Header) -> float:
+    """Full-swing ramp time per unit of table slew, from the driver waveform."""
+    wave = header.driver_waveform
+    if header.slew_derate_from_library != 1.0:
+        raise CharacterisationError(
+            f"{header.source}: slew_derate_from_library {header.slew_derate_from_library} is not supported")
+    times = np.asarray(wave.times, dtype=float)
+    levels = np.asarray(wave.levels, dtype=float)
+    slews = np.asarray(wave.slews, dtype=float)
+
+    # the waveform must be a straight ramp whose length scales with the slew
+    full = times[:, -1]
+    if not np.allclose(times, np.outer(full, levels / levels[-1]), rtol=1e-3, atol=1e-9):
+        raise CharacterisationError(f"{header.source}: driver waveform {wave.name} is not a straight ramp")
+    ratio = full / slews
+    if not np.allclose(ratio, ratio[0], rtol=1e-3):
+        raise CharacterisationError(f"{header.source}: driver waveform {wave.name} does not scale with slew")
+
+    thresholds = header.thresholds
+    for edge in ("rise", "fall"):
+        span = (thresholds[f"slew_upper_threshold_pct_{edge}"] - thresholds[f"slew_lower_threshold_pct_{edge}"]) / 100
+        if abs(ratio[0] * span - 1) > 1e-3:
+            raise CharacterisationError(
+                f"{header.source}: driver waveform {wave.name} disagrees with the {edge} slew thresholds")
+    return float(ratio[0])
+
+
+class Waves:
+    """Piecewise-linear input sources built edge by edge, times in ns."""
+
+    def __init__(self, start: dict[str, int], vdd: float):
+        self.vdd = vdd
+        self.level = dict(start)
+        self.points = {pin: [("0", self._volts(level))] for pin, level in start.items()}
+
+    def _volts(self, level: int) -> str:
+        return f"{level * self.vdd:g}"
+
+    def move(self, pin: str, level: int, time: float, ramp: float = SETUP_SLEW / 0.6) -> None:
+        if self.level[pin] == level:
+            return
+        self.points[pin].append((f"{time:g}n", self._volts(self.level[pin])))
+        self.points[pin].append((f"{time + ramp:g}n", self._volts(level)))
+        self.level[pin] = level
+
+    def edge(self, pin: str, level: int, time: float) -> None:
+        """Measured edge, its length set by the deck parameter ramp."""
+        if self.level[pin] == level:
+            raise CharacterisationError(f"edge on {pin} does not move it")
+        self.points[pin].append((f"{time:g}n", self._volts(self.level[pin])))
+        self.points[pin].append((f"'{time:g}n+ramp'", self._volts(level)))
+        self.level[pin] = level
+
+    def pwl(self, pin: str) -> str:
+        return " ".join(f"{t} {v}" for t, v in self.points[pin])
+
+
+def _load_vector(cell: celldefs.Cell, state: celldefs.SideState) -> dict[str, int]:
+    """Inputs that store the prior state on a clock edge, nearest to the side state."""
+    storage = cell.storage
+    prior = state.prior[storage.states[0]]
+    if storage.kind == "latch":
+        enable = storage.attributes["enable"]
+        candidates = []
+        for values in itertools.product((0, 1), repeat=len(cell.inputs)):
+            vector = dict(zip(cell.inputs, values))
+            if vector[enable] != 1:
+                continue
+            if celldefs.evaluate(storage.attributes["data_in"], vector) != prior:
+                continue
+            candidates.append(vector)
+    else:
+        clock = storage.attributes["clocked_on"]
+        candidates = []
+        for values in itertools.product((0, 1), repeat=len(cell.inputs)):
+            vector = dict(zip(cell.inputs, values))
+            if vector[clock] != 0:
+                continue
+            # the present state is unknown, so next_state must give prior from either
+            stores = True
+            for present in (0, 1):
+                held = dict(vector, **{storage.states[0]: present, storage.states[1]: 1 - present})
+                if any(celldefs.evaluate(storage.attributes[key], held)
+                       for key in ("clear", "preset") if key in storage.attributes):
+                    stores = False
+                if celldefs.evaluate(storage.attributes["next_state"], held) != prior:
+                    stores = False
+            if stores:
+                candidates.append(vector)
+    if not candidates:
+        raise CharacterisationError(f"{cell.name}: no input vector stores {prior}")
+
+    def distance(vector):
+        return (sum(vector[pin] != state.side.get(pin, vector[pin]) for pin in cell.inputs),
+                tuple(vector[pin] for pin in cell.inputs))
+
+    return min(candidates, key=distance)
+
+
+def arc_waves(cell: celldefs.Cell, arc: celldefs.Arc, state: celldefs.SideState, vdd: float) -> Waves:
+    """Inputs that load the prior state, set the side inputs and then move the related pin."""
+    final = 1 if state.input_edge == "rise" else 0
+    if arc.timing_type == "combinational":
+        start = dict(state.side, **{arc.related: 1 - final})
+        waves = Waves(start, vdd)
+    else:
+        storage = cell.storage
+        load = _load_vector(cell, state)
+        if storage.kind == "latch":
+            enable = storage.attributes["enable"]
+            waves = Waves(load, vdd)
+            waves.move(enable, 0, LOAD_RELEASE)
+        else:
+            clock = storage.attributes["clocked_on"]
+            waves = Waves(load, vdd)
+            waves.move(clock, 1, LOAD_EDGE)
+            waves.move(clock, 0, LOAD_RELEASE)
+        for pin, level in state.side.items():
+            waves.move(pin, level, SIDE_MOVE)
+        if waves.level[arc.related] == final:
+            raise CharacterisationError(f"{cell.name}: {arc.related} is already at its final level")
+    waves.edge(arc.related, final, EDGE)
+    return waves
+
+
+@dataclass
+class ArcJob:
+    cell: str
+    arc: celldefs.Arc
+    state: celldefs.SideState
+    deck: sim.Deck
+    keys: dict[tuple[int, int], str] = field(default_factory=dict)
+
+
+def _instance_ports(kit: kitmod.Kit, cell: celldefs.Cell) -> str:
+    """Subckt ports in the kit's order, wells tied to their rails."""
+    nodes = []
+    for port in kitmod.cell_ports(kit, cell.name):
+        if port in cell.power:
+            nodes.append("vpwr")
+        elif port in cell.ground:
+            nodes.append("vgnd")
+        else:
+            nodes.append(port.lower())
+    return " ".join(nodes)
+
+
+def _threshold(header: kitmod.Header, kind: str, edge: str) -> float:
+    return header.thresholds[f"{kind}_threshold_pct_{edge}"] / 100
+
+
+def _state_label(state: celldefs.SideState) -> str:
+    side = " ".join(f"{pin}={level}" for pin, level in sorted(state.side.items()))
+    return f"{state.input_edge} to {state.output_edge}, {side or 'no side inputs'}"
+
+
+def arc_deck(kit: kitmod.Kit, corner: Corner, cell: celldefs.Cell, arc: celldefs.Arc,
+             state: celldefs.SideState, netlist: Path, slews, loads, index: int) -> ArcJob:
+    header = corner.header
+    vdd = corner.vdd
+    waves = arc_waves(cell, arc, state, vdd)
+    per_slew = ramp_per_slew(header)
+    tstop = EDGE + max(slews) * per_slew + SETTLE
+
+    points = []
+    keys = {}
+    for i, slew in enumerate(slews):
+        for j, load in enumerate(loads):
+            key = f"{i}_{j}"
+            keys[(i, j)] = key
+            points.append({"key": key, "slew": f"{slew:g}n", "load": f"{load:g}p"})
+
+    output_edge = state.output_edge
+    if output_edge == "rise":
+        slew_from, slew_to = (_threshold(header, "slew_lower", "rise"), _threshold(header, "slew_upper", "rise"))
+    else:
+        slew_from, slew_to = (_threshold(header, "slew_upper", "fall"), _threshold(header, "slew_lower", "fall"))
+
+    ports = _instance_ports(kit, cell)
+    text = sim.render(
+        "cell_arc.sp",
+        cell=cell.name, related=arc.related, output=arc.output, label=_state_label(state),
+        library=kit.model_library, section=corner.section, netlist=netlist.resolve(),
+        temp=f"{corner.temp:g}", vdd=f"{vdd:g}", ramp_per_slew=f"{per_slew:.9g}",
+        sources=[{"pin": pin, "pwl": waves.pwl(pin)} for pin in cell.inputs],
+        ports=ports, tstop=f"{tstop:g}n", points=points,
+        edge_time=f"{EDGE:g}n",
+        input_edge=state.input_edge, output_edge=output_edge,
+        delay_in=f"{vdd * _threshold(header, 'input', state.input_edge):g}",
+        delay_out=f"{vdd * _threshold(header, 'output', output_edge):g}",
+        slew_from=f"{vdd * slew_from:g}", slew_to=f"{vdd * slew_to:g}",
+    )
+    reads = tuple(kitmod.section_files(kit.model_library, corner.section)) + (netlist.resolve(),)
+    name = f"{cell.name}.{corner.name}.{arc.related}.{arc.output}.{index}"
+    return ArcJob(cell=cell.name, arc=arc, state=state, deck=sim.Deck(name=name, text=text, reads=reads), keys=keys)
+
+
+@dataclass
+class ArcTables:
+    arc: celldefs.Arc
+    slews: tuple[float, ...]
+    loads: tuple[float, ...]
+    tables: dict[str, np.ndarray]          # cell_rise, rise_transition, ..., in ns
+    states: dict[str, list[str]]           # the side states that were simulated, by output edge
+
+
+def arc_tables(job: ArcJob, result: sim.Result, vdd: float, slews, loads):
+    delay = np.empty((len(slews), len(loads)))
+    transition = np.empty_like(delay)
+    target = 1.0 if job.state.output_edge == "rise" else 0.0
+    for (i, j), key in job.keys.items():
+        final = result.values[f"final_{key}"]
+        if abs(final / vdd - target) > RAIL_TOLERANCE:
+            raise CharacterisationError(
+                f"{job.deck.name}: output ends at {final:.3f} V at point {key}; see {result.run_dir}")
+        delay[i, j] = result.values[f"delay_{key}"] / NS
+        transition[i, j] = result.values[f"slew_{key}"] / NS
+    if np.any(delay <= 0) or np.any(transition <= 0):
+        raise CharacterisationError(f"{job.deck.name}: a delay or transition is not positive; see {result.run_dir}")
+    return delay, transition
+
+
+def cap_deck(kit: kitmod.Kit, corner: Corner, cell: celldefs.Cell, netlist: Path) -> tuple[sim.Deck, list[dict]]:
+    """One transient that moves each input up and down in a state that holds every output."""
+    vdd = corner.vdd
+    ramp = CAP_SLEW * ramp_per_slew(corner.header)
+    windows = []
+    start = {pin: 0 for pin in cell.inputs}
+    waves = Waves(start, vdd)
+    time = 0.5
+    for pin in cell.inputs:
+        quiet, stored = _quiet_state(cell, pin)
+
+        # store the quiet state first
+        prior = {cell.storage.states[0]: stored, cell.storage.states[1]: 1 - stored}
+        state = celldefs.SideState(input_edge="rise", output_edge="rise", side=quiet, prior=prior, when="")
+        for other, level in _load_vector(cell, state).items():
+            waves.move(other, level, time)
+        time += 1.0
+        if cell.storage.kind == "latch":
+            waves.move(cell.storage.attributes["enable"], 0, time)
+        else:
+            clock = cell.storage.attributes["clocked_on"]
+            waves.move(clock, 1, time)
+            waves.move(clock, 0, time + 1.0)
+            time += 1.0
+        time += 1.0
+
+        for other, level in quiet.items():
+            waves.move(other, level, time)
+        waves.move(pin, 0, time)
+        time += 1.0
+        for edge, level in (("rise", 1), ("fall", 0)):
+            windows.append({"pin": pin, "edge": edge, "key": f"{pin.lower()}_{edge}",
+                            "start": f"{time:g}n", "stop": f"{time + CAP_WINDOW:g}n"})
+            waves.move(pin, level, time, ramp)
+            time += CAP_WINDOW + 0.5
+    text = sim.render(
+        "cell_cap.sp",
+        cell=cell.name, library=kit.model_library, section=corner.section, netlist=netlist.resolve(),
+        temp=f"{corner.temp:g}", vdd=f"{vdd:g}",
+        sources=[{"pin": pin, "pwl": waves.pwl(pin)} for pin in cell.inputs],
+        outputs=[pin.lower() for pin in cell.outputs],
+        ports=_instance_ports(kit, cell),
+        tstop=f"{time:g}n", windows=windows,
+    )
+    reads = tuple(kitmod.section_files(kit.model_library, corner.section)) + (netlist.resolve(),)
+    return sim.Deck(name=f"{cell.name}.{corner.name}.capacitance", text=text, reads=reads), windows
+
+
+def _quiet_state(cell: celldefs.Cell, pin: str) -> tuple[dict[str, int], int]:
+    """Other inputs and stored value in which moving pin leaves every output where it is.
+
+    States with clear or preset asserted come last, so the pins are measured in normal operation where possible.
+    """
+    others = [name for name in cell.inputs if name != pin]
+    candidates = []
+    for stored in (0, 1):
+        for values in itertools.product((0, 1), repeat=len(others)):
+            side = dict(zip(others, values))
+            forced = _holds(cell, pin, side, stored)
+            if forced is not None:
+                candidates.append((forced, stored, values, side))
+    if not candidates:
+        raise CharacterisationError(f"{cell.name}: no state holds the outputs while {pin} moves")
+    forced, stored, values, side = min(candidates, key=lambda item: item[:3])
+    return side, stored
+
+
+def _holds(cell: celldefs.Cell, pin: str, side: dict[str, int], stored: int) -> int | None:
+    """Number of levels of pin at which clear or preset is asserted, or None if the state moves."""
+    storage = cell.storage
+    attributes = storage.attributes
+    forced_levels = 0
+    for level in (0, 1):
+        values = dict(side, **{pin: level, storage.states[0]: stored, storage.states[1]: 1 - stored})
+        if storage.kind == "latch":
+            gate = attributes["enable"]
+            if pin != gate and celldefs.evaluate(gate, values):
+                return None
+            if celldefs.evaluate(gate, values) and celldefs.evaluate(attributes["data_in"], values) != stored:
+                return None
+            continue
+
+        clock = attributes["clocked_on"]
+        if pin != clock and celldefs.evaluate(clock, values):
+            return None
+        forced = [value for key, value in (("clear", 0), ("preset", 1))
+                  if key in attributes and celldefs.evaluate(attributes[key], values)]
+        if forced:
+            if len(forced) > 1 or forced[0] != stored:
+                return None
+            forced_levels += 1
+        elif pin == clock and level == 1 and celldefs.evaluate(attributes["next_state"], values) != stored:
+            return None
+    return forced_levels
+
+
+def capacitances(result: sim.Result, windows: list[dict], vdd: float) -> dict[str, dict[str, float]]:
+    caps: dict[str, dict[str, float]] = {}
+    for window in windows:
+        charge = result.values[f"charge_{window['key']}"]
+        caps.setdefault(window["pin"], {})[window["edge"]] = abs(charge) / vdd / PF
+    for pin, values in caps.items():
+        if min(values.values()) <= 0:
+            raise CharacterisationError(f"capacitance of {pin} is not positive; see {result.run_dir}")
+    return caps
+
+
+@dataclass
+class CellTables:
+    cell: celldefs.Cell
+    corner: Corner
+    area: float
+    capacitance: dict[str, dict[str, float]]
+    arcs: list[ArcTables]
+    decks: int
+    simulated: int
+    points: int
+
+
+def characterise(kit: kitmod.Kit, corner: Corner, cell: celldefs.Cell, netlist: Path,
+                 slews=SLEWS, loads=LOADS, jobs: int | None = None, build: Path = Path("build")) -> CellTables:
+    arc_jobs = []
+    for arc in cell.arcs:
+        for index, state in enumerate(celldefs.toggling_states(cell, arc)):
+            arc_jobs.append(arc_deck(kit, corner, cell, arc, state, netlist, slews, loads, index))
+    cap, windows = cap_deck(kit, corner, cell, netlist)
+
+    results = sim.run_all([job.deck for job in arc_jobs] + [cap], jobs=jobs, build=build)
+
+    # slowest toggling state per entry
+    arcs = []
+    for arc in cell.arcs:
+        merged: dict[str, np.ndarray] = {}
+        states: dict[str, list[str]] = {"rise": [], "fall": []}
+        for job, result in zip(arc_jobs, results):
+            if job.arc != arc:
+                continue
+            delay, transition = arc_tables(job, result, corner.vdd, slews, loads)
+            edge = job.state.output_edge
+            for name, table in ((f"cell_{edge}", delay), (f"{edge}_transition", transition)):
+                merged[name] = table if name not in merged else np.maximum(merged[name], table)
+            states[edge].append(job.state.when or "-")
+        missing = {"cell_rise", "cell_fall", "rise_transition", "fall_transition"} - set(merged)
+        if missing and arc.timing_sense == "non_unate":
+            raise CharacterisationError(f"{cell.name} {arc.related} to {arc.output}: no state gives {sorted(missing)}")
+        arcs.append(ArcTables(arc=arc, slews=tuple(slews), loads=tuple(loads), tables=merged, states=states))
+
+    return CellTables(
+        cell=cell, corner=corner, area=kitmod.cell_area(kit, cell.name),
+        capacitance=capacitances(results[-1], windows, corner.vdd), arcs=arcs,
+        decks=len(results), simulated=sum(result.simulated for result in results),
+        points=len(slews) * len(loads),
+    )

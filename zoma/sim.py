@@ -1,0 +1,243 @@
+import functools
+import hashlib
+import math
+import os
+import re
+import subprocess
+from collections import Counter
+from dataclasses import dataclass
+from pathlib import Path
+
+import joblib
+import numpy as np
+from jinja2 import Environment, FileSystemLoader, StrictUndefined
+
+DECKS = Path(__file__).parent / "decks"
+
+# ngspice reads .spiceinit from its working folder too, so the kit settings hold when HOME is empty
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\n"
+
+NUMBER = r"[-+]?(?:(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?|nan|inf)"
+
+VALUE_LINE = re.compile(
+    rf"^([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*({NUMBER})((?:\s+(?:targ|trig|from|to)=\s*{NUMBER})*)\s*$",
+    re.IGNORECASE,
+)
+
+ERROR_LINE = re.compile(
+    r"^\s*error\b|error:|error on line|could not find a valid modelname|failed!"
+    r"|=\s*failed\s*$|warning from checkvalid|\bfatal\b|timestep too small|simulation\(s\) aborted"
+    r"|instance line, ignored",
+    re.IGNORECASE,
+)
+
+STEM = re.compile(r"^[A-Za-z0-9_][A-Za-z0-9_.-]*$")
+
+_templates = Environment(
+    loader=FileSystemLoader(DECKS),
+    undefined=StrictUndefined,
+    keep_trailing_newline=True,
+    trim_blocks=True,
+    lstrip_blocks=True,
+)
+
+
+class SimError(RuntimeError):
+    def __init__(self, message: str, run_dir: Path):
+        self.message = message
+        self.run_dir = Path(run_dir)
+        super().__init__(f"{message} (run folder {self.run_dir})")
+
+    def __reduce__(self):
+        return SimError, (self.message, self.run_dir)
+
+
+@dataclass(frozen=True)
+class Deck:
+    name: str
+    text: str
+    reads: tuple[Path, ...] = ()
+    outputs: tuple[str, ...] = ()
+
+
+@dataclass
+class Result:
+    name: str
+    values: dict[str, float]
+    tables: dict[str, np.ndarray]
+    run_dir: Path
+    simulated: bool
+
+
+def render(template: str, **context) -> str:
+    return _templates.get_template(template).render(**context)
+
+
+def render_text(source: str, **context) -> str:
+    return _templates.from_string(source).render(**context)
+
+
+@functools.cache
+def ngspice_version() -> str:
+    try:
+        done = subprocess.run(["ngspice", "-v"], capture_output=True, text=True)
+    except FileNotFoundError as err:
+        raise SimError("ngspice is not on PATH", Path.cwd()) from err
+    if done.returncode != 0:
+        raise SimError(f"ngspice -v exited with status {done.returncode}", Path.cwd())
+
+    for line in done.stdout.splitlines():
+        if re.search(r"\bngspice-\S+", line):
+            return line.strip("* \t")
+    raise SimError("ngspice -v names no version", Path.cwd())
+
+
+def _worker_folder(build: Path) -> Path:
+    run_dir = Path(build).resolve() / "runs" / f"w{os.getpid()}"
+    run_dir.mkdir(parents=True, exist_ok=True)
+
+    spiceinit = run_dir / ".spiceinit"
+    if not spiceinit.exists() or spiceinit.read_text() != SPICEINIT:
+        spiceinit.write_text(SPICEINIT)
+    return run_dir
+
+
+def _check_control(deck: Deck, run_dir: Path) -> None:
+    in_control = False
+    has_control = False
+    has_quit = False
+    for line in deck.text.splitlines():
+        word = line.strip().lower()
+        if word.startswith(".control"):
+            in_control = has_control = True
+        elif word.startswith(".endc"):
+            in_control = False
+        elif in_control and re.match(r"quit\b", word):
+            has_quit = True
+
+    # without quit, ngspice -b runs every analysis a second time after the control block
+    if has_control and not has_quit:
+        raise SimError(f"{deck.name}.sp: .control section has no quit line", run_dir)
+
+
+def _fingerprint(reads: tuple[Path, ...], deck_name: str, run_dir: Path) -> tuple[tuple[str, str], ...]:
+    prints = []
+    for path in reads:
+        path = Path(path)
+        if not path.is_file():
+            raise SimError(f"{deck_name}.sp: read file {path} is missing", run_dir)
+        prints.append((str(path), hashlib.sha256(path.read_bytes()).hexdigest()))
+    return tuple(prints)
+
+
+def _parse_log(log: str, deck_name: str, run_dir: Path) -> dict[str, float]:
+    values: dict[str, float] = {}
+    for line in log.splitlines():
+        match = VALUE_LINE.match(line)
+        if not match:
+            continue
+
+        name, value = match.group(1), float(match.group(2))
+        if not math.isfinite(value):
+            raise SimError(f"{deck_name}.sp: {name} is {match.group(2)}", run_dir)
+        if name in values and values[name] != value:
+            raise SimError(
+                f"{deck_name}.sp: {name} printed twice, {values[name]:g} and {value:g}", run_dir
+            )
+        values[name] = value
+    return values
+
+
+def _load_table(path: Path, deck_name: str, run_dir: Path) -> np.ndarray:
+    if not path.is_file():
+        raise SimError(f"{deck_name}.sp: output {path.name} was not written", run_dir)
+    if path.stat().st_size == 0:
+        raise SimError(f"{deck_name}.sp: output {path.name} is empty", run_dir)
+
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except ValueError as err:
+        raise SimError(f"{deck_name}.sp: output {path.name} does not parse: {err}", run_dir) from err
+
+    if table.shape[0] < 2:
+        raise SimError(f"{deck_name}.sp: output {path.name} has {table.shape[0]} rows", run_dir)
+    if not np.isfinite(table).all():
+        raise SimError(f"{deck_name}.sp: output {path.name} holds nan or inf", run_dir)
+    return table
+
+
+def _simulate(
+    text: str,
+    outputs: tuple[str, ...],
+    reads: tuple[tuple[str, str], ...],
+    version: str,
+    name: str,
+    run_dir: Path,
+    started: list[str],
+) -> tuple[dict[str, float], dict[str, np.ndarray]]:
+    # joblib stores only the return value, so the body records that ngspice really ran
+    started.append(name)
+
+    # deck and stale outputs
+    deck_file = run_dir / f"{name}.sp"
+    log_file = run_dir / f"{name}.log"
+    deck_file.write_text(text)
+    for output in outputs:
+        (run_dir / output).unlink(missing_ok=True)
+
+    # ngspice run
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    with log_file.open("w") as log:
+        done = subprocess.run(
+            ["ngspice", "-b", deck_file.name],
+            cwd=run_dir,
+            stdout=log,
+            stderr=subprocess.STDOUT,
+            env=environment,
+        )
+
+    # log check
+    log_text = log_file.read_text(errors="replace")
+    errors = [line.strip() for line in log_text.splitlines() if ERROR_LINE.search(line)]
+    if done.returncode != 0 or errors:
+        reasons = [f"exit status {done.returncode}"] if done.returncode != 0 else []
+        reasons += errors[:5]
+        raise SimError(f"{name}.sp failed, see {log_file.name}: " + "; ".join(reasons), run_dir)
+
+    # values and tables
+    values = _parse_log(log_text, name, run_dir)
+    tables = {output: _load_table(run_dir / output, name, run_dir) for output in outputs}
+    return values, tables
+
+
+def run(deck: Deck, build: Path = Path("build")) -> Result:
+    run_dir = _worker_folder(build)
+    if not STEM.match(deck.name):
+        raise SimError(f"deck name {deck.name!r} is not a safe file stem", run_dir)
+
+    _check_control(deck, run_dir)
+
+    # cache key
+    reads = _fingerprint(deck.reads, deck.name, run_dir)
+    try:
+        version = ngspice_version()
+    except SimError as err:
+        raise SimError(f"{deck.name}.sp: {err.message}", run_dir) from err
+
+    # cached run
+    memory = joblib.Memory(location=Path(build).resolve() / "cache", verbose=0)
+    cached = memory.cache(_simulate, ignore=["name", "run_dir", "started"])
+    started: list[str] = []
+    values, tables = cached(deck.text, tuple(deck.outputs), reads, version, deck.name, run_dir, started)
+    return Result(deck.name, values, tables, run_dir, simulated=bool(started))
+
+
+def run_all(decks: list[Deck], jobs: int | None = None, build: Path = Path("build")) -> list[Result]:
+    counts = Counter(deck.name for deck in decks)
+    repeated = sorted(name for name, count in counts.items() if count > 1)
+    if repeated:
+        raise ValueError(f"deck names repeat: {', '.join(repeated)}")
+
+    build = Path(build).resolve()
+    pool = joblib.Parallel(n_jobs=jobs or os.cpu_count(), backend="loky")
+    return pool(joblib.delayed(run)(deck, build) for deck in decks)
