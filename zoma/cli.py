@@ -2,7 +2,6 @@ from __future__ import annotations
 
 import argparse
 import os
-import shlex
 import sys
 import time
 from pathlib import Path
@@ -23,8 +22,6 @@ def _cells(args) -> int:
     for name in names:
         if name not in descriptions:
             raise SystemExit(f"zoma: no description of {name} in cells.toml")
-    command = "zoma " + " ".join(shlex.quote(arg) for arg in sys.argv[1:])
-
     for name in names:
         start = time.monotonic()
         netlist = build / "netlists" / f"{name}.spice"
@@ -32,6 +29,7 @@ def _cells(args) -> int:
             kitmod.copy_cell_netlist(kit, name, build / "netlists")
             print(f"{name}: copied the kit's netlist to {netlist}")
         tables = nldm.characterise(kit, corner, descriptions[name], netlist, jobs=args.jobs, build=build)
+        command = f"zoma cells{' --nominal' if args.nominal else ''} --cell {name} --corner {corner.name}"
         path = liberty.write(tables, build / "lib" / corner.name / f"{name}.lib", command)
         elapsed = time.monotonic() - start
         print(f"{name} {corner.name}: {tables.decks} decks, {tables.simulated} simulated, "
@@ -39,6 +37,17 @@ def _cells(args) -> int:
         if not args.nominal:
             print(f"{name} {corner.name}: sigma tables are not built yet (signoff/pending)")
     return 0
+
+
+def _study(args) -> int:
+    args.cell = [DEFAULT_CELL]
+    args.corner = "tt"
+    args.nominal = False
+    args.fresh_netlist = True
+    status = _cells(args)
+    print("not built yet, see signoff/pending: device sweeps, VT extraction, Monte Carlo, "
+          "mismatch fits, variance components, look-up tables, sigma tables, timed paths, report")
+    return status
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -54,6 +63,12 @@ def main(argv: list[str] | None = None) -> int:
     cells.add_argument("--jobs", type=int, default=os.cpu_count())
     cells.add_argument("--build", default="build")
     cells.set_defaults(run=_cells)
+
+    study = commands.add_parser("study", help="the default job: dfrtp_2 at tt")
+    study.add_argument("--all", action="store_true", help="every built part (the same as the default job today)")
+    study.add_argument("--jobs", type=int, default=os.cpu_count())
+    study.add_argument("--build", default="build")
+    study.set_defaults(run=_study)
 
     args = parser.parse_args(argv)
     return args.run(args)

@@ -261,17 +261,33 @@ class ArcTables:
     states: dict[str, list[str]]           # the side states that were simulated, by output edge
 
 
+def slowest(tables: list[np.ndarray]) -> np.ndarray:
+    """Entry by entry, the largest of the side states' tables."""
+    if not tables:
+        raise CharacterisationError("no table to merge")
+    shapes = {np.shape(table) for table in tables}
+    if len(shapes) != 1:
+        raise CharacterisationError(f"tables of different shapes: {sorted(shapes)}")
+    return np.max(np.stack(tables), axis=0)
+
+
+def _value(result: sim.Result, key: str) -> float:
+    if key not in result.values:
+        raise CharacterisationError(f"{result.name}: {key} was not printed; see {result.run_dir}")
+    return result.values[key]
+
+
 def arc_tables(job: ArcJob, result: sim.Result, vdd: float, slews, loads):
     delay = np.empty((len(slews), len(loads)))
     transition = np.empty_like(delay)
     target = 1.0 if job.state.output_edge == "rise" else 0.0
     for (i, j), key in job.keys.items():
-        final = result.values[f"final_{key}"]
+        final = _value(result, f"final_{key}")
         if abs(final / vdd - target) > RAIL_TOLERANCE:
             raise CharacterisationError(
                 f"{job.deck.name}: output ends at {final:.3f} V at point {key}; see {result.run_dir}")
-        delay[i, j] = result.values[f"delay_{key}"] / NS
-        transition[i, j] = result.values[f"slew_{key}"] / NS
+        delay[i, j] = _value(result, f"delay_{key}") / NS
+        transition[i, j] = _value(result, f"slew_{key}") / NS
     if np.any(delay <= 0) or np.any(transition <= 0):
         raise CharacterisationError(f"{job.deck.name}: a delay or transition is not positive; see {result.run_dir}")
     return delay, transition
@@ -376,7 +392,7 @@ def _holds(cell: celldefs.Cell, pin: str, side: dict[str, int], stored: int) -> 
 def capacitances(result: sim.Result, windows: list[dict], vdd: float) -> dict[str, dict[str, float]]:
     caps: dict[str, dict[str, float]] = {}
     for window in windows:
-        charge = result.values[f"charge_{window['key']}"]
+        charge = _value(result, f"charge_{window['key']}")
         caps.setdefault(window["pin"], {})[window["edge"]] = abs(charge) / vdd / PF
     for pin, values in caps.items():
         if min(values.values()) <= 0:
@@ -417,7 +433,7 @@ def characterise(kit: kitmod.Kit, corner: Corner, cell: celldefs.Cell, netlist: 
             delay, transition = arc_tables(job, result, corner.vdd, slews, loads)
             edge = job.state.output_edge
             for name, table in ((f"cell_{edge}", delay), (f"{edge}_transition", transition)):
-                merged[name] = table if name not in merged else np.maximum(merged[name], table)
+                merged[name] = table if name not in merged else slowest([merged[name], table])
             states[edge].append(job.state.when or "-")
         missing = {"cell_rise", "cell_fall", "rise_transition", "fall_transition"} - set(merged)
         if missing and arc.timing_sense == "non_unate":

@@ -1,0 +1,205 @@
+Design review
+=============
+
+ZOMA characterises five sky130 hd sequential cells and the device variation
+behind their sigma tables. The plan was worked through failing cases before any
+part was built, and *ZOMA architecture* carries a fix for each case of the
+*Design review*, listed in the first table. The second table holds three cases
+of the sigma tables from a later second review (issue 6), which bear on the
+sections "Sigma tables" and "Monte Carlo check" of *ZOMA architecture*. These
+three carry no severity rating.
+
+The status reads "built" when the fix and its test exist and pass, "partly
+built" when only some of the fix exists, and "not built yet" when the part is
+missing. Such a part is named by its row in ``signoff/pending``, and the row is
+removed once the part and its test are in place.
+
+Cases from the design review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 26 28 10
+
+   * - No.
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 1
+     - The bins of special_nfet_01v8 are too narrow for a square grid or an area fit, yet every
+       cell uses it at 0.36 by 0.15 um.
+     - high
+     - The grid stays inside its bins, with the upper limits excluded. Its cell sigma is the
+       Monte Carlo value measured at 0.36 by 0.15 um with the peak-gm extractor, and the report
+       states that AIC cannot tell the fits apart for this device.
+     - Not built yet. Pending rows ``study:vt:special_nfet_01v8``,
+       ``study:mismatch:special_nfet_01v8`` and ``study:sigma:sky130_fd_sc_hd__dfrtp_2``.
+     - not built yet
+   * - 2
+     - A global draw of a critical dimension written as a ``.param`` line is silently ignored,
+       because the kit defines that parameter by an expression.
+     - high
+     - Die decks set ``MC_PR_SWITCH`` to 1 after the ``.lib`` line so that the kit draws its own
+       statistics, and override only the plain ``*_mc`` parameters. Each die deck prints every
+       drawn parameter and fails when one equals its nominal value.
+     - Not built yet. Pending rows ``study:variance:nfet_01v8`` and the other four
+       ``study:variance`` rows.
+     - not built yet
+   * - 3
+     - signoff judged a different Liberty file from the one the characteriser wrote, so either
+       the rebuilt check compared a file with itself or the netlist fault could never fail.
+     - high
+     - The characteriser writes ``build/lib/CORNER/``. The tt corner of ``signoff/zoma.toml``
+       lists the CI sample from ``build/lib/tt/``, and a ``[[rebuilt]]`` entry compares
+       ``lib/tt/`` with ``build/lib/tt/`` for that sample.
+     - signoff run ``signoff/zoma.toml``, check rebuilt, and check faults, item
+       x1_length_doubled, which must fail check arcs. The last run caught it at arcs item
+       ``sky130_fd_sc_hd__dfrtp_2/tt/delay/CLK-Q/fall``, with 235.5 ps in the table against
+       224.1 ps from ngspice at 10 ps slew and 1.469 fF.
+     - built
+   * - 4
+     - The mismatch switch finder misses nfet_01v8, whose ``AGAUSS`` term sits in ``swx_vth``
+       behind ``delvto``, and it pairs only tt with tt_mm, so ss and ff would run typical
+       devices.
+     - high
+     - The finder follows ``.param`` indirection and takes as the switch the parameter that is 0
+       in a section and 1 in its ``_mm`` twin. Every corner is paired, and a run of two
+       instances confirms the choice.
+     - Not built yet. Pending rows ``study:mismatch:nfet_01v8``,
+       ``study:mismatch:pfet_01v8_hvt`` and ``study:mismatch:special_nfet_01v8``.
+     - not built yet
+   * - 5
+     - PMOS decks put 2.3 V of reverse bias on the body, and some gm peaks fell on the last
+       point of the gate sweep.
+     - high
+     - Body bias is set relative to the source (VBS = +0.5 V for PMOS), and a test reads the
+       rendered deck. The nominal sweep runs first, and a geometry whose gm peak lies at the
+       sweep edge is replaced or listed by name as a miss. The intrinsic loop starts from the
+       constant-current VT.
+     - Not built yet. The six ``study:vt`` rows of ``signoff/pending``, such as
+       ``study:vt:pfet_01v8`` and ``study:vt:pfet_01v8_hvt``.
+     - not built yet
+   * - 6
+     - A side-input state that holds the output (RESET_B low on dfrtp_2 or DE low on edfxtp_1,
+       for example) leaves the edge without an output change, and the failed measurement stops
+       the run.
+     - medium
+     - ``toggling_states`` in ``zoma/cells.py`` derives the states in which an edge changes the
+       output from each cell's storage group in ``zoma/cells.toml``. Only those states are
+       simulated, and a failed measurement in one of them remains an error.
+     - ``tests/test_cells.py::test_dfrtp_2``, ``tests/test_cells.py::test_sdfxtp_1``,
+       ``tests/test_cells.py::test_edfxtp_1``, ``tests/test_cells.py::test_dlxtp_1``,
+       ``tests/test_cells.py::test_dfbbp_1`` and
+       ``tests/test_cells.py::test_arc_that_never_toggles_fails``.
+     - built
+   * - 7
+     - With 50 samples, a missing sqrt(2) in the pair ratio passed in 17 to 41% of seeds, and a
+       gate on each geometry failed clean builds in 14 to 42% of seeds.
+     - medium
+     - The gate is the pair ratio pooled over a device, with each pair normalised by the sigma
+       of its geometry, and it must lie within 15% of 1. A seeded synthetic set of 10,000 pairs
+       must give 1 within 2%. The ratios of single geometries appear in figures only.
+     - Not built yet. Pending rows ``fault:missing_sqrt2`` and ``study:mismatch:nfet_01v8``.
+     - not built yet
+   * - 8
+     - An area-only fit can miss the kit's sigma at the sizes the cells use, giving 40.0 mV
+       against 55.4 mV for nfet_01v8 at 0.42 by 0.15 um.
+     - medium
+     - The small target family contains every (W, L) that the cells use, and the report compares
+       each fit with the measured sigma at those sizes before propagation.
+     - Not built yet. Pending rows ``study:mismatch:nfet_01v8`` and the other ``study:mismatch``
+       rows, and ``study:report``.
+     - not built yet
+   * - 9
+     - CI took 53 to 70 minutes on 2 cores, because the dfrtp_2 sigma by central differences
+       needs 5,880 transients and the netlist fault built it a second time.
+     - high
+     - The netlist fault rebuilds the nominal tables only (``zoma cells --nominal``), and
+       ``.ci/run`` prints the time of each stage. Sigma sensitivities come from an orthogonal
+       design of 32 runs a point for dfrtp_2.
+     - The stage times printed by ``.ci/run``, and signoff run ``signoff/zoma.toml``, check
+       faults, item x1_length_doubled, whose build uses ``--nominal``. The orthogonal design is
+       not built yet (pending row ``study:sigma:sky130_fd_sc_hd__dfrtp_2``).
+     - partly built
+   * - 10
+     - The full study ran past 60 minutes once ss and ff gained sigma tables, with tt alone near
+       49 minutes on 8 cores.
+     - high
+     - Sensitivities come from an orthogonal design, and the three Monte Carlo points of an arc
+       share decks through ``alterparam`` and ``reset``. The budget on 8 cores is 40 minutes for
+       tt and 20 minutes for each further corner.
+     - Not built yet. Pending rows ``study:sigma:sky130_fd_sc_hd__dfrtp_2``,
+       ``zoma:liberty:ss/present``, ``zoma:liberty:ff/present`` and ``study:report``, which
+       holds the timing report.
+     - not built yet
+   * - 11
+     - At 50 samples the sigma gate passed a sigma too high by sqrt(2), and it passed exchanged
+       rise and fall tables whenever the two edges differ by less than 1.35 times.
+     - medium
+     - A tolerance of 0.25 ps on the mean delay sets 200 samples at the check points through the
+       replicate formula, which narrows the band to 0.81 to 1.21 of the Monte Carlo sigma. A
+       central-difference sum at one point per edge must agree with the propagated sigma within
+       5%.
+     - Not built yet. Pending row ``study:sigma:sky130_fd_sc_hd__dfrtp_2``.
+     - not built yet
+   * - 12
+     - Doubling L of a special_nfet_01v8 gives 0.30 um, which lies in no model bin, so the
+       netlist fault crashed instead of failing on its value.
+     - medium
+     - The fault doubles the length of X1 instead, the nfet_01v8 Q pull-down at 0.65 by 0.15 um,
+       through ``tests/faults/double_x1_length.py``.
+     - signoff run ``signoff/zoma.toml``, check faults, item x1_length_doubled.
+     - built
+   * - 13
+     - A voltage source in series with the gate is not a threshold shift in BSIM4, and it gave a
+       dfrtp_2 CLK to Q sigma of 6.43 ps against 8.27 ps from 400 Monte Carlo samples.
+     - high
+     - Each transistor's ``delvto`` is stepped with ``alter`` from its nominal value. This gave
+       7.78 ps, with sensitivities within 3% of a regression of the sample delays on their
+       ``delvto``.
+     - Not built yet. Pending row ``study:sigma:sky130_fd_sc_hd__dfrtp_2`` for the cell Monte
+       Carlo gate, and ``study:report`` for the regression beside the sensitivities.
+     - not built yet
+
+Cases from the second review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 26 28 10
+
+   * - No.
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 1
+     - CI checks the sigma tables of the fresh sample alone, so a change to the fit or the
+       propagation leaves the 14 committed files with old sigma tables while CI still passes.
+     - not rated
+     - CI recomputes the propagated sigma at one fixed point of every arc and edge of each
+       committed file, and fails when the committed table differs from it by more than 1%.
+     - Not built yet. Pending row ``study:sigma:committed_files``.
+     - not built yet
+   * - 2
+     - A file whose sigma tables have slew and load exchanged passes the sigma gate, because the
+       three Monte Carlo points lie on the diagonal and the gate reads the propagated sigma
+       instead of the written table.
+     - not rated
+     - The gated sigma is read back from the written Liberty file by slew, load and edge. A
+       Monte Carlo point is added at the smallest slew and the largest load, and it becomes the
+       CI point.
+     - Not built yet. Pending row ``study:sigma:read_back``.
+     - not built yet
+   * - 3
+     - The transition sigma tables are never compared with Monte Carlo, so a wrong slew edge or
+       half the slew interval passes both sums alike.
+     - not rated
+     - The output transition is measured in the same Monte Carlo transients, and
+       ``ocv_sigma_rise_transition`` and ``ocv_sigma_fall_transition`` must meet the same band
+       as the delay sigma.
+     - Not built yet. Pending row ``study:sigma:transition``.
+     - not built yet
