@@ -7,7 +7,10 @@ part was built, and *ZOMA architecture* carries a fix for each case of the
 *Design review*, listed in the first table. The second table holds three cases
 of the sigma tables from a later second review (issue 6), which bear on the
 sections "Sigma tables" and "Monte Carlo check" of *ZOMA architecture*. These
-three carry no severity rating.
+three were found by reading the plan, and each was checked against the plan by
+reading it again. No simulation could show them yet, because the sigma tables are
+not built, so each case holds for the plan and its rule is written into the
+pending row of the part that will carry it.
 
 The status reads "built" when the fix and its test exist and pass, "partly
 built" when only some of the fix exists, and "not built yet" when the part is
@@ -150,7 +153,9 @@ Cases from the design review
      - medium
      - The fault doubles the length of X1 instead, the nfet_01v8 Q pull-down at 0.65 by 0.15 um,
        through ``tests/faults/double_x1_length.py``.
-     - signoff run ``signoff/zoma.toml``, check faults, item x1_length_doubled.
+     - signoff run ``signoff/zoma.toml``, check faults, item x1_length_doubled, and
+       ``tests/test_fault_script.py``, which checks that the script changes X1's length alone and
+       refuses a netlist whose X1 is missing, repeated or of another model.
      - built
    * - 13
      - A voltage source in series with the gate is not a threshold shift in BSIM4, and it gave a
@@ -179,7 +184,7 @@ Cases from the second review
    * - 1
      - CI checks the sigma tables of the fresh sample alone, so a change to the fit or the
        propagation leaves the 14 committed files with old sigma tables while CI still passes.
-     - not rated
+     - high
      - CI recomputes the propagated sigma at one fixed point of every arc and edge of each
        committed file, and fails when the committed table differs from it by more than 1%.
      - Not built yet. Pending row ``study:sigma:committed_files``.
@@ -188,7 +193,7 @@ Cases from the second review
      - A file whose sigma tables have slew and load exchanged passes the sigma gate, because the
        three Monte Carlo points lie on the diagonal and the gate reads the propagated sigma
        instead of the written table.
-     - not rated
+     - high
      - The gated sigma is read back from the written Liberty file by slew, load and edge. A
        Monte Carlo point is added at the smallest slew and the largest load, and it becomes the
        CI point.
@@ -197,7 +202,7 @@ Cases from the second review
    * - 3
      - The transition sigma tables are never compared with Monte Carlo, so a wrong slew edge or
        half the slew interval passes both sums alike.
-     - not rated
+     - medium
      - The output transition is measured in the same Monte Carlo transients, and
        ``ocv_sigma_rise_transition`` and ``ocv_sigma_fall_transition`` must meet the same band
        as the delay sigma.

@@ -48,6 +48,7 @@ FAILURES = {
     "missing_vector": (dict(control="print nosuch"), "Warning from checkvalid"),
     "missing_model": (dict(load="M1 out out 0 0 nosuchmodel W=1u L=1u"), "valid modelname"),
     "missing_include": (dict(load=".include nosuch.inc"), "fatal error"),
+    "ignored_instance": (dict(load="C1 out 0 1p\nR2 out 0"), "instance line, ignored"),
     "nan_value": (dict(control="let big = 1e308*1e308\nlet n = big - big\nprint n"), "n is -nan"),
     "inf_value": (dict(control="let big = 1e308*1e308\nprint big"), "big is inf"),
     "repeated_name": (

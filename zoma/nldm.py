@@ -112,38 +112,35 @@ class Waves:
         return " ".join(f"{t} {v}" for t, v in self.points[pin])
 
 
-def _load_vector(cell: celldefs.Cell, state: celldefs.SideState) -> dict[str, int]:
-    """Inputs that store the prior state on a clock edge, nearest to the side state."""
+def _stores(cell: celldefs.Cell, vector: dict[str, int], prior: int) -> bool:
+    """True if these inputs store prior whatever the state held before."""
     storage = cell.storage
-    prior = state.prior[storage.states[0]]
-    if storage.kind == "latch":
-        enable = storage.attributes["enable"]
-        candidates = []
-        for values in itertools.product((0, 1), repeat=len(cell.inputs)):
-            vector = dict(zip(cell.inputs, values))
-            if vector[enable] != 1:
-                continue
-            if celldefs.evaluate(storage.attributes["data_in"], vector) != prior:
-                continue
+    attributes = storage.attributes
+    for present in (0, 1):
+        values = dict(vector, **{storage.states[0]: present, storage.states[1]: 1 - present})
+        if storage.kind == "latch":
+            if not celldefs.evaluate(attributes["enable"], values):
+                return False
+            if celldefs.evaluate(attributes["data_in"], values) != prior:
+                return False
+            continue
+        if celldefs.evaluate(attributes["clocked_on"], values):
+            return False
+        if any(celldefs.evaluate(attributes[key], values) for key in ("clear", "preset") if key in attributes):
+            return False
+        if celldefs.evaluate(attributes["next_state"], values) != prior:
+            return False
+    return True
+
+
+def _load_vector(cell: celldefs.Cell, state: celldefs.SideState) -> dict[str, int]:
+    """Inputs that store the prior state, on a clock edge or through an open latch, nearest to the side state."""
+    prior = state.prior[cell.storage.states[0]]
+    candidates = []
+    for values in itertools.product((0, 1), repeat=len(cell.inputs)):
+        vector = dict(zip(cell.inputs, values))
+        if _stores(cell, vector, prior):
             candidates.append(vector)
-    else:
-        clock = storage.attributes["clocked_on"]
-        candidates = []
-        for values in itertools.product((0, 1), repeat=len(cell.inputs)):
-            vector = dict(zip(cell.inputs, values))
-            if vector[clock] != 0:
-                continue
-            # the present state is unknown, so next_state must give prior from either
-            stores = True
-            for present in (0, 1):
-                held = dict(vector, **{storage.states[0]: present, storage.states[1]: 1 - present})
-                if any(celldefs.evaluate(storage.attributes[key], held)
-                       for key in ("clear", "preset") if key in storage.attributes):
-                    stores = False
-                if celldefs.evaluate(storage.attributes["next_state"], held) != prior:
-                    stores = False
-            if stores:
-                candidates.append(vector)
     if not candidates:
         raise CharacterisationError(f"{cell.name}: no input vector stores {prior}")
 
@@ -282,10 +279,14 @@ def arc_tables(job: ArcJob, result: sim.Result, vdd: float, slews, loads):
     transition = np.empty_like(delay)
     target = 1.0 if job.state.output_edge == "rise" else 0.0
     for (i, j), key in job.keys.items():
-        final = _value(result, f"final_{key}")
-        if abs(final / vdd - target) > RAIL_TOLERANCE:
-            raise CharacterisationError(
-                f"{job.deck.name}: output ends at {final:.3f} V at point {key}; see {result.run_dir}")
+
+        # output settled on the prior rail before the edge and on the other after it
+        for moment, rail in (("start", 1.0 - target), ("final", target)):
+            level = _value(result, f"{moment}_{key}")
+            if abs(level / vdd - rail) > RAIL_TOLERANCE:
+                raise CharacterisationError(
+                    f"{job.deck.name}: output is at {level:.3f} V at the {moment} of point {key}; see {result.run_dir}")
+
         delay[i, j] = _value(result, f"delay_{key}") / NS
         transition[i, j] = _value(result, f"slew_{key}") / NS
     if np.any(delay <= 0) or np.any(transition <= 0):

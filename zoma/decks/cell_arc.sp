@@ -23,6 +23,7 @@ reset
 run
 meas tran delay_{{ point.key }} trig v({{ related | lower }}) val={{ delay_in }} td={{ edge_time }} {{ input_edge }}=1 targ v({{ output | lower }}) val={{ delay_out }} td={{ edge_time }} {{ output_edge }}=1
 meas tran slew_{{ point.key }} trig v({{ output | lower }}) val={{ slew_from }} td={{ edge_time }} {{ output_edge }}=1 targ v({{ output | lower }}) val={{ slew_to }} td={{ edge_time }} {{ output_edge }}=1
+meas tran start_{{ point.key }} find v({{ output | lower }}) at={{ edge_time }}
 meas tran final_{{ point.key }} find v({{ output | lower }}) at={{ tstop }}
 {% endfor %}
 quit
