@@ -170,3 +170,10 @@ def test_run_all_raises_sim_error(tmp_path):
     with pytest.raises(SimError, match="bad.sp") as caught:
         run_all(decks, jobs=2, build=tmp_path)
     assert str(tmp_path / "runs") in str(caught.value)
+
+
+def test_run_folder_sets_one_thread(tmp_path):
+    result = run(rc_deck("threads"), tmp_path)
+    lines = (result.run_dir / ".spiceinit").read_text().splitlines()
+    assert "set num_threads=1" in lines
+    assert "set ngbehavior=hsa" in lines

@@ -14,8 +14,10 @@ from jinja2 import Environment, FileSystemLoader, StrictUndefined
 
 DECKS = Path(__file__).parent / "decks"
 
-# ngspice reads .spiceinit from its working folder too, so the kit settings hold when HOME is empty
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\n"
+# ngspice reads .spiceinit from its working folder too, so the kit settings hold when HOME is empty.
+# An OpenMP build runs BSIM4 on 2 threads unless num_threads is set, whatever OMP_NUM_THREADS says,
+# and two such runs on a 2-core machine spin against each other many times slower than one thread each.
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 NUMBER = r"[-+]?(?:(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?|nan|inf)"
 
