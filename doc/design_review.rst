@@ -58,9 +58,10 @@ Cases from the design review
        lists the CI sample from ``build/lib/tt/``, and a ``[[rebuilt]]`` entry compares
        ``lib/tt/`` with ``build/lib/tt/`` for that sample.
      - signoff run ``signoff/zoma.toml``, check rebuilt, and check faults, item
-       x1_length_doubled, which must fail check arcs. The last run caught it at arcs item
-       ``sky130_fd_sc_hd__dfrtp_2/tt/delay/CLK-Q/fall``, with 235.5 ps in the table against
-       224.1 ps from ngspice at 10 ps slew and 1.469 fF.
+       x1_length_doubled, which must fail check arcs. The signoff run of ``make test`` on
+       commit 07c6411 caught it at arcs item ``sky130_fd_sc_hd__dfrtp_2/tt/delay/CLK-Q/fall``,
+       with 235.5 ps in the table against 224.1 ps from ngspice at 10 ps slew and 1.469 fF
+       (+5.1% against the 5% bound, a margin of 0.2 ps).
      - built
    * - 4
      - The mismatch switch finder misses nfet_01v8, whose ``AGAUSS`` term sits in ``swx_vth``
