@@ -414,37 +414,24 @@ def test_arc_tables_in_ns_by_slew_and_load(dfrtp_jobs, edge):
             assert transition[i, j] == pytest.approx(0.043 + 0.1 * i + 0.01 * j, rel=1e-12)
 
 
-@pytest.mark.parametrize("edge, fraction, passes", [
-    ("rise", 1 - 0.101, False),
-    ("rise", 1 - 0.099, True),
-    ("rise", 1 + 0.101, False),
-    ("fall", 0.101, False),
-    ("fall", 0.099, True),
-    ("fall", -0.101, False),
+# rail fractions of the level just outside and inside the 10% band, on both sides
+LEVELS = {
+    ("final", "rise"): [(1 - 0.101, False), (1 - 0.099, True), (1 + 0.101, False)],
+    ("final", "fall"): [(0.101, False), (0.099, True), (-0.101, False)],
+    ("start", "rise"): [(0.101, False), (0.099, True), (-0.101, False)],
+    ("start", "fall"): [(1 - 0.101, False), (1 - 0.099, True), (1 + 0.101, False)],
+}
+
+
+@pytest.mark.parametrize("moment, edge, fraction, passes", [
+    (moment, edge, fraction, passes) for (moment, edge), cases in LEVELS.items() for fraction, passes in cases
 ])
-def test_arc_tables_final_level(dfrtp_jobs, edge, fraction, passes):
-    values = printed(edge, final=fraction * VDD)
+def test_arc_tables_output_level(dfrtp_jobs, moment, edge, fraction, passes):
+    values = printed(edge, **{moment: fraction * VDD})
     if passes:
         nldm.arc_tables(dfrtp_jobs[edge], result(values), VDD, SLEWS, LOADS)
     else:
-        with pytest.raises(CharacterisationError, match="point 1_1"):
-            nldm.arc_tables(dfrtp_jobs[edge], result(values), VDD, SLEWS, LOADS)
-
-
-@pytest.mark.parametrize("edge, fraction, passes", [
-    ("rise", 0.101, False),
-    ("rise", 0.099, True),
-    ("rise", -0.101, False),
-    ("fall", 1 - 0.101, False),
-    ("fall", 1 - 0.099, True),
-    ("fall", 1 + 0.101, False),
-])
-def test_arc_tables_start_level(dfrtp_jobs, edge, fraction, passes):
-    values = printed(edge, start=fraction * VDD)
-    if passes:
-        nldm.arc_tables(dfrtp_jobs[edge], result(values), VDD, SLEWS, LOADS)
-    else:
-        with pytest.raises(CharacterisationError, match="start of point 1_1"):
+        with pytest.raises(CharacterisationError, match=f"{moment} of point 1_1"):
             nldm.arc_tables(dfrtp_jobs[edge], result(values), VDD, SLEWS, LOADS)
 
 
