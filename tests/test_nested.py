@@ -45,13 +45,15 @@ def test_project_draws_repeat_per_die_and_differ_between_dies():
 
 
 def test_die_deck_draws_after_the_library(kit, slots):
-    draws = [nested.Draw("sw_vth0_sky130_fd_pr__nfet_01v8_mc", 0.004)]
+    draws = [nested.Draw("sw_vth0_sky130_fd_pr__nfet_01v8_mc", 0.004), nested.Draw("sw_polycd", 1.2e-9, "func")]
     text = nested.die_deck(kit, "tt_mm", slots, 7, draws, ["sw_polycd"], "probe", 11).text
     lines = text.splitlines()
     library = next(i for i, line in enumerate(lines) if line.startswith(".lib "))
     assert lines[library].endswith(" tt_mm")
     assert lines.index(".param MC_PR_SWITCH=1") > library
     assert lines.index(".param sw_vth0_sky130_fd_pr__nfet_01v8_mc=0.004") > library
+    assert lines.index(".func sw_polycd() {1.2e-09}") > library
+    assert "sw_polycd=" not in text
     assert ".options seed=11" in text and "vp_sw_polycd p_sw_polycd 0 {sw_polycd}" in text
     # pmos gate runs negative, the 5 V group to 5 V
     assert re.search(r"^ep18 gp18 0 g 0 -1$", text, re.M)
@@ -82,12 +84,57 @@ def test_read_die_refuses_garbled_output(slots, broken, message):
 def test_live_statistic_at_nominal_fails():
     die = nested.Die(5, {}, np.zeros((1, 1, 1)), {"sw_polycd": 0.0, "sw_nldd": 1.0})
     inert = kitmod.Statistic("sw_nldd", "kit", 1.0, 0.0, "gauss", True, Path("x"), 1)
-    live = kitmod.Statistic("sw_polycd", "kit", 0.0, 1.5e-9, "gauss", False, Path("x"), 1)
-    nested.check_statistics(die, [inert])
-    with pytest.raises(nested.NestedError, match="sw_polycd"):
-        nested.check_statistics(die, [inert, live])
+    live = kitmod.Statistic("sw_polycd", "kit", 0.0, 1.5e-9, "gauss", False, Path("x"), 1, "agauss", 1.0, 0.0, 1.5e-9)
+    drawn = [nested.Draw("sw_polycd", 1e-10, "func")]
+    nested.check_statistics(die, [inert], [])
+    with pytest.raises(nested.NestedError, match="nominal"):
+        nested.check_statistics(die, [inert, live], drawn)
     die.printed["sw_polycd"] = 1e-10
-    nested.check_statistics(die, [inert, live])
+    nested.check_statistics(die, [inert, live], drawn)
+    with pytest.raises(nested.NestedError, match="no draw of it"):
+        nested.check_statistics(die, [inert, live], [])
+
+
+@pytest.mark.parametrize("printed, passes", [(1.000001e-10, True), (1.0000012e-10, False), (0.9999988e-10, False),
+                                             (-1e-10, False)])
+def test_printed_statistic_against_the_die_draw(printed, passes):
+    die = nested.Die(5, {}, np.zeros((1, 1, 1)), {"sw_polycd": printed})
+    live = kitmod.Statistic("sw_polycd", "kit", 0.0, 1.5e-9, "gauss", False, Path("x"), 1, "agauss", 1.0, 0.0, 1.5e-9)
+    drawn = [nested.Draw("sw_polycd", 1e-10, "func")]
+    if passes:
+        nested.check_statistics(die, [live], drawn)
+    else:
+        with pytest.raises(nested.NestedError, match="not the die's draw"):
+            nested.check_statistics(die, [live], drawn)
+
+
+def test_die_statistics_hold_the_kit_live_and_the_plain_draws(kit):
+    statistics = kitmod.global_statistics(kit)
+    names = [s.name for s in nested.die_statistics(statistics, ["sky130_fd_pr__nfet_01v8"])]
+    assert names[:4] == ["sw_polycd", "sw_activecd", "sw_nw_rs_mult", "sw_vth0_sky130_fd_pr__nfet_01v8_zvt"]
+    assert names[4:] == ["sw_tox_lv_mc", "sw_tox_hv_mc", "sw_vth0_sky130_fd_pr__nfet_01v8_mc"]
+    draws = nested.project_draws(nested.die_statistics(statistics, ["sky130_fd_pr__nfet_01v8"]), 0, "study")
+    assert {draw.name: draw.kind for draw in draws}["sw_polycd"] == "func"
+    assert {draw.name: draw.kind for draw in draws}["sw_tox_lv_mc"] == "param"
+
+
+def test_identical_devices_share_the_die_draw(kit, slots, tmp_path):
+    """the plain section: 20 equal devices carry equal current only with the die's functions"""
+    statistics = kitmod.global_statistics(kit)
+    live = [s for s in statistics if s.source == "kit" and s.live]
+    draws = nested.project_draws(live, 3, "probe")
+    printed = [s.name for s in live]
+    shared = nested.die_deck(kit, "tt", slots[:1], 3, draws, printed, "shared", 5)
+    own = nested.die_deck(kit, "tt", slots[:1], 3, [], printed, "own", 5)
+    shared_run, own_run = sim.run_all([shared, own], jobs=2, build=tmp_path)
+    nested.check_statistics(nested.read_die(3, slots[:1], shared_run, printed), statistics, draws)
+
+    def spread(result):
+        table = result.tables["idvdd.txt"][-1, 1:]
+        return float(np.ptp(table) / np.mean(np.abs(table)))
+    assert spread(shared_run) < 1e-9
+    # ngspice draws the kit's statistics at every reference without them
+    assert spread(own_run) > 1e-3
 
 
 def sample_text(value="2.780679e-02"):

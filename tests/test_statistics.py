@@ -100,6 +100,7 @@ def test_garbled_tidy_section():
     lognormal = 2 * math.sqrt(math.expm1(0.12 ** 2) * math.exp(0.12 ** 2))
     assert read == {
         "sw_polycd": ("kit", 2e-9, pytest.approx(3e-9), "gauss", False, True),
+        "sw_activecd": ("kit", 1e-9, pytest.approx(1e-8), "gauss", False, True),
         "sw_nldd": ("kit", 1.5, 0.0, "gauss", True, False),
         "sw_nw_rs_mult": ("kit", 1.0, pytest.approx(lognormal), "lnorm", False, True),
         "sw_rdn": ("kit", 120.0, pytest.approx(0.02), "gauss", True, True),
@@ -110,6 +111,25 @@ def test_garbled_tidy_section():
         "sw_vth0_flat_mc": ("project", 0.0, 0.0, "gauss", True, False),
         "sw_rs_mc": ("project", 1.0, pytest.approx(0.132), "gauss", True, True),
     }
+
+
+@pytest.mark.parametrize("name, normal, value", [
+    ("sw_polycd", 1.0, 2e-9 + 2 * 1.5e-9),
+    ("sw_polycd", -2.0, 2e-9 - 4 * 1.5e-9),
+    ("sw_activecd", 1.0, 1e-9 - 2 * 5e-9),
+    ("sw_nw_rs_mult", 0.5, 1.0 + 2 * math.exp(0.06)),
+    ("sw_rdn", 1.0, 120.0 + 2 * 0.5 * (1 + 0.02)),
+    ("sw_vth0_nfet_mc", -1.0, -0.012),
+])
+def test_garbled_statistic_values(name, normal, value):
+    read = {statistic.name: statistic for statistic in library_statistics(GARBLED)}
+    assert read[name].value(normal) == pytest.approx(value, rel=1e-12)
+
+
+def test_statistic_value_refuses_nan():
+    read = {statistic.name: statistic for statistic in library_statistics(GARBLED)}
+    with pytest.raises(KitError, match="sw_polycd"):
+        read["sw_polycd"].value(float("nan"))
 
 
 def test_garbled_project_draws():

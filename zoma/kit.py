@@ -1334,9 +1334,30 @@ class Statistic:
     live: bool = field(init=False)
     path: Path
     line: int
+    # the kit's draw: nominal + scale * call, the call read as written
+    call: str = ""
+    scale: float = 0.0
+    centre: float = 0.0
+    ratio: float = 0.0
 
     def __post_init__(self) -> None:
         object.__setattr__(self, "live", self.spread > 0)
+
+    def value(self, normal: float) -> float:
+        """the statistic at a standard normal draw, as the kit's expression or vary line gives it"""
+        if not math.isfinite(normal):
+            raise KitError(f"{self.name}: the draw {normal} is not a number")
+        if self.source == "project":
+            if self.distribution == "lnorm":
+                return self.nominal * math.exp(self.spread / abs(self.nominal) * normal)
+            return self.nominal + self.spread * normal
+        if self.call == "agauss":
+            return self.nominal + self.scale * (self.centre + self.ratio * normal)
+        if self.call == "gauss":
+            return self.nominal + self.scale * self.centre * (1 + self.ratio * normal)
+        if self.call == "exp":
+            return self.nominal + self.scale * math.exp(self.centre + self.ratio * normal)
+        raise KitError(f"{self.name}: no draw of the kit is known for it")
 
 
 def _evaluate(node: tuple, lookup) -> float:
@@ -1392,7 +1413,7 @@ def _lognormal_spread(sigma: float) -> float:
     return math.sqrt(math.expm1(sigma ** 2) * math.exp(sigma ** 2))
 
 
-def _draw_spread(term: tuple, lookup) -> tuple[float, str, bool]:
+def _draw_spread(term: tuple, lookup) -> tuple[float, str, bool, tuple]:
     factors = term[1] if term[0] == "product" else [("*", term)]
     if ("*", ("name", PROCESS_SWITCH)) not in factors:
         raise KitError(f"the draw is not multiplied by {PROCESS_SWITCH.upper()}")
@@ -1419,11 +1440,12 @@ def _draw_spread(term: tuple, lookup) -> tuple[float, str, bool]:
 
     # ngspice draws AGAUSS as centre + variation * N(0,1) / sigma and GAUSS as
     # centre * (1 + variation * N(0,1) / sigma), so a GAUSS with centre 0 never varies
+    draw = ("exp" if logarithmic else function, scale, centre, variation / sigma)
     if logarithmic:
-        return abs(scale) * math.exp(centre) * _lognormal_spread(variation / sigma), "lnorm", False
+        return abs(scale) * math.exp(centre) * _lognormal_spread(variation / sigma), "lnorm", False, draw
     if function == "gauss":
-        return abs(scale * centre * variation / sigma), "gauss", True
-    return abs(scale * variation / sigma), "gauss", False
+        return abs(scale * centre * variation / sigma), "gauss", True, draw
+    return abs(scale * variation / sigma), "gauss", False, draw
 
 
 def _kit_statistic(definition: _Definition, section_value, switched_value) -> Statistic | None:
@@ -1433,16 +1455,17 @@ def _kit_statistic(definition: _Definition, section_value, switched_value) -> St
         return None
     try:
         terms = tree[1] if tree[0] == "sum" else [("+", tree)]
-        drawn = [term for _, term in terms if _draws_in(term)]
+        drawn = [(op, term) for op, term in terms if _draws_in(term)]
         if len(drawn) != 1:
             raise KitError(f"{len(drawn)} terms hold a draw or {PROCESS_SWITCH.upper()}, expected one")
+        sign = -1.0 if drawn[0][0] == "-" else 1.0
         nominal = sum(_evaluate(term, section_value) * (1 if op == "+" else -1)
                       for op, term in terms if not _draws_in(term))
-        spread, distribution, relative = _draw_spread(drawn[0], switched_value)
+        spread, distribution, relative, (call, scale, centre, ratio) = _draw_spread(drawn[0][1], switched_value)
     except KitError as error:
         raise KitError(f"{where}: {error}") from None
     return Statistic(definition.spelling, "kit", nominal, spread, distribution, relative,
-                     definition.path, definition.line)
+                     definition.path, definition.line, call, sign * scale, centre, ratio)
 
 
 def _vary_lines(path: Path) -> Iterator[tuple[int, str]]:
@@ -1498,7 +1521,7 @@ def _project_statistic(path: Path, number: int, text: str, params: dict[str, lis
     except KitError as error:
         raise KitError(f"{where}: std={options['std']}: {error}") from None
 
-    # keep only plain numbers, since ngspice ignores a die deck's .param for a name the kit defines by expression
+    # only the plain *_mc terms; the other vary names are drawn in the kit's parameter files
     nominal, _ = _section_value(params, name.lower(), section)
     if nominal is None or not name.lower().endswith("_mc"):
         return None

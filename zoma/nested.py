@@ -56,19 +56,22 @@ def layout(kit: kitmod.Kit, names: list[str], used: dict) -> list[Slot]:
 class Draw:
     name: str
     value: float
+    kind: str = "param"     # func: in place of the kit's own draw
 
 
 def project_draws(statistics, die: int, tag: str) -> list[Draw]:
+    """one draw a statistic a die; the kit's statistics become functions, the plain ones .param lines"""
     rng = np.random.default_rng(montecarlo.seed(STUDY_SEED, f"draws {tag}", (1.0, 1.0), 0.0, die))
     draws = []
     for statistic in sorted(statistics, key=lambda item: item.name):
-        normal = rng.standard_normal()
-        if statistic.distribution == "lnorm":
-            value = statistic.nominal * math.exp(statistic.spread / abs(statistic.nominal) * normal)
-        else:
-            value = statistic.nominal + statistic.spread * normal
-        draws.append(Draw(statistic.name, value))
+        kind = "func" if statistic.source == "kit" else "param"
+        draws.append(Draw(statistic.name, statistic.value(rng.standard_normal()), kind))
     return draws
+
+
+def die_statistics(statistics, names: list[str]) -> list:
+    """the kit's live statistics and the plain ones of the devices on the die"""
+    return [s for s in statistics if s.source == "kit" and s.live] + kitmod.project_draws(statistics, names)
 
 
 def die_deck(kit: kitmod.Kit, section: str, slots: list[Slot], die: int, draws: list[Draw],
@@ -82,7 +85,8 @@ def die_deck(kit: kitmod.Kit, section: str, slots: list[Slot], die: int, draws: 
                   "length": f"{slot.geometry.length:g}"} for slot in slots for _ in range(DEVICES_ON_DIE)]
     text = sim.render(
         "mc_die.sp", die=die, instances=instances, seed=seed, library=kit.model_library, twin=section,
-        draws=[{"name": draw.name, "value": f"{draw.value:.9g}"} for draw in draws],
+        functions=[{"name": draw.name, "value": f"{draw.value:.9g}"} for draw in draws if draw.kind == "func"],
+        draws=[{"name": draw.name, "value": f"{draw.value:.9g}"} for draw in draws if draw.kind == "param"],
         temperature=f"{sweeps.TEMPERATURE:g}", groups=list(groups.values()), printed=printed,
         draws_global=draws_global,
         stop=f"{GATE_STOP:g}", step=f"{sweeps.STEP:g}",
@@ -129,12 +133,20 @@ def read_die(index: int, slots: list[Slot], result: sim.Result, printed: list[st
     return Die(index, values, tables["idvdd.txt"], {name: result.values[name] for name in printed}, failures)
 
 
-def check_statistics(die: Die, statistics) -> None:
+def check_statistics(die: Die, statistics, draws: list[Draw]) -> None:
+    """live statistics off nominal, each at the die's own draw as printed (7 digits)"""
+    drawn = {draw.name: draw.value for draw in draws if draw.kind == "func"}
     for statistic in statistics:
         if statistic.source != "kit" or statistic.name not in die.printed:
             continue
-        if statistic.live and die.printed[statistic.name] == statistic.nominal:
+        printed = die.printed[statistic.name]
+        if statistic.live and printed == statistic.nominal:
             raise NestedError(f"die {die.index}: the kit left {statistic.name} at its nominal {statistic.nominal:g}")
+        if statistic.live and statistic.name not in drawn:
+            raise NestedError(f"die {die.index}: {statistic.name} is live but the die holds no draw of it")
+        if statistic.name in drawn and not math.isclose(printed, drawn[statistic.name], rel_tol=1e-6, abs_tol=1e-30):
+            raise NestedError(f"die {die.index}: {statistic.name} printed {printed:.7g}, "
+                              f"not the die's draw {drawn[statistic.name]:.7g}")
 
 
 @dataclass
@@ -164,7 +176,7 @@ def run_nested(kit: kitmod.Kit, names: list[str], dies: int | None, jobs: int | 
         slots = slots[:1]
 
     statistics = kitmod.global_statistics(kit, section)
-    drawn = kitmod.project_draws(statistics, names)
+    drawn = die_statistics(statistics, names)
     printed = sorted(statistic.name for statistic in statistics if statistic.source == "kit")
     tag = "sample" if dies is not None else "study"
 
@@ -197,10 +209,11 @@ def run_nested(kit: kitmod.Kit, names: list[str], dies: int | None, jobs: int | 
 
     runs = first + rest
     read = pool(joblib.delayed(read_die)(index, slots, result, printed) for index, _, result in runs)
+    draws = {index: made for index, made, _ in runs}
     for die in read:
-        check_statistics(die, statistics)
+        check_statistics(die, statistics, draws[die.index])
     simulated = sum(result.simulated for _, _, result in runs) + nominal_result.simulated
-    return Nested(slots, read, statistics, {index: draws for index, draws, _ in runs}, nominal.current[:, 0],
+    return Nested(slots, read, statistics, draws, nominal.current[:, 0],
                   len(runs) + 1, simulated)
 
 
@@ -256,6 +269,7 @@ class AlphaPower:
     propagation: propagation.Propagation
     monte_carlo: tuple[float, ...]
     vdd: tuple[float, ...]
+    die: propagation.Propagation        # die means: the global draws alone move beta on their own
 
 
 def alpha_power(run: Nested, supplies: int = 8) -> list[AlphaPower]:
@@ -276,10 +290,12 @@ def alpha_power(run: Nested, supplies: int = 8) -> list[AlphaPower]:
             vts.append(fitted[1])
         vdds = tuple(float(value) for value in np.linspace(start, slot.device.vdd, supplies))
         spread = propagation.propagate(np.array(betas), np.array(vts), alpha, vdds)
+        means = [np.array(values).reshape(len(run.dies), DEVICES_ON_DIE).mean(axis=1) for values in (betas, vts)]
+        die = propagation.propagate(*means, alpha, vdds)
         indices = [int(np.argmin(np.abs(supply - value))) for value in vdds]
         monte_carlo = tuple(float(np.std(currents[:, i], ddof=1) / np.mean(currents[:, i])) for i in indices)
         found.append(AlphaPower(slot, alpha, beta, vt_nominal, spread, monte_carlo,
-                                tuple(float(supply[i]) for i in indices)))
+                                tuple(float(supply[i]) for i in indices), die))
     return found
 
 

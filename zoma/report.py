@@ -310,12 +310,15 @@ def variance_section(run, results, gate, powers, command: str, commit: str) -> s
              f"slot (a device at one geometry), VSB 0, the mismatch twin of tt with MC_PR_SWITCH = 1; {run.decks} "
              f"decks, {run.simulated} simulated in this run.", ""]
 
-    kit_live = [s.name for s in run.statistics if s.source == "kit" and s.live]
     kit_inert = [s.name for s in run.statistics if s.source == "kit" and not s.live]
-    drawn = sorted({draw.name for draws in run.draws.values() for draw in draws})
-    lines += [f"Drawn by the kit on every die: {', '.join(kit_live)}.",
+    functions = sorted({draw.name for draws in run.draws.values() for draw in draws if draw.kind == "func"})
+    drawn = sorted({draw.name for draws in run.draws.values() for draw in draws if draw.kind == "param"})
+    lines += [f"The kit's live statistics, drawn once a die by the project and written as functions in place of "
+              f"the kit's draw at every reference: {', '.join(functions) or 'none'}.",
               f"Inert (no spread, so at nominal on every die): {', '.join(kit_inert) or 'none'}.",
-              f"Drawn by the project and written after the .lib line: {', '.join(drawn) or 'none'}.", ""]
+              f"Plain terms drawn by the project and written as .param lines after the .lib line: "
+              f"{', '.join(drawn) or 'none'}.",
+              "Every die printed each of the kit's statistics, and each live one matched the die's draw.", ""]
 
     lines.append("device                            slot              extractor          global (mV)        "
                  "local (mV)         total (mV)")
@@ -352,14 +355,15 @@ def variance_section(run, results, gate, powers, command: str, commit: str) -> s
         pairs = ", ".join(f"{vdd:.2f} V {prop * 100:.2f}/{mc * 100:.2f}%" for vdd, prop, mc
                           in zip(power.vdd, spread.sigma_rel, power.monte_carlo))
         lines.append(f"    propagated/Monte Carlo: {pairs}")
-        if spread.vdd_min is not None:
-            lines.append(f"    VDDmin {spread.vdd_min:.3f} V, a figure only: it takes beta and VT as uncorrelated, "
-                         f"while beta moves with VT here (correlation {spread.correlation:+.3f}), and the kit's "
-                         "critical-dimension draws, which would move beta on their own, vary per device in ngspice 45 "
-                         "(doc/variance.rst)")
+        die = power.die
+        minimum = f"VDDmin {die.vdd_min:.3f} V" if die.vdd_min is not None else "no VDDmin (mean VT not positive)"
+        lines.append(f"    die means ({die.samples} dies): sigma(beta)/beta {die.sigma_beta_rel * 100:.2f}%, sigma(VT) "
+                     f"{die.sigma_vt * 1e3:.2f} mV, correlation {die.correlation:+.3f}; {minimum}, which takes "
+                     "beta and VT as uncorrelated")
     lines.append("The kit's local mismatch of these devices is a delvto shift alone, so a per-device beta follows "
                  "the threshold-dependent mobility and is correlated with VT; the propagation carries that "
-                 "covariance.")
+                 "covariance, and no VDDmin is given per device. Between dies, the critical-dimension and oxide "
+                 "draws move beta on their own, and VDDmin is given from the die means.")
     lines.append("")
     return "\n".join(lines)
 

@@ -1,9 +1,16 @@
 * die {{ die }} of the nested run, {{ instances | length }} devices, seed {{ seed }}
 .lib "{{ library }}" {{ twin }}
 {% if draws_global %}
-* the kit draws its live global statistics behind the process switch
+* process switch on; every live statistic it gates is drawn below
 .param MC_PR_SWITCH=1
 {% endif %}
+{% if functions %}
+* the kit's live statistics, one draw a die: ngspice makes a .param that holds a draw a
+* function drawn at every reference, so each is replaced by a function of the die's value
+{% endif %}
+{% for draw in functions %}
+.func {{ draw.name }}() {{ '{' }}{{ draw.value }}{{ '}' }}
+{% endfor %}
 * plain threshold and oxide terms, drawn for this die by the project
 {% for draw in draws %}
 .param {{ draw.name }}={{ draw.value }}
@@ -28,7 +35,7 @@ vi{{ loop.index0 }} d{{ instance.group }} n{{ loop.index0 }} 0
 x{{ loop.index0 }} n{{ loop.index0 }} g{{ instance.group }} s b {{ instance.device }} w={{ instance.width }} l={{ instance.length }}
 {% endfor %}
 
-* global statistics as the kit drew them
+* the kit's global statistics as the devices read them
 {% for name in printed %}
 vp_{{ name }} p_{{ name }} 0 {{ '{' }}{{ name }}{{ '}' }}
 {% endfor %}
