@@ -95,7 +95,7 @@ def test_live_statistic_at_nominal_fails():
         nested.check_statistics(die, [inert, live], [])
 
 
-@pytest.mark.parametrize("printed, passes", [(1.000001e-10, True), (1.0000012e-10, False), (0.9999988e-10, False),
+@pytest.mark.parametrize("printed, passes", [(1.000000005e-10, True), (1.00000002e-10, False), (0.99999998e-10, False),
                                              (-1e-10, False)])
 def test_printed_statistic_against_the_die_draw(printed, passes):
     die = nested.Die(5, {}, np.zeros((1, 1, 1)), {"sw_polycd": printed})

@@ -134,7 +134,7 @@ def read_die(index: int, slots: list[Slot], result: sim.Result, printed: list[st
 
 
 def check_statistics(die: Die, statistics, draws: list[Draw]) -> None:
-    """live statistics off nominal, each at the die's own draw as printed (7 digits)"""
+    """live statistics off nominal, each at the die's own draw as printed (12 digits of 9 written)"""
     drawn = {draw.name: draw.value for draw in draws if draw.kind == "func"}
     for statistic in statistics:
         if statistic.source != "kit" or statistic.name not in die.printed:
@@ -144,9 +144,9 @@ def check_statistics(die: Die, statistics, draws: list[Draw]) -> None:
             raise NestedError(f"die {die.index}: the kit left {statistic.name} at its nominal {statistic.nominal:g}")
         if statistic.live and statistic.name not in drawn:
             raise NestedError(f"die {die.index}: {statistic.name} is live but the die holds no draw of it")
-        if statistic.name in drawn and not math.isclose(printed, drawn[statistic.name], rel_tol=1e-6, abs_tol=1e-30):
-            raise NestedError(f"die {die.index}: {statistic.name} printed {printed:.7g}, "
-                              f"not the die's draw {drawn[statistic.name]:.7g}")
+        if statistic.name in drawn and not math.isclose(printed, drawn[statistic.name], rel_tol=1e-8, abs_tol=0.0):
+            raise NestedError(f"die {die.index}: {statistic.name} printed {printed:.12g}, "
+                              f"not the die's draw {drawn[statistic.name]:.12g}")
 
 
 @dataclass

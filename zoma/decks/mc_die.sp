@@ -42,6 +42,7 @@ vp_{{ name }} p_{{ name }} 0 {{ '{' }}{{ name }}{{ '}' }}
 
 .control
 set wr_singlescale
+set numdgt=12
 {% if printed %}
 op
 {% for name in printed %}
