@@ -59,17 +59,25 @@ Cases from the design review
      - Die decks set ``MC_PR_SWITCH`` to 1 after the ``.lib`` line so that the kit draws its own
        statistics, and override only the plain ``*_mc`` parameters. Each die deck prints every
        drawn parameter and fails when one equals its nominal value.
-     - ``zoma/decks/mc_die.sp`` sets ``MC_PR_SWITCH`` to 1 after the ``.lib`` line and writes the
-       project's draws of the plain ``*_mc`` terms as ``.param`` lines after it; every die prints
-       the kit's statistics and ``zoma.nested.check_statistics`` stops the run when a live one
-       sits at nominal (``tests/test_nested.py``, ``test_die_deck_draws_after_the_library`` and
-       ``test_live_statistic_at_nominal_fails``); ``tests/test_statistics.py`` confirms in
-       ngspice that ``sw_polycd`` is drawn behind the switch. The nested run then showed that
-       ngspice 45 draws ``sw_polycd`` and ``sw_activecd`` per device, not per die (Leff of three
-       identical pfet_01v8 in one deck: 186.3, 175.4 and 177.0 nm), so they land in the local
-       part; its family-wise gate misses for pfet_01v8 (doc/variance.rst). Pending rows
-       ``study:variance:nfet_01v8`` and the other four.
-     - partly built
+     - ``zoma/decks/mc_die.sp`` sets ``MC_PR_SWITCH`` to 1 after the ``.lib`` line. The nested run
+       at e63d4ea showed that this does not draw once a die: ngspice 45 turns a ``.param`` that
+       holds a draw into a function drawn at every reference, so ``sw_polycd`` and
+       ``sw_activecd`` varied per device (Leff of three identical pfet_01v8 in one deck: 186.3,
+       175.4 and 177.0 nm), and the family-wise gate missed for pfet_01v8. The die deck now
+       draws each live kit statistic once a die in the project and writes it as ``.func
+       NAME() {value}`` after the ``.lib`` line, and the plain ``*_mc`` terms as ``.param``
+       lines. Every die prints the kit's statistics to 12 digits, and
+       ``zoma.nested.check_statistics`` stops the run when a live one sits at nominal or differs
+       from the die's draw. Tests: ``tests/test_nested.py`` (``test_die_deck_draws_after_the_library``,
+       ``test_live_statistic_at_nominal_fails``, ``test_printed_statistic_against_the_die_draw``,
+       ``test_identical_devices_share_the_die_draw``, in which 20 equal nfet_01v8 carry
+       equal currents with the die's functions and spread by more than 0.1% without them, and
+       ``test_die_draws_add_nothing_local``, in which the die's critical dimensions shift 20
+       pfet_01v8 of tt_mm alike);
+       ``tests/test_statistics.py`` checks each statistic's value against a hand calculation.
+       The nested run at 37540b7 (``zoma variance --jobs 8``) passes its family-wise gate with
+       all 60 ratios inside; pfet_01v8's local over mismatch sigma is 1.167, against 1.24 before.
+     - built
    * - 3
      - signoff judged a different Liberty file from the one the characteriser wrote, so either
        the rebuilt check compared a file with itself or the netlist fault could never fail.
@@ -298,8 +306,10 @@ Cases from the review of the next work orders
        on its own.
      - ``zoma.propagation.relative_sigma`` carries the covariance term (its sign checked against
        a 400,000-sample Monte Carlo in ``tests/test_propagation.py``); the variance section of
-       ``reports/study.txt`` gives the correlation of beta and VT of every device and states
-       VDDmin with that caveat.
+       ``reports/study.txt`` gives the correlation of beta and VT of every device, gives no
+       VDDmin per device, where beta follows VT, and gives VDDmin from the die means, where the
+       critical-dimension and oxide draws move beta on their own, with the die-level correlation
+       beside it.
      - built
    * - 18
      - The mismatch CI sample had no committed rows to compare with.

@@ -155,3 +155,21 @@ def test_sample_compared_to_the_last_digit(tmp_path):
         nested.compare_text(sample_text(), path)
     with pytest.raises(nested.NestedError, match="not found"):
         nested.compare_text(sample_text(), tmp_path / "none.csv")
+
+
+def test_die_draws_add_nothing_local(kit, tmp_path):
+    """tt_mm, the same local draws: the die's critical dimensions shift every device alike"""
+    printed = sorted(s.name for s in kitmod.global_statistics(kit) if s.source == "kit")
+    slot = nested.Slot(sweeps.DEVICES["sky130_fd_pr__pfet_01v8"], Geometry("target", 0.42, 0.15))
+    values = {"sw_polycd": (0.0, 2e-9), "sw_activecd": (0.0, -5e-9), "sw_nw_rs_mult": (1.0, 2.0),
+              "sw_vth0_sky130_fd_pr__nfet_01v8_zvt": (0.0, 0.0)}
+    flat = [nested.Draw(name, pair[0], "func") for name, pair in values.items()]
+    die = [nested.Draw(name, pair[1], "func") for name, pair in values.items()]
+    decks = [nested.die_deck(kit, "tt_mm", [slot], 0, flat, printed, "flat", 7, draws_global=False),
+             nested.die_deck(kit, "tt_mm", [slot], 0, die, printed, "die", 7)]
+    vt = [nested.read_die(0, [slot], result, printed).vt["constant_current"][0]
+          for result in sim.run_all(decks, jobs=2, build=tmp_path)]
+    shift = vt[1] - vt[0]
+    assert abs(np.mean(shift)) > 2e-3
+    assert np.std(shift, ddof=1) < 5e-5
+    assert np.std(vt[0], ddof=1) > 5e-3
