@@ -72,9 +72,9 @@ the ``.lib`` line changed nothing in a probe deck: the device currents stayed
 as they were, and a source at ``{sw_polycd}`` printed a fresh draw, not the
 written value.
 
-The first nested run (commit e63d4ea) showed it: a deck of five instances at
-0.42 by 0.15 um in tt_mm (seed 17) gave Leff of 186.3, 175.4 and 177.0 nm for
-three pfet_01v8, and sigma_local of pfet_01v8 at 0.42 by 0.15 um was 1.24
+The first nested run (commit e63d4ea) and a probe showed it. The probe, a deck
+of five instances at 0.42 by 0.15 um in tt_mm (seed 17), gave Leff of 186.3, 175.4 and 177.0 nm for
+three pfet_01v8. In the nested run, sigma_local of pfet_01v8 at 0.42 by 0.15 um was 1.24
 (constant current) and 1.21 (peak gm) times the sigma of the same geometry in
 the mismatch run, which keeps the switch at 0, against a family-wise band of
 0.85 to 1.20.
@@ -83,8 +83,8 @@ A ``.func`` of the same name after the ``.lib`` line takes the place of the
 kit's function, and every reference then reads the die's one value. The test
 ``test_identical_devices_share_the_die_draw`` of ``tests/test_nested.py`` runs
 20 equal nfet_01v8 in plain tt with the switch at 1: with the die's functions
-their currents at VDD are equal to 1e-9, and without them they spread by more
-than 0.1%.
+their currents at VDD agree within 1e-9 of their mean, and without them they
+spread by more than 0.1%.
 
 Result of the fix
 -----------------
