@@ -62,7 +62,7 @@ Cases from the design review
      - ``zoma/decks/mc_die.sp`` sets ``MC_PR_SWITCH`` to 1 after the ``.lib`` line. The nested run
        at e63d4ea showed that this does not draw once a die: ngspice 45 turns a ``.param`` that
        holds a draw into a function drawn at every reference, so ``sw_polycd`` and
-       ``sw_activecd`` varied per device (Leff of three identical pfet_01v8 in one deck: 186.3,
+       ``sw_activecd`` varied per device (a probe deck: Leff of three identical pfet_01v8 of 186.3,
        175.4 and 177.0 nm), and the family-wise gate missed for pfet_01v8. The die deck now
        draws each live kit statistic once a die in the project and writes it as ``.func
        NAME() {value}`` after the ``.lib`` line, and the plain ``*_mc`` terms as ``.param``
