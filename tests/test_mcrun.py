@@ -8,7 +8,7 @@ from zoma import kit as kitmod
 from zoma import mcrun, sim, sweeps
 from zoma.sweeps import Geometry
 
-from test_vtable import synthetic_current
+from cases.synthetic_device import current as synthetic_current
 
 NFET = sweeps.DEVICES["sky130_fd_pr__nfet_01v8"]
 PFET = sweeps.DEVICES["sky130_fd_pr__pfet_01v8_hvt"]

@@ -157,6 +157,25 @@ def test_sample_compared_to_the_last_digit(tmp_path):
         nested.compare_text(sample_text(), tmp_path / "none.csv")
 
 
+def test_sample_comparison_refuses_an_empty_or_garbled_table(tmp_path):
+    path = tmp_path / "s.csv"
+    path.write_text(sample_text())
+    header_only = "\n".join(sample_text().splitlines()[:2]) + "\n"
+    with pytest.raises(nested.NestedError, match="no header or no rows"):
+        nested.compare_text(header_only, path)
+    path.write_text(sample_text() + sample_text().splitlines()[2] + "\n")
+    with pytest.raises(nested.NestedError, match="repeated"):
+        nested.compare_text(sample_text(), path)
+    path.write_text(sample_text().replace(",50,20", ",50"))
+    with pytest.raises(nested.NestedError, match="fields"):
+        nested.compare_text(sample_text(), path)
+
+
+def test_committed_sample_reads_back():
+    committed = Path(__file__).parent.parent / "reports" / "variance_sample.csv"
+    assert nested.compare_text(committed.read_text(), committed) == []
+
+
 def test_die_draws_add_nothing_local(kit, tmp_path):
     """tt_mm, the same local draws: the die's critical dimensions shift every device alike"""
     printed = sorted(s.name for s in kitmod.global_statistics(kit) if s.source == "kit")
@@ -173,3 +192,27 @@ def test_die_draws_add_nothing_local(kit, tmp_path):
     assert abs(np.mean(shift)) > 2e-3
     assert np.std(shift, ddof=1) < 5e-5
     assert np.std(vt[0], ddof=1) > 5e-3
+
+
+def fake_run(dies=40):
+    rng = np.random.default_rng(11)
+    slot = nested.Slot(NFET, Geometry("target", 0.42, 0.15))
+    made = []
+    for index in range(dies):
+        shift = rng.normal(0, 0.02)
+        vt = {name: (0.7 + shift + rng.normal(0, 0.05, (1, nested.DEVICES_ON_DIE))) for name in nested.EXTRACTORS}
+        made.append(nested.Die(index, vt, np.zeros((1, nested.DEVICES_ON_DIE, 1)), {}))
+    return nested.Nested([slot], made, (), {}, np.zeros((1, 1)))
+
+
+def test_analyse_gates_every_ratio_and_needs_the_mismatch_sigma():
+    run = fake_run()
+    reference = {(NFET.name, name, 0.42, 0.15): (0.05, 200) for name in nested.EXTRACTORS}
+    results, gate = nested.analyse(run, reference)
+    assert len(results) == 3 and len(gate.bounds) == 6
+    assert [bound.name.split()[0] for bound in gate.bounds] == ["pairs/local", "local/mismatch"] * 3
+    local = gate.bounds[1]
+    assert local.estimate == pytest.approx(results[0].components.sigma_local / 0.05)
+    del reference[(NFET.name, "peak_gm", 0.42, 0.15)]
+    with pytest.raises(nested.NestedError, match="peak_gm"):
+        nested.analyse(run, reference)

@@ -3,6 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from cases import synthetic_device as synthetic
 from zoma import sim, sweeps, vtable
 from zoma.sweeps import Geometry
 
@@ -89,24 +90,6 @@ def test_offsets_pair_each_geometry():
 
 # extraction over a device's geometries
 
-def synthetic_current(vgs, vt, ri, beta, vds=0.05, join=0.06):
-    def channel(gate):
-        b = beta * (gate - vt) + 1 / ri
-        return 2 * (vds / ri) / (b + np.sqrt(b * b - 2 * beta * vds / ri))
-
-    def strong(gate):
-        drain = channel(gate)
-        return beta * (gate - vt - drain / 2) * drain
-
-    def strong_gm(gate):
-        drain = channel(gate)
-        return beta * drain / (1 + ri * beta * (gate - vt - drain))
-
-    edge = vt + join
-    swing = strong(edge) / strong_gm(edge)
-    return np.where(vgs >= edge, strong(np.maximum(vgs, edge)), strong(edge) * np.exp((vgs - edge) / swing))
-
-
 def synthetic_curves(shrink=(0.02, 0.05), mobility=250e-6):
     vgs = np.round(np.arange(0, 361) * 0.005, 9)
     sizes = [("square", 5.0, 5.0), ("square", 2.0, 2.0), ("narrow", 0.42, 1.0), ("short", 3.0, 0.15),
@@ -114,7 +97,7 @@ def synthetic_curves(shrink=(0.02, 0.05), mobility=250e-6):
     curves = []
     for family, width, length in sizes:
         ratio = (length - shrink[0]) / (width - shrink[1])
-        current = synthetic_current(vgs, 0.45, 80.0, mobility / ratio)
+        current = synthetic.current(vgs, 0.45, 80.0, mobility / ratio, 0.05, 0.06)
         curves.append(sweeps.Curve(Geometry(family, width, length), 0.05, 0.0, vgs, current))
     return curves
 

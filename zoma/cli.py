@@ -256,6 +256,12 @@ def _study(args) -> int:
     return status
 
 
+def _common(command, run) -> None:
+    command.add_argument("--jobs", type=int, default=os.cpu_count())
+    command.add_argument("--build", default="build")
+    command.set_defaults(run=run)
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="zoma")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -266,48 +272,36 @@ def main(argv: list[str] | None = None) -> int:
     cells.add_argument("--nominal", action="store_true", help="nominal tables only, no sigma tables")
     cells.add_argument("--fresh-netlist", action="store_true",
                        help="copy the kit's netlist again; otherwise an existing build/netlists copy is used as it stands")
-    cells.add_argument("--jobs", type=int, default=os.cpu_count())
-    cells.add_argument("--build", default="build")
-    cells.set_defaults(run=_cells)
+    _common(cells, _cells)
 
     tables = commands.add_parser("lut", help="gm/ID look-up tables of the study devices and their 2%% gate")
     tables.add_argument("--device", action="append", help="study device, with or without sky130_fd_pr__; default all five")
     tables.add_argument("--sample", action="store_true",
                         help="the CI sample: VSB 0, the first three and the last L interval")
-    tables.add_argument("--jobs", type=int, default=os.cpu_count())
-    tables.add_argument("--build", default="build")
-    tables.set_defaults(run=_lut)
+    _common(tables, _lut)
 
     threshold = commands.add_parser("vt", help="ID-VGS sweeps and the three VT extractors; writes reports/vt_table.csv")
     threshold.add_argument("--device", action="append", help="device, with or without sky130_fd_pr__; default all six")
     threshold.add_argument("--sample", action="store_true",
                            help="the CI sample: nfet_01v8 at 0.42/0.15 and 5/5 um, compared with reports/vt_table.csv")
-    threshold.add_argument("--jobs", type=int, default=os.cpu_count())
-    threshold.add_argument("--build", default="build")
-    threshold.set_defaults(run=_vt)
+    _common(threshold, _vt)
 
     carlo = commands.add_parser("mc", help="kit Monte Carlo of the geometry grid, mismatch fits and pair ratios")
     carlo.add_argument("--device", action="append", help="device, with or without sky130_fd_pr__; default all six")
     carlo.add_argument("--sample", action="store_true",
                        help="the CI sample: nfet_01v8 at VSB 0 and four geometries, against reports/mismatch_geometries.csv")
-    carlo.add_argument("--jobs", type=int, default=os.cpu_count())
-    carlo.add_argument("--build", default="build")
-    carlo.set_defaults(run=_mc)
+    _common(carlo, _mc)
 
     components = commands.add_parser("variance", help="nested die and device run: global and local VT variance")
     components.add_argument("--sample", action="store_true",
                             help="the CI sample: nfet_01v8 alone at its target, 50 dies, against reports/variance_sample.csv")
     components.add_argument("--write-sample", action="store_true",
                             help="with --sample, write reports/variance_sample.csv first")
-    components.add_argument("--jobs", type=int, default=os.cpu_count())
-    components.add_argument("--build", default="build")
-    components.set_defaults(run=_variance)
+    _common(components, _variance)
 
     study = commands.add_parser("study", help="the default job: dfrtp_2 and nfet_01v8 at tt")
     study.add_argument("--all", action="store_true", help="every built part: all six devices, reports/vt_table.csv and reports/study.txt")
-    study.add_argument("--jobs", type=int, default=os.cpu_count())
-    study.add_argument("--build", default="build")
-    study.set_defaults(run=_study)
+    _common(study, _study)
 
     args = parser.parse_args(argv)
     return args.run(args)

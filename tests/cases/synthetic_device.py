@@ -20,29 +20,29 @@ TOP = 1.8
 BETA = MOBILITY_COX / LE_WE
 
 
-def channel(vgs):
-    """VDS' from BETA (VGS - VT - VDS'/2) VDS' = (VDS - VDS') / RI, the root below VDS."""
-    b = BETA * (vgs - VT) + 1 / RI
-    return 2 * (VDS / RI) / (b + np.sqrt(b * b - 2 * BETA * VDS / RI))
+def current(vgs, vt=VT, ri=RI, beta=BETA, vds=VDS, join=JOIN):
+    """strong inversion above vt + join, its exponential tail below"""
+    def channel(gate):
+        # VDS' from beta (VGS - VT - VDS'/2) VDS' = (VDS - VDS') / RI, the root below VDS
+        b = beta * (gate - vt) + 1 / ri
+        return 2 * (vds / ri) / (b + np.sqrt(b * b - 2 * beta * vds / ri))
 
+    def strong(gate):
+        drain = channel(gate)
+        return beta * (gate - vt - drain / 2) * drain
 
-def strong(vgs):
-    drain = channel(vgs)
-    return BETA * (vgs - VT - drain / 2) * drain
+    def strong_gm(gate):
+        drain = channel(gate)
+        return beta * drain / (1 + ri * beta * (gate - vt - drain))
 
-
-def strong_gm(vgs):
-    drain = channel(vgs)
-    return BETA * drain / (1 + RI * BETA * (vgs - VT - drain))
+    edge = vt + join
+    swing = strong(edge) / strong_gm(edge)
+    return np.where(vgs >= edge, strong(np.maximum(vgs, edge)), strong(edge) * np.exp((vgs - edge) / swing))
 
 
 def sweep():
     vgs = np.round(np.arange(0, round(TOP / STEP) + 1) * STEP, 9)
-    join = VT + JOIN
-    current = strong(join)
-    swing = current / strong_gm(join)
-    tail = current * np.exp((vgs - join) / swing)
-    return vgs, np.where(vgs >= join, strong(np.maximum(vgs, join)), tail)
+    return vgs, current(vgs)
 
 
 def text():
