@@ -44,11 +44,20 @@ def _device_name(name: str) -> str:
     return name if name.startswith("sky130_fd_pr__") else f"sky130_fd_pr__{name}"
 
 
+def _devices(args, verb: str, every, sample: str | None = None) -> tuple[list[str], str]:
+    """the devices asked for, or every one; a sample alone stands for its one device"""
+    names = [_device_name(name) for name in args.device] if args.device else list(every)
+    if sample and args.sample and not args.device:
+        names = [sample]
+    command = f"zoma {verb}" + (" --sample" if args.sample else "")
+    command += "".join(f" --device {name}" for name in args.device or [])
+    return names, command
+
+
 def _lut(args) -> int:
     kit = kitmod.open_kit()
-    names = [_device_name(name) for name in args.device] if args.device else list(lut.DEVICES)
+    names, command = _devices(args, "lut", lut.DEVICES)
     build = Path(args.build)
-    command = "zoma lut" + (" --sample" if args.sample else "") + "".join(f" --device {name}" for name in args.device or [])
     start = time.monotonic()
     outcomes = lut.run_tables(kit, names, args.sample, args.jobs, build, command)
     elapsed = time.monotonic() - start
@@ -91,12 +100,9 @@ def _lut(args) -> int:
 
 def _vt(args) -> int:
     kit = kitmod.open_kit()
-    names = [_device_name(name) for name in args.device] if args.device else list(sweeps.DEVICES)
-    if args.sample and not args.device:
-        names = [vtable.SAMPLE_DEVICE]
+    names, command = _devices(args, "vt", sweeps.DEVICES, vtable.SAMPLE_DEVICE)
     build = Path(args.build)
     table = Path("reports/vt_table.csv")
-    command = "zoma vt" + (" --sample" if args.sample else "") + "".join(f" --device {name}" for name in args.device or [])
     start = time.monotonic()
     outcome = vtable.run_table(kit, names, args.sample, args.jobs, build, table if args.sample else None)
     elapsed = time.monotonic() - start
@@ -133,11 +139,8 @@ def _vt(args) -> int:
 
 def _mc(args) -> int:
     kit = kitmod.open_kit()
-    names = [_device_name(name) for name in args.device] if args.device else list(sweeps.DEVICES)
-    if args.sample and not args.device:
-        names = [mcrun.SAMPLE_DEVICE]
+    names, command = _devices(args, "mc", sweeps.DEVICES, mcrun.SAMPLE_DEVICE)
     build = Path(args.build)
-    command = "zoma mc" + (" --sample" if args.sample else "") + "".join(f" --device {name}" for name in args.device or [])
     start = time.monotonic()
     runs = mcrun.run_devices(kit, names, args.sample, args.jobs, build)
     for run in runs:
