@@ -23,11 +23,6 @@ xm d g 0 0 {{ device }} w={{ width }} l={{ length }}
 
 
 @pytest.fixture(scope="module")
-def kit():
-    return open_kit()
-
-
-@pytest.fixture(scope="module")
 def nfet(kit):
     return read_bins(kit, NFET)
 

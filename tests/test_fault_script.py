@@ -13,11 +13,6 @@ DFRTP = "sky130_fd_sc_hd__dfrtp_2"
 DOUBLED = [("X23", "sky130_fd_pr__pfet_01v8_hvt", 0.42), ("X1", "sky130_fd_pr__nfet_01v8", 0.65)]
 
 
-@pytest.fixture(scope="module")
-def kit():
-    return kitmod.open_kit()
-
-
 @pytest.fixture
 def netlist(kit, tmp_path):
     return kitmod.copy_cell_netlist(kit, DFRTP, tmp_path)

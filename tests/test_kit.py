@@ -12,11 +12,6 @@ DFRTP = "sky130_fd_sc_hd__dfrtp_2"
 
 
 @pytest.fixture(scope="module")
-def kit():
-    return open_kit()
-
-
-@pytest.fixture(scope="module")
 def typical(kit):
     return read_header(kit.liberty("tt"))
 

@@ -6,7 +6,6 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from zoma import kit as kitmod
 from zoma import liberty, nldm
 from zoma.cells import load_cells
 
@@ -46,11 +45,6 @@ def tool(name):
     if path is None:
         pytest.fail(f"{name} is not on PATH")
     return path
-
-
-@pytest.fixture(scope="module")
-def kit():
-    return kitmod.open_kit()
 
 
 @pytest.fixture(scope="module")

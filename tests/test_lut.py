@@ -6,16 +6,10 @@ import numpy as np
 import pytest
 
 from zoma import lookup, lut, sim
-from zoma.kit import open_kit
 
 NFET = lut.DEVICES["sky130_fd_pr__nfet_01v8"]
 PFET = lut.DEVICES["sky130_fd_pr__pfet_01v8"]
 EDGES = [0.15, 0.18, 0.25, 0.5, 1.0, 2.0, 4.0, 8.0, 20.2]
-
-
-@pytest.fixture(scope="module")
-def kit():
-    return open_kit()
 
 
 def small_grid(device=NFET, sample=False):

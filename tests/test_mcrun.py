@@ -4,7 +4,6 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from zoma import kit as kitmod
 from zoma import mcrun, sim, sweeps
 from zoma.sweeps import Geometry
 
@@ -13,11 +12,6 @@ from cases.synthetic_device import current as synthetic_current
 NFET = sweeps.DEVICES["sky130_fd_pr__nfet_01v8"]
 PFET = sweeps.DEVICES["sky130_fd_pr__pfet_01v8_hvt"]
 TARGET = Geometry("target", 0.42, 0.15)
-
-
-@pytest.fixture(scope="module")
-def kit():
-    return kitmod.open_kit()
 
 
 def test_deck_in_the_twin_with_its_seed(kit):

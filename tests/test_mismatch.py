@@ -3,16 +3,11 @@ from pathlib import Path
 
 import pytest
 
-from zoma.kit import KitError, confirm_switch, library_switch, mismatch_switch, mismatch_twins, open_kit
+from zoma.kit import KitError, confirm_switch, library_switch, mismatch_switch, mismatch_twins
 
 CASES = Path(__file__).parent / "cases"
 GARBLED = CASES / "mismatch_garbled.lib.spice"
 NFET = "sky130_fd_pr__nfet_01v8"
-
-
-@pytest.fixture(scope="module")
-def kit():
-    return open_kit()
 
 
 # kit twins and switches

@@ -14,11 +14,6 @@ HIGH = sweeps.DEVICES["sky130_fd_pr__nfet_g5v0d10v5"]
 
 
 @pytest.fixture(scope="module")
-def kit():
-    return kitmod.open_kit()
-
-
-@pytest.fixture(scope="module")
 def slots(kit, tmp_path_factory):
     used = sweeps.cell_sizes(kit, tmp_path_factory.mktemp("cells"))
     return nested.layout(kit, list(lut.DEVICES), used)

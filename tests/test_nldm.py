@@ -38,11 +38,6 @@ PINS = [pytest.param(name, pin, id=f"{short(name)}-{pin}") for name, cell in CEL
 
 
 @pytest.fixture(scope="module")
-def kit():
-    return kitmod.open_kit()
-
-
-@pytest.fixture(scope="module")
 def typical(kit):
     return kitmod.read_header(kit.liberty("tt"))
 

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from zoma.kit import KitError, global_statistics, library_statistics, open_kit, project_draws, section_files
+from zoma.kit import KitError, global_statistics, library_statistics, project_draws, section_files
 from zoma.sim import Deck, render_text, run_all
 
 CASES = Path(__file__).parent / "cases" / "statistics_garbled"
@@ -33,11 +33,6 @@ quit
 .endc
 .end
 """
-
-
-@pytest.fixture(scope="module")
-def kit():
-    return open_kit()
 
 
 @pytest.fixture(scope="module")

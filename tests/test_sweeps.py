@@ -13,11 +13,6 @@ SPECIAL = sweeps.DEVICES["sky130_fd_pr__special_nfet_01v8"]
 
 
 @pytest.fixture(scope="module")
-def kit():
-    return kitmod.open_kit()
-
-
-@pytest.fixture(scope="module")
 def used(kit, tmp_path_factory):
     return sweeps.cell_sizes(kit, tmp_path_factory.mktemp("cells"))
 
