@@ -12,7 +12,8 @@ reading it again. No simulation could show them yet, because the sigma tables ar
 not built, so each case holds for the plan and its rule is written into the
 pending row of the part that will carry it. The third table holds cases 14 to 18
 of the *Design review*, from its review of the netlist fault, the mismatch fits
-and the variance components.
+and the variance components, and the fourth holds cases 19 to 24, from its
+second device review, made after the device study was built.
 
 The status reads "built" when the fix and its test exist and pass, "partly
 built" when only some of the fix exists, and "not built yet" when the part is
@@ -39,7 +40,7 @@ Cases from the design review
      - The grid stays inside its bins, with the upper limits excluded. Its cell sigma is the
        Monte Carlo value measured at 0.36 by 0.15 um with the peak-gm extractor, and the report
        states that AIC cannot tell the fits apart for this device.
-     - The bin reader in ``zoma/kit.py`` reads the bins of every device, special_nfet_01v8
+     - The bin reader in ``zoma/kit/library.py`` reads the bins of every device, special_nfet_01v8
        included (W 0.36 to 0.42 um, L 0.15 to 0.18 um), with the upper limits excluded:
        ``tests/test_bins.py`` (``test_upper_edges_exclusive``, ``test_lower_edges_inclusive``,
        ``test_special_nfet_bins``, and ``test_ngspice_upper_edge_exclusive``, in which ngspice
@@ -319,4 +320,83 @@ Cases from the review of the next work orders
        pair ratio and its interval), written by ``zoma mc``; ``zoma mc --sample`` in
        ``make test`` compares its four geometries with those rows to the last printed digit
        (``zoma.mcrun.compare_rows``, tested in ``tests/test_mcrun.py``).
+     - built
+
+Cases from the second device review
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 26 28 10
+
+   * - No.
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 19
+     - The winning fit cannot pass the dfrtp_2 sigma gate, and CI had no defined check for a
+       cell without sigma tables. Three nfet_01v8 at 0.42 by 0.15 um (X12, X19, X24) carry 95%
+       of the CLK to Q rise variance, where the fit gives 34.49 mV against 53.13 mV measured; at
+       50 ps and 5 fF the fit propagates 5.07 ps against 8.27 ps from the kit's Monte Carlo,
+       0.61 of it against a band of 0.81 to 1.21.
+     - high
+     - The three-point Monte Carlo check first, with three propagations against the same
+       samples; full-grid tables only from a source that passes at every point, tried in order
+       (winning fit, then the measured sigma at each size); the file names its source; the
+       fit's miss stands in ``signoff/pending`` by cell with all three ratios; CI recomputes the
+       fit's sigma where no table is written and fails if it passes while its row stands.
+     - Not built yet. Pending rows ``study:sigma:sky130_fd_sc_hd__dfrtp_2`` and
+       ``study:sigma:committed_files``.
+     - not built yet
+   * - 20
+     - The tt study cannot meet 40 minutes once the cells' sigma is built. The device half took
+       31.3 minutes on 8 cores, and a dfrtp_2 transient in the 16.5 ns window of the largest
+       slew costs 0.39 s after the load.
+     - high
+     - Each transient ends after its own point's last crossing; full-grid design runs only for a
+       source that passed the three-point check; a CPU-s figure per cell in the benchmark; the
+       budget row states the device half's share.
+     - Not built yet. Pending row ``study:sigma:sky130_fd_sc_hd__dfrtp_2``; the device half's
+       share stands in ``reports/benchmark.txt``.
+     - not built yet
+   * - 21
+     - The latch in the shift register is timed on an arc that never fires. With GATE on the
+       clock and D from a rising-edge flip-flop, dlxtp_1 switches through D to Q, while OpenSTA
+       gives the pin its GATE to Q arrival, about 50% off.
+     - high
+     - GATE from its own port, declared as a clock of the same period and opposite phase, so
+       that D settles first and GATE to Q fires; a test that the latch output switches at the
+       GATE edge in the ngspice run.
+     - Not built yet. Pending row ``study:paths``.
+     - not built yet
+   * - 22
+     - OpenSTA reports other arrivals than ngspice runs, or crashes. ``set_input_transition`` on
+       an ideal clock's port is ignored (CLK to Q 12% off), POCV arrivals are 3-sigma quantiles,
+       and switching POCV on after a timing query crashed OpenSTA 3.1.0 with exit 139.
+     - high
+     - ``set_clock_transition`` at the ramp's 20 to 80% time; gated arrivals with POCV off; path
+       sigma from a separate ``sta`` run with POCV set first; a non-zero exit or an unparsed line
+       fails.
+     - Not built yet. Pending row ``study:paths``.
+     - not built yet
+   * - 23
+     - dfbbp_1 inferred by ``dfflibmap`` brings set and clear priority glue that no written
+       library maps, and OpenSTA stops with a syntax error.
+     - medium
+     - Instantiate dfbbp_1 with SET_B and RESET_B from ports, as sdfxtp_1 is instantiated; the
+       README names both and says why.
+     - Not built yet. Pending rows ``study:paths`` and
+       ``zoma:liberty:sky130_fd_sc_hd__dfbbp_1/tt/present``.
+     - not built yet
+   * - 24
+     - The table gate never tests the VDS knee. It held VDS on its 50 mV grid except in its
+       last interval. A direct run of pfet_01v8_hvt at W 5 um, L 1.3348 um, VGS 1.1375 V,
+       VDS 0.125 V and VSB 0 gave GDS 9.3497e-07 S, which the table read 3.2% high.
+     - high
+     - Gate points off the grid in L, VGS and VDS together, with points in the first VDS
+       interval, in the knee, at VDD/2 and in the last interval; the grid gains VDS points where
+       2% is missed; pygmid's error is reported as a figure.
+     - RUN24
      - built

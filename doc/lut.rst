@@ -10,9 +10,9 @@ numbers, and ``zoma.lookup.Table`` reads and interpolates it inside ZOMA.
 One sweep deck holds up to 20 instances of the device, each behind its own 0 V
 ammeter, with the gate, drain, source and body driven by shared sources (one
 body source for each VSB). The deck loads the model library once, runs a
-two-dimensional ``.dc`` over VGS and VDS with the operating-point parameters of
-every instance saved, and runs ``.noise`` at every bias point of the same grid
-inside ``.control``. The drain currents of all instances pass one more ammeter,
+two-dimensional ``.dc`` over VGS and each run of equal VDS steps with the
+drain voltage and the operating-point parameters of every instance saved, and
+runs ``.noise`` at every bias point of the same grid inside ``.control``. The drain currents of all instances pass one more ammeter,
 whose current a 1 ohm current-controlled source turns into the noise output,
 and ngspice reports each instance's own share of that output. A device's L and
 VSB values are spread over 8 to 9 such decks, so they run on 8 workers.
@@ -35,13 +35,24 @@ Grid
    * - VGS
      - 0 to VDD in 25 mV steps
    * - VDS
-     - 0 to VDD in 50 mV steps
+     - 0 to VDD in steps of 3.125, 6.25, 12.5, 25 and 50 mV, up to 12.5 mV, 50 mV, 0.1 V,
+       0.4 V and VDD in turn: 55 points at 1.8 V and 119 at 5 V
    * - VSB
      - 0 and 0.5 V, reverse bias set relative to the grounded source (body at -0.5 V for NMOS
        and +0.5 V for PMOS)
 
 VDD is 1.8 V, and 5.0 V for nfet_g5v0d10v5. PMOS decks apply negative gate and
 drain voltages, and the archive holds magnitudes.
+
+The VDS steps are fine near VDS = 0 because every quantity bends there on the
+scale of kT/q. A probe of the five devices at VSB 0 and 0.5 V, run once from
+a script that is not committed (operating points only, at 14,500 to 32,700
+points a device between the gate's L and VGS values and VDS every 3.125 mV up
+to 0.1 V and every 12.5 mV above), read tables cut from a 3.125 mV sweep with
+several VDS grids. The 50 mV grid missed ID, GM, GDS and GMB by up to 23% and
+the capacitances by up to 190% below about 0.2 V, a uniform 25 mV grid still
+missed CGS and CGD by 3 to 6% below 0.1 V, and the grid above kept every point
+of the probe within 1.9%.
 
 Quantities
 ----------
@@ -131,10 +142,18 @@ Lagrange weights, separable over the four axes.
    * - VSB
      - linear between the two values
 
-ID, GM, GDS, GMB, STH and SFL are interpolated as logarithms where every value
-of the stencil is positive, which is the same as interpolating log ID, gm/ID and
-log(gm/gds). The capacitances are interpolated as they are, because the PMOS CGD
-of the shortest bin falls towards zero linearly in L. A request outside the
+ID, GM, GDS, GMB, STH and SFL are interpolated as logarithms, which is the same
+as interpolating log ID, gm/ID and log(gm/gds). The stencil is taken over L, VGS
+and VSB first, at each of its four VDS nodes, as logarithms where that part of
+the stencil is positive, and then over VDS, as logarithms where all four node
+values are positive. A node where a value is zero or negative is read on the
+values themselves, and so is the VDS step when a node value is. ID, GM and SFL
+are zero at VDS = 0, and a reader that fell back to the raw values on every axis
+there missed SFL of nfet_01v8 in weak inversion by 5.5% in the first VDS
+interval (``zoma lut --sample`` during this change), because the exponential
+VGS dependence was then interpolated as it is. The capacitances are interpolated
+as they are, because the PMOS CGD of the shortest bin falls towards zero linearly
+in L. A request outside the
 table, in no bin, or between a bin's last point and the next bin fails, and so
 does a stencil that meets a value that is not written. ``linear=True`` gives
 plain multilinear interpolation, which is what pygmid does.
@@ -142,8 +161,8 @@ plain multilinear interpolation, which is what pygmid does.
 Accuracy gate
 -------------
 
-A direct deck runs the device at a fixed list of points off the grid in VGS and
-L together and compares every quantity with the table. The gate is 2% of the
+A direct deck runs the device at a fixed list of points off the grid in L, VGS
+and VDS together and compares every quantity with the table. The gate is 2% of the
 direct value. A miss fails ``zoma lut`` and CI, and the gate never stands in
 ``signoff/pending``.
 
@@ -159,7 +178,10 @@ direct value. A miss fails ``zoma lut`` and CI, and the gate never stands in
      - four values between grid points: about 0.1 V under the threshold, near it, 0.4 V above
        it, and in the last interval (for nfet_01v8 0.4375, 0.6125, 1.0125 and 1.7875 V)
    * - VDS
-     - 0.1 V, VDD/2 and VDD on the grid, and VDD - 25 mV in the last interval
+     - the middle of the first interval (1.5625 mV), of the interval holding VDD/2 and of the
+       last interval, and in the knee the middle of the intervals holding 0.5, 1 and 1.5 times
+       VGS - VT, or times 0.1 V where VGS - VT is less, for each gate VGS; VT is the device's
+       peak-gm VT at 5/5 um and VSB 0 from ``reports/vt_table.csv``
    * - VSB
      - 0 and 0.5 V
 

@@ -96,8 +96,8 @@ All three work on the sweep at VDS = 50 mV (``zoma/vt.py``).
    * - intrinsic linear
      - from the constant-current VT, fit Rt = VDS/ID against 1/VGT (VGT = VGS - VT - VDS'/2,
        window 0.2 to 1.0 V of VGT); the intercept is Ri and the slope Le/(We mu0 Cox); correct
-       the drain to VDS' = VDS - Ri ID and solve VT again; stop when VT moves by less than
-       0.1 mV, at most 50 passes
+       the drain to VDS' = VDS - Ri ID and solve VT again; repeat until a pass moves VT by
+       less than 0.1 mV, at most 50 passes (below)
 
 The upper end of the window keeps the fit out of the region where mobility
 falls off: run to the top of the 5 V sweep, nfet_g5v0d10v5 (W 5, L 0.5 um) did
@@ -106,6 +106,25 @@ L/W, so it is not a contact resistance: in the run of ``reports/vt_table.csv`` i
 reads up to 7.7 kohm (nfet_01v8 at 0.42/4 um), and it turns negative for
 pfet_01v8 at 0.42/2 and 0.42/4 um (down to -9.5 kohm), where Rt against 1/VGT bends
 the other way.
+
+One pass of the intrinsic loop takes a VT to a new one, g(VT). A pass makes the
+fit three times, each with VGT from the Ri of the fit before, so that it depends
+on VT alone and not on the Ri it starts from. The next VT is the zero of the
+secant through the residuals g(VT) - VT of the last two passes, not g(VT)
+itself: at 0.5 V of reverse bias a pass covers only about a tenth of the
+distance to the fixed point, and plain repetition left 17 nfet_01v8 samples of
+the kit Monte Carlo still moving 0.1 to 0.2 mV a pass after 50 passes. The step
+after the first pass is the plain step to g(VT), and so is any step where the
+secant is so flat that its step would be 100 plain steps or more, or where its VT
+would leave fewer than five points in the window. A point that enters or leaves
+the window can shift the residual by more than 0.1 mV, so a pass that moves VT
+by less is confirmed by a plain pass from the VT it reached, and that VT is
+returned. A sweep not confirmed within 50 passes is an error, "intrinsic VT did
+not converge in 50 passes". The 17 samples are in
+``tests/cases/intrinsic_unconverged/``, written by
+``tests/cases/intrinsic_unconverged.py`` from the study's seeds; the unit tests
+check that each converges within 8 passes to a VT that one more pass moves by
+less than 0.1 mV.
 
 mu0 Cox comes from the largest square device at each body bias, and dL and dW
 from a least-squares fit of Le/We = (L - dL)/(W - dW) over every geometry and
@@ -141,6 +160,8 @@ against about 100 mV in the paper; this is reported and never gated.
      - ``make test``
 
 The planted fault ``ri_dropped`` (``tests/faults/ri_dropped.patch``) fits Rt
-through the origin. The loop then has no stable VT: on the synthetic device it
-climbs from 0.458 V until the fit window empties at 1.535 V, and the synthetic
-test fails with "intrinsic VT not found".
+through the origin. The loop then has no fixed point: on the synthetic device
+the residual rises with VT, so plain repetition climbs from 0.458 V until the
+fit window empties at 1.535 V, and the secant step settles near 0.415 V, where
+the residual jumps from about -1.0 to +1.3 mV as a point crosses the window edge.
+The synthetic test fails with "intrinsic VT not found" after 50 passes.

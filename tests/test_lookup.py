@@ -110,7 +110,11 @@ def test_negative_quantity_takes_raw_path(table):
     assert relative(table("CGD", *points), FUNCTIONS["CGD"](*points)) < 1e-10
 
 
-def test_one_negative_value_switches_its_stencils_to_raw():
+def lagrange(nodes, values, at):
+    return float(np.polyval(np.polyfit(nodes, values, len(nodes) - 1), at))
+
+
+def test_one_negative_value_switches_its_vds_node_to_raw():
     data = arrays()
     data["GMB"][0, 0, 0, 0] = -1.0
     table = Table({**data, **INFO, "NFING": 1})
@@ -119,10 +123,37 @@ def test_one_negative_value_switches_its_stencils_to_raw():
     shift = data["GMB"].max() + 1
     negative = Table({**dict(data, GMB=data["GMB"] - shift), **INFO, "NFING": 1})
 
+    # the node that holds the negative value is read raw, the other three in logarithms
     near, far = (0.16, 0.1, 0.1, 0.25), (0.16, 1.2, 0.1, 0.25)
+    node = table("GMB", 0.16, 0.1, VDS[0], 0.25)
+    assert node == pytest.approx(negative("GMB", 0.16, 0.1, VDS[0], 0.25) + shift, rel=1e-10)
+    for vds in VDS[1:4]:
+        assert relative(table("GMB", 0.16, 0.1, vds, 0.25), FUNCTIONS["GMB"](0.16, 0.1, vds, 0.25)) < 1e-10
+
+    # the raw node comes out negative, so the step across VDS is on the values themselves
+    values = [table("GMB", 0.16, 0.1, vds, 0.25) for vds in VDS[:4]]
+    assert values[0] < 0 < min(values[1:])
+    want = lagrange(VDS[:4], values, 0.1)
     got = table("GMB", *np.transpose([near, far]))
-    assert got[0] == pytest.approx(negative("GMB", *near) + shift, rel=1e-10)
+    assert got[0] == pytest.approx(want, rel=1e-10)
     assert relative(got[1], FUNCTIONS["GMB"](*far)) < 1e-10
+
+
+def test_zero_vds_slice_keeps_logarithms_in_the_other_axes():
+    # a current that is 0 at VDS = 0 and exponential in VGS, as in weak inversion
+    drains = np.array([0.0, 0.003125, 0.00625, 0.009375, 0.0125, 0.01875, 0.025])
+
+    def current(L, VGS, VDS, VSB):
+        return FUNCTIONS["ID"](L, VGS, 0.5, VSB) * (1 - np.exp(-VDS / 0.026))
+
+    table = Table({**arrays(dict(FUNCTIONS, ID=current), VDS=drains), **INFO, "NFING": 1})
+    points = np.array([(0.16, 0.1, 0.0015625, 0.1), (0.4, 0.33, 0.0046875, 0.4), (1.1, 1.75, 0.0015625, 0.05)]).T
+    want = current(*points)
+    assert relative(table("ID", *points), want) < 3e-4
+
+    # read raw on every axis, as a stencil through a zero used to be, the same points miss by far more
+    raw = Table({**arrays(dict(FUNCTIONS, ID=lambda *x: current(*x) - 1.0), VDS=drains), **INFO, "NFING": 1})
+    assert relative(raw("ID", *points) + 1.0, want) > 30 * relative(table("ID", *points), want)
 
 
 def test_stencil_takes_two_nodes_each_side():
@@ -277,3 +308,14 @@ def test_capacitance_read_raw_near_zero(tmp_path):
 
     # the same numbers read as a current go through the logarithm and bend
     assert abs(table("ID", 0.150571, 0.5, 0.9, 0.0) / expected - 1) > 1e-3
+
+
+def test_capacitance_read_raw_even_where_positive():
+    # every CGS value is positive, yet no axis, VDS included, is read in logarithms
+    data = arrays(dict(FUNCTIONS, CGS=exponential(5)))
+    table = Table({**data, **INFO, "NFING": 1})
+    shift = data["CGS"].max() + 1
+    negative = Table({**dict(data, CGS=data["CGS"] - shift), **INFO, "NFING": 1})
+    points = np.array(INSIDE + LAST_INTERVALS).T
+    assert np.all(data["CGS"] > 0)
+    assert np.allclose(table("CGS", *points), negative("CGS", *points) + shift, rtol=1e-10)

@@ -15,7 +15,7 @@ EDGES = [0.15, 0.18, 0.25, 0.5, 1.0, 2.0, 4.0, 8.0, 20.2]
 def small_grid(device=NFET, sample=False):
     lengths, bins = lut.length_grid(EDGES)
     return lut.Grid(device, lengths, bins, lut.voltage_axis(device.vdd, lut.VGS_STEP),
-                    lut.voltage_axis(device.vdd, lut.VDS_STEP), lut.VSB, sample)
+                    lut.drain_axis(device.vdd), lut.VSB, sample)
 
 
 # grids
@@ -41,6 +41,29 @@ def test_voltage_axes():
         lut.voltage_axis(1.81, 0.025)
 
 
+def test_drain_axis_steps():
+    vds = lut.drain_axis(1.8)
+    assert len(vds) == 55 and vds[0] == 0 and vds[-1] == 1.8
+    assert np.allclose(np.diff(vds)[[0, 3, 4, 9, 10, 13, 14, 25, 26, -1]],
+                       [0.003125] * 2 + [0.00625] * 2 + [0.0125] * 2 + [0.025] * 2 + [0.05] * 2)
+    assert np.all(np.diff(vds) > 0)
+    assert vds.tolist().count(0.4) == 1 and 0.125 in vds.tolist()
+    assert len(lut.drain_axis(5.0)) == 119
+
+    # runs after the first start one step in, so no VDS is swept twice
+    runs = lut.drain_segments(1.8)
+    assert runs[0] == (0.0, 0.0125, 0.003125) and runs[1] == (0.01875, 0.05, 0.00625) and runs[-1][1] == 1.8
+
+
+@pytest.mark.parametrize("segments, message", [
+    (((0.0125, 0.003125), (0.05, 0.007), (None, 0.05)), "whole number"),
+    (((0.0125, 0.003125), (0.0625, 0.025)), "short of"),
+])
+def test_drain_axis_refuses_bad_steps(segments, message):
+    with pytest.raises(lut.LutError, match=message):
+        lut.drain_axis(1.8, segments)
+
+
 def test_device_grid_is_legal(kit):
     grid = lut.device_grid(kit, NFET)
     assert len(grid.lengths) == 80
@@ -54,7 +77,7 @@ def test_device_grid_is_legal(kit):
 
 def test_device_grid_high_voltage(kit):
     grid = lut.device_grid(kit, lut.DEVICES["sky130_fd_pr__nfet_g5v0d10v5"])
-    assert grid.lengths[0] == 0.5 and grid.vgs[-1] == 5.0 and len(grid.vds) == 101
+    assert grid.lengths[0] == 0.5 and grid.vgs[-1] == 5.0 and len(grid.vds) == 119
 
 
 # noise split
@@ -166,12 +189,13 @@ def fake_sweep(grid, instances):
 def sweep_tables(grid, count):
     nvgs, nvds = len(grid.vgs), len(grid.vds)
     frequency = lut.noise_frequencies()
-    dc = np.zeros((nvds * nvgs, 1 + count * len(lut.OP_PARAMETERS)))
+    dc = np.zeros((nvds * nvgs, 2 + count * len(lut.OP_PARAMETERS)))
     dc[:, 0] = np.tile(grid.device.polarity * grid.vgs, nvds)
+    dc[:, 1] = np.repeat(grid.device.polarity * grid.vds, nvgs)
     for k in range(count):
         for p in range(len(lut.OP_PARAMETERS)):
             # value tells instance, parameter, VGS and VDS apart
-            column = 1 + k * len(lut.OP_PARAMETERS) + p
+            column = 2 + k * len(lut.OP_PARAMETERS) + p
             dc[:, column] = (k + 1) * 1000 + p + np.repeat(np.arange(nvds), nvgs) * 1e-3 + np.tile(
                 np.arange(nvgs), nvds) * 1e-6
     noise = np.zeros((nvds * nvgs * frequency.size, 1 + 2 * count))
@@ -196,7 +220,7 @@ def test_read_sweep_orders_axes():
     assert noise.sfl[0, 4, 4] == pytest.approx(1e-16)
 
 
-@pytest.mark.parametrize("broken", ["columns", "rows", "gate", "frequency"])
+@pytest.mark.parametrize("broken", ["columns", "rows", "gate", "drain", "frequency"])
 def test_read_sweep_refuses_garbled_output(broken):
     grid = small_grid()
     sweep = fake_sweep(grid, [(0.15, 0)])
@@ -207,6 +231,8 @@ def test_read_sweep_refuses_garbled_output(broken):
         tables["noise.txt"] = tables["noise.txt"][:-12]
     elif broken == "gate":
         tables["dc.txt"][3, 0] += 0.01
+    elif broken == "drain":
+        tables["dc.txt"][-1, 1] -= 0.05
     else:
         tables["noise.txt"][5, 0] *= 2
     with pytest.raises(sim.SimError):
@@ -229,7 +255,11 @@ def test_deck_biases_relative_to_source(kit):
         text = lut.sweep_decks(kit, grid)[0].deck.text
         assert re.search(rf"^vb1 b1 0 {-sign * 0.5:g}$", text, re.M)
         assert re.search(r"^vb0 b0 0 0$", text, re.M)
-        assert re.search(rf"^dc vg 0 {sign * 1.8:g} {sign * 0.025:g} vd 0 {sign * 1.8:g} {sign * 0.05:g}$", text, re.M)
+        sweeps = re.findall(r"^dc vg 0 (\S+) (\S+) vd (\S+) (\S+) (\S+)$", text, re.M)
+        assert sweeps[0] == (f"{sign * 1.8:g}", f"{sign * 0.025:g}", "0", f"{sign * 0.0125:g}", f"{sign * 0.003125:g}")
+        assert sweeps[-1][2:] == (f"{sign * 0.45:g}", f"{sign * 1.8:g}", f"{sign * 0.05:g}")
+        assert len(sweeps) == len(lut.VDS_SEGMENTS)
+        assert re.findall(r"^while jd < (\d+)$", text, re.M) == ["5", "6", "4", "12", "28"]
         assert f"x0 d0 g s b0 {device.name} w=5 l=0.150000" in text
 
 
@@ -247,14 +277,64 @@ def test_gate_points_lie_off_the_grid():
     lengths = lut.gate_lengths(grid)
     assert not np.isin(lengths, grid.lengths).any()
     assert lengths[0] < grid.lengths[1] and grid.lengths[-2] < lengths[-1] < grid.lengths[-1]
-    for vgs, vds in lut.gate_biases(grid):
+    biases = lut.gate_biases(grid)
+    for vgs, vds, _ in biases:
         assert abs(vgs / lut.VGS_STEP - round(vgs / lut.VGS_STEP)) > 0.1
-    assert (1.7875, 1.775) in lut.gate_biases(grid)
+        assert np.min(np.abs(grid.vds - vds)) > 1e-3
+    assert (1.7875, 1.775, "last") in biases and (0.4375, 0.0015625, "first") in biases
+    assert {vgs for vgs, _, _ in biases} == set(lut.GATE_VGS[NFET.name])
+    for vgs in lut.GATE_VGS[NFET.name]:
+        assert {span for gate, _, span in biases if gate == vgs} == {"first", "knee", "middle", "last"}
 
     sample = lut.Grid(NFET, np.concatenate([grid.lengths[:4], grid.lengths[-4:]]), grid.bins[[0, -1]],
                       grid.vgs, grid.vds, (0.0,), sample=True)
     picked = lut.gate_lengths(sample)
     assert len(picked) == 4 and picked[2] < grid.lengths[3] and picked[3] > grid.lengths[-2]
+
+
+@pytest.mark.parametrize("vgs, knee", [
+    # nfet_01v8 VT 0.555 V: 0.4575 V of overdrive, and 0.1 V where the overdrive is less
+    (1.0125, (0.2375, 0.475, 0.675)),
+    (0.6125, (0.05625, 0.1125, 0.1625)),
+    (0.4375, (0.05625, 0.1125, 0.1625)),
+])
+def test_gate_knee_follows_the_overdrive(vgs, knee, monkeypatch):
+    monkeypatch.setitem(lut.GATE_VGS, NFET.name, (vgs,))
+    assert tuple(vds for _, vds, span in lut.gate_biases(small_grid()) if span == "knee") == knee
+
+
+def test_gate_knee_stays_inside_the_axis(monkeypatch):
+    # 1.5 times 1.2325 V lies past VDD, so that knee point is dropped, not moved to the last interval
+    monkeypatch.setitem(lut.GATE_VGS, NFET.name, (1.7875,))
+    spans = [(vds, span) for _, vds, span in lut.gate_biases(small_grid())]
+    assert spans == [(0.0015625, "first"), (0.625, "knee"), (0.925, "middle"), (1.225, "knee"), (1.775, "last")]
+
+
+def test_gate_deck_holds_the_knee_cases(kit):
+    device = lut.DEVICES["sky130_fd_pr__pfet_01v8_hvt"]
+    grid = lut.device_grid(kit, device)
+    sweep, biases, pairs = lut.gate_deck(kit, grid)
+    cases = [(sweep.instances[k][0], biases[p].vgs, biases[p].vds, grid.vsb[sweep.instances[k][1]])
+             for k, p in pairs if biases[p].span == "case"]
+    assert cases == list(lut.KNEE_CASES[device.name])
+    assert sum(1 for _, p in pairs if biases[p].span != "case") == (len(sweep.instances) - 2) * (len(biases) - 2)
+
+    # the sample grid has no L points around 1.33 um, so it leaves the cases out
+    sample = lut.device_grid(kit, device, sample=True, vsb=(0.0,))
+    assert lut.knee_cases(sample) == []
+
+
+def test_knee_case_reproduces(kit, tmp_path):
+    import tomllib
+    from cases.lut_knee_case import DEVICE, QUANTITIES, direct
+
+    case = tomllib.loads((Path(__file__).parent / "cases" / "lut_knee_pfet_01v8_hvt.toml").read_text())
+    assert case["device"] == DEVICE
+    points = case["point"]
+    assert [(p["length_um"], p["vgs_v"], p["vds_v"], p["vsb_v"]) for p in points] == list(lut.KNEE_CASES[DEVICE])
+    for got, want in zip(direct(kit, tmp_path), points):
+        for name in QUANTITIES:
+            assert got[name] == pytest.approx(want[name], rel=1e-6), name
 
 
 # gate and checks
@@ -321,7 +401,8 @@ def test_gate_against_a_known_table(tmp_path):
     table, _ = synthetic_table(tmp_path, grid)
     lengths = lut.gate_lengths(grid)[:2]
     instances = [(float(length), 0) for length in lengths]
-    biases = [(0.6125, 0.9), (1.0125, 1.775)]
+    biases = [lut.Bias(0.6125, 0.9, "middle"), lut.Bias(1.0125, 1.775, "last")]
+    pairs = [(k, p) for k in range(len(instances)) for p in range(len(biases))]
     sweep = lut.SweepDeck(sim.Deck("fake", "", (), ("op.txt", "noise.txt")), instances)
 
     # op rows carry id (and gm) from the generating function; every other parameter is set so that
@@ -329,7 +410,7 @@ def test_gate_against_a_known_table(tmp_path):
     op = np.zeros((len(biases), 1 + len(instances) * len(lut.OP_PARAMETERS)))
     frequency = lut.noise_frequencies()
     noise = np.zeros((len(biases) * frequency.size, 1 + 2 * len(instances)))
-    for p, (vgs, vds) in enumerate(biases):
+    for p, (vgs, vds, _) in enumerate(biases):
         noise[p * frequency.size:(p + 1) * frequency.size, 0] = frequency
         for k, length in enumerate(lengths):
             current = 1e-4 * np.exp(-np.log(length) + 2 * vgs - 0.2 * vgs ** 2 + 0.3 * vds)
@@ -341,14 +422,14 @@ def test_gate_against_a_known_table(tmp_path):
             noise[p * frequency.size:(p + 1) * frequency.size, 2 + 2 * k] = flicker
     result = sim.Result("fake", {}, {"op.txt": op, "noise.txt": noise}, Path("."), True)
 
-    points = lut.gate(grid, table, sweep, biases, result)
+    points = lut.gate(grid, table, sweep, biases, result, pairs)
     assert len(points) == len(instances) * len(biases) * len(lut.QUANTITIES)
     assert max(point.error for point in points) < 1e-3
     assert lut.gate_misses(points) == []
 
     # a direct current 2.1% away is a miss
     op[0, 1] *= 1.021
-    points = lut.gate(grid, table, sweep, biases, result)
+    points = lut.gate(grid, table, sweep, biases, result, pairs)
     misses = lut.gate_misses(points)
     assert [(miss.quantity, miss.length, miss.vgs) for miss in misses] == [("ID", lengths[0], 0.6125)]
 
@@ -368,7 +449,7 @@ def test_gate_floor_edges(tmp_path):
         noise[:, 0] = frequency
         noise[:, 1] = current
         result = sim.Result("fake", {}, {"op.txt": op, "noise.txt": noise}, Path("."), True)
-        points = lut.gate(grid, table, sweep, [(0.6125, 0.9)], result)
+        points = lut.gate(grid, table, sweep, [lut.Bias(0.6125, 0.9, "middle")], result, [(0, 0)])
         notes.append({point.in_domain for point in points if point.quantity == "ID"})
     assert notes == [{True}, {False}]
 
@@ -432,3 +513,25 @@ def test_pygmid_peer_reads_the_table(tmp_path):
                                                      (1, lut.PEER_TOLERANCE * 1.01, False), (0, 0.0, False)])
 def test_pygmid_peer_limits(compared, worst, passed):
     assert lut.Peer(Path("x.pkl"), compared, worst).passed is passed
+
+
+def test_pygmid_error_against_hand_values(tmp_path):
+    # a table linear in every axis, which pygmid's multilinear reading returns exactly
+    grid = small_grid()
+    length, vgs, vds, vsb = np.meshgrid(grid.lengths, grid.vgs, grid.vds, grid.vsb, indexing="ij")
+    value = 1e-6 * (1 + 0.1 * length + 2 * vgs + 0.5 * vds + 0.3 * vsb)
+    axes = {"L": grid.lengths, "W": 5.0, "VGS": grid.vgs, "VDS": grid.vds, "VSB": np.array(grid.vsb),
+            "LBINS": grid.bins}
+    path = tmp_path / "linear.npz"
+    lookup.write_table(path, {**axes, **{name: value for name in lut.QUANTITIES}},
+                       {"INFO": "linear", "CORNER": "tt", "TEMP": 25.0})
+    exported = lookup.export_pygmid(lookup.Table.load(path), tmp_path / "linear.pkl")
+
+    exact = 1e-6 * (1 + 0.1 * 0.3 + 2 * 0.6125 + 0.5 * 0.1125 + 0.3 * 0.5)
+    points = [gate_point(0.0), gate_point(0.0), gate_point(0.0, note="outside: ID under the floor")]
+    for point, direct in zip(points, (exact, exact / 1.25, exact)):
+        point.length, point.vgs, point.vds, point.vsb, point.direct = 0.3, 0.6125, 0.1125, 0.5, direct
+    lut.pygmid_errors(exported, points)
+    assert points[0].pygmid == pytest.approx(0.0, abs=1e-12)
+    assert points[1].pygmid == pytest.approx(0.25, rel=1e-9)
+    assert math.isnan(points[2].pygmid)

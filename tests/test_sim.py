@@ -1,9 +1,13 @@
 import math
+import time
+from collections import Counter
+from pathlib import Path
 
 import pytest
 from jinja2 import UndefinedError
 
-from zoma.sim import Deck, SimError, ngspice_version, render_text, run, run_all
+from zoma import sim
+from zoma.sim import Deck, Progress, Result, SimError, ngspice_version, render_text, run, run_all
 
 RC = """\
 * rc step response
@@ -177,3 +181,51 @@ def test_run_folder_sets_one_thread(tmp_path):
     lines = (result.run_dir / ".spiceinit").read_text().splitlines()
     assert "set num_threads=1" in lines
     assert "set ngbehavior=hsa" in lines
+
+
+# progress
+
+def counted(total, lines, simulated=lambda index: True):
+    progress = Progress("lut", total, lines)
+    return [line for line in (progress.count(simulated(index)) for index in range(total)) if line]
+
+
+@pytest.mark.parametrize("lines", [sim.FIRST_LINES, sim.LATER_LINES])
+@pytest.mark.parametrize("total", [1, 3, 40, 1000])
+def test_progress_stays_within_budget(total, lines):
+    printed = counted(total, lines)
+    assert 1 <= len(printed) <= lines
+    assert printed[-1].startswith(f"zoma lut: {total} of {total} decks, {total} simulated, 0 cached, ")
+    assert printed[-1].endswith(" s")
+
+
+def test_progress_splits_simulated_and_cached():
+    printed = counted(10, sim.FIRST_LINES, simulated=lambda index: index % 3 != 0)
+    assert len(printed) == 10
+    assert printed[4].startswith("zoma lut: 5 of 10 decks, 3 simulated, 2 cached, ")
+    assert printed[-1].startswith("zoma lut: 10 of 10 decks, 6 simulated, 4 cached, ")
+
+
+def test_run_all_reports_in_order(tmp_path, monkeypatch, capsys):
+    def fake(index, deck, build):
+        # later decks finish first
+        time.sleep(0.002 * (40 - index))
+        return index, Result(deck.name, {"index": float(index)}, {}, Path(build), simulated=index % 3 != 0)
+
+    monkeypatch.setattr(sim, "_run_numbered", fake)
+    monkeypatch.setattr(sim, "_batches", Counter())
+    decks = [Deck(f"fake{index}", "* fake\n") for index in range(40)]
+
+    results = run_all(decks, jobs=4, build=tmp_path, label="lut")
+    assert [result.name for result in results] == [deck.name for deck in decks]
+    first = capsys.readouterr().err.splitlines()
+    assert 1 <= len(first) <= sim.FIRST_LINES
+    assert first[-1].startswith("zoma lut: 40 of 40 decks, 26 simulated, 14 cached, ")
+
+    run_all(decks, jobs=4, build=tmp_path, label="lut")
+    later = capsys.readouterr().err.splitlines()
+    assert 1 <= len(later) <= sim.LATER_LINES
+    assert later[-1].startswith("zoma lut: 40 of 40 decks, ")
+
+    run_all(decks, jobs=4, build=tmp_path)
+    assert capsys.readouterr().err == ""

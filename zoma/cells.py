@@ -5,6 +5,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from zoma.errors import ZomaError
+
 DEFAULT_CELLS = Path(__file__).with_name("cells.toml")
 
 POWER_TYPES = ("primary_power", "nwell")
@@ -29,7 +31,7 @@ _NAME = re.compile(r"[A-Za-z_]\w*")
 _TOKEN = re.compile(r"[A-Za-z_]\w*|\d+|\S")
 
 
-class CellError(ValueError):
+class CellError(ZomaError, ValueError):
     pass
 
 

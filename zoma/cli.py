@@ -9,6 +9,7 @@ from pathlib import Path
 from zoma import cells as celldefs
 from zoma import kit as kitmod
 from zoma import liberty, lut, mcrun, mismatch, nested, nldm, report, sweeps, vtable
+from zoma.errors import ZomaError
 
 DEFAULT_CELL = "sky130_fd_sc_hd__dfrtp_2"
 DEFAULT_DEVICE = "sky130_fd_pr__nfet_01v8"
@@ -22,7 +23,7 @@ def _cells(args) -> int:
     names = args.cell or [DEFAULT_CELL]
     for name in names:
         if name not in descriptions:
-            raise SystemExit(f"zoma: no description of {name} in cells.toml")
+            raise celldefs.CellError(f"no description of {name} in cells.toml")
     for name in names:
         start = time.monotonic()
         netlist = build / "netlists" / f"{name}.spice"
@@ -307,7 +308,11 @@ def main(argv: list[str] | None = None) -> int:
     _common(study, _study)
 
     args = parser.parse_args(argv)
-    return args.run(args)
+    try:
+        return args.run(args)
+    except ZomaError as err:
+        print(f"zoma: {err}", file=sys.stderr)
+        return 1
 
 
 if __name__ == "__main__":

@@ -7,6 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
+from zoma.errors import ZomaError
+
 AXES = ("L", "VGS", "VDS", "VSB")
 QUANTITIES = ("ID", "GM", "GDS", "GMB", "CGG", "CGS", "CGD", "STH", "SFL")
 
@@ -28,7 +30,7 @@ GOOD, SIGNED, MISSING = 0, 1, 2
 CHUNK = 20000
 
 
-class TableError(ValueError):
+class TableError(ZomaError, ValueError):
     pass
 
 
@@ -218,14 +220,25 @@ class Table:
 
         if linear:
             return np.einsum("kn,kn->n", weights, np.take(finite, index))
-        # log where all positive
-        good = worst == GOOD
-        if good.all():
-            return np.exp(np.einsum("kn,kn->n", weights, np.take(logs, index)))
-        result = np.einsum("kn,kn->n", weights, np.take(finite, index))
-        if good.any():
-            result[good] = np.exp(np.einsum("kn,kn->n", weights[:, good], np.take(logs, index[:, good])))
-        return result
+
+        # logarithms over L, VGS and VSB at each VDS node where that part of the stencil is positive,
+        # then over VDS where every node was read so; ID, GM and SFL are zero at VDS = 0, and a
+        # stencil that falls back to raw values on every axis there misses SFL in weak inversion by 5%
+        sizes = [axis_index.shape[0] for axis_index, _ in stencils]
+        nodes = np.take(flags, index).reshape(*sizes, count)
+        (_, length_weights), (_, gate_weights), (_, drain_weights), (_, body_weights) = stencils
+        other = (length_weights[:, None, None, None, :] * gate_weights[None, :, None, None, :]
+                 * body_weights[None, None, None, :, :])
+        positive = np.all((nodes == GOOD) | (other == 0), axis=(0, 1, 3))
+        at_node = np.where(
+            positive,
+            np.exp(np.sum(other * np.take(logs, index).reshape(nodes.shape), axis=(0, 1, 3))),
+            np.sum(other * np.take(finite, index).reshape(nodes.shape), axis=(0, 1, 3)))
+
+        every = np.all(positive | (drain_weights == 0), axis=0)
+        logged = np.log(np.where(positive, at_node, 1.0))
+        return np.where(every, np.exp(np.sum(drain_weights * logged, axis=0)),
+                        np.sum(drain_weights * at_node, axis=0))
 
     def _check_range(self, name, values):
         grid = self._data[name]

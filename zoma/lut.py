@@ -3,12 +3,14 @@ from __future__ import annotations
 import math
 import subprocess
 from dataclasses import dataclass, field
+from typing import NamedTuple
 from pathlib import Path
 
 import numpy as np
 
 from zoma import kit as kitmod
 from zoma import lookup, sim, sweeps
+from zoma.errors import ZomaError
 from zoma.sweeps import Device
 
 
@@ -20,7 +22,11 @@ TEMPERATURE = 25.0
 WIDTH = 5.0
 VSB = (0.0, 0.5)
 VGS_STEP = 0.025
-VDS_STEP = 0.05
+
+# VDS steps of 3.125, 6.25, 12.5, 25 and 50 mV up to 12.5 mV, 50 mV, 0.1 V, 0.4 V and VDD: below a
+# few kT/q every quantity bends on the scale of kT/q, and a uniform 50 mV grid missed ID, GDS and
+# the capacitances by 10 to 190% there, while 25 mV steps still missed CGS and CGD by 3 to 5%
+VDS_SEGMENTS = ((0.0125, 0.003125), (0.05, 0.00625), (0.1, 0.0125), (0.4, 0.025), (None, 0.05))
 
 # L grid inside each bin: steps of a 24-step geometric ladder, dense at the lower edge where
 # the short-channel terms move fastest; the top point sits just under the exclusive upper edge, by a
@@ -42,7 +48,7 @@ QUANTITIES = lookup.QUANTITIES
 BOLTZMANN = 1.380649e-23
 
 
-class LutError(RuntimeError):
+class LutError(ZomaError, RuntimeError):
     pass
 
 
@@ -70,6 +76,30 @@ def voltage_axis(vdd: float, step: float) -> np.ndarray:
     return np.round(np.arange(count) * step, 9)
 
 
+def drain_segments(vdd: float, segments=VDS_SEGMENTS) -> list[tuple[float, float, float]]:
+    """(first, last, step) of each uniform run of the VDS axis; runs after the first start one step in"""
+    runs = []
+    start = 0.0
+    for stop, step in segments:
+        stop = vdd if stop is None or stop > vdd else stop
+        count = int(round((stop - start) / step))
+        if count < 1 or not math.isclose(start + count * step, stop, rel_tol=1e-9, abs_tol=1e-12):
+            raise LutError(f"{start:g} to {stop:g} V is not a whole number of {step:g} V steps")
+        first = start if not runs else start + step
+        runs.append((round(first, 9), round(stop, 9), step))
+        start = stop
+        if stop >= vdd:
+            return runs
+    raise LutError(f"the VDS steps end at {start:g} V, short of {vdd:g} V")
+
+
+def drain_axis(vdd: float, segments=VDS_SEGMENTS) -> np.ndarray:
+    values = []
+    for first, last, step in drain_segments(vdd, segments):
+        values += list(first + step * np.arange(int(round((last - first) / step)) + 1))
+    return np.round(np.array(values), 9)
+
+
 @dataclass
 class Grid:
     device: Device
@@ -94,8 +124,8 @@ def device_grid(kit: kitmod.Kit, device: Device, sample: bool = False, vsb: tupl
         keep = np.concatenate([lengths[:4], in_last[-4:]])
         lengths = np.unique(keep)
         lbins = np.array([b for b in lbins if np.any((lengths >= b[0]) & (lengths < b[1]))])
-    return Grid(device, lengths, lbins, voltage_axis(device.vdd, VGS_STEP),
-                voltage_axis(device.vdd, VDS_STEP), tuple(vsb), sample)
+    return Grid(device, lengths, lbins, voltage_axis(device.vdd, VGS_STEP), drain_axis(device.vdd),
+                tuple(vsb), sample)
 
 
 # decks
@@ -140,13 +170,14 @@ def sweep_decks(kit: kitmod.Kit, grid: Grid) -> list[SweepDeck]:
     reads = tuple(kitmod.section_files(kit.model_library, SECTION))
     sign = device.polarity
     decks = []
+    segments = [{"first": f"{sign * first + 0.0:.9g}", "last": f"{sign * last:.9g}", "step": f"{sign * step:.9g}",
+                 "count": int(round((last - first) / step)) + 1}
+                for first, last, step in drain_segments(device.vdd)]
     for start in range(0, len(instances), INSTANCES_PER_DECK):
         chunk = instances[start:start + INSTANCES_PER_DECK]
         text = _render(
-            kit, device, chunk, grid.vsb, points=None,
-            vgs_count=len(grid.vgs), vds_count=len(grid.vds),
-            vgs_step=f"{sign * VGS_STEP:g}", vds_step=f"{sign * VDS_STEP:g}",
-            vgs_stop=f"{sign * grid.vgs[-1]:g}", vds_stop=f"{sign * grid.vds[-1]:g}",
+            kit, device, chunk, grid.vsb, points=None, segments=segments,
+            vgs_count=len(grid.vgs), vgs_step=f"{sign * VGS_STEP:g}", vgs_stop=f"{sign * grid.vgs[-1]:g}",
         )
         name = f"lut{'_sample' if grid.sample else ''}_{device.short}_{start // INSTANCES_PER_DECK}"
         decks.append(SweepDeck(sim.Deck(name, text, reads, ("noise.txt", "dc.txt")), chunk))
@@ -156,7 +187,7 @@ def sweep_decks(kit: kitmod.Kit, grid: Grid) -> list[SweepDeck]:
 def point_deck(kit: kitmod.Kit, device: Device, instances: list[tuple[float, int]], vsb: tuple[float, ...],
                biases: list[tuple[float, float]], name: str) -> SweepDeck:
     sign = device.polarity
-    points = [{"vg": f"{sign * vgs:.6g}", "vd": f"{sign * vds:.6g}"} for vgs, vds in biases]
+    points = [{"vg": f"{sign * vgs:.9g}", "vd": f"{sign * vds:.9g}"} for vgs, vds, *_ in biases]
     text = _render(kit, device, instances, vsb, points=points)
     reads = tuple(kitmod.section_files(kit.model_library, SECTION))
     return SweepDeck(sim.Deck(name, text, reads, ("op.txt", "noise.txt")), instances)
@@ -243,13 +274,17 @@ def read_sweep(grid: Grid, sweep: SweepDeck, result: sim.Result) -> tuple[dict[s
     nvgs, nvds = len(grid.vgs), len(grid.vds)
     sign = grid.device.polarity
 
-    dc = _columns(result.tables["dc.txt"], 1 + count * len(OP_PARAMETERS), "dc.txt", result.run_dir)
+    # gate voltage, drain voltage, then the operating point of every instance
+    dc = _columns(result.tables["dc.txt"], 2 + count * len(OP_PARAMETERS), "dc.txt", result.run_dir)
     if dc.shape[0] != nvgs * nvds:
         raise sim.SimError(f"dc.txt has {dc.shape[0]} rows, expected {nvgs * nvds}", result.run_dir)
     swept = dc[:, 0].reshape(nvds, nvgs)
     if not np.allclose(swept, sign * grid.vgs[None, :], atol=1e-6):
         raise sim.SimError("dc.txt gate voltages are not the VGS axis", result.run_dir)
-    params = dc[:, 1:].reshape(nvds, nvgs, count, len(OP_PARAMETERS)).transpose(2, 1, 0, 3)
+    drains = dc[:, 1].reshape(nvds, nvgs)
+    if not np.allclose(drains, sign * grid.vds[:, None], atol=1e-6):
+        raise sim.SimError("dc.txt drain voltages are not the VDS axis", result.run_dir)
+    params = dc[:, 2:].reshape(nvds, nvgs, count, len(OP_PARAMETERS)).transpose(2, 1, 0, 3)
 
     frequency = noise_frequencies()
     noise = _columns(result.tables["noise.txt"], 1 + 2 * count, "noise.txt", result.run_dir)
@@ -404,19 +439,78 @@ def gate_lengths(grid: Grid) -> np.ndarray:
     return np.round(np.array(sorted(picks)), 6)
 
 
-def gate_biases(grid: Grid) -> list[tuple[float, float]]:
+# peak-gm VT at 5/5 um and VSB 0 (reports/vt_table.csv), for placing the knee points in VDS
+GATE_VT = {
+    "sky130_fd_pr__nfet_01v8": 0.555,
+    "sky130_fd_pr__pfet_01v8": 1.044,
+    "sky130_fd_pr__nfet_01v8_lvt": 0.452,
+    "sky130_fd_pr__pfet_01v8_hvt": 1.100,
+    "sky130_fd_pr__nfet_g5v0d10v5": 0.819,
+}
+KNEE = (0.5, 1.0, 1.5)
+KNEE_FLOOR = 0.1
+
+# written cases at the VDS knee, on the L grid: the design review's probe, whose VDS the present
+# grid holds, and the same point in the middle of the next VDS interval; (L, VGS, VDS, VSB)
+KNEE_CASES = {
+    "sky130_fd_pr__pfet_01v8_hvt": ((1.334834, 1.1375, 0.125, 0.0), (1.334834, 1.1375, 0.1375, 0.0)),
+}
+
+
+class Bias(NamedTuple):
+    vgs: float
+    vds: float
+    span: str
+
+
+def _middle(axis: np.ndarray, value: float) -> float:
+    """middle of the grid interval that holds value"""
+    k = int(np.clip(np.searchsorted(axis, value, side="right") - 1, 0, len(axis) - 2))
+    return round(float(axis[k] + axis[k + 1]) / 2, 9)
+
+
+def gate_biases(grid: Grid) -> list[Bias]:
+    """every gate VGS at the middle of the first, the VDD/2 and the last VDS interval, and of the intervals
+    holding 0.5, 1 and 1.5 times VGS - VT, or times 0.1 V where VGS - VT is less"""
     vdd = grid.device.vdd
-    half = round(vdd / 2 / VDS_STEP) * VDS_STEP
-    drains = (2 * VDS_STEP, half, vdd, vdd - VDS_STEP / 2)
-    return [(vgs, round(vds, 6)) for vgs in GATE_VGS[grid.device.name] for vds in drains]
+    biases = []
+    for vgs in GATE_VGS[grid.device.name]:
+        drains = {_middle(grid.vds, 0.0): "first", _middle(grid.vds, vdd / 2): "middle",
+                  _middle(grid.vds, vdd): "last"}
+        overdrive = max(vgs - GATE_VT[grid.device.name], KNEE_FLOOR)
+        for factor in KNEE:
+            if factor * overdrive < grid.vds[-1]:
+                drains.setdefault(_middle(grid.vds, factor * overdrive), "knee")
+        biases += [Bias(vgs, vds, span) for vds, span in sorted(drains.items())]
+    return biases
 
 
-def gate_deck(kit: kitmod.Kit, grid: Grid) -> tuple[SweepDeck, list[tuple[float, float]]]:
+def _covered(grid: Grid, length: float) -> bool:
+    """length lies between two grid points of its own model bin"""
+    for lower, upper in grid.bins:
+        if lower <= length < upper:
+            points = grid.lengths[(grid.lengths >= lower) & (grid.lengths < upper)]
+            return points.size > 1 and points[0] <= length <= points[-1]
+    return False
+
+
+def knee_cases(grid: Grid) -> list[tuple[float, float, float, float]]:
+    return [case for case in KNEE_CASES.get(grid.device.name, ()) if case[3] in grid.vsb and _covered(grid, case[0])]
+
+
+def gate_deck(kit: kitmod.Kit, grid: Grid) -> tuple[SweepDeck, list[Bias], list[tuple[int, int]]]:
+    """the deck, its biases and the (instance, bias) pairs that the gate reads: every off-grid length at
+    every off-grid bias, and each knee case's instance at its own bias"""
     lengths = gate_lengths(grid)
     instances = [(float(length), body) for body in range(len(grid.vsb)) for length in lengths]
     biases = gate_biases(grid)
+    pairs = [(k, p) for k in range(len(instances)) for p in range(len(biases))]
+    for length, vgs, vds, vsb in knee_cases(grid):
+        pairs.append((len(instances), len(biases)))
+        instances.append((length, grid.vsb.index(vsb)))
+        biases.append(Bias(vgs, vds, "case"))
     name = f"lut{'_sample' if grid.sample else ''}_gate_{grid.device.short}"
-    return point_deck(kit, grid.device, instances, grid.vsb, biases, name), biases
+    return point_deck(kit, grid.device, instances, grid.vsb, biases, name), biases, pairs
 
 
 @dataclass
@@ -433,6 +527,8 @@ class GatePoint:
     gm_id: float
     plateau: float
     note: str = ""
+    span: str = ""
+    pygmid: float = float("nan")
 
     @property
     def in_domain(self) -> bool:
@@ -464,35 +560,36 @@ def plateau(table: lookup.Table, length: float, vds: float, vsb: float) -> float
     return float(np.max(table["GM"][i, above, m, n] / current[above]))
 
 
-def gate(grid: Grid, table: lookup.Table, sweep: SweepDeck, biases: list[tuple[float, float]],
-         result: sim.Result) -> list[GatePoint]:
+def gate(grid: Grid, table: lookup.Table, sweep: SweepDeck, biases: list[Bias], result: sim.Result,
+         pairs: list[tuple[int, int]]) -> list[GatePoint]:
     values, noise = read_points(sweep, result, len(biases))
     values["STH"], values["SFL"] = noise.sth, noise.sfl
     points = []
-    for k, (length, body) in enumerate(sweep.instances):
+    for k, p in pairs:
+        length, body = sweep.instances[k]
+        vgs, vds, span = biases[p]
         vsb = grid.vsb[body]
-        for p, (vgs, vds) in enumerate(biases):
-            top = plateau(table, length, vds, vsb)
-            current = values["ID"][k, p]
-            gm_id = values["GM"][k, p] / current if current > 0 else float("nan")
-            for name in QUANTITIES:
-                direct = float(values[name][k, p])
-                note = ""
-                if current < ID_FLOOR * WIDTH:
-                    note = f"outside: ID {current:.3g} A under the floor"
-                elif name in ("STH", "SFL") and noise.reason[k, p]:
-                    note = f"outside: direct run {noise.reason[k, p]}"
-                try:
-                    interpolated = float(table(name, length, vgs, vds, vsb))
-                except lookup.TableError as err:
-                    interpolated = float("nan")
-                    note = note or f"table refused: {err}"
-                if math.isfinite(interpolated) and direct != 0:
-                    error = abs(interpolated / direct - 1)
-                else:
-                    error = float("inf")
-                points.append(GatePoint(grid.device.name, length, vgs, vds, vsb, name, direct, interpolated,
-                                        error, gm_id, top, note))
+        top = plateau(table, length, vds, vsb)
+        current = values["ID"][k, p]
+        gm_id = values["GM"][k, p] / current if current > 0 else float("nan")
+        for name in QUANTITIES:
+            direct = float(values[name][k, p])
+            note = ""
+            if current < ID_FLOOR * WIDTH:
+                note = f"outside: ID {current:.3g} A under the floor"
+            elif name in ("STH", "SFL") and noise.reason[k, p]:
+                note = f"outside: direct run {noise.reason[k, p]}"
+            try:
+                interpolated = float(table(name, length, vgs, vds, vsb))
+            except lookup.TableError as err:
+                interpolated = float("nan")
+                note = note or f"table refused: {err}"
+            if math.isfinite(interpolated) and direct != 0:
+                error = abs(interpolated / direct - 1)
+            else:
+                error = float("inf")
+            points.append(GatePoint(grid.device.name, length, vgs, vds, vsb, name, direct, interpolated,
+                                    error, gm_id, top, note, span))
     return points
 
 
@@ -659,6 +756,25 @@ def pygmid_peer(table: lookup.Table, points: list[GatePoint], path: Path) -> Pee
     return Peer(path, compared, worst)
 
 
+def pygmid_errors(path: Path, points: list[GatePoint]) -> None:
+    """pygmid's own reading of the exported table against the direct run, into each point's pygmid"""
+    from pygmid import Lookup
+
+    theirs = Lookup(str(path))
+    groups: dict[tuple, list[GatePoint]] = {}
+    for point in points:
+        if point.in_domain:
+            groups.setdefault((point.quantity, point.length, point.vds, point.vsb), []).append(point)
+    for (quantity, length, vds, vsb), chosen in groups.items():
+        gates = np.array([point.vgs for point in chosen])
+        values = np.atleast_1d(theirs.look_up(quantity, L=length, VGS=gates, VDS=vds, VSB=vsb))
+        if values.shape != gates.shape:
+            raise LutError(f"pygmid gave {values.shape} values for {gates.size} gate voltages of {quantity}")
+        for point, value in zip(chosen, values):
+            good = math.isfinite(value) and point.direct != 0
+            point.pygmid = abs(value / point.direct - 1) if good else float("inf")
+
+
 # whole run
 
 @dataclass
@@ -695,25 +811,26 @@ def run_tables(kit: kitmod.Kit, names: list[str], sample: bool, jobs: int | None
             raise LutError(f"no study device {name}; known: {', '.join(DEVICES)}")
         grid = device_grid(kit, DEVICES[name], sample=sample, vsb=(VSB[0],) if sample else VSB)
         sweeps = sweep_decks(kit, grid)
-        gated, biases = gate_deck(kit, grid)
+        gated, biases, pairs = gate_deck(kit, grid)
         checked = check_deck(kit, grid)
-        grids.append((grid, sweeps, gated, biases, checked))
+        grids.append((grid, sweeps, gated, biases, pairs, checked))
         cost = len(grid.vgs) * len(grid.vds)
         decks += [(cost * len(sweep.instances), sweep.deck) for sweep in sweeps] + [(0, gated.deck), (0, checked)]
 
     # longest decks first, so the high-voltage device does not finish alone
     decks = [deck for _, deck in sorted(decks, key=lambda pair: -pair[0])]
-    results = {result.name: result for result in sim.run_all(decks, jobs=jobs, build=build)}
+    results = {result.name: result for result in sim.run_all(decks, jobs=jobs, build=build, label="lut")}
 
     outcomes = []
     folder = Path(build) / "lut" / ("sample" if sample else "")
-    for grid, sweeps, gated, biases, checked in grids:
+    for grid, sweeps, gated, biases, pairs, checked in grids:
         path = folder / f"{grid.device.name}.npz"
         made = build_table(kit, grid, [(sweep, results[sweep.deck.name]) for sweep in sweeps], path, command)
         made.simulated += results[gated.deck.name].simulated + results[checked.name].simulated
         made.decks += 2
         table = lookup.Table.load(path)
-        points = gate(grid, table, gated, biases, results[gated.deck.name])
+        points = gate(grid, table, gated, biases, results[gated.deck.name], pairs)
         peer = pygmid_peer(table, points, path.with_suffix(".pkl"))
+        pygmid_errors(peer.path, points)
         outcomes.append(DeviceOutcome(made, points, checks(grid, table, results[checked.name]), peer))
     return outcomes

@@ -11,6 +11,7 @@ import numpy as np
 
 from zoma import kit as kitmod
 from zoma import mismatch, montecarlo, sim, sweeps, vt, vtable
+from zoma.errors import ZomaError
 from zoma.sweeps import Device, Geometry
 
 STUDY_SEED = 130
@@ -23,7 +24,7 @@ SAMPLE_DEVICE = "sky130_fd_pr__nfet_01v8"
 SAMPLE_SIZES = ((0.42, 0.15), (0.42, 0.18), (0.5, 0.15), (0.64, 0.15))
 
 
-class MonteCarloError(RuntimeError):
+class MonteCarloError(ZomaError, RuntimeError):
     pass
 
 
@@ -200,7 +201,7 @@ def run_devices(kit: kitmod.Kit, names: list[str], sample: bool, jobs: int | Non
             for vsb in vsbs:
                 shift = geometry == checked and vsb == 0.0
                 first.append(batch_deck(kit, twin, device, geometry, vsb, 0, FIRST_BATCH, shift))
-    done = sim.run_all([batch.deck for batch in first], jobs=jobs, build=build)
+    done = sim.run_all([batch.deck for batch in first], jobs=jobs, build=build, label="mc")
 
     # the rest, sized by the replicate formula on the first batch's sigma
     second = []
@@ -210,7 +211,7 @@ def run_devices(kit: kitmod.Kit, names: list[str], sample: bool, jobs: int | Non
         rest += rest % 2
         if rest > 0:
             second.append(batch_deck(kit, twin, batch.device, batch.geometry, batch.vsb, 1, rest, batch.shift))
-    more = sim.run_all([batch.deck for batch in second], jobs=jobs, build=build) if second else []
+    more = sim.run_all([batch.deck for batch in second], jobs=jobs, build=build, label="mc") if second else []
 
     grouped: dict[tuple, list] = {}
     for batch, result in list(zip(first, done)) + list(zip(second, more)):

@@ -9,6 +9,8 @@ import numpy as np
 from scipy import stats
 from scipy.optimize import brentq, nnls
 
+from zoma.errors import ZomaError
+
 TERMS = ("C1", "C2", "C3")
 SUBSETS = tuple("+".join(group) for size in (1, 2, 3) for group in itertools.combinations(TERMS, size))
 UNITS = {"AVT": "V um", "C1": "V^2 um^2", "C2": "V^2 um^3", "C3": "V^2 um"}
@@ -27,11 +29,11 @@ DRAW_SEED = 2005
 LOG_SPAN = 30.0
 
 
-class FitError(ValueError):
+class FitError(ZomaError, ValueError):
     pass
 
 
-class PairError(ValueError):
+class PairError(ZomaError, ValueError):
     pass
 
 

@@ -11,6 +11,7 @@ import numpy as np
 
 from zoma import kit as kitmod
 from zoma import mcrun, montecarlo, propagation, sim, sweeps, variance, vt, vtable
+from zoma.errors import ZomaError
 from zoma.sweeps import Device, Geometry
 
 DEVICES_ON_DIE = 20
@@ -23,7 +24,7 @@ SAMPLE_DEVICE = "sky130_fd_pr__nfet_01v8"
 SAMPLE_DIES = 50
 
 
-class NestedError(RuntimeError):
+class NestedError(ZomaError, RuntimeError):
     pass
 
 
@@ -192,7 +193,7 @@ def run_nested(kit: kitmod.Kit, names: list[str], dies: int | None, jobs: int | 
     def run(indices: list[int], extra: tuple = ()) -> tuple[list, list[Die], list[sim.Result]]:
         """die decks of indices, and any extra decks in the same pool; each die read once"""
         made = [(index, *deck(index)) for index in indices]
-        results = sim.run_all([*extra, *(item[1] for item in made)], jobs=jobs, build=build)
+        results = sim.run_all([*extra, *(item[1] for item in made)], jobs=jobs, build=build, label="variance")
         dies_run = [(index, draws, result) for (index, _, draws), result in zip(made, results[len(extra):])]
         read = pool(joblib.delayed(read_die)(index, slots, result, printed) for index, _, result in dies_run)
         return dies_run, read, results[:len(extra)]

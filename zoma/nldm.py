@@ -9,6 +9,7 @@ import numpy as np
 from zoma import cells as celldefs
 from zoma import kit as kitmod
 from zoma import sim
+from zoma.errors import ZomaError
 
 NS = 1e-9
 PF = 1e-12
@@ -30,7 +31,7 @@ CAP_WINDOW = 1.5
 RAIL_TOLERANCE = 0.1
 
 
-class CharacterisationError(RuntimeError):
+class CharacterisationError(ZomaError, RuntimeError):
     pass
 
 
@@ -421,7 +422,7 @@ def characterise(kit: kitmod.Kit, corner: Corner, cell: celldefs.Cell, netlist: 
             arc_jobs.append(arc_deck(kit, corner, cell, arc, state, netlist, slews, loads, index))
     cap, windows = cap_deck(kit, corner, cell, netlist)
 
-    results = sim.run_all([job.deck for job in arc_jobs] + [cap], jobs=jobs, build=build)
+    results = sim.run_all([job.deck for job in arc_jobs] + [cap], jobs=jobs, build=build, label="cells")
 
     # slowest toggling state per entry
     arcs = []

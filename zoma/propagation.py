@@ -7,6 +7,8 @@ from typing import Iterable
 import numpy as np
 from scipy.optimize import minimize_scalar
 
+from zoma.errors import ZomaError
+
 # least points and devices: a fit keeps one point over its parameters
 FULL_POINTS = 4
 HELD_POINTS = 3
@@ -17,7 +19,7 @@ GAP_RANGE = (1e-3, 5.0)
 GAP_GRID = 400
 
 
-class PropagationError(ValueError):
+class PropagationError(ZomaError, ValueError):
     pass
 
 

@@ -71,10 +71,9 @@ def lut_section(outcomes: list[lut.DeviceOutcome], command: str, commit: str) ->
     floor = lut.ID_FLOOR * lut.WIDTH
     lines += [
         f"Gate: every quantity within {100 * lut.GATE_BOUND:g}% of a direct ngspice run, at points off the grid "
-        "in VGS and L together.",
+        "in L, VGS and VDS together, and at the written knee cases.",
         f"Domain: ID at least {lut.ID_FLOOR * 1e9:g} nA/um ({floor * 1e9:g} nA at the reference width); VSB on "
-        "its grid values; STH and SFL only where the direct run's noise is written. VDS is on the grid except in "
-        "its last interval.",
+        "its grid values; STH and SFL only where the direct run's noise is written.",
         "",
         "device                          quantity  points  median %  worst %  worst at (L um, VGS V, VDS V, VSB V)",
     ]
@@ -90,6 +89,29 @@ def lut_section(outcomes: list[lut.DeviceOutcome], command: str, commit: str) ->
                          f"{_percent(float(np.median(errors))):>8s}  {_percent(worst.error):>7s}  "
                          f"({worst.length:g}, {worst.vgs:g}, {worst.vds:g}, {worst.vsb:g})")
     lines.append("")
+
+    lines.append("Gate points by VDS interval: the first, the knee (0.5, 1 and 1.5 times VGS - VT, or times 0.1 V "
+                 "where VGS - VT is less), VDD/2, the last, and the written knee cases on the L grid:")
+    lines.append("device                          VDS span  biases  worst %  quantity  worst at (L um, VGS V, VDS V, VSB V)")
+    for outcome in outcomes:
+        for span in ("first", "knee", "middle", "last", "case"):
+            chosen = [p for p in outcome.gate if p.span == span and p.in_domain]
+            if not chosen:
+                continue
+            worst = max(chosen, key=lambda p: p.error)
+            biases = sum(1 for p in chosen if p.quantity == "ID")
+            lines.append(f"{outcome.build.grid.device.name:31s} {span:8s}  {biases:6d}  "
+                         f"{_percent(worst.error):>7s}  {worst.quantity:8s}  "
+                         f"({worst.length:g}, {worst.vgs:g}, {worst.vds:g}, {worst.vsb:g})")
+    lines.append("")
+
+    cases = [p for outcome in outcomes for p in outcome.gate if p.span == "case"]
+    if cases:
+        lines.append("Written knee cases (tests/cases/lut_knee_pfet_01v8_hvt.toml), direct run against the table:")
+        for p in cases:
+            lines.append(f"  {p.device} {p.quantity:4s} at ({p.length:g}, {p.vgs:g}, {p.vds:g}, {p.vsb:g}): direct "
+                         f"{p.direct:.6g}, table {p.table:.6g}, {_percent(p.error)}%, pygmid {_percent(p.pygmid)}%")
+        lines.append("")
 
     lines.append(f"Gate points by region, with gm/ID over the device's own weak-inversion plateau at that L, VDS and "
                  f"VSB (weak at {lut.WEAK_SHARE:g} and above, strong at {lut.STRONG_SHARE:g} and below), and points "
@@ -114,6 +136,26 @@ def lut_section(outcomes: list[lut.DeviceOutcome], command: str, commit: str) ->
             lines.append(f"{check.device:31s} {check.quantity:8s}  {check.table:10.4e}  {check.reference:10.4e}  "
                          f"{_percent(check.error):>7s}  {100 * check.bound:7.0f}  {_verdict(check):6s}  "
                          f"{check.method}")
+    lines.append("")
+
+    lines.append(f"pygmid {_pygmid_version()} reading the exported table with its own linear interpolation, against "
+                 "the direct run at the same gate points; a figure, not a gate:")
+    lines.append("device                          quantity  points  zoma median %  zoma worst %  pygmid median %  "
+                 "pygmid worst %  pygmid NaN  pygmid worst at (L um, VGS V, VDS V, VSB V)")
+    for outcome in outcomes:
+        for quantity in lut.QUANTITIES:
+            chosen = [p for p in outcome.gate if p.quantity == quantity and p.in_domain]
+            if not chosen:
+                continue
+            ours = np.array([p.error for p in chosen])
+            theirs = np.array([p.pygmid for p in chosen])
+            read = np.isfinite(theirs)
+            worst = chosen[int(np.argmax(np.where(read, theirs, -1.0)))]
+            lines.append(f"{outcome.build.grid.device.name:31s} {quantity:8s}  {len(chosen):6d}  "
+                         f"{_percent(float(np.median(ours))):>13s}  {_percent(float(ours.max())):>12s}  "
+                         f"{_percent(float(np.median(theirs[read]))) if read.any() else 'none':>15s}  "
+                         f"{_percent(float(theirs[read].max())) if read.any() else 'none':>14s}  "
+                         f"{int((~read).sum()):10d}  ({worst.length:g}, {worst.vgs:g}, {worst.vds:g}, {worst.vsb:g})")
     lines.append("")
 
     lines.append(f"pygmid {_pygmid_version()} as a peer reader: the table exported to its pickle layout, read "

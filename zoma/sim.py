@@ -4,6 +4,8 @@ import math
 import os
 import re
 import subprocess
+import sys
+import time
 from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
@@ -11,6 +13,8 @@ from pathlib import Path
 import joblib
 import numpy as np
 from jinja2 import Environment, FileSystemLoader, StrictUndefined
+
+from zoma.errors import ZomaError
 
 DECKS = Path(__file__).parent / "decks"
 
@@ -44,7 +48,7 @@ _templates = Environment(
 )
 
 
-class SimError(RuntimeError):
+class SimError(ZomaError, RuntimeError):
     def __init__(self, message: str, run_dir: Path):
         self.message = message
         self.run_dir = Path(run_dir)
@@ -234,12 +238,60 @@ def run(deck: Deck, build: Path = Path("build")) -> Result:
     return Result(deck.name, values, tables, run_dir, simulated=bool(started))
 
 
-def run_all(decks: list[Deck], jobs: int | None = None, build: Path = Path("build")) -> list[Result]:
+# progress
+
+# The first batch under a label reports at every 5% of its decks and each later one at every 20%,
+# so a command of one or two batches stays near twenty lines.
+FIRST_LINES = 20
+LATER_LINES = 5
+
+_batches: Counter[str] = Counter()
+
+
+class Progress:
+    def __init__(self, label: str, total: int, lines: int):
+        self.label = label
+        self.total = total
+        self.step = max(1, math.ceil(total / lines))
+        self.simulated = 0
+        self.cached = 0
+        self.start = time.monotonic()
+
+    def count(self, simulated: bool) -> str | None:
+        if simulated:
+            self.simulated += 1
+        else:
+            self.cached += 1
+        done = self.simulated + self.cached
+        if done % self.step and done < self.total:
+            return None
+        return (f"zoma {self.label}: {done} of {self.total} decks, {self.simulated} simulated, "
+                f"{self.cached} cached, {time.monotonic() - self.start:.0f} s")
+
+
+def _run_numbered(index: int, deck: Deck, build: Path) -> tuple[int, Result]:
+    return index, run(deck, build)
+
+
+def run_all(decks: list[Deck], jobs: int | None = None, build: Path = Path("build"),
+            label: str | None = None) -> list[Result]:
     counts = Counter(deck.name for deck in decks)
     repeated = sorted(name for name, count in counts.items() if count > 1)
     if repeated:
         raise ValueError(f"deck names repeat: {', '.join(repeated)}")
 
+    progress = None
+    if label:
+        progress = Progress(label, len(decks), LATER_LINES if _batches[label] else FIRST_LINES)
+        _batches[label] += 1
+
+    # decks finish out of order; the parent counts them and puts them back in place
     build = Path(build).resolve()
-    pool = joblib.Parallel(n_jobs=jobs or os.cpu_count(), backend="loky")
-    return pool(joblib.delayed(run)(deck, build) for deck in decks)
+    pool = joblib.Parallel(n_jobs=jobs or os.cpu_count(), backend="loky", return_as="generator_unordered")
+    results: list[Result | None] = [None] * len(decks)
+    for index, result in pool(joblib.delayed(_run_numbered)(index, deck, build) for index, deck in enumerate(decks)):
+        results[index] = result
+        line = progress.count(result.simulated) if progress else None
+        if line:
+            print(line, file=sys.stderr, flush=True)
+    return results

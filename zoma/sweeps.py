@@ -7,6 +7,7 @@ import numpy as np
 
 from zoma import kit as kitmod
 from zoma import sim
+from zoma.errors import ZomaError
 
 SECTION = "tt"
 TEMPERATURE = 25.0
@@ -21,7 +22,7 @@ CELLS = ("sky130_fd_sc_hd__dfrtp_2", "sky130_fd_sc_hd__sdfxtp_1", "sky130_fd_sc_
 FAMILIES = ("square", "narrow", "short", "target")
 
 
-class SweepError(RuntimeError):
+class SweepError(ZomaError, RuntimeError):
     pass
 
 

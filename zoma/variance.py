@@ -7,10 +7,12 @@ from typing import Iterable
 import numpy as np
 from scipy import stats
 
+from zoma.errors import ZomaError
+
 LEVEL = 0.95
 
 
-class VarianceError(ValueError):
+class VarianceError(ZomaError, ValueError):
     pass
 
 

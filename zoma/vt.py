@@ -1,10 +1,12 @@
 from __future__ import annotations
 
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 from scipy.optimize import least_squares
+
+from zoma.errors import ZomaError
 
 ICRIT_RANGE = (1e-9, 100e-9)
 SWEEP_POINTS = 3
@@ -15,11 +17,15 @@ SWEEP_POINTS = 3
 # nfet_g5v0d10v5 (W 5 um, L 0.5 um, tt) alternated between VT 0.61 and 1.07 V and never converged
 WINDOW = (0.2, 1.0)
 WINDOW_POINTS = 5
+FITS = 3
 TOLERANCE = 1e-4
 LIMIT = 50
 
+# secant steps of this many plain steps or more are refused: 1 / (1 - c) for a contraction factor c of 0.99
+SECANT_GAIN = 100.0
 
-class VtError(ValueError):
+
+class VtError(ZomaError, ValueError):
     pass
 
 
@@ -144,6 +150,48 @@ def resolve_vt(vgs, current, channel, slope: float) -> float:
     return float(np.mean(vgs - channel / 2 - slope * current / channel))
 
 
+def secant_step(point: float, residual: float, last_point: float, last_residual: float,
+                gain: float = SECANT_GAIN) -> float | None:
+    """Zero of the line through two residuals g(vt) - vt of the loop, or None where that line is too flat."""
+    run = point - last_point
+    change = residual - last_residual
+    if run == 0 or abs(change) * gain <= abs(run):
+        return None
+    return point - residual * run / change
+
+
+def _window(vgs, current, vds: float, vt: float, ri: float, window: tuple[float, float]):
+    vgt = overdrive(vgs, vt, vds - ri * current)
+    return vgt, (vgt >= window[0]) & (vgt <= window[1])
+
+
+def intrinsic_pass(vgs, current, vds: float, vt: float, ri: float, window: tuple[float, float] = WINDOW,
+                   iteration: int = 1) -> tuple[float, float, float]:
+    """VT, Ri and slope after one pass from VT and the Ri of the pass before."""
+    lowest, highest = window
+
+    # the fit takes the total VDS/ID: with VDS'/ID the intercept would be only the part of Ri
+    # that the last pass missed
+    resistance = vds / current
+
+    # Each fit takes VGT from the Ri of the fit before, so that a pass depends on VT alone, as the
+    # secant step needs: on nfet_01v8 0.42/0.15 at VSB 0.5 V the VT of a pass moves about 0.5 mV an
+    # ohm of Ri, and Ri settles by a factor of about 90 a fit.
+    for _ in range(FITS):
+        vgt, inside = _window(vgs, current, vds, vt, ri, window)
+        count = int(inside.sum())
+        if count < WINDOW_POINTS:
+            raise VtError(f"{count} points with VGT from {lowest:g} to {highest:g} V at VT {vt:.4f} V "
+                          f"in pass {iteration}, {WINDOW_POINTS} needed")
+        ri, slope = fit_resistance(vgt[inside], resistance[inside])
+
+    channel = vds - ri * current[inside]
+    if slope <= 0 or np.any(channel <= 0):
+        raise VtError(f"the fit gives Ri {ri:.4g} ohm and slope {slope:.4g} ohm V at VT {vt:.4f} V "
+                      f"in pass {iteration}, which leave no channel to extract from")
+    return resolve_vt(vgs[inside], current[inside], channel, slope), ri, slope
+
+
 def intrinsic(vgs, current, vds: float, start: float, window: tuple[float, float] = WINDOW,
               tolerance: float = TOLERANCE, limit: int = LIMIT) -> Intrinsic:
     vgs, current = _sweep(vgs, current)
@@ -157,36 +205,43 @@ def intrinsic(vgs, current, vds: float, start: float, window: tuple[float, float
     if limit < 1:
         raise VtError(f"limit must allow at least one pass, found {limit}")
 
-    # the fit takes the total VDS/ID: with VDS'/ID the intercept would be only the part of Ri
-    # that the last pass missed
-    resistance = vds / current
     ri = 0.0
+    last = None
+    settled = None
     for iteration in range(1, limit + 1):
-        # window at the current VT
-        vgt = overdrive(vgs, vt, vds - ri * current)
-        inside = (vgt >= lowest) & (vgt <= highest)
-        count = int(inside.sum())
-        if count < WINDOW_POINTS:
-            raise VtError(f"{count} points with VGT from {lowest:g} to {highest:g} V at VT {vt:.4f} V "
-                          f"in pass {iteration}, {WINDOW_POINTS} needed")
+        moved, ri, slope = intrinsic_pass(vgs, current, vds, vt, ri, (lowest, highest), iteration)
+        residual = moved - vt
 
-        # series resistance and slope
-        ri, slope = fit_resistance(vgt[inside], resistance[inside])
-        channel = vds - ri * current[inside]
-        if slope <= 0 or np.any(channel <= 0):
-            raise VtError(f"the fit gives Ri {ri:.4g} ohm and slope {slope:.4g} ohm V at VT {vt:.4f} V "
-                          f"in pass {iteration}, which leave no channel to extract from")
+        # A point entering or leaving the window can shift the residual by more than the tolerance,
+        # 0.13 mV on an nfet_01v8 10/0.15 sample at VSB 0.5 V, so a pass that moved less is confirmed
+        # by a plain pass from where it ended, and that end is returned.
+        if abs(residual) < tolerance:
+            if settled is not None:
+                return replace(settled, iterations=iteration)
+            settled = Intrinsic(moved, ri, slope, iteration)
+            last = vt, residual
+            vt = moved
+            continue
+        settled = None
 
-        # threshold of the corrected curve
-        moved = resolve_vt(vgs[inside], current[inside], channel, slope)
-        if abs(moved - vt) < tolerance:
-            return Intrinsic(moved, ri, slope, iteration)
-        step = moved - vt
-        vt = moved
+        # Step to the zero of the secant through the last two residuals g(vt) - vt, not to the VT of
+        # the pass: at 0.5 V reverse bias a pass goes only about a tenth of the way to the fixed
+        # point, a contraction factor near 1, and plain repetition still moved 0.1 to 0.2 mV a pass
+        # after 50 passes. A flat secant, or one whose VT leaves too few points in the window, gives
+        # way to the plain step.
+        following = moved
+        if last is not None:
+            candidate = secant_step(vt, residual, *last)
+            if candidate is not None:
+                _, inside = _window(vgs, current, vds, candidate, ri, (lowest, highest))
+                if inside.sum() >= WINDOW_POINTS:
+                    following = candidate
+        last = vt, residual
+        vt = following
 
     passes = "pass" if limit == 1 else "passes"
-    raise VtError(f"intrinsic VT did not converge in {limit} {passes}: the last moved {step * 1e3:+.2f} mV "
-                  f"to {vt:.4f} V")
+    raise VtError(f"intrinsic VT did not converge in {limit} {passes}: the last moved {residual * 1e3:+.2f} mV "
+                  f"to {moved:.4f} V")
 
 
 # effective sizes

@@ -11,6 +11,7 @@ import numpy as np
 
 from zoma import kit as kitmod
 from zoma import sim, sweeps, vt
+from zoma.errors import ZomaError
 from zoma.sweeps import Curve, Device, Geometry
 
 EXTRACTORS = ("constant_current", "peak_gm", "intrinsic")
@@ -27,7 +28,7 @@ MEAS_BOUND = 1e-3
 OFFSET_PAPER = 0.100
 
 
-class VtTableError(RuntimeError):
+class VtTableError(ZomaError, RuntimeError):
     pass
 
 
@@ -272,7 +273,7 @@ def run_table(kit: kitmod.Kit, names: list[str], sample: bool, jobs: int | None,
         jobs_list.append((device, sweep, target, checked))
         decks += [sweep.deck, checked]
 
-    runs = {run.name: run for run in sim.run_all(decks, jobs=jobs, build=build)}
+    runs = {run.name: run for run in sim.run_all(decks, jobs=jobs, build=build, label="vt")}
     results = []
     checks = []
     for device, sweep, target, checked in jobs_list:

@@ -39,10 +39,11 @@ wrdata noise.txt {{ noise_vectors }}
 destroy all
 {% endfor %}
 {% else %}
-* noise over the grid, drain loop outside
+* noise over the grid, drain loop outside, one loop a run of equal VDS steps
+{% for segment in segments %}
 let jd = 0
-while jd < {{ vds_count }}
-  let vds = {{ vds_step }} * jd
+while jd < {{ segment.count }}
+  let vds = {{ segment.first }} + {{ segment.step }} * jd
   alter vd dc = $&vds
   let jg = 0
   while jg < {{ vgs_count }}
@@ -56,13 +57,18 @@ while jd < {{ vds_count }}
   end
   let jd = jd + 1
 end
+{% endfor %}
 
 * operating point over the grid, saved only now because a save list also limits the noise vectors
+save v(dn)
 {% for vector in op_vectors.split() %}
 save {{ vector }}
 {% endfor %}
-dc vg 0 {{ vgs_stop }} {{ vgs_step }} vd 0 {{ vds_stop }} {{ vds_step }}
-wrdata dc.txt {{ op_vectors }}
+{% for segment in segments %}
+dc vg 0 {{ vgs_stop }} {{ vgs_step }} vd {{ segment.first }} {{ segment.last }} {{ segment.step }}
+wrdata dc.txt v(dn) {{ op_vectors }}
+destroy all
+{% endfor %}
 {% endif %}
 quit
 .endc

@@ -1,0 +1,2 @@
+class ZomaError(Exception):
+    pass

@@ -1,0 +1,5 @@
+from zoma.errors import ZomaError
+
+
+class KitError(ZomaError, RuntimeError):
+    pass

@@ -13,7 +13,7 @@ Built today: the kit readers (model bins and legal sizes, mismatch twins and the
 | `make study` | makes `.venv`, installs ZOMA and runs the default job: dfrtp_2 at tt, written to `build/lib/tt/`, and the threshold voltages, Monte Carlo and look-up table of nfet_01v8 |
 | `make test` | unit tests, the CI samples (dfrtp_2 at tt rebuilt into `build/lib/tt/`, nfet_01v8 VT at two geometries compared with `reports/vt_table.csv`, nfet_01v8 Monte Carlo at four geometries compared with `reports/mismatch_geometries.csv` and its pooled pair ratio, the nested run of nfet_01v8 alone compared with `reports/variance_sample.csv`, the nfet_01v8 table sample and its gate), `signoff run signoff/zoma.toml`, and the pending list printed |
 
-`JOBS=N` sets the number of ngspice workers (default: the core count). The `zoma` command does the same work piece by piece, for example `zoma cells --nominal --cell sky130_fd_sc_hd__dfrtp_2 --corner tt --jobs 8` or `zoma lut --device nfet_01v8 --jobs 8`. `zoma vt` sweeps every geometry of the six devices and writes `reports/vt_table.csv` (doc/vt.rst). `zoma mc` runs the kit's Monte Carlo of the same grid and writes `reports/mismatch.csv` and `reports/mismatch_geometries.csv` (doc/mismatch.rst). `zoma variance` runs the nested die run, splits each device's VT variance into global and local parts, gates its ratios with one family-wise bound and writes `reports/variance.csv` with the alpha-power propagation in its report (doc/variance.rst). `zoma study --all` runs every built part and writes `reports/vt_table.csv` and `reports/study.txt`.
+`JOBS=N` sets the number of ngspice workers (default: the core count). The `zoma` command does the same work piece by piece, for example `zoma cells --nominal --cell sky130_fd_sc_hd__dfrtp_2 --corner tt --jobs 8` or `zoma lut --device nfet_01v8 --jobs 8`. `zoma vt` sweeps every geometry of the six devices and writes `reports/vt_table.csv` (doc/vt.rst). `zoma mc` runs the kit's Monte Carlo of the same grid and writes `reports/mismatch.csv` and `reports/mismatch_geometries.csv` (doc/mismatch.rst). `zoma variance` runs the nested die run, splits each device's VT variance into global and local parts, gates its ratios with one family-wise bound and writes `reports/variance.csv` with the alpha-power propagation in its report (doc/variance.rst). `zoma study --all` runs every built part and writes `reports/vt_table.csv` and `reports/study.txt`. While decks run, a command prints progress lines to standard error, at most twenty for its first batch of decks and five for each later one, such as `zoma lut: 12 of 40 decks, 9 simulated, 3 cached, 85 s`; a project error ends it with one line `zoma: MESSAGE` on standard error and exit status 1.
 
 ## Look-up tables
 
@@ -23,12 +23,12 @@ Built today: the kit readers (model bins and legal sizes, mismatch twins and the
 |---|---|
 | L | 10 points in every model bin of the device at W = 5 um, dense at the lower edge, the last just under the excluded upper edge |
 | VGS | 0 to VDD in 25 mV steps |
-| VDS | 0 to VDD in 50 mV steps |
+| VDS | 0 to VDD in steps of 3.125, 6.25, 12.5, 25 and 50 mV, up to 12.5 mV, 50 mV, 0.1 V, 0.4 V and VDD in turn |
 | VSB | 0 and 0.5 V, reverse bias relative to the source |
 
 VDD is 1.8 V, and 5.0 V for nfet_g5v0d10v5. PMOS values are stored as magnitudes, with VGS, VDS and VSB as magnitudes too. ID, GM, GDS and GMB are the device's operating-point values. CGG, CGS and CGD are its intrinsic capacitances plus the overlap terms (CGG = cgg + cgso + cgdo + cgbo, CGS = cgso - cgs, CGD = cgdo - cgd). STH and SFL are in A^2/Hz. A point where ngspice gives a negative or NaN noise holds NaN in STH and SFL and is listed in the report.
 
-`zoma.lookup.Table` reads an archive and interpolates in log L within one model bin (cubic where the bin has four points), cubic in VGS and VDS and linear in VSB, on the logarithm of each quantity where it is positive. A request outside the table fails and is never extrapolated. `zoma.lookup.export_pygmid` writes the same data as a pickle for `pygmid.Lookup`; the tests use pygmid 1.2.12, the newest version on PyPI.
+`zoma.lookup.Table` reads an archive and interpolates in log L within one model bin (cubic where the bin has four points), cubic in VGS and VDS and linear in VSB, on the logarithm of each quantity where it is positive, over L, VGS and VSB at each VDS node first, so that the zeros at VDS = 0 do not turn the whole stencil to raw values. A request outside the table fails and is never extrapolated. `zoma.lookup.export_pygmid` writes the same data as a pickle for `pygmid.Lookup`; the tests use pygmid 1.2.12, the newest version on PyPI.
 
 ## Tools
 
