@@ -116,12 +116,21 @@ distance to the fixed point, and plain repetition left 17 nfet_01v8 samples of
 the kit Monte Carlo still moving 0.1 to 0.2 mV a pass after 50 passes. The step
 after the first pass is the plain step to g(VT), and so is any step where the
 secant is so flat that its step would be 100 plain steps or more, or where its VT
-would leave fewer than five points in the window. A point that enters or leaves
-the window can shift the residual by more than 0.1 mV, so a pass that moves VT
-by less is confirmed by a plain pass from the VT it reached, and that VT is
-returned. A sweep not confirmed within 50 passes is an error, "intrinsic VT did
-not converge in 50 passes". The 17 samples are in
-``tests/cases/intrinsic_unconverged/``, written by
+would leave fewer than five points in the window.
+
+The loop ends when a secant step moves VT by less than 0.1 mV and one more pass
+from the VT it reached also moves VT by less than 0.1 mV; that VT is returned. A
+plain step never ends the loop. With a contraction factor near 0.87, as on
+nfet_01v8 at 5/5 um and VSB 0 (a probe of the first sample of its Monte Carlo,
+run from a script that is not committed), a plain step of 0.075 mV still leaves
+VT about 0.6 mV short of the fixed point, and plain repetition stopped there.
+Across the 50 samples of that geometry the old stop left VT 0.59 mV short on
+average, 0.06 mV apart from sample to sample. The second
+pass is needed because a point that enters or leaves the window shifts the
+residual by up to 0.13 mV. A sweep not ended within 50 passes is an error,
+"intrinsic VT did not converge in 50 passes".
+
+The 17 samples are in ``tests/cases/intrinsic_unconverged/``, written by
 ``tests/cases/intrinsic_unconverged.py`` from the study's seeds; the unit tests
 check that each converges within 8 passes to a VT that one more pass moves by
 less than 0.1 mV.
@@ -162,6 +171,7 @@ against about 100 mV in the paper; this is reported and never gated.
 The planted fault ``ri_dropped`` (``tests/faults/ri_dropped.patch``) fits Rt
 through the origin. The loop then has no fixed point: on the synthetic device
 the residual rises with VT, so plain repetition climbs from 0.458 V until the
-fit window empties at 1.535 V, and the secant step settles near 0.415 V, where
-the residual jumps from about -1.0 to +1.3 mV as a point crosses the window edge.
-The synthetic test fails with "intrinsic VT not found" after 50 passes.
+fit window empties at 1.535 V, and the secant steps stay near 0.416 V, where the
+residual jumps across zero as a point crosses the window edge, without a
+confirmed stop. The synthetic test fails with "intrinsic VT not found" after 50
+passes.

@@ -217,20 +217,44 @@ def test_secant_solves_a_line(synthetic, monkeypatch):
     assert visited[:2] == [0.45, pytest.approx(0.452)]
 
 
-def test_small_move_is_confirmed(synthetic, monkeypatch):
+def test_plain_small_move_does_not_end_the_loop(synthetic, monkeypatch):
+    # a residual of 0.05 mV everywhere has no fixed point; plain steps under the tolerance never stop
     values, vgs, current = synthetic
     visited = fake_passes(monkeypatch, lambda point: point + 0.05e-3)
-    found = vt.intrinsic(vgs, current, values["vds"], 0.45)
-    assert found.iterations == 2 and found.vt == pytest.approx(0.45005, abs=1e-12)
-    assert visited == [0.45, pytest.approx(0.45005, abs=1e-12)]
+    with pytest.raises(vt.VtError, match=r"did not converge in 6 passes: the last moved \+0\.05 mV"):
+        vt.intrinsic(vgs, current, values["vds"], 0.45, limit=6)
+    np.testing.assert_allclose(visited, 0.45 + 0.05e-3 * np.arange(6), atol=1e-12)
+
+
+def test_small_secant_step_is_confirmed(synthetic, monkeypatch):
+    # contraction factor 0.95: the secant lands on 0.47 V, and one more pass there confirms it
+    values, vgs, current = synthetic
+    visited = fake_passes(monkeypatch, lambda point: point + 0.05 * (0.47 - point))
+    found = vt.intrinsic(vgs, current, values["vds"], 0.4699)
+    assert found.vt == pytest.approx(0.47, abs=1e-12) and found.iterations == 3
+    assert visited == [0.4699, pytest.approx(0.469905), pytest.approx(0.47)]
 
 
 def test_small_move_across_a_jump_is_not_returned(synthetic, monkeypatch):
-    # the residual jumps from 0.05 to 0.5 mV at 0.45003 V, as where a point leaves the window
+    # the residual jumps from 0.05 to 0.5 mV at 0.45003 V, as where a point leaves the window: the
+    # secant's small step from 0.45005 V to 0.44999 V is confirmed only by the pass there
     values, vgs, current = synthetic
-    fake_passes(monkeypatch, lambda point: point + (0.05e-3 if point < 0.45003 else 0.5e-3))
-    with pytest.raises(vt.VtError, match=r"did not converge in 2 passes: the last moved \+0\.50 mV"):
+    visited = fake_passes(monkeypatch, lambda point: point + (0.05e-3 if point < 0.45003 else 0.5e-3))
+    with pytest.raises(vt.VtError, match=r"did not converge in 2 passes: the last moved -0\.06 mV"):
         vt.intrinsic(vgs, current, values["vds"], 0.45, limit=2)
+    found = vt.intrinsic(vgs, current, values["vds"], 0.45, limit=3)
+    assert found.vt == pytest.approx(0.45005 - 0.5e-3 * 0.05e-3 / 0.45e-3, abs=1e-12)
+    assert found.vt < 0.45003 and visited[-1] == found.vt
+
+
+def test_confirming_pass_that_moves_goes_on(synthetic, monkeypatch):
+    # the pass at the secant's end moves 0.3 mV, so the loop goes on instead of returning there
+    values, vgs, current = synthetic
+    visited = fake_passes(monkeypatch, lambda point: point + (0.3e-3 if 0.44999 < point < 0.45 else 0.05e-3)
+                          if point < 0.45003 else point + 0.5e-3)
+    with pytest.raises(vt.VtError, match="did not converge in 3 passes"):
+        vt.intrinsic(vgs, current, values["vds"], 0.45, limit=3)
+    assert len(visited) == 3
 
 
 def test_flat_secant_takes_plain_steps(synthetic, monkeypatch):

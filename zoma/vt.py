@@ -1,7 +1,7 @@
 from __future__ import annotations
 
 import math
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 
 import numpy as np
 from scipy.optimize import least_squares
@@ -207,41 +207,38 @@ def intrinsic(vgs, current, vds: float, start: float, window: tuple[float, float
 
     ri = 0.0
     last = None
-    settled = None
+    confirming = False
     for iteration in range(1, limit + 1):
         moved, ri, slope = intrinsic_pass(vgs, current, vds, vt, ri, (lowest, highest), iteration)
         residual = moved - vt
 
-        # A point entering or leaving the window can shift the residual by more than the tolerance,
-        # 0.13 mV on an nfet_01v8 10/0.15 sample at VSB 0.5 V, so a pass that moved less is confirmed
-        # by a plain pass from where it ended, and that end is returned.
-        if abs(residual) < tolerance:
-            if settled is not None:
-                return replace(settled, iterations=iteration)
-            settled = Intrinsic(moved, ri, slope, iteration)
-            last = vt, residual
-            vt = moved
-            continue
-        settled = None
+        # a point entering or leaving the window shifts the residual by up to 0.13 mV (nfet_01v8
+        # 10/0.15 at VSB 0.5 V), so the end of a small secant step is returned only where one
+        # more pass from it also moves VT by less than the tolerance
+        if confirming and abs(residual) < tolerance:
+            return Intrinsic(vt, ri, slope, iteration)
 
         # Step to the zero of the secant through the last two residuals g(vt) - vt, not to the VT of
         # the pass: at 0.5 V reverse bias a pass goes only about a tenth of the way to the fixed
-        # point, a contraction factor near 1, and plain repetition still moved 0.1 to 0.2 mV a pass
-        # after 50 passes. A flat secant, or one whose VT leaves too few points in the window, gives
-        # way to the plain step.
-        following = moved
+        # point, so a plain step under 0.1 mV can still leave VT a millivolt short of it. A flat
+        # secant, or one whose VT leaves too few points in the window, gives way to the plain step,
+        # and only a secant step ends the loop.
+        following = None
         if last is not None:
             candidate = secant_step(vt, residual, *last)
             if candidate is not None:
                 _, inside = _window(vgs, current, vds, candidate, ri, (lowest, highest))
                 if inside.sum() >= WINDOW_POINTS:
                     following = candidate
+        confirming = following is not None and abs(following - vt) < tolerance
+        following = moved if following is None else following
         last = vt, residual
+        step = following - vt
         vt = following
 
     passes = "pass" if limit == 1 else "passes"
-    raise VtError(f"intrinsic VT did not converge in {limit} {passes}: the last moved {residual * 1e3:+.2f} mV "
-                  f"to {moved:.4f} V")
+    raise VtError(f"intrinsic VT did not converge in {limit} {passes}: the last moved {step * 1e3:+.2f} mV "
+                  f"to {vt:.4f} V")
 
 
 # effective sizes
