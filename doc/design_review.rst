@@ -398,5 +398,19 @@ Cases from the second device review
      - Gate points off the grid in L, VGS and VDS together, with points in the first VDS
        interval, in the knee, at VDD/2 and in the last interval; the grid gains VDS points where
        2% is missed; pygmid's error is reported as a figure.
-     - RUN24
+     - ``zoma.lut.gate_biases`` puts every gate VGS at the middle of the first VDS interval, of
+       the intervals holding 0.5, 1 and 1.5 times VGS - VT (or times 0.1 V where that is less),
+       of the interval holding VDD/2 and of the last interval, at gate lengths in every model
+       bin and both VSB. The VDS grid steps by 3.125 to 50 mV, finest at VDS = 0, and the reader
+       takes logarithms over L, VGS and VSB at each VDS node, so the zeros at VDS = 0 no longer
+       turn a stencil raw (``doc/lut.rst``). The review's probe and a point in the next VDS
+       interval are the written cases ``tests/cases/lut_knee_pfet_01v8_hvt.toml`` and gate points
+       of pfet_01v8_hvt. Tests: ``tests/test_lut.py`` (``test_gate_points_lie_off_the_grid``,
+       ``test_gate_knee_follows_the_overdrive``, ``test_gate_deck_holds_the_knee_cases``,
+       ``test_knee_case_reproduces``, ``test_pygmid_error_against_hand_values``) and
+       ``tests/test_lookup.py`` (``test_zero_vds_slice_keeps_logarithms_in_the_other_axes``,
+       ``test_capacitance_read_raw_even_where_positive``). Run: the gate of ``zoma study --all``
+       at commit STUDYCOMMIT, 2,426 gate points of the five devices, worst 1.89% (pfet_01v8 CGS
+       in the first VDS interval); pygmid's own reading stands beside it in the same section of
+       ``reports/study.txt``.
      - built

@@ -192,9 +192,11 @@ against the device's own weak-inversion plateau at that L, VDS and VSB (0.9 and
 above is weak, 0.27 and below is strong, the EKV values for inversion
 coefficients of 0.1 and 10), and every device must have points in all three.
 
-The run below is ``zoma study --all`` at commit 765862f, whose section of
-``reports/study.txt`` holds every figure; a run from an empty cache at commit
-cffffb6 gave the same tables and gate (``reports/benchmark.txt``).
+The run below is ``zoma study --all`` at commit STUDYCOMMIT, whose section of
+``reports/study.txt`` holds every figure; the tables themselves were simulated
+by ``zoma lut --jobs 8`` at commit e6e2d41 from an empty cache for the new grid
+(``reports/benchmark.txt``). Gate points count bias points with the drain
+current inside the domain, each checked for all nine quantities.
 
 .. list-table::
    :header-rows: 1
@@ -202,33 +204,50 @@ cffffb6 gave the same tables and gate (``reports/benchmark.txt``).
    * - device
      - gate points
      - weak, moderate, strong
-     - worst error (quantity)
+     - worst error (quantity, VDS span)
      - median error, every quantity
    * - nfet_01v8
-     - 347
-     - 100, 71, 176
-     - 0.23% (CGS)
-     - 0.002% or less
+     - 486
+     - 124, 88, 274
+     - 0.49% (SFL, first)
+     - 0.005% or less
    * - pfet_01v8
-     - 344
-     - 13, 142, 189
-     - 0.25% (CGS)
-     - 0.001% or less
+     - 510
+     - 18, 180, 312
+     - 1.89% (CGS, first)
+     - 0.006% or less
    * - nfet_01v8_lvt
-     - 351
-     - 82, 93, 176
-     - 0.52% (CGS)
-     - 0.002% or less
+     - 488
+     - 109, 108, 271
+     - 0.67% (SFL, first)
+     - 0.006% or less
    * - pfet_01v8_hvt
-     - 344
-     - 24, 133, 187
-     - 0.25% (CGS)
-     - 0.001% or less
+     - 512
+     - 30, 168, 314
+     - 0.83% (CGS, first)
+     - 0.006% or less
    * - nfet_g5v0d10v5
-     - 308
-     - 113, 35, 160
-     - 0.08% (STH)
-     - 0.001% or less
+     - 430
+     - 145, 40, 245
+     - 0.73% (SFL, first)
+     - 0.002% or less
+
+The worst point of all, pfet_01v8 CGS at L 0.5073 um, VGS 0.8875 V, VDS
+1.5625 mV and VSB 0.5 V, lies next to a zero of CGS: at the grid point beside it
+(L 0.5 um, VGS 0.875 V) CGS is -1.9e-16 F at VDS = 0 and crosses zero near
+1.3 mV, so a small absolute error of the raw interpolation is a large relative
+one.
+
+The two knee cases of ``tests/cases/lut_knee_pfet_01v8_hvt.toml`` (pfet_01v8_hvt
+at L 1.334834 um, VGS 1.1375 V, VSB 0, VDS 0.125 V and 0.1375 V) are gate points
+too. The first is the design review's probe, whose VDS the present grid holds;
+the table reads GDS 0.034% off there, and 0.25% off at 0.1375 V, in the middle
+of the next interval. The project's own direct run gives ID 9.8147e-07 A, GM
+1.4450e-05 S and GDS 8.8856e-07 S at the probe point, 3.5%, 3.2% and 5.0% below
+the figures in the design review (1.01655e-06 A, 1.49308e-05 S and 9.3497e-07
+S). A run at 27 C gave 1.0262e-06 A, so the review's run differed by more than
+its temperature; what else differed was not found, and the case file holds the
+project's own values.
 
 An earlier reader took the logarithm of the capacitances too. It missed the
 gate for pfet_01v8 CGD by 2.7 to 4.0% at L 0.1506 um, VSB 0.5 V and VDS 1.775 and
@@ -275,10 +294,18 @@ pygmid
 ``zoma.lookup.export_pygmid`` writes the table as a pickle in the layout of
 pygmid's own sweep, with TEMP in kelvin, which is what its ``gamma`` expects.
 ``zoma lut`` reads that pickle back with ``pygmid.Lookup`` (pygmid 1.2.12) and
-compares it with ``Table(..., linear=True)`` at the gate points; in the run above
-the largest relative difference was 4.4e-16 over 3,168 points a device (2,784 for
-nfet_g5v0d10v5). pygmid extrapolates outside the grid and does not know the
+compares it with ``Table(..., linear=True)`` at the gate points, where they must
+agree within 1e-9. pygmid extrapolates outside the grid and does not know the
 model bins, so its answer is only the same inside one bin.
+
+The report also gives pygmid's own reading of the exported table against the
+direct run at every gate point, median and worst a quantity, as a figure and
+not a gate. In the run above pygmid's medians were 0.17 to 1.9% for ID, GM, GDS,
+GMB and STH, up to 0.09% for the capacitances and 1.7 to 15% for SFL, and its
+worst points 3.9 to 8.7% for ID, GM and GMB, 10 to 21% for GDS, and 114 to 138%
+for SFL, against ZOMA's worst of 1.89% over every quantity. At the review's
+probe point pygmid read GDS 5.9% off (the design review found 47% on the old
+grid).
 
 CI sample
 ---------

@@ -118,19 +118,26 @@ after the first pass is the plain step to g(VT), and so is any step where the
 secant is so flat that its step would be 100 plain steps or more, or where its VT
 would leave fewer than five points in the window.
 
-The loop ends when a secant step moves VT by less than 0.1 mV and one more pass
-from the VT it reached also moves VT by less than 0.1 mV; that VT is returned. A
-plain step never ends the loop. With a contraction factor near 0.87, as on
-nfet_01v8 at 5/5 um and VSB 0 (a probe of the first sample of its Monte Carlo,
-run from a script that is not committed), a plain step of 0.075 mV still leaves
-VT about 0.6 mV short of the fixed point, and plain repetition stopped there.
-Across the 50 samples of that geometry the old stop left VT 0.59 mV short on
-average, 0.06 mV apart from sample to sample. The second
-pass is needed because a point that enters or leaves the window shifts the
-residual by up to 0.13 mV. A sweep not ended within 50 passes is an error,
-"intrinsic VT did not converge in 50 passes".
+A point entering or leaving the window makes the residual jump by up to about
+0.2 mV, so on the scale of a millivolt the residual is a sawtooth, and secant
+steps alone can hop from tooth to tooth. Once the residual has had both signs,
+the last VTs on either side bracket a sign change, and a step that would leave
+the bracket halves it instead. Without the bracket, pfet_01v8 sample 50 of
+target 0.42/0.15 at VSB 0 did not converge in 50 passes; with it, it converges
+in 8.
 
-The 17 samples are in ``tests/cases/intrinsic_unconverged/``, written by
+The loop ends when a secant or bracket step moves VT by less than 0.1 mV and
+one more pass from the VT it reached also moves VT by less than 0.1 mV; that VT
+is returned. A plain step never ends the loop. With a contraction factor near
+0.87, as on nfet_01v8 at 5/5 um and VSB 0 (a probe of the first sample of its
+Monte Carlo, run from a script that is not committed), a plain step of 0.075 mV
+still leaves VT about 0.6 mV short of the fixed point, and plain repetition
+stopped there. Across the 50 samples of that geometry the old stop left VT 0.59
+mV short on average, 0.06 mV apart from sample to sample. A sweep not ended
+within 50 passes is an error, "intrinsic VT did not converge in 50 passes".
+
+The 17 nfet_01v8 samples and the pfet_01v8 sample are in
+``tests/cases/intrinsic_unconverged/``, written by
 ``tests/cases/intrinsic_unconverged.py`` from the study's seeds; the unit tests
 check that each converges within 8 passes to a VT that one more pass moves by
 less than 0.1 mV.

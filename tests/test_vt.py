@@ -146,17 +146,21 @@ def unconverged_case(path):
 
 
 def test_unconverged_cases_present():
-    # 15 samples of target 0.42/0.15 and 2 of short 10/0.15, VSB 0.5 V, in reports/study.txt
-    assert len(UNCONVERGED) == 17
+    # nfet_01v8 at VSB 0.5 V, 15 samples of target 0.42/0.15 and 2 of short 10/0.15, as reports/study.txt
+    # listed them, and one pfet_01v8 sample of target 0.42/0.15 at VSB 0
+    assert len(UNCONVERGED) == 18
+    devices = [unconverged_case(path)[0]["device"] for path in UNCONVERGED]
+    assert devices.count("sky130_fd_pr__nfet_01v8") == 17 and devices.count("sky130_fd_pr__pfet_01v8") == 1
     for path in UNCONVERGED:
         values, vgs, current, vds, _ = unconverged_case(path)
-        assert values["device"] == "sky130_fd_pr__nfet_01v8" and values["vsb"] == "0.5"
+        assert values["vsb"] == ("0.5" if values["device"] == "sky130_fd_pr__nfet_01v8" else "0")
         assert vgs.size == 361 and vds == 0.05
 
         # the seed and index that zoma.mcrun gives the sample
         size = (float(values["width"]), float(values["length"]))
         batch = int(values["batch"])
-        assert int(values["seed"]) == montecarlo.seed(mcrun.STUDY_SEED, values["device"], size, 0.5, batch)
+        vsb = float(values["vsb"])
+        assert int(values["seed"]) == montecarlo.seed(mcrun.STUDY_SEED, values["device"], size, vsb, batch)
         assert int(values["sample"]) == batch * mcrun.FIRST_BATCH + int(values["instance"])
 
 
@@ -412,3 +416,20 @@ def test_ri_dropped_fault_is_caught(tmp_path):
     assert failed.returncode == 1, failed.stdout + failed.stderr
     assert "intrinsic VT" in failed.stdout
     assert f"against {synthetic_values()['vt']:.4f} V" in failed.stdout
+
+
+def test_window_jumps_hold_the_step_inside_the_bracket(synthetic, monkeypatch):
+    # residual falling 0.137 mV a mV, with a jump of +0.18 mV every 1.5 mV where a point crosses
+    # the window edge, as on pfet_01v8 0.42/0.15 sample 50, where secant steps alone hopped between
+    # the teeth for 50 passes
+    values, vgs, current = synthetic
+
+    def moved(point):
+        teeth = np.floor((point - 0.78019) / 0.0015)
+        return point - 0.137 * (point - 0.78039) + 0.18e-3 * teeth
+
+    visited = fake_passes(monkeypatch, moved)
+    found = vt.intrinsic(vgs, current, values["vds"], 0.7692)
+    assert found.iterations <= 15
+    assert abs(moved(found.vt) - found.vt) < vt.TOLERANCE
+    assert abs(visited[-1] - visited[-2]) < vt.TOLERANCE

@@ -207,22 +207,30 @@ def intrinsic(vgs, current, vds: float, start: float, window: tuple[float, float
 
     ri = 0.0
     last = None
+    above = below = None
     confirming = False
     for iteration in range(1, limit + 1):
         moved, ri, slope = intrinsic_pass(vgs, current, vds, vt, ri, (lowest, highest), iteration)
         residual = moved - vt
 
-        # a point entering or leaving the window shifts the residual by up to 0.13 mV (nfet_01v8
-        # 10/0.15 at VSB 0.5 V), so the end of a small secant step is returned only where one
-        # more pass from it also moves VT by less than the tolerance
+        # a point entering or leaving the window shifts the residual by up to 0.2 mV, so the end
+        # of a small step is returned only where one more pass from it also moves VT by less than
+        # the tolerance
         if confirming and abs(residual) < tolerance:
             return Intrinsic(vt, ri, slope, iteration)
 
+        # last VTs on either side of the sign change of the residual
+        if residual > 0:
+            above = vt
+        elif residual < 0:
+            below = vt
+
         # Step to the zero of the secant through the last two residuals g(vt) - vt, not to the VT of
         # the pass: at 0.5 V reverse bias a pass goes only about a tenth of the way to the fixed
-        # point, so a plain step under 0.1 mV can still leave VT a millivolt short of it. A flat
-        # secant, or one whose VT leaves too few points in the window, gives way to the plain step,
-        # and only a secant step ends the loop.
+        # point, so a plain step under 0.1 mV can still leave VT a millivolt short of it. Where
+        # the window's jumps throw the secant out of the bracket of a sign change, the step halves
+        # the bracket. Without either, a flat secant or one whose VT leaves too few points in the
+        # window gives way to the plain step, and a plain step never ends the loop.
         following = None
         if last is not None:
             candidate = secant_step(vt, residual, *last)
@@ -230,6 +238,9 @@ def intrinsic(vgs, current, vds: float, start: float, window: tuple[float, float
                 _, inside = _window(vgs, current, vds, candidate, ri, (lowest, highest))
                 if inside.sum() >= WINDOW_POINTS:
                     following = candidate
+        if above is not None and below is not None:
+            if following is None or not min(above, below) < following < max(above, below):
+                following = (above + below) / 2
         confirming = following is not None and abs(following - vt) < tolerance
         following = moved if following is None else following
         last = vt, residual

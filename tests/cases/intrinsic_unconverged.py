@@ -7,40 +7,44 @@ from zoma import mcrun, montecarlo, sim, sweeps
 from zoma.sweeps import Geometry
 
 ROOT = Path(__file__).resolve().parents[2]
-DEVICE = sweeps.DEVICES["sky130_fd_pr__nfet_01v8"]
-VSB = 0.5
+NFET = "sky130_fd_pr__nfet_01v8"
+PFET = "sky130_fd_pr__pfet_01v8"
 
-# sample count of the geometry and the samples whose intrinsic VT did not converge in 50 passes,
-# as reports/study.txt lists them
+# sample count of each geometry and body bias and the samples whose intrinsic VT did not converge
+# in 50 passes: the nfet_01v8 ones with plain repetition, as reports/study.txt listed them, and the
+# pfet_01v8 one with secant steps alone, before the steps were held inside the bracket
 FAILED = {
-    Geometry("target", 0.42, 0.15): (200, (24, 57, 81, 85, 92, 94, 107, 118, 119, 121, 139, 148, 173, 174, 186)),
-    Geometry("short", 10.0, 0.15): (60, (6, 29)),
+    (NFET, Geometry("target", 0.42, 0.15), 0.5):
+        (200, (24, 57, 81, 85, 92, 94, 107, 118, 119, 121, 139, 148, 173, 174, 186)),
+    (NFET, Geometry("short", 10.0, 0.15), 0.5): (60, (6, 29)),
+    (PFET, Geometry("target", 0.42, 0.15), 0.0): (200, (50,)),
 }
 
 
-def batches(kit: kitmod.Kit, jobs: int, build: Path) -> dict[Geometry, list[tuple[mcrun.Batch, sim.Result]]]:
-    """both batches of each geometry, sized as mcrun.run_devices sizes them"""
+def batches(kit: kitmod.Kit, jobs: int, build: Path) -> dict[tuple, list[tuple[mcrun.Batch, sim.Result]]]:
+    """both batches of each geometry and bias, sized as mcrun.run_devices sizes them"""
     twin = kitmod.mismatch_twins(kit.model_library)[sweeps.SECTION]
-    first = [mcrun.batch_deck(kit, twin, DEVICE, geometry, VSB, 0, mcrun.FIRST_BATCH, False) for geometry in FAILED]
+    first = [mcrun.batch_deck(kit, twin, sweeps.DEVICES[name], geometry, vsb, 0, mcrun.FIRST_BATCH, False)
+             for name, geometry, vsb in FAILED]
     done = sim.run_all([batch.deck for batch in first], jobs=jobs, build=build)
 
     second = []
-    for batch, result in zip(first, done):
+    for key, batch, result in zip(FAILED, first, done):
         total = montecarlo.replicates(mcrun._first_sigma(batch, result))
         rest = total - mcrun.FIRST_BATCH
         rest += rest % 2
-        expected = FAILED[batch.geometry][0]
+        expected = FAILED[key][0]
         if mcrun.FIRST_BATCH + rest != expected:
             raise SystemExit(f"{batch.geometry.label}: the first batch sizes {mcrun.FIRST_BATCH + rest} samples, "
                              f"the study ran {expected}")
-        second.append(mcrun.batch_deck(kit, twin, DEVICE, batch.geometry, VSB, 1, rest, False))
+        second.append(mcrun.batch_deck(kit, twin, batch.device, batch.geometry, batch.vsb, 1, rest, False))
     more = sim.run_all([batch.deck for batch in second], jobs=jobs, build=build)
-    return {batch.geometry: [(batch, result), pair] for batch, result, pair in zip(first, done, zip(second, more))}
+    return {key: [(batch, result), pair] for key, batch, result, pair in zip(FAILED, first, done, zip(second, more))}
 
 
 def text(batch: mcrun.Batch, instance: int, sample: int, total: int, vgs, current) -> str:
     geometry = batch.geometry
-    values = (f"device {DEVICE.name}, family {geometry.family}, width {geometry.width:g} um, "
+    values = (f"device {batch.device.name}, family {geometry.family}, width {geometry.width:g} um, "
               f"length {geometry.length:g} um, vsb {batch.vsb:g} V, vds {sweeps.LINEAR_VDS:g} V, "
               f"seed {batch.seed}, batch {batch.index}, instance {instance}, sample {sample}, samples {total}")
     lines = [
@@ -62,14 +66,16 @@ def main() -> int:
 
     runs = batches(kitmod.open_kit(), args.jobs, args.build)
     args.folder.mkdir(parents=True, exist_ok=True)
-    for geometry, (total, samples) in FAILED.items():
+    for key, (total, samples) in FAILED.items():
         offset = 0
-        for batch, result in runs[geometry]:
+        for batch, result in runs[key]:
             vgs, currents, _ = mcrun.batch_currents(batch, result)
             for instance in range(batch.count):
                 sample = offset + instance
                 if sample in samples:
-                    name = f"{DEVICE.short}_{geometry.width:g}_{geometry.length:g}_vsb{VSB:g}_sample{sample}.txt"
+                    geometry = batch.geometry
+                    name = (f"{batch.device.short}_{geometry.width:g}_{geometry.length:g}_vsb{batch.vsb:g}"
+                            f"_sample{sample}.txt")
                     (args.folder / name).write_text(text(batch, instance, sample, total, vgs, currents[instance]))
             offset += batch.count
     return 0
