@@ -25,7 +25,7 @@ VGS_STEP = 0.025
 
 # VDS steps of 3.125, 6.25, 12.5, 25 and 50 mV up to 12.5 mV, 50 mV, 0.1 V, 0.4 V and VDD: below a
 # few kT/q every quantity bends on the scale of kT/q, and a uniform 50 mV grid missed ID, GDS and
-# the capacitances by 10 to 190% there, while 25 mV steps still missed CGS and CGD by 3 to 5%
+# the capacitances by 10 to 190% there, while 25 mV steps still missed CGS and CGD by 3 to 6%
 VDS_SEGMENTS = ((0.0125, 0.003125), (0.05, 0.00625), (0.1, 0.0125), (0.4, 0.025), (None, 0.05))
 
 # L grid inside each bin: steps of a 24-step geometric ladder, dense at the lower edge where
@@ -185,7 +185,7 @@ def sweep_decks(kit: kitmod.Kit, grid: Grid) -> list[SweepDeck]:
 
 
 def point_deck(kit: kitmod.Kit, device: Device, instances: list[tuple[float, int]], vsb: tuple[float, ...],
-               biases: list[tuple[float, float]], name: str) -> SweepDeck:
+               biases: list[Bias], name: str) -> SweepDeck:
     sign = device.polarity
     points = [{"vg": f"{sign * vgs:.9g}", "vd": f"{sign * vds:.9g}"} for vgs, vds, *_ in biases]
     text = _render(kit, device, instances, vsb, points=points)
