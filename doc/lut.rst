@@ -109,8 +109,9 @@ L 0.151 um, VGS 0.5 V, VDS 0.5 V and VSB 0.5 V the noise at 100 GHz was
 4.1e-25 A^2/Hz against 1.4e-26 A^2/Hz of thermal noise at 10 MHz.
 
 In the run below STH was read between 10 Hz and 1 GHz for every point of the
-1.8 V devices. For nfet_g5v0d10v5, 949 of its 2,842,140 points were read at 10
-or 100 GHz. They all lie at the edge of the region where the kit's thermal noise
+1.8 V devices. For nfet_g5v0d10v5, 1,038 of its 3,348,660 points were read at 10
+or 100 GHz (counted from the same cached decks by a script that is not
+committed). They all lie at the edge of the region where the kit's thermal noise
 turns negative (for example L 0.5 um, VGS 2.475 V, VDS 0.2 V), so the thermal
 noise there is near zero and coupled noise can be a large part of the value.
 
