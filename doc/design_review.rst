@@ -410,7 +410,7 @@ Cases from the second device review
        ``test_knee_case_reproduces``, ``test_pygmid_error_against_hand_values``) and
        ``tests/test_lookup.py`` (``test_zero_vds_slice_keeps_logarithms_in_the_other_axes``,
        ``test_capacitance_read_raw_even_where_positive``). Run: the gate of ``zoma study --all``
-       at commit STUDYCOMMIT, 2,426 gate points of the five devices, worst 1.89% (pfet_01v8 CGS
+       at commit 30134f5, 2,426 gate points of the five devices, worst 1.89% (pfet_01v8 CGS
        in the first VDS interval); pygmid's own reading stands beside it in the same section of
        ``reports/study.txt``.
      - built

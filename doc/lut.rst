@@ -193,7 +193,7 @@ against the device's own weak-inversion plateau at that L, VDS and VSB (0.9 and
 above is weak, 0.27 and below is strong, the EKV values for inversion
 coefficients of 0.1 and 10), and every device must have points in all three.
 
-The run below is ``zoma study --all`` at commit STUDYCOMMIT, whose section of
+The run below is ``zoma study --all`` at commit 30134f5, whose section of
 ``reports/study.txt`` holds every figure; the tables themselves were simulated
 by ``zoma lut --jobs 8`` at commit e6e2d41 from an empty cache for the new grid
 (``reports/benchmark.txt``). Gate points count bias points with the drain

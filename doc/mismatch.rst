@@ -103,8 +103,9 @@ mismatch section of ``reports/study.txt``, which holds every figure. In it:
 
 - every pooled pair ratio lies between 0.994 and 1.017, and the ``delvto`` check
   is within 10% for the four devices that have one;
-- among the three-term subsets, C1 alone wins for nfet_01v8 and pfet_01v8, C1 or
-  C1 + C2 for nfet_01v8_lvt and pfet_01v8_hvt, and C1 + C3 for nfet_g5v0d10v5;
+- among the three-term subsets, C1 alone wins for nfet_01v8, C1 for pfet_01v8
+  but for its intrinsic fit at VSB 0 (C1 + C2), C1 or C1 + C2 for pfet_01v8_hvt,
+  C1, C1 + C2 or all three for nfet_01v8_lvt, and C1 + C3 for nfet_g5v0d10v5;
   Pelgrom has the lower AIC in some fits of pfet_01v8, nfet_01v8_lvt,
   pfet_01v8_hvt and in every fit of nfet_g5v0d10v5;
 - at the cells' smallest nfet_01v8 (0.42 by 0.15 um) the measured sigma is 54.8 mV
@@ -113,7 +114,9 @@ mismatch section of ``reports/study.txt``, which holds every figure. In it:
   not stand in for the measured sigma there;
 - special_nfet_01v8 at 0.36 by 0.15 um has 21.5 mV by peak gm and 26.2 mV by
   constant current, as its mismatch moves voff as well as vth0;
-- nfet_01v8 at VSB 0.5 V lost 15 of 200 intrinsic extractions at 0.42 by 0.15 um
-  and 2 of 60 at 10 by 0.15 um, which are named misses;
+- no geometry loses a sample to an extractor (run at commit 30134f5); the 15 of
+  200 intrinsic extractions of nfet_01v8 at 0.42 by 0.15 um and VSB 0.5 V, and
+  the 2 of 60 at 10 by 0.15 um, that plain repetition of the intrinsic loop left
+  unconverged converge with its secant steps (``doc/vt.rst``);
 - the small devices of the first document have 13 to 14 mV (NMOS) and 10 to
   13 mV (PMOS); this is compared and never gated.

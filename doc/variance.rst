@@ -98,6 +98,15 @@ at that geometry, 18.49 mV from 200 samples, lies 16% and 14% below its two
 fits there (21.94 mV Pelgrom, 21.48 mV three-term), while the nested local sigma
 lies within 2% of them, so the ratio is wide through the mismatch run's sample.
 
+The same dies were extracted again at commit 30134f5, from the cache, with the
+intrinsic loop's secant steps (``doc/vt.rst``); the gate passes with all 60
+ratios inside. An earlier form of the loop, which took secant steps but still
+stopped when a plain pass moved VT by less than 0.1 mV, returned the intrinsic VT
+of nfet_01v8 at 5/5 um either at the fixed point or up to 0.8 mV short of it,
+sample by sample. In its run (``zoma study --all`` at commit e6e2d41) that cut
+the mismatch-run sigma there from 0.66 to 0.41 mV, and local over mismatch sigma
+fell outside its band at 1.81; with the finished loop it is 1.07.
+
 A probe script, run once and not committed, put 200 pfet_01v8 at 0.42 by 0.15 um
 in one deck of tt_mm (seed 7), with the same local draws in each variant. With
 the switch at 0 and the critical dimensions at 0, the constant-current sigma was

@@ -103,9 +103,10 @@ The upper end of the window keeps the fit out of the region where mobility
 falls off: run to the top of the 5 V sweep, nfet_g5v0d10v5 (W 5, L 0.5 um) did
 not converge. Ri absorbs the mobility roll-off that is left, which grows with
 L/W, so it is not a contact resistance: in the run of ``reports/vt_table.csv`` it
-reads up to 7.7 kohm (nfet_01v8 at 0.42/4 um), and it turns negative for
-pfet_01v8 at 0.42/2 and 0.42/4 um (down to -9.5 kohm), where Rt against 1/VGT bends
-the other way.
+reads up to 7.8 kohm for nfet_01v8 (at 0.42/4 um) and 9.8 kohm for pfet_01v8_hvt
+(at 0.42/4 um, VSB 0.5 V), and it turns negative for pfet_01v8 at 0.42/2 and
+0.42/4 um and pfet_01v8_hvt at 0.42/2 um (down to -8.7 kohm), where Rt against
+1/VGT bends the other way.
 
 One pass of the intrinsic loop takes a VT to a new one, g(VT). A pass makes the
 fit three times, each with VGT from the Ri of the fit before, so that it depends
@@ -153,7 +154,8 @@ Results
 
 ``reports/study.txt`` holds the section of the run named there, and
 ``reports/vt_table.csv`` names its command and commit in its first line. The
-intrinsic VT lies 9 to 47 mV above the peak-gm VT at the median of a device,
+intrinsic VT lies 9 to 47 mV above the peak-gm VT at the median of a device and
+body bias (in the run at commit 30134f5, as in the run before the secant loop),
 against about 100 mV in the paper; this is reported and never gated.
 
 .. list-table:: Checks
