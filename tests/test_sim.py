@@ -1,6 +1,5 @@
 import math
 import time
-from collections import Counter
 from pathlib import Path
 
 import pytest
@@ -190,7 +189,7 @@ def counted(total, lines, simulated=lambda index: True):
     return [line for line in (progress.count(simulated(index)) for index in range(total)) if line]
 
 
-@pytest.mark.parametrize("lines", [sim.FIRST_LINES, sim.LATER_LINES])
+@pytest.mark.parametrize("lines", [10, 5, 1])
 @pytest.mark.parametrize("total", [1, 3, 40, 1000])
 def test_progress_stays_within_budget(total, lines):
     printed = counted(total, lines)
@@ -200,32 +199,44 @@ def test_progress_stays_within_budget(total, lines):
 
 
 def test_progress_splits_simulated_and_cached():
-    printed = counted(10, sim.FIRST_LINES, simulated=lambda index: index % 3 != 0)
+    printed = counted(10, 10, simulated=lambda index: index % 3 != 0)
     assert len(printed) == 10
     assert printed[4].startswith("zoma lut: 5 of 10 decks, 3 simulated, 2 cached, ")
     assert printed[-1].startswith("zoma lut: 10 of 10 decks, 6 simulated, 4 cached, ")
 
 
-def test_run_all_reports_in_order(tmp_path, monkeypatch, capsys):
+def fake_decks(monkeypatch, count):
     def fake(index, deck, build):
         # later decks finish first
-        time.sleep(0.002 * (40 - index))
+        time.sleep(0.002 * (count - index))
         return index, Result(deck.name, {"index": float(index)}, {}, Path(build), simulated=index % 3 != 0)
 
     monkeypatch.setattr(sim, "_run_numbered", fake)
-    monkeypatch.setattr(sim, "_batches", Counter())
-    decks = [Deck(f"fake{index}", "* fake\n") for index in range(40)]
+    monkeypatch.setattr(sim, "_left", sim.LINES)
+    return [Deck(f"fake{index}", "* fake\n") for index in range(count)]
 
+
+def test_run_all_reports_in_order(tmp_path, monkeypatch, capsys):
+    decks = fake_decks(monkeypatch, 40)
     results = run_all(decks, jobs=4, build=tmp_path, label="lut")
     assert [result.name for result in results] == [deck.name for deck in decks]
     first = capsys.readouterr().err.splitlines()
-    assert 1 <= len(first) <= sim.FIRST_LINES
+    assert len(first) == 10
     assert first[-1].startswith("zoma lut: 40 of 40 decks, 26 simulated, 14 cached, ")
 
-    run_all(decks, jobs=4, build=tmp_path, label="lut")
+    run_all(decks, jobs=4, build=tmp_path, label="mc")
     later = capsys.readouterr().err.splitlines()
-    assert 1 <= len(later) <= sim.LATER_LINES
-    assert later[-1].startswith("zoma lut: 40 of 40 decks, ")
+    assert len(later) == 5 and later[-1].startswith("zoma mc: 40 of 40 decks, ")
 
     run_all(decks, jobs=4, build=tmp_path)
     assert capsys.readouterr().err == ""
+
+
+def test_many_batches_stay_near_twenty_lines(tmp_path, monkeypatch, capsys):
+    # a command of eight batches, as zoma study --all makes; every batch still ends on its last line
+    decks = fake_decks(monkeypatch, 30)
+    for batch in range(8):
+        run_all(decks, jobs=4, build=tmp_path, label=f"part{batch}")
+    lines = capsys.readouterr().err.splitlines()
+    assert len(lines) <= sim.LINES + 3
+    assert sum(line.startswith("zoma part") and " 30 of 30 decks" in line for line in lines) == 8

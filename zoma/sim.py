@@ -240,12 +240,11 @@ def run(deck: Deck, build: Path = Path("build")) -> Result:
 
 # progress
 
-# The first batch under a label reports at every 5% of its decks and each later one at every 20%,
-# so a command of one or two batches stays near twenty lines.
-FIRST_LINES = 20
-LATER_LINES = 5
+# A command prints about twenty progress lines in all: each batch of decks may use half of the
+# lines left, and always prints its last one.
+LINES = 20
 
-_batches: Counter[str] = Counter()
+_left = LINES
 
 
 class Progress:
@@ -255,6 +254,7 @@ class Progress:
         self.step = max(1, math.ceil(total / lines))
         self.simulated = 0
         self.cached = 0
+        self.printed = 0
         self.start = time.monotonic()
 
     def count(self, simulated: bool) -> str | None:
@@ -265,6 +265,7 @@ class Progress:
         done = self.simulated + self.cached
         if done % self.step and done < self.total:
             return None
+        self.printed += 1
         return (f"zoma {self.label}: {done} of {self.total} decks, {self.simulated} simulated, "
                 f"{self.cached} cached, {time.monotonic() - self.start:.0f} s")
 
@@ -280,10 +281,8 @@ def run_all(decks: list[Deck], jobs: int | None = None, build: Path = Path("buil
     if repeated:
         raise ValueError(f"deck names repeat: {', '.join(repeated)}")
 
-    progress = None
-    if label:
-        progress = Progress(label, len(decks), LATER_LINES if _batches[label] else FIRST_LINES)
-        _batches[label] += 1
+    global _left
+    progress = Progress(label, len(decks), max(1, _left // 2)) if label else None
 
     # decks finish out of order; the parent counts them and puts them back in place
     build = Path(build).resolve()
@@ -294,4 +293,6 @@ def run_all(decks: list[Deck], jobs: int | None = None, build: Path = Path("buil
         line = progress.count(result.simulated) if progress else None
         if line:
             print(line, file=sys.stderr, flush=True)
+    if progress:
+        _left = max(0, _left - progress.printed)
     return results
