@@ -221,15 +221,6 @@ def test_secant_solves_a_line(synthetic, monkeypatch):
     assert visited[:2] == [0.45, pytest.approx(0.452)]
 
 
-def test_plain_small_move_does_not_end_the_loop(synthetic, monkeypatch):
-    # a residual of 0.05 mV everywhere has no fixed point; plain steps under the tolerance never stop
-    values, vgs, current = synthetic
-    visited = fake_passes(monkeypatch, lambda point: point + 0.05e-3)
-    with pytest.raises(vt.VtError, match=r"did not converge in 6 passes: the last moved \+0\.05 mV"):
-        vt.intrinsic(vgs, current, values["vds"], 0.45, limit=6)
-    np.testing.assert_allclose(visited, 0.45 + 0.05e-3 * np.arange(6), atol=1e-12)
-
-
 def test_small_secant_step_is_confirmed(synthetic, monkeypatch):
     # contraction factor 0.95: the secant lands on 0.47 V, and one more pass there confirms it
     values, vgs, current = synthetic
@@ -261,12 +252,18 @@ def test_confirming_pass_that_moves_goes_on(synthetic, monkeypatch):
     assert len(visited) == 3
 
 
-def test_flat_secant_takes_plain_steps(synthetic, monkeypatch):
+@pytest.mark.parametrize("moved, limit, message", [
+    # a residual the same everywhere has no fixed point and a flat secant, so every step is plain;
+    # under the tolerance such steps still never end the loop
+    (0.05e-3, 6, r"did not converge in 6 passes: the last moved \+0\.05 mV to 0\.4503 V"),
+    (0.5e-3, 10, r"did not converge in 10 passes: the last moved \+0\.50 mV to 0\.4550 V"),
+])
+def test_flat_secant_takes_plain_steps(synthetic, monkeypatch, moved, limit, message):
     values, vgs, current = synthetic
-    visited = fake_passes(monkeypatch, lambda point: point + 0.5e-3)
-    with pytest.raises(vt.VtError, match=r"did not converge in 10 passes: the last moved \+0\.50 mV to 0\.4550 V"):
-        vt.intrinsic(vgs, current, values["vds"], 0.45, limit=10)
-    np.testing.assert_allclose(visited, 0.45 + 0.5e-3 * np.arange(10), atol=1e-12)
+    visited = fake_passes(monkeypatch, lambda point: point + moved)
+    with pytest.raises(vt.VtError, match=message):
+        vt.intrinsic(vgs, current, values["vds"], 0.45, limit=limit)
+    np.testing.assert_allclose(visited, 0.45 + moved * np.arange(limit), atol=1e-12)
 
 
 def test_secant_off_the_sweep_takes_plain_steps(synthetic, monkeypatch):
