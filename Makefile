@@ -38,6 +38,7 @@ sample: venv
 	$(PY) -m zoma mc --sample --jobs $(JOBS)
 	$(PY) -m zoma variance --sample --jobs $(JOBS)
 	$(PY) -m zoma lut --sample --device $(SAMPLE_DEVICE) --jobs $(JOBS)
+	$(PY) -m zoma sigma --sample --cell $(SAMPLE_CELL) --jobs $(JOBS)
 
 signoff:
 	signoff run signoff/zoma.toml

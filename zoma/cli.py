@@ -8,7 +8,7 @@ from pathlib import Path
 
 from zoma import cells as celldefs
 from zoma import kit as kitmod
-from zoma import liberty, lut, mcrun, mismatch, nested, nldm, report, sweeps, vtable
+from zoma import cellsigma, liberty, lut, mcrun, mismatch, nested, nldm, report, sources, sweeps, vtable
 from zoma.errors import ZomaError
 
 DEFAULT_CELL = "sky130_fd_sc_hd__dfrtp_2"
@@ -37,8 +37,92 @@ def _cells(args) -> int:
         print(f"{name} {corner.name}: {tables.decks} decks, {tables.simulated} simulated, "
               f"{tables.points} points a deck, {elapsed:.1f} s, wrote {path}")
         if not args.nominal:
-            print(f"{name} {corner.name}: sigma tables are not built yet (signoff/pending)")
+            print(f"{name} {corner.name}: no sigma tables are written yet; zoma sigma runs their check")
     return 0
+
+
+def _sigma(args) -> int:
+    kit = kitmod.open_kit()
+    corner = nldm.open_corner(kit, args.corner)
+    descriptions = celldefs.load_cells()
+    build = Path(args.build)
+    names = args.cell or [DEFAULT_CELL]
+    for name in names:
+        if name not in descriptions:
+            raise celldefs.CellError(f"no description of {name} in cells.toml")
+    fits = sources.device_fits(sources.read_fits(), sources.read_shrinks())
+    measured = sources.read_measured()
+    committed = cellsigma.read_table() if args.sample else None
+    keys = cellsigma.pending_keys()
+    commit = lut.commit()
+    command = "zoma sigma" + (" --sample" if args.sample else "") + "".join(f" --cell {name}" for name in args.cell or [])
+
+    status = 0
+    tables, sections = [], []
+    for name in names:
+        start = time.monotonic()
+        cell = descriptions[name]
+        netlist = build / "netlists" / f"{name}.spice"
+        if not netlist.exists():
+            kitmod.copy_cell_netlist(kit, name, build / "netlists")
+            print(f"{name}: copied the kit's netlist to {netlist}")
+        transistors = sources.transistor_sigmas(kitmod.read_transistors(netlist, name), fits, measured)
+        chosen, counts = (None, None)
+        if args.sample:
+            chosen, counts = cellsigma.committed_choice(committed, name, corner.name)
+        check = cellsigma.run_check(kit, corner, cell, netlist, transistors, fits, args.sample, args.jobs, build,
+                                    samples=counts)
+        check.extractors = sources.by_extractor(kitmod.read_transistors(netlist, name))
+        elapsed = time.monotonic() - start
+        text = cellsigma.table_text(check, command, commit)
+        tables.append(text)
+        sections.append(report.sigma_section(check, command, commit, chosen if args.sample else check.chosen()))
+
+        # the three ratios at every point
+        for edge, point, quantity, source, verdict in check.verdicts():
+            print(f"{name} {edge.name} {point.label} {quantity}: {sources.SOURCE_NAMES[source]} "
+                  f"{verdict.ratio:.3f} (band {verdict.low:.3f} to {verdict.high:.3f}, N {verdict.samples}) "
+                  f"{'pass' if verdict.passed else 'miss'}")
+
+        # second simulation
+        for edge, point, quantity, source, design, central in check.central_checks():
+            if not cellsigma.central_agrees(design, central):
+                print(f"{name} {edge.name} {point.key} {quantity} {sources.SOURCE_NAMES[source]}: design "
+                      f"{design / cellsigma.PS:.3f} ps against central differences {central / cellsigma.PS:.3f} ps, "
+                      f"over {100 * cellsigma.CENTRAL_BOUND:g}%")
+                status = 1
+
+        # the chosen source is gated where CI runs it
+        if args.sample:
+            if chosen is None:
+                print(f"{name}: no source passed in the study ({cellsigma.TABLE}); the ratios above are figures")
+            elif not check.source_passes(chosen):
+                print(f"{name}: the chosen source, {sources.SOURCE_NAMES[chosen]}, misses at the CI point")
+                status = 1
+            for line in cellsigma.compare_rows(text, committed):
+                print(f"differs from {cellsigma.TABLE}: {line}")
+                status = 1
+        else:
+            found = check.chosen()
+            print(f"{name} {corner.name}: source of the sigma tables: "
+                  f"{sources.SOURCE_NAMES[found] if found else 'none, both sources miss'}")
+        for problem in cellsigma.row_problems(check, keys):
+            print(f"{name}: {problem}")
+            status = 1
+        print(f"{name} {corner.name}: {check.decks} decks, {check.simulated} simulated, {elapsed:.1f} s")
+
+    stem = "sigma_sample" if args.sample else "sigma"
+    (build / "sigma").mkdir(parents=True, exist_ok=True)
+    table = tables[0] if len(tables) == 1 else tables[0] + "".join(text.split("\n", 2)[2] for text in tables[1:])
+    (build / "sigma" / f"{stem}.csv").write_text(table)
+    section = build / "report" / f"{stem}.txt"
+    section.parent.mkdir(parents=True, exist_ok=True)
+    section.write_text("\n".join(sections))
+    if not args.sample and not args.cell:
+        cellsigma.TABLE.write_text(table)
+        print(f"zoma sigma: wrote {cellsigma.TABLE}")
+    print(f"zoma sigma: report {section}")
+    return status
 
 
 def _device_name(name: str) -> str:
@@ -250,13 +334,18 @@ def _study(args) -> int:
     args.write_sample = False
     status = _variance(args) or status
 
+    # the cell sigma reads the fits and sigmas that zoma mc has just written
+    args.cell = None
+    args.sample = False
+    status = _sigma(args) or status
+
     if args.all:
-        names = ("vt.txt", "mismatch.txt", "variance.txt", "lut.txt")
+        names = ("vt.txt", "mismatch.txt", "variance.txt", "lut.txt", "sigma.txt")
         sections = [(Path(args.build) / "report" / name).read_text() for name in names]
         path = report.write_study(Path("reports/study.txt"), sections, "zoma study --all", lut.commit(),
                                   Path("signoff/pending"))
         print(f"zoma study: wrote {path}")
-    print("not built yet, see signoff/pending: sigma tables, timed paths")
+    print("not built yet, see signoff/pending: sigma tables in the Liberty files, timed paths")
     return status
 
 
@@ -277,6 +366,14 @@ def main(argv: list[str] | None = None) -> int:
     cells.add_argument("--fresh-netlist", action="store_true",
                        help="copy the kit's netlist again; otherwise an existing build/netlists copy is used as it stands")
     _common(cells, _cells)
+
+    spread = commands.add_parser("sigma", help="delvto sensitivities of the clocked arcs and their check against "
+                                 "the kit's Monte Carlo at three points an edge")
+    spread.add_argument("--cell", action="append", help="full cell name; default " + DEFAULT_CELL)
+    spread.add_argument("--corner", default="tt")
+    spread.add_argument("--sample", action="store_true",
+                        help="the CI sample: the CI point alone, with the study's N, against reports/cell_sigma.csv")
+    _common(spread, _sigma)
 
     tables = commands.add_parser("lut", help="gm/ID look-up tables of the study devices and their 2%% gate")
     tables.add_argument("--device", action="append", help="study device, with or without sky130_fd_pr__; default all five")

@@ -238,3 +238,18 @@ def propagate(beta, vt, alpha: float, vdds: Iterable[float]) -> Propagation:
     minimum = vdd_min(alpha, vt_mean, sigma_vt / vt_mean, sigma_beta_rel) if vt_mean > 0 else None
     return Propagation(alpha, int(beta.size), beta_mean, vt_mean, sigma_beta_rel, sigma_vt, covariance,
                        float(np.corrcoef(beta, vt)[0, 1]), vdds, sigma_rel, minimum)
+
+
+# cell delay sigma
+
+def cell_sigma(sensitivities, sigmas) -> float:
+    """sigma^2 = sum of (S_i sigma_i)^2 over the transistors: variances add, never sigmas."""
+    sensitivities = np.asarray(sensitivities, dtype=float)
+    sigmas = np.asarray(sigmas, dtype=float)
+    if sensitivities.ndim != 1 or sensitivities.shape != sigmas.shape or not sensitivities.size:
+        raise PropagationError(f"{sensitivities.size} sensitivities for {sigmas.size} sigmas")
+    if not (np.all(np.isfinite(sensitivities)) and np.all(np.isfinite(sigmas))):
+        raise PropagationError("a sensitivity or sigma is not finite")
+    if np.any(sigmas < 0):
+        raise PropagationError(f"a sigma is negative: {sigmas.min():g}")
+    return float(np.sqrt(np.sum((sensitivities * sigmas) ** 2)))

@@ -1,0 +1,371 @@
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from zoma import cellsigma, montecarlo, nldm, orthogonal, sim, sources
+from zoma.cells import load_cells, toggling_states
+from zoma.cellsigma import CheckPoint, EdgeCheck, McSamples, SigmaCheck, SigmaError
+from zoma.sources import TransistorSigma
+
+ROOT = Path(__file__).resolve().parent.parent
+DFRTP = "sky130_fd_sc_hd__dfrtp_2"
+CELL = load_cells()[DFRTP]
+ARC = CELL.arcs[0]
+STATES = {state.output_edge: state for state in toggling_states(CELL, ARC)}
+NFET = "sky130_fd_pr__nfet_01v8"
+PS = 1e-12
+COUNT = 200
+
+
+def exact(sigma, count=COUNT, seed=3):
+    """count values whose sample sigma is exactly sigma"""
+    values = np.random.default_rng(seed).normal(size=count)
+    values = (values - values.mean()) / values.std(ddof=1)
+    return 1e-9 + sigma * values
+
+
+# band and verdicts
+
+def test_band_at_200_samples_by_hand():
+    # Wilson-Hilferty: chi2_p(k) = k (1 - 2/(9k) + z sqrt(2/(9k)))^3, z = 1.959964, k = 199
+    k, z = 199, 1.959964
+    quantile = [k * (1 - 2 / (9 * k) + sign * z * (2 / (9 * k)) ** 0.5) ** 3 for sign in (1, -1)]
+    low, high = cellsigma.band(200)
+    assert low == pytest.approx((k / quantile[0]) ** 0.5 - 0.10, abs=2e-4)
+    assert high == pytest.approx((k / quantile[1]) ** 0.5 + 0.10, abs=2e-4)
+    assert (round(low, 2), round(high, 2)) == (0.81, 1.21)
+
+
+def test_band_at_50_samples_is_wider():
+    low, high = cellsigma.band(50)
+    assert low < cellsigma.band(200)[0] and high > cellsigma.band(200)[1]
+
+
+@pytest.mark.parametrize("count", [2, 0, 200.0])
+def test_band_refuses_sample_counts(count):
+    with pytest.raises(SigmaError):
+        cellsigma.band(count)
+
+
+@pytest.mark.parametrize("edge, factor, passed", [
+    ("low", 1 + 1e-6, True), ("low", 1 - 1e-6, False), ("high", 1 - 1e-6, True), ("high", 1 + 1e-6, False)])
+def test_band_edges_inside_and_past(edge, factor, passed):
+    values = exact(8.27 * PS)
+    low, high = cellsigma.band(COUNT)
+    ratio = (low if edge == "low" else high) * factor
+    verdict = cellsigma.judge(ratio * 8.27 * PS, values)
+    assert verdict.ratio == pytest.approx(ratio, rel=1e-9)
+    assert verdict.passed is passed
+
+
+@pytest.mark.parametrize("factor", [2.0, 0.5])
+def test_sigma_off_by_a_factor_of_two_fails(factor):
+    assert not cellsigma.judge(factor * 8.27 * PS, exact(8.27 * PS)).passed
+
+
+@pytest.mark.parametrize("values", [np.full(COUNT, 1e-9), np.array([1e-9, np.nan, 2e-9, 1.5e-9]), np.ones(2)])
+def test_flat_garbled_or_short_samples_fail(values):
+    with pytest.raises(SigmaError):
+        cellsigma.judge(1e-12, values)
+
+
+def test_non_positive_propagated_sigma_fails():
+    with pytest.raises(SigmaError):
+        cellsigma.judge(0.0, exact(PS))
+
+
+def test_replicate_count_at_a_quarter_picosecond():
+    assert montecarlo.replicates(8.27 * PS, cellsigma.TOLERANCE) == 200
+    assert montecarlo.replicates(1.5 * PS, cellsigma.TOLERANCE) == 144
+    assert montecarlo.replicates(0.5 * PS, cellsigma.TOLERANCE) == 50
+
+
+# a synthetic check with one transistor
+
+def synthetic(rise_mc, fall_mc, rise_propagated, fall_propagated, measured_scale=1.0, count=COUNT):
+    """MC sigmas and propagated sigmas (winning fit) in s; the measured source is measured_scale times the fit"""
+    step = 0.030
+    transistors = [TransistorSigma("X1", NFET, 0.42, 0.15, {"winning_fit": step, "other_fit": step,
+                                                            "measured": step * measured_scale}, True)]
+    point = CheckPoint("ci", 0, 6, 0.01, 0.322)
+    edges = []
+    for edge, mc, propagated in (("rise", rise_mc, rise_propagated), ("fall", fall_mc, fall_propagated)):
+        slope = np.array([propagated / step])
+        samples = McSamples({"ci": exact(mc, count)}, {"ci": exact(mc, count, seed=4)},
+                            np.zeros((count, 1)), [1], 20, 20)
+        edges.append(EdgeCheck(ARC, edge, STATES[edge], [point], sensitivities={
+            "ci": {"delay": slope, "transition": slope}}, samples=samples))
+    return SigmaCheck(CELL, None, "tt_mm", transistors, {}, edges, True)
+
+
+def verdict_map(check):
+    return {(edge.edge, quantity, source): verdict.passed
+            for edge, point, quantity, source, verdict in check.verdicts()}
+
+
+@pytest.mark.parametrize("rise, fall", [(10 * PS, 15 * PS), (15 * PS, 10 * PS)])
+def test_unequal_edges_pass_in_place_and_fail_swapped(rise, fall):
+    assert all(verdict_map(synthetic(rise, fall, rise, fall)).values())
+    swapped = verdict_map(synthetic(rise, fall, fall, rise))
+    assert not any(passed for (edge, quantity, source), passed in swapped.items() if source == "winning_fit")
+
+
+def test_the_first_source_that_passes_is_chosen_in_both_orders():
+    assert synthetic(10 * PS, 12 * PS, 10 * PS, 12 * PS).chosen() == "winning_fit"
+    # the fit 0.6 of Monte Carlo, the measured sizes 0.6 * 1.6 = 0.96 of it
+    assert synthetic(10 * PS, 12 * PS, 6 * PS, 7.2 * PS, measured_scale=1.6).chosen() == "measured"
+    # the fit passes and the measured sizes miss: the fit is still first
+    assert synthetic(10 * PS, 12 * PS, 10 * PS, 12 * PS, measured_scale=1.6).chosen() == "winning_fit"
+    assert synthetic(10 * PS, 12 * PS, 5 * PS, 6 * PS, measured_scale=1.1).chosen() is None
+
+
+def test_one_missed_edge_rules_a_source_out():
+    check = synthetic(10 * PS, 12 * PS, 10 * PS, 6 * PS)
+    assert not check.source_passes("winning_fit") and check.chosen() is None
+
+
+def test_choice_without_a_verdict_fails():
+    with pytest.raises(SigmaError):
+        cellsigma.choose({"winning_fit": False})
+
+
+@pytest.mark.parametrize("first, second, expected", [(1.2, 1.1, 0), (1.1, 1.2, 1), (1.1, 1.1, 0)])
+def test_slowest_state_in_both_orders(first, second, expected):
+    states = list(STATES.values())
+    assert cellsigma.slowest_state([(states[0], first), (states[1], second)]) is states[expected]
+
+
+@pytest.mark.parametrize("delays", [[], [0.0], [float("nan")]])
+def test_slowest_state_refuses_no_or_bad_delays(delays):
+    with pytest.raises(SigmaError):
+        cellsigma.slowest_state([(STATES["rise"], delay) for delay in delays])
+
+
+# central differences
+
+@pytest.mark.parametrize("design, passed", [(1.0499, True), (1.0501, False), (0.9501, True), (0.9499, False)])
+def test_central_bound_inside_and_past(design, passed):
+    assert cellsigma.central_agrees(design * 10 * PS, 10 * PS) is passed
+
+
+# regression
+
+def test_regression_returns_exact_slopes_and_leaves_out_a_fixed_delvto():
+    generator = np.random.default_rng(9)
+    delvto = generator.normal(0, 0.03, (COUNT, 4))
+    delvto[:, 2] = 0.0
+    slopes = np.array([1.2e-10, -4e-11, 7e-10, 2e-12])
+    delays = 3e-10 + delvto @ slopes
+    found = cellsigma.regression(delvto, delays)
+    assert np.allclose(found.slopes[[0, 1, 3]], slopes[[0, 1, 3]], rtol=1e-8)
+    assert np.isnan(found.slopes[2]) and list(found.varied) == [True, True, False, True]
+    assert found.r_squared == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("delvto, delays", [(np.ones((3, 4)), np.ones(3)), (np.ones((10, 2)), np.ones(9)),
+                                            (np.full((10, 1), np.nan), np.ones(10))])
+def test_regression_refuses_short_or_garbled_samples(delvto, delays):
+    with pytest.raises(SigmaError):
+        cellsigma.regression(delvto, delays)
+
+
+# points and windows
+
+def test_check_points_and_the_ci_point():
+    points = cellsigma.check_points(nldm.SLEWS, nldm.LOADS)
+    assert [(point.key, point.slew_index, point.load_index) for point in points] == [
+        ("ci", 0, 6), ("middle", 3, 3), ("far", 6, 0)]
+    assert points[0].slew == min(nldm.SLEWS) and points[0].load == max(nldm.LOADS)
+    assert points[2].slew == max(nldm.SLEWS) and points[2].load == min(nldm.LOADS)
+    assert [point.key for point in cellsigma.check_points(nldm.SLEWS, nldm.LOADS, sample=True)] == ["ci"]
+
+
+def test_window_ends_a_margin_after_the_last_crossing():
+    nominal = cellsigma.Nominal(1.4e-9, 1.7e-9, 9.5e-9)
+    assert cellsigma.window(nominal) == pytest.approx(9.5e-9 + 0.25 * 1.5e-9 + 0.2e-9)
+
+
+# decks
+
+@pytest.fixture(scope="module")
+def corner(kit):
+    return nldm.open_corner(kit, "tt")
+
+
+KNOBS = [cellsigma.Knob("x12", "x12.msky130_fd_pr__nfet_01v8", 0.05313),
+         cellsigma.Knob("x23", "x23.msky130_fd_pr__pfet_01v8_hvt", 0.01801),
+         cellsigma.Knob("x8", "x8.msky130_fd_pr__special_nfet_01v8", 0.02148)]
+NETLIST = Path("build/netlists") / f"{DFRTP}.spice"
+POINT = CheckPoint("ci", 0, 6, 0.01, 0.322)
+
+
+def test_design_deck_steps_every_transistor_by_its_level(kit, corner):
+    job = cellsigma.sens_deck(kit, corner, CELL, ARC, STATES["rise"], NETLIST, POINT, KNOBS, "design")
+    text = job.deck.text
+    levels = orthogonal.two_level(3)
+    assert len(job.runs) == 4 and text.count("tran 10p $window") == 4
+    assert "let nominal_x23 = @m.xdut.x23.msky130_fd_pr__pfet_01v8_hvt[delvto]" in text
+    alters = re.findall(r"^alter @m\.xdut\.(x\w+)\.\S+ = nominal_\1([+-][0-9.e+-]+)$", text, re.M)
+    assert len(alters) == 12
+    for run, signs in enumerate(levels):
+        for knob, sign, (key, step) in zip(KNOBS, signs, alters[3 * run:3 * run + 3]):
+            assert key == knob.key and float(step) == pytest.approx(sign * knob.step, rel=1e-6)
+    assert re.search(r"^\.lib \".*\" tt$", text, re.M) and ".param vdd=1.8 slew=0.01n cload=0.322p" in text
+
+
+def test_central_deck_moves_one_transistor_a_run(kit, corner):
+    job = cellsigma.sens_deck(kit, corner, CELL, ARC, STATES["fall"], NETLIST, POINT, KNOBS, "central")
+    assert job.runs == ["p0", "m0", "p1", "m1", "p2", "m2"]
+    blocks = job.deck.text.split("tran 10p $window")[:-1]
+    for index, block in enumerate(blocks):
+        moved = re.findall(r"= nominal_(x\w+)([+-][0-9.e+-]+)$", block, re.M)
+        assert moved == [(KNOBS[index // 2].key, f"{(1 if index % 2 == 0 else -1) * KNOBS[index // 2].step:+.6e}")]
+
+
+def test_unknown_deck_kind_fails(kit, corner):
+    with pytest.raises(SigmaError):
+        cellsigma.sens_deck(kit, corner, CELL, ARC, STATES["rise"], NETLIST, POINT, KNOBS, "full")
+
+
+def mc_job(kit, corner, copies=2):
+    points = cellsigma.check_points(nldm.SLEWS, nldm.LOADS)
+    windows = {point.key: 11e-9 for point in points}
+    return cellsigma.mc_deck(kit, corner, "tt_mm", CELL, ARC, STATES["rise"], NETLIST, points, windows, KNOBS,
+                             copies, 3)
+
+
+def test_mc_deck_in_the_twin_with_its_seed_and_copies(kit, corner):
+    job = mc_job(kit, corner)
+    text = job.deck.text
+    assert re.search(r"^\.lib \".*\" tt_mm$", text, re.M) and f".options seed={job.seed}" in text
+    assert re.search(r"^x1 clk d reset_b vgnd vgnd vpwr vpwr q1 sky130_fd_sc_hd__dfrtp_2$", text, re.M)
+    assert text.count("reset\ntran 10p 11n") == 3
+    assert "let delvto_1_x8 = @m.x1.x8.msky130_fd_pr__special_nfet_01v8[delvto]" in text
+    other = cellsigma.mc_deck(kit, corner, "tt_mm", CELL, ARC, STATES["fall"], NETLIST, job.points,
+                              {point.key: 11e-9 for point in job.points}, KNOBS, 2, 3)
+    assert other.seed != job.seed
+
+
+@pytest.mark.parametrize("copies", [0, 11])
+def test_mc_deck_refuses_copy_counts(kit, corner, copies):
+    with pytest.raises(SigmaError):
+        mc_job(kit, corner, copies)
+
+
+def mc_log(job, skip=None, change=None):
+    lines = []
+    for point in job.points:
+        for copy in range(job.copies):
+            lines += [f"delay_{point.key}_{copy}            =  1.38{copy}e-09 targ=  9.39e-09 trig=  8.00e-09",
+                      f"slew_{point.key}_{copy}             =  1.69{copy}e-09 targ=  1.03e-08 trig=  8.65e-09",
+                      f"start_{point.key}_{copy}            =  4.6e-09"]
+        for copy in range(job.copies):
+            for index, knob in enumerate(KNOBS):
+                value = 0.01 * (copy + 1) * (index + 1)
+                if change == (point.key, copy, knob.key):
+                    value += 1e-6
+                lines.append(f"delvto_{copy}_{knob.key} = {value:.6e}")
+    return "\n".join(line for line in lines if not (skip and line.startswith(skip)))
+
+
+def read_log(job, log):
+    values = sim._parse_log(log, job.deck.name, Path("."))
+    return cellsigma.read_mc(job, sim.Result(job.deck.name, values, {}, Path("."), True), KNOBS, "rise", 1.8)
+
+
+def test_mc_output_is_read(kit, corner):
+    job = mc_job(kit, corner)
+    delay, transition, delvto = read_log(job, mc_log(job))
+    assert list(delay["far"]) == [1.380e-09, 1.381e-09] and transition["ci"][1] == 1.691e-09
+    assert delvto.shape == (2, 3) and delvto[1, 2] == pytest.approx(0.06)
+
+
+def test_missing_mc_output_fails(kit, corner):
+    job = mc_job(kit, corner)
+    with pytest.raises(SigmaError, match="delay_middle_1 was not printed"):
+        read_log(job, mc_log(job, skip="delay_middle_1"))
+    with pytest.raises(SigmaError, match="delvto_0_x23 was not printed"):
+        read_log(job, mc_log(job, skip="delvto_0_x23"))
+
+
+def test_garbled_mc_output_fails(kit, corner):
+    job = mc_job(kit, corner)
+    with pytest.raises(sim.SimError, match="nan"):
+        read_log(job, mc_log(job).replace("delay_ci_1            =  1.381e-09", "delay_ci_1 = nan"))
+    with pytest.raises(SigmaError, match="not positive"):
+        read_log(job, mc_log(job).replace("slew_far_0             =  1.690e-09", "slew_far_0 = -1.690e-09"))
+    with pytest.raises(SigmaError, match="at the edge"):
+        read_log(job, mc_log(job).replace("start_ci_0            =  4.6e-09", "start_ci_0 = 1.7"))
+
+
+def test_a_draw_that_changes_after_a_reset_fails(kit, corner):
+    job = mc_job(kit, corner)
+    with pytest.raises(sim.SimError, match="printed twice"):
+        read_log(job, mc_log(job, change=("middle", 1, "x12")))
+
+
+# committed table and pending row
+
+def test_table_round_trip(tmp_path):
+    check = synthetic(10 * PS, 12 * PS, 6 * PS, 7.2 * PS, measured_scale=1.6)
+    check.corner = nldm.Corner("tt", "tt", None)
+    text = cellsigma.table_text(check, "zoma sigma", "abc1234")
+    path = tmp_path / "cell_sigma.csv"
+    path.write_text(text)
+    rows = cellsigma.read_table(path)
+    assert len(rows) == 2 * 2 * 3
+    assert cellsigma.committed_choice(rows, DFRTP, "tt") == ("measured", {"rise": COUNT, "fall": COUNT})
+    assert cellsigma.compare_rows(text, rows) == []
+    changed = text.replace(",0.6000,", ",0.6001,", 1)
+    assert len(cellsigma.compare_rows(changed, rows)) == 1
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (",winning_fit,", ",nokit_fit,", "cannot read"), (",200,", ",20,", "outside"), (",200,", ",2x0,", "whole"),
+    ("cell,corner", "cell;corner", "header")])
+def test_garbled_table_fails(tmp_path, old, new, message):
+    check = synthetic(10 * PS, 12 * PS, 10 * PS, 12 * PS)
+    check.corner = nldm.Corner("tt", "tt", None)
+    path = tmp_path / "cell_sigma.csv"
+    path.write_text(cellsigma.table_text(check, "zoma sigma", "abc1234").replace(old, new, 1))
+    with pytest.raises(SigmaError, match=message):
+        cellsigma.read_table(path)
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(SigmaError, match="not found"):
+        cellsigma.read_table(tmp_path / "cell_sigma.csv")
+
+
+def test_pending_row_stands_exactly_while_the_fit_misses():
+    key = cellsigma.pending_key(DFRTP)
+    missing = synthetic(10 * PS, 12 * PS, 6 * PS, 12 * PS)
+    assert cellsigma.row_problems(missing, {key}) == []
+    assert "has no row" in cellsigma.row_problems(missing, set())[0]
+    passing = synthetic(10 * PS, 12 * PS, 10 * PS, 12 * PS)
+    assert cellsigma.row_problems(passing, set()) == []
+    assert "still holds" in cellsigma.row_problems(passing, {key})[0]
+
+
+def test_committed_table_names_a_source_and_a_count():
+    rows = cellsigma.read_table(ROOT / "reports" / "cell_sigma.csv")
+    chosen, counts = cellsigma.committed_choice(rows, DFRTP, "tt")
+    assert chosen in (None, *sources.SOURCES)
+    assert set(counts) == {"rise", "fall"}
+
+
+def test_points_follow_their_slowest_state_in_both_orders():
+    states = toggling_states(load_cells()["sky130_fd_sc_hd__sdfxtp_1"], load_cells()["sky130_fd_sc_hd__sdfxtp_1"].arcs[0])
+    rises = [state for state in states if state.output_edge == "rise"][:2]
+    points = cellsigma.check_points(nldm.SLEWS, nldm.LOADS)
+    delays = [{"ci": 1.40e-9, "middle": 3.1e-10, "far": 6.0e-10}, {"ci": 1.39e-9, "middle": 3.2e-10, "far": 5.9e-10}]
+    grouped = cellsigma.group_points(rises, delays, points)
+    assert [(state, [point.key for point in group]) for state, group in grouped] == [
+        (rises[0], ["ci", "far"]), (rises[1], ["middle"])]
+    grouped = cellsigma.group_points(rises[::-1], delays[::-1], points)
+    assert [(state, [point.key for point in group]) for state, group in grouped] == [
+        (rises[1], ["middle"]), (rises[0], ["ci", "far"])]
+    with pytest.raises(SigmaError):
+        cellsigma.group_points(rises, delays[:1], points)

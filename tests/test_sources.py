@@ -1,0 +1,125 @@
+from pathlib import Path
+
+import pytest
+
+from zoma import kit as kitmod
+from zoma import sources
+from zoma.sources import SourceError
+
+ROOT = Path(__file__).resolve().parent.parent
+FITS = ROOT / "reports" / "mismatch.csv"
+GEOMETRIES = ROOT / "reports" / "mismatch_geometries.csv"
+VT_TABLE = ROOT / "reports" / "vt_table.csv"
+NFET = "sky130_fd_pr__nfet_01v8"
+HVT = "sky130_fd_pr__pfet_01v8_hvt"
+SPECIAL = "sky130_fd_pr__special_nfet_01v8"
+
+
+@pytest.fixture(scope="module")
+def fits():
+    return sources.device_fits(sources.read_fits(FITS), sources.read_shrinks(VT_TABLE))
+
+
+@pytest.fixture(scope="module")
+def measured():
+    return sources.read_measured(GEOMETRIES)
+
+
+def transistor(name, model, width, length):
+    return kitmod.Transistor(name, "d", "g", "s", "b", model, width, length)
+
+
+def test_winner_is_the_lower_aic_of_the_two_fits(fits):
+    for device in fits.values():
+        assert device.winner.aic < device.other.aic
+        assert {device.winner.name, device.other.name} == {"pelgrom", "three-term"}
+    assert sources.fit_label(fits[NFET].winner) == "three-term C1"
+    assert fits[NFET].other.name == "pelgrom"
+    assert SPECIAL not in fits
+
+
+def test_fit_sigma_at_the_cell_sizes_matches_the_mismatch_report(fits, measured):
+    # the mismatch section of reports/study.txt gives these at the cells' sizes, peak gm, VSB 0 (mV):
+    # nfet_01v8 0.42/0.15 three-term 34.49, Pelgrom 33.02, measured 53.13; pfet_01v8_hvt 1/0.15 11.83, 12.60, 11.88
+    found = sources.transistor_sigmas([transistor("X12", NFET, 0.42, 0.15), transistor("X15", HVT, 1.0, 0.15)],
+                                      fits, measured)
+    assert [round(found[0].sigmas[source] * 1e3, 2) for source in sources.SOURCES] == [34.49, 33.02, 53.13]
+    assert [round(found[1].sigmas[source] * 1e3, 2) for source in sources.SOURCES] == [11.83, 12.60, 11.88]
+
+
+def test_device_without_fits_takes_its_measured_sigma_everywhere(fits, measured):
+    found = sources.transistor_sigmas([transistor("X8", SPECIAL, 0.36, 0.15)], fits, measured)[0]
+    assert not found.fitted
+    assert set(found.sigmas.values()) == {measured[(SPECIAL, 0.36, 0.15)]}
+
+
+def test_size_missing_from_the_measured_table_fails_naming_it(fits, measured):
+    with pytest.raises(SourceError, match=r"X99 \(sky130_fd_pr__nfet_01v8 at 0\.43/0\.15 um\)"):
+        sources.transistor_sigmas([transistor("X99", NFET, 0.43, 0.15)], fits, measured)
+
+
+def edited(tmp_path, source, old, new, count=1):
+    text = source.read_text()
+    assert old in text
+    path = tmp_path / source.name
+    path.write_text(text.replace(old, new, count))
+    return path
+
+
+def test_missing_tables_fail(tmp_path):
+    for reader in (sources.read_fits, sources.read_shrinks, sources.read_measured):
+        with pytest.raises(SourceError, match="not found"):
+            reader(tmp_path / "absent.csv")
+
+
+def test_garbled_fit_value_fails(tmp_path):
+    path = edited(tmp_path, FITS, "peak_gm,three-term,C1,,4.963115e-05", "peak_gm,three-term,C1,,4.96x3115e-05")
+    with pytest.raises(SourceError, match="C1 '4.96x3115e-05' is not a number"):
+        sources.read_fits(path)
+
+
+def test_device_with_one_fit_fails(tmp_path):
+    path = edited(tmp_path, FITS, "sky130_fd_pr__nfet_01v8,0,peak_gm,three-term,C1,,4.963115e-05,,,1,-87.7304,"
+                  "177.4607,0.0000,yes", "sky130_fd_pr__nfet_01v8,0,peak_gm,three-term,C1,,4.963115e-05,,,1,-87.7304,"
+                  "177.4607,0.0000,no")
+    with pytest.raises(SourceError, match="pelgrom but not both"):
+        sources.read_fits(path)
+
+
+def test_short_row_and_wrong_header_fail(tmp_path):
+    path = edited(tmp_path, GEOMETRIES, "sky130_fd_pr__nfet_01v8,0,peak_gm,0.42,0.15,200,",
+                  "sky130_fd_pr__nfet_01v8,0,peak_gm,0.42,200,")
+    with pytest.raises(SourceError, match="fields"):
+        sources.read_measured(path)
+    path = edited(tmp_path, VT_TABLE, "LeWe", "Le_We")
+    with pytest.raises(SourceError, match="header"):
+        sources.read_shrinks(path)
+
+
+def test_negative_measured_sigma_fails(tmp_path):
+    text = GEOMETRIES.read_text()
+    line = next(line for line in text.splitlines() if line.startswith("sky130_fd_pr__nfet_01v8,0,peak_gm,0.42,0.15,"))
+    fields = line.split(",")
+    fields[7] = "-" + fields[7]
+    path = edited(tmp_path, GEOMETRIES, line, ",".join(fields))
+    with pytest.raises(SourceError, match="out of range"):
+        sources.read_measured(path)
+
+
+def test_the_lower_aic_wins_in_both_orders(fits):
+    device = fits[NFET]
+    low, high = device.winner, device.other
+    swapped = {NFET: (low, high) if low.name == "pelgrom" else (high, low)}
+    shrinks = {NFET: device.shrink}
+    assert sources.device_fits(swapped, shrinks)[NFET].winner is low
+
+    from dataclasses import replace
+    lowered = replace(high, aic=low.aic - 1.0)
+    pair = (lowered, low) if lowered.name == "pelgrom" else (low, lowered)
+    assert sources.device_fits({NFET: pair}, shrinks)[NFET].winner is lowered
+
+
+def test_fits_without_sizes_fail(fits):
+    device = fits[NFET]
+    with pytest.raises(SourceError, match="no dL and dW"):
+        sources.device_fits({NFET: (device.other, device.winner)}, {})

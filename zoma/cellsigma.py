@@ -1,0 +1,733 @@
+from __future__ import annotations
+
+import csv
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+from scipy import stats
+
+from zoma import cells as celldefs
+from zoma import kit as kitmod
+from zoma import mcrun, montecarlo, nldm, orthogonal, propagation, sim, sources
+from zoma.errors import ZomaError
+
+PS = 1e-12
+NS = 1e-9
+MV = 1e-3
+
+QUANTITIES = ("delay", "transition")
+
+# Monte Carlo check
+TOLERANCE = 0.25e-12
+BAND = 0.10
+LEVEL = 0.95
+FIRST_BATCH = 50
+LEAST_SAMPLES = 50
+MOST_SAMPLES = 200
+MAX_COPIES = 10
+STUDY_SEED = mcrun.STUDY_SEED
+
+# second simulation
+CENTRAL_BOUND = 0.05
+
+# window after the nominal run's last output crossing
+MARGIN_FRACTION = 0.25
+MARGIN_FLOOR = 0.2
+
+TABLE = Path("reports/cell_sigma.csv")
+PENDING = Path("signoff/pending")
+HEADER = ["cell", "corner", "arc", "edge", "point", "slew_ns", "load_pF", "quantity", "source", "sigma_ps",
+          "mc_sigma_ps", "n", "ratio", "band_low", "band_high", "verdict", "chosen"]
+
+
+class SigmaError(ZomaError, RuntimeError):
+    pass
+
+
+# points and states
+
+@dataclass(frozen=True)
+class CheckPoint:
+    key: str
+    slew_index: int
+    load_index: int
+    slew: float          # ns
+    load: float          # pF
+
+    @property
+    def label(self) -> str:
+        return f"{self.key} ({self.slew * 1e3:g} ps, {self.load * 1e3:g} fF)"
+
+
+def check_points(slews, loads, sample: bool = False) -> list[CheckPoint]:
+    """Smallest slew with the largest load, the middle point, largest slew with the smallest load."""
+    if len(slews) < 2 or len(loads) < 2:
+        raise SigmaError(f"the index needs at least 2 slews and 2 loads, found {len(slews)} and {len(loads)}")
+    last_slew, last_load = len(slews) - 1, len(loads) - 1
+    picks = [("ci", 0, last_load), ("middle", last_slew // 2, last_load // 2), ("far", last_slew, 0)]
+    if sample:
+        picks = picks[:1]
+    return [CheckPoint(key, i, j, float(slews[i]), float(loads[j])) for key, i, j in picks]
+
+
+def slowest_state(delays: list[tuple[celldefs.SideState, float]]) -> celldefs.SideState:
+    """The state of the largest delay; the first one listed wins a tie."""
+    if not delays:
+        raise SigmaError("no toggling state to choose from")
+    for state, delay in delays:
+        if not (math.isfinite(delay) and delay > 0):
+            raise SigmaError(f"state {state.when or '-'} has delay {delay}")
+    best = max(delay for _, delay in delays)
+    return next(state for state, delay in delays if delay == best)
+
+
+def timed_arcs(cell: celldefs.Cell) -> list[celldefs.Arc]:
+    arcs = [arc for arc in cell.arcs if arc.timing_type != "combinational"]
+    if not arcs:
+        raise SigmaError(f"{cell.name} has no clocked arc")
+    return arcs
+
+
+# transistors
+
+@dataclass(frozen=True)
+class Knob:
+    key: str          # x12
+    inner: str        # x12.msky130_fd_pr__nfet_01v8
+    step: float       # V, the measured sigma at the transistor's size
+
+    @property
+    def path(self) -> str:
+        return f"@m.xdut.{self.inner}[delvto]"
+
+
+def knobs(transistors: list[sources.TransistorSigma]) -> list[Knob]:
+    found = []
+    for transistor in transistors:
+        key = transistor.name.lower()
+        step = transistor.sigmas["measured"]
+        if not (math.isfinite(step) and step > 0):
+            raise SigmaError(f"{transistor.name}: measured sigma {step} cannot be a step")
+        found.append(Knob(key, f"{key}.m{transistor.model}", step))
+    if len({knob.key for knob in found}) != len(found):
+        raise SigmaError("two transistors share a name")
+    return found
+
+
+# decks
+
+def _deck_context(kit: kitmod.Kit, corner: nldm.Corner, cell: celldefs.Cell, arc: celldefs.Arc,
+                  state: celldefs.SideState) -> dict:
+    header = corner.header
+    vdd = corner.vdd
+    waves = nldm.arc_waves(cell, arc, state, vdd)
+    if state.output_edge == "rise":
+        slew_from, slew_to = nldm._threshold(header, "slew_lower", "rise"), nldm._threshold(header, "slew_upper", "rise")
+    else:
+        slew_from, slew_to = nldm._threshold(header, "slew_upper", "fall"), nldm._threshold(header, "slew_lower", "fall")
+    return dict(
+        cell=cell.name, related=arc.related, output=arc.output, label=nldm._state_label(state),
+        library=kit.model_library, temp=f"{corner.temp:g}", vdd=f"{vdd:g}",
+        ramp_per_slew=f"{nldm.ramp_per_slew(header):.9g}",
+        sources=[{"pin": pin, "pwl": waves.pwl(pin)} for pin in cell.inputs],
+        edge_time=f"{nldm.EDGE:g}n", input_edge=state.input_edge, output_edge=state.output_edge,
+        delay_in=f"{vdd * nldm._threshold(header, 'input', state.input_edge):g}",
+        delay_out=f"{vdd * nldm._threshold(header, 'output', state.output_edge):g}",
+        slew_from=f"{vdd * slew_from:g}", slew_to=f"{vdd * slew_to:g}",
+    )
+
+
+@dataclass
+class SensJob:
+    kind: str                     # design or central
+    point: CheckPoint
+    runs: list[str]
+    deck: sim.Deck
+
+
+def _shift(knob: Knob, step: float) -> dict:
+    return {"path": knob.path, "key": knob.key, "step": "" if step == 0 else f"{step:+.6e}"}
+
+
+def sens_deck(kit: kitmod.Kit, corner: nldm.Corner, cell: celldefs.Cell, arc: celldefs.Arc,
+              state: celldefs.SideState, netlist: Path, point: CheckPoint, knob_list: list[Knob],
+              kind: str) -> SensJob:
+    """Orthogonal-design runs (kind design) or plus and minus runs of each transistor (kind central)."""
+    runs = []
+    if kind == "design":
+        levels = orthogonal.two_level(len(knob_list))
+        for row, signs in enumerate(levels):
+            runs.append({"key": f"r{row}",
+                         "shifts": [_shift(knob, sign * knob.step) for knob, sign in zip(knob_list, signs)]})
+    elif kind == "central":
+        for index, moved in enumerate(knob_list):
+            for tag, sign in (("p", 1), ("m", -1)):
+                runs.append({"key": f"{tag}{index}",
+                             "shifts": [_shift(knob, sign * knob.step if knob is moved else 0.0) for knob in knob_list]})
+    else:
+        raise SigmaError(f"unknown sensitivity deck kind {kind!r}")
+
+    per_slew = nldm.ramp_per_slew(corner.header)
+    text = sim.render(
+        "cell_sens.sp", **_deck_context(kit, corner, cell, arc, state),
+        purpose="orthogonal design" if kind == "design" else "central differences",
+        section=corner.section, netlist=netlist.resolve(), ports=nldm._instance_ports(kit, cell),
+        slew=f"{point.slew:g}n", load=f"{point.load:g}p",
+        tstop=f"{nldm.EDGE + point.slew * per_slew + nldm.SETTLE:g}n",
+        transistors=[{"key": knob.key, "path": knob.path} for knob in knob_list], runs=runs,
+        margin_fraction=f"{MARGIN_FRACTION:g}", margin_floor=f"{MARGIN_FLOOR:g}n",
+    )
+    reads = tuple(kitmod.section_files(kit.model_library, corner.section)) + (netlist.resolve(),)
+    name = f"sigma_{cell.name}.{corner.name}.{arc.related}.{arc.output}.{state.output_edge}.{point.key}.{kind}"
+    return SensJob(kind, point, [run["key"] for run in runs], sim.Deck(name, text, reads))
+
+
+@dataclass
+class McJob:
+    index: int
+    copies: int
+    seed: int
+    points: list[CheckPoint]
+    deck: sim.Deck
+
+
+def mc_seed(cell: str, corner: str, arc: celldefs.Arc, edge: str, index: int) -> int:
+    return montecarlo.seed(STUDY_SEED, f"cell {cell} {corner} {arc.related} {arc.output} {edge}", (1.0, 1.0),
+                           0.0, index)
+
+
+def mc_deck(kit: kitmod.Kit, corner: nldm.Corner, twin: str, cell: celldefs.Cell, arc: celldefs.Arc,
+            state: celldefs.SideState, netlist: Path, points: list[CheckPoint], windows: dict[str, float],
+            knob_list: list[Knob], copies: int, index: int) -> McJob:
+    if not 1 <= copies <= MAX_COPIES:
+        raise SigmaError(f"{copies} cell copies in a deck; 1 to {MAX_COPIES} are allowed")
+    ports = nldm._instance_ports(kit, cell).split()
+    outputs = {pin.lower() for pin in cell.outputs}
+    copy_ports = [" ".join(f"{node}{copy}" if node in outputs else node for node in ports) for copy in range(copies)]
+    seed = mc_seed(cell.name, corner.name, arc, state.output_edge, index)
+    text = sim.render(
+        "cell_mc.sp", **_deck_context(kit, corner, cell, arc, state),
+        twin=twin, netlist=netlist.resolve(), seed=seed, copies=copies, index=index, ports=copy_ports,
+        points=[{"key": point.key, "slew": f"{point.slew:g}n", "load": f"{point.load:g}p",
+                 "window": f"{windows[point.key] / NS:.6g}n"} for point in points],
+        transistors=[{"key": knob.key, "inner": knob.inner} for knob in knob_list],
+    )
+    reads = tuple(kitmod.section_files(kit.model_library, twin)) + (netlist.resolve(),)
+    name = f"sigma_mc_{cell.name}.{corner.name}.{arc.related}.{arc.output}.{state.output_edge}.{index}"
+    return McJob(index, copies, seed, points, sim.Deck(name, text, reads))
+
+
+# results
+
+def _value(result: sim.Result, key: str) -> float:
+    if key not in result.values:
+        raise SigmaError(f"{result.name}: {key} was not printed; see {result.run_dir}")
+    return result.values[key]
+
+
+def _start_level(result: sim.Result, key: str, edge: str, vdd: float) -> None:
+    level = _value(result, key)
+    rail = 0.0 if edge == "rise" else 1.0
+    if abs(level / vdd - rail) > nldm.RAIL_TOLERANCE:
+        raise SigmaError(f"{result.name}: output at {level:.3f} V at the edge ({key}); see {result.run_dir}")
+
+
+def _positive(result: sim.Result, key: str) -> float:
+    value = _value(result, key)
+    if not value > 0:
+        raise SigmaError(f"{result.name}: {key} = {value:g} is not positive; see {result.run_dir}")
+    return value
+
+
+@dataclass
+class Nominal:
+    delay: float
+    transition: float
+    last: float           # s, absolute time of the last output crossing
+
+
+def read_sens(job: SensJob, result: sim.Result, edge: str, vdd: float) -> tuple[Nominal, dict[str, np.ndarray]]:
+    _start_level(result, "start_nominal", edge, vdd)
+    nominal = Nominal(_positive(result, "delay_nominal"), _positive(result, "slew_nominal"),
+                      _positive(result, "last_nominal"))
+    responses = {"delay": [], "transition": []}
+    for run in job.runs:
+        _start_level(result, f"start_{run}", edge, vdd)
+        responses["delay"].append(_positive(result, f"delay_{run}"))
+        responses["transition"].append(_positive(result, f"slew_{run}"))
+    return nominal, {name: np.array(values) for name, values in responses.items()}
+
+
+def window(nominal: Nominal) -> float:
+    """End of a transient, in s: the nominal last crossing plus a margin for the shifted runs."""
+    edge = nldm.EDGE * NS
+    return nominal.last + MARGIN_FRACTION * (nominal.last - edge) + MARGIN_FLOOR * NS
+
+
+@dataclass
+class McSamples:
+    delay: dict[str, np.ndarray]            # by point, s
+    transition: dict[str, np.ndarray]
+    delvto: np.ndarray                      # samples by transistor, V
+    seeds: list[int]
+    decks: int
+    simulated: int
+
+    @property
+    def count(self) -> int:
+        return self.delvto.shape[0]
+
+
+def read_mc(job: McJob, result: sim.Result, knob_list: list[Knob], edge: str, vdd: float):
+    delay = {point.key: [] for point in job.points}
+    transition = {point.key: [] for point in job.points}
+    for point in job.points:
+        for copy in range(job.copies):
+            _start_level(result, f"start_{point.key}_{copy}", edge, vdd)
+            delay[point.key].append(_positive(result, f"delay_{point.key}_{copy}"))
+            transition[point.key].append(_positive(result, f"slew_{point.key}_{copy}"))
+    delvto = np.array([[_value(result, f"delvto_{copy}_{knob.key}") for knob in knob_list]
+                       for copy in range(job.copies)])
+    return delay, transition, delvto
+
+
+def merge_mc(parts: list[tuple[McJob, sim.Result, tuple]]) -> McSamples:
+    if not parts:
+        raise SigmaError("no Monte Carlo decks to merge")
+    points = [point.key for point in parts[0][0].points]
+    delay = {key: np.concatenate([part[2][0][key] for part in parts]) for key in points}
+    transition = {key: np.concatenate([part[2][1][key] for part in parts]) for key in points}
+    delvto = np.vstack([part[2][2] for part in parts])
+    return McSamples(delay, transition, delvto, [part[0].seed for part in parts], len(parts),
+                     sum(part[1].simulated for part in parts))
+
+
+# statistics
+
+@dataclass(frozen=True)
+class Verdict:
+    propagated: float
+    measured: float
+    samples: int
+    low: float
+    high: float
+
+    @property
+    def ratio(self) -> float:
+        return self.propagated / self.measured
+
+    @property
+    def passed(self) -> bool:
+        return self.low <= self.ratio <= self.high
+
+
+def band(samples: int, level: float = LEVEL, margin: float = BAND) -> tuple[float, float]:
+    """Bounds of propagated over Monte Carlo sigma: 1 - margin - a to 1 + margin + b, where (1 - a, 1 + b)
+    is the chi-square interval of the true sigma over the sample sigma at this level."""
+    if not isinstance(samples, (int, np.integer)) or samples < 3:
+        raise SigmaError(f"a sigma band needs at least 3 samples, found {samples!r}")
+    if not 0 < level < 1:
+        raise SigmaError(f"level must lie between 0 and 1, found {level}")
+    dof = samples - 1
+    below = math.sqrt(dof / stats.chi2.ppf((1 + level) / 2, dof))
+    above = math.sqrt(dof / stats.chi2.ppf((1 - level) / 2, dof))
+    return below - margin, above + margin
+
+
+def sample_sigma(values) -> float:
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < 3:
+        raise SigmaError(f"a sample sigma needs at least 3 values, found shape {values.shape}")
+    if not np.all(np.isfinite(values)):
+        raise SigmaError("a Monte Carlo value is not finite")
+    sigma = float(np.std(values, ddof=1))
+    if not sigma > 1e-9 * float(np.abs(values).max()):
+        raise SigmaError("the Monte Carlo values have no spread")
+    return sigma
+
+
+def judge(propagated: float, values) -> Verdict:
+    if not (math.isfinite(propagated) and propagated > 0):
+        raise SigmaError(f"a propagated sigma of {propagated} cannot be judged")
+    values = np.asarray(values, dtype=float)
+    low, high = band(int(values.size))
+    return Verdict(propagated, sample_sigma(values), int(values.size), low, high)
+
+
+@dataclass(frozen=True)
+class Regression:
+    slopes: np.ndarray        # V^-1 times the response unit, NaN where delvto did not vary
+    errors: np.ndarray
+    r_squared: float
+    varied: np.ndarray        # bool by transistor
+
+
+def regression(delvto, responses) -> Regression:
+    """Least squares of the sample responses on each transistor's delvto, with an intercept."""
+    delvto = np.asarray(delvto, dtype=float)
+    responses = np.asarray(responses, dtype=float)
+    if delvto.ndim != 2 or responses.shape != (delvto.shape[0],):
+        raise SigmaError(f"regression needs samples by transistors and one response a sample, found "
+                         f"{delvto.shape} and {responses.shape}")
+    if not (np.all(np.isfinite(delvto)) and np.all(np.isfinite(responses))):
+        raise SigmaError("a regression value is not finite")
+    spread = delvto.std(axis=0)
+    varied = spread > 1e-9 * max(1.0, float(np.abs(delvto).max()))
+    columns = delvto[:, varied] - delvto[:, varied].mean(axis=0)
+    count, terms = columns.shape
+    if not terms:
+        raise SigmaError("no transistor's delvto varies over the samples")
+    if count <= terms + 1:
+        raise SigmaError(f"{count} samples cannot fit {terms} slopes")
+    centred = responses - responses.mean()
+    solution, _, rank, _ = np.linalg.lstsq(columns, centred, rcond=None)
+    if rank < terms:
+        raise SigmaError("the sampled delvto values are linearly dependent")
+    residual = centred - columns @ solution
+    variance = float(residual @ residual) / (count - terms - 1)
+    errors = np.sqrt(variance * np.diag(np.linalg.inv(columns.T @ columns)))
+    slopes = np.full(delvto.shape[1], np.nan)
+    spreads = np.full(delvto.shape[1], np.nan)
+    slopes[varied] = solution
+    spreads[varied] = errors
+    total = float(centred @ centred)
+    return Regression(slopes, spreads, 1 - float(residual @ residual) / total if total > 0 else float("nan"), varied)
+
+
+# one edge
+
+@dataclass
+class EdgeCheck:
+    arc: celldefs.Arc
+    edge: str
+    state: celldefs.SideState
+    points: list[CheckPoint]
+    nominal: dict[str, Nominal] = field(default_factory=dict)
+    sensitivities: dict[str, dict[str, np.ndarray]] = field(default_factory=dict)     # s/V
+    central: dict[str, dict[str, np.ndarray]] = field(default_factory=dict)
+    samples: McSamples | None = None
+
+    @property
+    def name(self) -> str:
+        return f"{self.arc.related} to {self.arc.output} {self.edge}"
+
+
+def propagated(sensitivities, sigmas) -> float:
+    return propagation.cell_sigma(sensitivities, sigmas)
+
+
+@dataclass
+class SigmaCheck:
+    cell: celldefs.Cell
+    corner: nldm.Corner
+    twin: str
+    transistors: list[sources.TransistorSigma]
+    fits: dict[str, sources.DeviceFits]
+    edges: list[EdgeCheck]
+    sample: bool
+    decks: int = 0
+    simulated: int = 0
+    extractors: dict[str, list[sources.TransistorSigma]] = field(default_factory=dict)
+
+    def sigmas(self, source: str) -> np.ndarray:
+        return np.array([transistor.sigmas[source] for transistor in self.transistors])
+
+    def verdicts(self) -> list[tuple[EdgeCheck, CheckPoint, str, str, Verdict]]:
+        found = []
+        for edge in self.edges:
+            for point in edge.points:
+                for quantity in QUANTITIES:
+                    values = getattr(edge.samples, quantity)[point.key]
+                    for source in sources.SOURCES:
+                        sigma = propagated(edge.sensitivities[point.key][quantity], self.sigmas(source))
+                        found.append((edge, point, quantity, source, judge(sigma, values)))
+        return found
+
+    def source_passes(self, source: str) -> bool:
+        return all(verdict.passed for _, _, _, name, verdict in self.verdicts() if name == source)
+
+    def chosen(self) -> str | None:
+        """The first of the winning fit and the measured sizes that passes everywhere it was run."""
+        return choose({source: self.source_passes(source) for source in ("winning_fit", "measured")})
+
+    def central_checks(self) -> list[tuple[EdgeCheck, CheckPoint, str, str, float, float]]:
+        found = []
+        for edge in self.edges:
+            for point_key, central in edge.central.items():
+                point = next(point for point in edge.points if point.key == point_key)
+                for quantity in QUANTITIES:
+                    for source in sources.SOURCES:
+                        sigmas = self.sigmas(source)
+                        found.append((edge, point, quantity, source,
+                                      propagated(edge.sensitivities[point_key][quantity], sigmas),
+                                      propagated(central[quantity], sigmas)))
+        return found
+
+
+def choose(passes: dict[str, bool]) -> str | None:
+    for source in ("winning_fit", "measured"):
+        if source not in passes:
+            raise SigmaError(f"no verdict for the {sources.SOURCE_NAMES[source]}")
+        if passes[source]:
+            return source
+    return None
+
+
+def central_agrees(orthogonal_sigma: float, central_sigma: float, bound: float = CENTRAL_BOUND) -> bool:
+    if not (math.isfinite(orthogonal_sigma) and math.isfinite(central_sigma) and central_sigma > 0):
+        raise SigmaError(f"central-difference check of {orthogonal_sigma} against {central_sigma}")
+    return abs(orthogonal_sigma / central_sigma - 1) <= bound
+
+
+# run
+
+def group_points(states: list[celldefs.SideState], delays: list[dict[str, float]],
+                 points: list[CheckPoint]) -> list[tuple[celldefs.SideState, list[CheckPoint]]]:
+    """The slowest state at each point, with the points that share it; delays[n] holds state n's by point."""
+    if len(delays) != len(states):
+        raise SigmaError(f"{len(delays)} delay sets for {len(states)} states")
+    chosen: dict[int, list[CheckPoint]] = {}
+    for point in points:
+        state = slowest_state([(state, delays[index][point.key]) for index, state in enumerate(states)])
+        chosen.setdefault(states.index(state), []).append(point)
+    return [(states[index], group) for index, group in sorted(chosen.items())]
+
+
+def _states(kit, corner, cell, arc, netlist, points, jobs, build) -> dict[str, list]:
+    """For each output edge, the slowest toggling state at each check point, grouped by state."""
+    by_edge: dict[str, list[celldefs.SideState]] = {}
+    for state in celldefs.toggling_states(cell, arc):
+        by_edge.setdefault(state.output_edge, []).append(state)
+
+    # nominal runs at the check points only where an edge has a choice
+    several = [(edge, index, state) for edge, states in by_edge.items() if len(states) > 1
+               for index, state in enumerate(states)]
+    delays: dict[tuple[str, int], dict[str, float]] = {}
+    if several:
+        slews = sorted({point.slew for point in points})
+        loads = sorted({point.load for point in points})
+        planned = [nldm.arc_deck(kit, corner, cell, arc, state, netlist, slews, loads, index)
+                   for _, index, state in several]
+        results = sim.run_all([job.deck for job in planned], jobs=jobs, build=build, label="sigma states")
+        for (edge, index, _), job, result in zip(several, planned, results):
+            table, _ = nldm.arc_tables(job, result, corner.vdd, slews, loads)
+            delays[(edge, index)] = {point.key: float(table[slews.index(point.slew), loads.index(point.load)])
+                                     for point in points}
+
+    grouped = {}
+    for edge, states in by_edge.items():
+        if len(states) == 1:
+            grouped[edge] = [(states[0], list(points))]
+        else:
+            grouped[edge] = group_points(states, [delays[(edge, index)] for index in range(len(states))], points)
+    return grouped
+
+
+def run_check(kit: kitmod.Kit, corner: nldm.Corner, cell: celldefs.Cell, netlist: Path, transistors,
+              fits, sample: bool, jobs: int | None, build: Path, slews=nldm.SLEWS, loads=nldm.LOADS,
+              samples: dict[str, int] | None = None) -> SigmaCheck:
+    """Design and central-difference runs, then the kit's Monte Carlo at the check points.
+
+    samples gives N by output edge; without it N comes from the replicate formula on a first batch.
+    """
+    twin = kitmod.mismatch_twins(kit.model_library)[corner.section]
+    knob_list = knobs(transistors)
+    points = check_points(slews, loads, sample)
+    central_point = points[0]
+
+    edges = []
+    for arc in timed_arcs(cell):
+        for edge, groups in _states(kit, corner, cell, arc, netlist, points, jobs, build).items():
+            for state, group in groups:
+                edges.append(EdgeCheck(arc, edge, state, group))
+
+    # design and central-difference runs
+    sens_jobs = []
+    for edge in edges:
+        for point in edge.points:
+            sens_jobs.append((edge, sens_deck(kit, corner, cell, edge.arc, edge.state, netlist, point, knob_list,
+                                              "design")))
+        if central_point in edge.points:
+            sens_jobs.append((edge, sens_deck(kit, corner, cell, edge.arc, edge.state, netlist, central_point,
+                                              knob_list, "central")))
+    results = sim.run_all([job.deck for _, job in sens_jobs], jobs=jobs, build=build, label="sigma")
+    steps = np.array([knob.step for knob in knob_list])
+    levels = orthogonal.two_level(len(knob_list))
+    for (edge, job), result in zip(sens_jobs, results):
+        nominal, responses = read_sens(job, result, edge.edge, corner.vdd)
+        edge.nominal.setdefault(job.point.key, nominal)
+        if job.kind == "design":
+            edge.sensitivities[job.point.key] = {
+                quantity: orthogonal.main_effects(levels, responses[quantity], steps) for quantity in QUANTITIES}
+        else:
+            edge.central[job.point.key] = {
+                quantity: orthogonal.central_differences(responses[quantity][0::2], responses[quantity][1::2], steps)
+                for quantity in QUANTITIES}
+    decks = len(results)
+    simulated = sum(result.simulated for result in results)
+
+    # Monte Carlo, a first batch and the rest
+    def batch(edge: EdgeCheck, start: int, count: int) -> list[McJob]:
+        windows = {point.key: window(edge.nominal[point.key]) for point in edge.points}
+        made = []
+        for first in range(start, start + count, MAX_COPIES):
+            copies = min(MAX_COPIES, start + count - first)
+            made.append(mc_deck(kit, corner, twin, cell, edge.arc, edge.state, netlist, edge.points, windows,
+                                knob_list, copies, first // MAX_COPIES))
+        return made
+
+    def run_batches(planned: list[tuple[EdgeCheck, McJob]]) -> list[tuple[EdgeCheck, McJob, sim.Result, tuple]]:
+        done = sim.run_all([job.deck for _, job in planned], jobs=jobs, build=build, label="sigma mc")
+        return [(edge, job, result, read_mc(job, result, knob_list, edge.edge, corner.vdd))
+                for (edge, job), result in zip(planned, done)]
+
+    if samples is None:
+        first = run_batches([(edge, job) for edge in edges for job in batch(edge, 0, FIRST_BATCH)])
+        rest = []
+        for edge in edges:
+            parts = [(job, result, values) for owner, job, result, values in first if owner is edge]
+            early = merge_mc(parts)
+            count = max(montecarlo.replicates(sample_sigma(early.delay[point.key]), TOLERANCE, 2.0, LEAST_SAMPLES,
+                                              MOST_SAMPLES) for point in edge.points)
+            rest += [(edge, job) for job in batch(edge, FIRST_BATCH, count - FIRST_BATCH)] if count > FIRST_BATCH else []
+        finished = first + run_batches(rest)
+    else:
+        planned = []
+        for edge in edges:
+            if edge.edge not in samples:
+                raise SigmaError(f"no sample count for the {edge.edge} edge of {cell.name}")
+            planned += [(edge, job) for job in batch(edge, 0, samples[edge.edge])]
+        finished = run_batches(planned)
+
+    for edge in edges:
+        parts = sorted([(job, result, values) for owner, job, result, values in finished if owner is edge],
+                       key=lambda part: part[0].index)
+        edge.samples = merge_mc(parts)
+        decks += edge.samples.decks
+        simulated += edge.samples.simulated
+
+    return SigmaCheck(cell, corner, twin, transistors, fits, edges, sample, decks, simulated)
+
+
+# committed table
+
+def _ps(value: float) -> str:
+    return f"{value / PS:.4g}"
+
+
+def table_text(check: SigmaCheck, command: str, commit: str) -> str:
+    chosen = check.chosen()
+    lines = [f"# generated by '{command}' at commit {commit} from its own ngspice runs; do not edit", ",".join(HEADER)]
+    for edge, point, quantity, source, verdict in check.verdicts():
+        lines.append(",".join([
+            check.cell.name, check.corner.name, f"{edge.arc.related}>{edge.arc.output}", edge.edge, point.key,
+            f"{point.slew:g}", f"{point.load:g}", quantity, source, _ps(verdict.propagated), _ps(verdict.measured),
+            str(verdict.samples), f"{verdict.ratio:.4f}", f"{verdict.low:.4f}", f"{verdict.high:.4f}",
+            "pass" if verdict.passed else "miss", "yes" if source == chosen else "no"]))
+    return "\n".join(lines) + "\n"
+
+
+@dataclass(frozen=True)
+class CommittedRow:
+    fields: dict[str, str]
+    line: str
+
+
+def read_table(path: Path = TABLE) -> list[CommittedRow]:
+    path = Path(path)
+    if not path.is_file():
+        raise SigmaError(f"{path} not found")
+    lines = path.read_text().splitlines()
+    if not lines or not lines[0].startswith("# generated by ") or lines[1:2] != [",".join(HEADER)]:
+        raise SigmaError(f"{path}: not a cell sigma table with its generator and header")
+    rows = []
+    seen = set()
+    for number, line in enumerate(lines[2:], 3):
+        fields = next(csv.reader([line]))
+        if len(fields) != len(HEADER):
+            raise SigmaError(f"{path}:{number}: {len(fields)} fields, expected {len(HEADER)}")
+        row = dict(zip(HEADER, fields))
+        if row["quantity"] not in QUANTITIES or row["source"] not in sources.SOURCES \
+                or row["verdict"] not in ("pass", "miss") or row["chosen"] not in ("yes", "no"):
+            raise SigmaError(f"{path}:{number}: cannot read {line}")
+        try:
+            count = int(row["n"])
+        except ValueError:
+            raise SigmaError(f"{path}:{number}: n {row['n']!r} is not a whole number") from None
+        if not LEAST_SAMPLES <= count <= MOST_SAMPLES:
+            raise SigmaError(f"{path}:{number}: n {count} is outside {LEAST_SAMPLES} to {MOST_SAMPLES}")
+        key = tuple(row[name] for name in ("cell", "corner", "arc", "edge", "point", "quantity", "source"))
+        if key in seen:
+            raise SigmaError(f"{path}:{number}: row repeated")
+        seen.add(key)
+        rows.append(CommittedRow(row, line))
+    if not rows:
+        raise SigmaError(f"{path}: no rows")
+    return rows
+
+
+def committed_choice(rows: list[CommittedRow], cell: str, corner: str) -> tuple[str | None, dict[str, int]]:
+    """The source that the study chose for a cell and corner, and its sample count by output edge."""
+    own = [row.fields for row in rows if row.fields["cell"] == cell and row.fields["corner"] == corner]
+    if not own:
+        raise SigmaError(f"{TABLE} has no rows of {cell} at {corner}")
+    chosen = {row["source"] for row in own if row["chosen"] == "yes"}
+    if len(chosen) > 1:
+        raise SigmaError(f"{TABLE}: {cell} at {corner} has more than one chosen source: {sorted(chosen)}")
+    counts: dict[str, int] = {}
+    for row in own:
+        if counts.setdefault(row["edge"], int(row["n"])) != int(row["n"]):
+            raise SigmaError(f"{TABLE}: {cell} {row['edge']} has more than one sample count")
+    return (chosen.pop() if chosen else None), counts
+
+
+def compare_rows(fresh: str, rows: list[CommittedRow]) -> list[str]:
+    """Fresh rows that differ from the committed ones, to the printed digit, leaving out the chosen column."""
+    committed = {}
+    for row in rows:
+        key = tuple(row.fields[name] for name in ("cell", "corner", "arc", "edge", "point", "quantity", "source"))
+        committed[key] = row.fields
+    differing = []
+    for line in fresh.splitlines()[2:]:
+        fields = dict(zip(HEADER, next(csv.reader([line]))))
+        key = tuple(fields[name] for name in ("cell", "corner", "arc", "edge", "point", "quantity", "source"))
+        if key not in committed:
+            raise SigmaError(f"{TABLE} has no row for {','.join(key)}")
+        left = {name: value for name, value in fields.items() if name != "chosen"}
+        right = {name: value for name, value in committed[key].items() if name != "chosen"}
+        if left != right:
+            differing.append(f"{line} against {','.join(committed[key][name] for name in HEADER)}")
+    return differing
+
+
+# pending row
+
+def pending_key(cell: str) -> str:
+    return f"study:sigma:{cell}"
+
+
+def pending_keys(path: Path = PENDING) -> set[str]:
+    path = Path(path)
+    if not path.is_file():
+        raise SigmaError(f"{path} not found")
+    keys = set()
+    for line in path.read_text().splitlines():
+        if line.strip() and not line.lstrip().startswith("#"):
+            keys.add(line.split()[0])
+    return keys
+
+
+def row_problems(check: SigmaCheck, keys: set[str]) -> list[str]:
+    """The winning fit's row must stand exactly while the fit misses at a point that was run."""
+    key = pending_key(check.cell.name)
+    misses = [f"{edge.name} {point.key} {quantity} {verdict.ratio:.2f}"
+              for edge, point, quantity, source, verdict in check.verdicts()
+              if source == "winning_fit" and not verdict.passed]
+    if misses and key not in keys:
+        return [f"the winning fit misses ({', '.join(misses)}) and signoff/pending has no row {key}"]
+    if not misses and key in keys:
+        where = ", ".join(point.key for point in check.edges[0].points)
+        return [f"the winning fit passes at every point run ({where}) while signoff/pending still holds {key}"]
+    return []
