@@ -237,30 +237,232 @@ The fault is ``x23_length_doubled``. signoff caught it at
 10 ps and 1.469 fF, which is +35.5% against an allowed 11.2 ps, 7.1 times the
 bound. The earlier fault on X1 was caught there by 0.2 ps.
 
-Sigma tables
-------------
+Sigma
+-----
 
-The ocv_sigma tables are not built yet (``study:sigma:sky130_fd_sc_hd__dfrtp_2``).
-When they are, these rules hold, each with its own row in ``signoff/pending``
-until then.
+The clock-to-Q sigma is propagated from the mismatch of each transistor and
+checked against the kit's own Monte Carlo before any sigma table is written.
+``zoma sigma`` runs this check for a cell at three points of each output edge.
+No ``ocv_sigma`` table is written yet (``study:sigma:committed_files``,
+``study:sigma:read_back`` and ``study:sigma:transition`` in ``signoff/pending``).
 
-.. list-table::
+Each transistor's threshold is stepped through the BSIM4 instance parameter
+``delvto`` with ``alter @m.xdut.XN.mMODEL[delvto]``, from its nominal value,
+which the deck reads first because a corner may set it. The steps are plus and
+minus the measured sigma(VT) at the transistor's own size (peak gm, VSB 0, from
+``reports/mismatch_geometries.csv``), laid out as a two-level orthogonal design:
+the columns after the first of a normalised Hadamard matrix whose order is the
+smallest above the transistor count (``zoma/orthogonal.py``, Sylvester doubling
+and Paley's two constructions). dfrtp_2 has 30 transistors, so a point costs 32
+transients. The main effect of each column divided by its step gives the
+sensitivity of delay and transition per volt of ``delvto``, and each source of
+sigma(VT) only reweights it:
+
+    sigma^2 = sum over i of (S_i sigma_i)^2
+
+.. list-table:: Sources of the per-transistor sigma(VT)
    :header-rows: 1
 
-   * - rule
-     - pending row
-   * - CI recomputes the propagated sigma at one fixed point of every arc and edge
-       of each committed file, and fails when the committed table differs by more
-       than 1%.
-     - ``study:sigma:committed_files``
-   * - The Monte Carlo gate reads the sigma back from the written Liberty file by
-       slew, load and edge. A Monte Carlo point at the smallest slew and the
-       largest load is added, and it is the CI point.
-     - ``study:sigma:read_back``
-   * - The output transition is measured in the same Monte Carlo transients, and
-       ``ocv_sigma_rise_transition`` and ``ocv_sigma_fall_transition`` meet the
-       same band as the delay sigma at every checked point.
-     - ``study:sigma:transition``
+   * - source
+     - value
+   * - winning fit
+     - Pelgrom or the best three-term subset, whichever has the lower AIC at VSB 0
+       with the peak-gm extractor (``reports/mismatch.csv``), at the drawn W and L
+       (Pelgrom) or at Le = L - dL and We = W - dW (three-term), dL and dW fitted
+       again from the Le/We column of ``reports/vt_table.csv``
+   * - other fit
+     - the other of the two
+   * - measured sizes
+     - the measured sigma at the transistor's own W and L
+       (``reports/mismatch_geometries.csv``); a size with no row stops the run and
+       names the transistor
+
+special_nfet_01v8 has no fit, so its measured sigma at 0.36 by 0.15 um stands
+in every source. Its kit mismatch varies vth0, voff and toxe rather than
+``delvto``, so its ``delvto`` step stands for a threshold shift of the same size.
+
+.. list-table:: Check points of each output edge
+   :header-rows: 1
+
+   * - point
+     - slew
+     - load
+   * - ci
+     - smallest (10 ps)
+     - largest (322 fF)
+   * - middle
+     - fourth (122.5 ps)
+     - fourth (12.69 fF)
+   * - far
+     - largest (1.5 ns)
+     - smallest (0.5 fF)
+
+Every check point has one design deck. The deck runs the nominal transient over
+the full window first, and each further transient ends at the nominal run's last
+output crossing (the far slew threshold) plus a quarter of its time after the
+clock edge and 0.2 ns. At the ci point a second deck moves one transistor at a
+time by plus and minus its step, and the sum over these central differences must
+agree with the orthogonal design within 5% for delay and transition and for each
+source. An edge with several toggling side states is checked in the slowest of
+them at each point, found from nominal runs at the check points.
+
+The kit's Monte Carlo runs the cell in the mismatch twin of the corner
+(``tt_mm``), at most 10 copies a deck, each copy with its own load and its own
+draw, on the same stimulus as the nominal tables. The three points share a deck
+through ``alterparam`` and ``reset``, which keep each copy's draw: every copy
+prints each transistor's ``delvto`` after every point, and the runner stops on a
+value printed twice with two values. A first batch of 50 samples sizes N by the
+replicate formula with tol = 0.25 ps on the mean delay at each point, the
+largest of the three, clamped to 50 to 200. Seeds are fixed and derived from the
+study seed (130), the cell, corner, arc, edge and deck.
+
+With (1 - a, 1 + b) the 95% chi-square interval of the true sigma over the
+sample sigma at N - 1 degrees of freedom, a propagated sigma passes when it lies
+within sigma_MC (1 - 0.10 - a) to sigma_MC (1 + 0.10 + b), which is 0.811 to
+1.209 at N = 200. The same band applies to the transition sigma, measured in the
+same transients. The source of a cell's sigma is the first of the winning fit and
+the measured sizes that passes at every point, edge and quantity. The report also
+regresses the sample delays on each sample's ``delvto``, so that a miss can be
+traced to a transistor.
+
+.. list-table:: Outputs of ``zoma sigma``
+   :header-rows: 1
+
+   * - output
+     - contents
+   * - ``reports/cell_sigma.csv``
+     - propagated and Monte Carlo sigma, N, ratio, band and verdict by cell, edge,
+       point, quantity and source, and the chosen source; written by a run of the
+       default cells
+   * - ``build/report/sigma.txt``
+     - the cell sigma section of ``reports/study.txt``: winning fits, per-transistor
+       sigmas, the check, the same ratios with the fits and sigmas of the other two
+       extractors, the central differences and the regression
+
+In CI, ``zoma sigma --sample`` runs the ci point of both edges with the study's
+N read from ``reports/cell_sigma.csv``. It fails when the chosen source misses
+there, when a row differs from the committed one at its printed digits, when the
+central differences disagree by more than 5%, and when the winning fit passes at
+the ci point while ``study:sigma:CELL`` stands in ``signoff/pending`` (or misses
+with no such row). The sample's Monte Carlo decks hold the ci point alone, but
+their netlist and seeds are those of the study, so the draws are the same.
+
+.. list-table:: dfrtp_2 at tt, propagated over Monte Carlo sigma, N = 200 (``reports/cell_sigma.csv``, zoma study --all at commit aceb420)
+   :header-rows: 1
+
+   * - edge
+     - point
+     - quantity
+     - MC sigma (ps)
+     - winning fit
+     - other fit
+     - measured sizes
+   * - rise
+     - ci
+     - delay
+     - 22.04
+     - 0.795
+     - 0.840
+     - 0.838
+   * - rise
+     - ci
+     - transition
+     - 27.42
+     - 0.817
+     - 0.870
+     - 0.821
+   * - rise
+     - middle
+     - delay
+     - 10.10
+     - 0.649
+     - 0.627
+     - 0.977
+   * - rise
+     - middle
+     - transition
+     - 1.237
+     - 0.754
+     - 0.789
+     - 0.844
+   * - rise
+     - far
+     - delay
+     - 70.70
+     - 0.636
+     - 0.609
+     - 0.978
+   * - rise
+     - far
+     - transition
+     - 0.682
+     - 0.903
+     - 0.913
+     - 1.174
+   * - fall
+     - ci
+     - delay
+     - 18.04
+     - 0.842
+     - 0.852
+     - 0.962
+   * - fall
+     - ci
+     - transition
+     - 21.13
+     - 0.822
+     - 0.827
+     - 0.948
+   * - fall
+     - middle
+     - delay
+     - 9.155
+     - 0.707
+     - 0.715
+     - 0.918
+   * - fall
+     - middle
+     - transition
+     - 1.021
+     - 0.849
+     - 0.891
+     - 0.899
+   * - fall
+     - far
+     - delay
+     - 73.94
+     - 0.595
+     - 0.571
+     - 0.913
+   * - fall
+     - far
+     - transition
+     - 0.737
+     - 0.801
+     - 0.852
+     - 0.831
+
+The winning fit (three-term C1 for nfet_01v8 and pfet_01v8_hvt) misses at five
+of the six points, with 0.595 to 0.795 of the Monte Carlo delay sigma there, and
+passes only on the fall edge at the ci point. It gives 34.49 mV at 0.42 by
+0.15 um where 53.13 mV was measured. That size carries most
+of the variance at the middle and far points (X12, X19 and X24), while the
+output stage carries it at the ci point (X15 and X21 on the rise, X1 and X6 on
+the fall). The measured sizes pass everywhere, from 0.821 to 1.174, and are the
+source of dfrtp_2's tables. The winning fit's miss stands in ``signoff/pending``
+as ``study:sigma:sky130_fd_sc_hd__dfrtp_2``.
+
+The central differences agree with the design within 0.12% at the ci point. The
+regression of the Monte Carlo delays on ``delvto`` gives R^2 of 0.993 to 0.999,
+and its slopes lie within 2% of the design sensitivities for every term above 5%
+of the variance (X6 on the fall edge at the middle point, 4.97% of it, differs
+by 3.7%). The measured-size propagation stays below the Monte Carlo sigma
+(0.82 to 0.98 for delay) because the kit draws ``delvto`` with a wider spread than
+the peak-gm sigma(VT) of the same size: 13.0 and 14.8 mV against 11.88 mV for the
+two output pull-ups X15 and X21, and 50 to 58 mV against 53.13 mV for the
+nfet_01v8 at 0.42 by 0.15 um. With the sampled ``delvto`` spreads in place of
+sigma(VT) the design sensitivities give 0.97 to 1.04 of the Monte Carlo delay
+sigma.
 
 Runner
 ------

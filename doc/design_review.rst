@@ -347,9 +347,16 @@ Cases from the second device review
        (winning fit, then the measured sigma at each size); the file names its source; the
        fit's miss stands in ``signoff/pending`` by cell with all three ratios; CI recomputes the
        fit's sigma where no table is written and fails if it passes while its row stands.
-     - Not built yet. Pending rows ``study:sigma:sky130_fd_sc_hd__dfrtp_2`` and
-       ``study:sigma:committed_files``.
-     - not built yet
+     - ``zoma sigma`` (``zoma/cellsigma.py``) runs the three propagations against one kit
+       Monte Carlo of 200 samples an edge at three points of each edge of dfrtp_2, chooses the
+       first passing source (the measured sizes; the winning fit misses at five of six points,
+       0.595 to 0.795 of the delay sigma there) and writes ``reports/cell_sigma.csv``; the
+       fit's ratios stand in ``study:sigma:sky130_fd_sc_hd__dfrtp_2``. ``zoma sigma --sample``
+       in CI runs the CI point with the study's N, gates the chosen source there and fails when
+       the winning fit passes there while its row stands (``tests/test_cellsigma.py``). The
+       written tables, the file's comment and the recomputation of committed files are not
+       built (``study:sigma:committed_files``).
+     - partly built
    * - 20
      - The tt study cannot meet 40 minutes once the cells' sigma is built. The device half took
        31.3 minutes on 8 cores, and a dfrtp_2 transient in the 16.5 ns window of the largest
@@ -358,9 +365,12 @@ Cases from the second device review
      - Each transient ends after its own point's last crossing; full-grid design runs only for a
        source that passed the three-point check; a CPU-s figure per cell in the benchmark; the
        budget row states the device half's share.
-     - Not built yet. Pending row ``study:sigma:sky130_fd_sc_hd__dfrtp_2``; the device half's
-       share stands in ``reports/benchmark.txt``.
-     - not built yet
+     - The design and Monte Carlo decks of ``zoma sigma`` end each transient at the nominal
+       run's last output crossing plus a margin (``zoma.cellsigma.window``, tested in
+       ``tests/test_cellsigma.py``); the three-point check of dfrtp_2 has its CPU-s and wall
+       time in ``reports/benchmark.txt``. The full-grid design runs are not built
+       (``study:sigma:committed_files``).
+     - partly built
    * - 21
      - The latch in the shift register is timed on an arc that never fires. With GATE on the
        clock and D from a rising-edge flip-flop, dlxtp_1 switches through D to Q, while OpenSTA

@@ -369,3 +369,22 @@ def test_points_follow_their_slowest_state_in_both_orders():
         (rises[1], ["middle"]), (rises[0], ["ci", "far"])]
     with pytest.raises(SigmaError):
         cellsigma.group_points(rises, delays[:1], points)
+
+
+@pytest.mark.parametrize("first, second", [(0.5 * PS, 1.5 * PS), (1.5 * PS, 0.5 * PS)])
+def test_sample_count_is_the_largest_over_the_points_in_both_orders(first, second):
+    points = cellsigma.check_points(nldm.SLEWS, nldm.LOADS)[:2]
+    early = McSamples({"ci": exact(first, 50), "middle": exact(second, 50)}, {}, np.zeros((50, 1)), [1], 5, 5)
+    assert cellsigma.sample_count(early, points) == 144
+
+
+def test_regression_error_matches_scipy_for_one_transistor():
+    from scipy import stats as scipy_stats
+    generator = np.random.default_rng(21)
+    delvto = generator.normal(0, 0.05, (COUNT, 1))
+    delays = 2e-10 + 1.3e-10 * delvto[:, 0] + generator.normal(0, 1e-12, COUNT)
+    found = cellsigma.regression(delvto, delays)
+    line = scipy_stats.linregress(delvto[:, 0], delays)
+    assert found.slopes[0] == pytest.approx(line.slope, rel=1e-10)
+    assert found.errors[0] == pytest.approx(line.stderr, rel=1e-8)
+    assert found.r_squared == pytest.approx(line.rvalue ** 2, rel=1e-10)

@@ -15,7 +15,6 @@ from zoma.errors import ZomaError
 
 PS = 1e-12
 NS = 1e-9
-MV = 1e-3
 
 QUANTITIES = ("delay", "transition")
 
@@ -396,6 +395,12 @@ def regression(delvto, responses) -> Regression:
     return Regression(slopes, spreads, 1 - float(residual @ residual) / total if total > 0 else float("nan"), varied)
 
 
+def sample_count(early: McSamples, points: list[CheckPoint]) -> int:
+    """N from the replicate formula on the first batch's delay sigma, the largest over the points of a deck."""
+    return max(montecarlo.replicates(sample_sigma(early.delay[point.key]), TOLERANCE, 2.0, LEAST_SAMPLES,
+                                     MOST_SAMPLES) for point in points)
+
+
 # one edge
 
 @dataclass
@@ -588,9 +593,7 @@ def run_check(kit: kitmod.Kit, corner: nldm.Corner, cell: celldefs.Cell, netlist
         rest = []
         for edge in edges:
             parts = [(job, result, values) for owner, job, result, values in first if owner is edge]
-            early = merge_mc(parts)
-            count = max(montecarlo.replicates(sample_sigma(early.delay[point.key]), TOLERANCE, 2.0, LEAST_SAMPLES,
-                                              MOST_SAMPLES) for point in edge.points)
+            count = sample_count(merge_mc(parts), edge.points)
             rest += [(edge, job) for job in batch(edge, FIRST_BATCH, count - FIRST_BATCH)] if count > FIRST_BATCH else []
         finished = first + run_batches(rest)
     else:

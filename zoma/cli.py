@@ -15,21 +15,31 @@ DEFAULT_CELL = "sky130_fd_sc_hd__dfrtp_2"
 DEFAULT_DEVICE = "sky130_fd_pr__nfet_01v8"
 
 
-def _cells(args) -> int:
+def _cell_job(args):
+    """kit, corner, cell descriptions, build folder and the cells asked for, each one described"""
     kit = kitmod.open_kit()
     corner = nldm.open_corner(kit, args.corner)
     descriptions = celldefs.load_cells()
-    build = Path(args.build)
     names = args.cell or [DEFAULT_CELL]
     for name in names:
         if name not in descriptions:
             raise celldefs.CellError(f"no description of {name} in cells.toml")
+    return kit, corner, descriptions, Path(args.build), names
+
+
+def _netlist(kit, build: Path, name: str, fresh: bool) -> Path:
+    netlist = build / "netlists" / f"{name}.spice"
+    if fresh or not netlist.exists():
+        kitmod.copy_cell_netlist(kit, name, build / "netlists")
+        print(f"{name}: copied the kit's netlist to {netlist}")
+    return netlist
+
+
+def _cells(args) -> int:
+    kit, corner, descriptions, build, names = _cell_job(args)
     for name in names:
         start = time.monotonic()
-        netlist = build / "netlists" / f"{name}.spice"
-        if args.fresh_netlist or not netlist.exists():
-            kitmod.copy_cell_netlist(kit, name, build / "netlists")
-            print(f"{name}: copied the kit's netlist to {netlist}")
+        netlist = _netlist(kit, build, name, args.fresh_netlist)
         tables = nldm.characterise(kit, corner, descriptions[name], netlist, jobs=args.jobs, build=build)
         command = f"zoma cells{' --nominal' if args.nominal else ''} --cell {name} --corner {corner.name}"
         path = liberty.write(tables, build / "lib" / corner.name / f"{name}.lib", command)
@@ -42,14 +52,7 @@ def _cells(args) -> int:
 
 
 def _sigma(args) -> int:
-    kit = kitmod.open_kit()
-    corner = nldm.open_corner(kit, args.corner)
-    descriptions = celldefs.load_cells()
-    build = Path(args.build)
-    names = args.cell or [DEFAULT_CELL]
-    for name in names:
-        if name not in descriptions:
-            raise celldefs.CellError(f"no description of {name} in cells.toml")
+    kit, corner, descriptions, build, names = _cell_job(args)
     fits = sources.device_fits(sources.read_fits(), sources.read_shrinks())
     measured = sources.read_measured()
     committed = cellsigma.read_table() if args.sample else None
@@ -62,17 +65,15 @@ def _sigma(args) -> int:
     for name in names:
         start = time.monotonic()
         cell = descriptions[name]
-        netlist = build / "netlists" / f"{name}.spice"
-        if not netlist.exists():
-            kitmod.copy_cell_netlist(kit, name, build / "netlists")
-            print(f"{name}: copied the kit's netlist to {netlist}")
-        transistors = sources.transistor_sigmas(kitmod.read_transistors(netlist, name), fits, measured)
+        netlist = _netlist(kit, build, name, False)
+        drawn = kitmod.read_transistors(netlist, name)
+        transistors = sources.transistor_sigmas(drawn, fits, measured)
         chosen, counts = (None, None)
         if args.sample:
             chosen, counts = cellsigma.committed_choice(committed, name, corner.name)
         check = cellsigma.run_check(kit, corner, cell, netlist, transistors, fits, args.sample, args.jobs, build,
                                     samples=counts)
-        check.extractors = sources.by_extractor(kitmod.read_transistors(netlist, name))
+        check.extractors = sources.by_extractor(drawn)
         elapsed = time.monotonic() - start
         text = cellsigma.table_text(check, command, commit)
         tables.append(text)
