@@ -347,7 +347,7 @@ the ci point while ``study:sigma:CELL`` stands in ``signoff/pending`` (or misses
 with no such row). The sample's Monte Carlo decks hold the ci point alone, but
 their netlist and seeds are those of the study, so the draws are the same.
 
-.. list-table:: dfrtp_2 at tt, propagated over Monte Carlo sigma, N = 200 (``reports/cell_sigma.csv``, zoma study --all at commit aceb420)
+.. list-table:: dfrtp_2 at tt, propagated over Monte Carlo sigma, N = 200 (``reports/cell_sigma.csv``, zoma study --all at commit e607b34)
    :header-rows: 1
 
    * - edge
