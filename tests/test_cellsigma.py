@@ -362,11 +362,9 @@ def test_points_follow_their_slowest_state_in_both_orders():
     points = cellsigma.check_points(nldm.SLEWS, nldm.LOADS)
     delays = [{"ci": 1.40e-9, "middle": 3.1e-10, "far": 6.0e-10}, {"ci": 1.39e-9, "middle": 3.2e-10, "far": 5.9e-10}]
     grouped = cellsigma.group_points(rises, delays, points)
-    assert [(state, [point.key for point in group]) for state, group in grouped] == [
-        (rises[0], ["ci", "far"]), (rises[1], ["middle"])]
+    assert [(index, [point.key for point in group]) for index, group in grouped] == [(0, ["ci", "far"]), (1, ["middle"])]
     grouped = cellsigma.group_points(rises[::-1], delays[::-1], points)
-    assert [(state, [point.key for point in group]) for state, group in grouped] == [
-        (rises[1], ["middle"]), (rises[0], ["ci", "far"])]
+    assert [(index, [point.key for point in group]) for index, group in grouped] == [(0, ["middle"]), (1, ["ci", "far"])]
     with pytest.raises(SigmaError):
         cellsigma.group_points(rises, delays[:1], points)
 
@@ -388,3 +386,14 @@ def test_regression_error_matches_scipy_for_one_transistor():
     assert found.slopes[0] == pytest.approx(line.slope, rel=1e-10)
     assert found.errors[0] == pytest.approx(line.stderr, rel=1e-8)
     assert found.r_squared == pytest.approx(line.rvalue ** 2, rel=1e-10)
+
+
+def test_two_states_of_one_edge_get_their_own_decks_and_seeds(kit, corner):
+    points = cellsigma.check_points(nldm.SLEWS, nldm.LOADS)
+    windows = {point.key: 11e-9 for point in points}
+    first = cellsigma.mc_deck(kit, corner, "tt_mm", CELL, ARC, STATES["rise"], NETLIST, points[:1], windows, KNOBS,
+                              10, 0)
+    second = cellsigma.mc_deck(kit, corner, "tt_mm", CELL, ARC, STATES["rise"], NETLIST, points[1:], windows, KNOBS,
+                               10, 0, state_index=1)
+    assert first.deck.name != second.deck.name and first.seed != second.seed
+    assert first.seed == cellsigma.mc_seed(DFRTP, "tt", ARC, "rise", 0)

@@ -192,20 +192,21 @@ class McJob:
     deck: sim.Deck
 
 
-def mc_seed(cell: str, corner: str, arc: celldefs.Arc, edge: str, index: int) -> int:
-    return montecarlo.seed(STUDY_SEED, f"cell {cell} {corner} {arc.related} {arc.output} {edge}", (1.0, 1.0),
-                           0.0, index)
+def mc_seed(cell: str, corner: str, arc: celldefs.Arc, edge: str, index: int, state_index: int = 0) -> int:
+    """Seed of one deck; the first toggling state of an edge keeps the tag without a state number."""
+    tag = f"cell {cell} {corner} {arc.related} {arc.output} {edge}" + (f" state {state_index}" if state_index else "")
+    return montecarlo.seed(STUDY_SEED, tag, (1.0, 1.0), 0.0, index)
 
 
 def mc_deck(kit: kitmod.Kit, corner: nldm.Corner, twin: str, cell: celldefs.Cell, arc: celldefs.Arc,
             state: celldefs.SideState, netlist: Path, points: list[CheckPoint], windows: dict[str, float],
-            knob_list: list[Knob], copies: int, index: int) -> McJob:
+            knob_list: list[Knob], copies: int, index: int, state_index: int = 0) -> McJob:
     if not 1 <= copies <= MAX_COPIES:
         raise SigmaError(f"{copies} cell copies in a deck; 1 to {MAX_COPIES} are allowed")
     ports = nldm._instance_ports(kit, cell).split()
     outputs = {pin.lower() for pin in cell.outputs}
     copy_ports = [" ".join(f"{node}{copy}" if node in outputs else node for node in ports) for copy in range(copies)]
-    seed = mc_seed(cell.name, corner.name, arc, state.output_edge, index)
+    seed = mc_seed(cell.name, corner.name, arc, state.output_edge, index, state_index)
     text = sim.render(
         "cell_mc.sp", **_deck_context(kit, corner, cell, arc, state),
         twin=twin, netlist=netlist.resolve(), seed=seed, copies=copies, index=index, ports=copy_ports,
@@ -214,7 +215,7 @@ def mc_deck(kit: kitmod.Kit, corner: nldm.Corner, twin: str, cell: celldefs.Cell
         transistors=[{"key": knob.key, "inner": knob.inner} for knob in knob_list],
     )
     reads = tuple(kitmod.section_files(kit.model_library, twin)) + (netlist.resolve(),)
-    name = f"sigma_mc_{cell.name}.{corner.name}.{arc.related}.{arc.output}.{state.output_edge}.{index}"
+    name = f"sigma_mc_{cell.name}.{corner.name}.{arc.related}.{arc.output}.{state.output_edge}.s{state_index}.{index}"
     return McJob(index, copies, seed, points, sim.Deck(name, text, reads))
 
 
@@ -409,6 +410,7 @@ class EdgeCheck:
     edge: str
     state: celldefs.SideState
     points: list[CheckPoint]
+    state_index: int = 0                     # among the edge's toggling states
     nominal: dict[str, Nominal] = field(default_factory=dict)
     sensitivities: dict[str, dict[str, np.ndarray]] = field(default_factory=dict)     # s/V
     central: dict[str, dict[str, np.ndarray]] = field(default_factory=dict)
@@ -489,7 +491,7 @@ def central_agrees(orthogonal_sigma: float, central_sigma: float, bound: float =
 # run
 
 def group_points(states: list[celldefs.SideState], delays: list[dict[str, float]],
-                 points: list[CheckPoint]) -> list[tuple[celldefs.SideState, list[CheckPoint]]]:
+                 points: list[CheckPoint]) -> list[tuple[int, list[CheckPoint]]]:
     """The slowest state at each point, with the points that share it; delays[n] holds state n's by point."""
     if len(delays) != len(states):
         raise SigmaError(f"{len(delays)} delay sets for {len(states)} states")
@@ -497,7 +499,7 @@ def group_points(states: list[celldefs.SideState], delays: list[dict[str, float]
     for point in points:
         state = slowest_state([(state, delays[index][point.key]) for index, state in enumerate(states)])
         chosen.setdefault(states.index(state), []).append(point)
-    return [(states[index], group) for index, group in sorted(chosen.items())]
+    return sorted(chosen.items())
 
 
 def _states(kit, corner, cell, arc, netlist, points, jobs, build) -> dict[str, list]:
@@ -524,10 +526,10 @@ def _states(kit, corner, cell, arc, netlist, points, jobs, build) -> dict[str, l
     grouped = {}
     for edge, states in by_edge.items():
         if len(states) == 1:
-            grouped[edge] = [(states[0], list(points))]
+            grouped[edge] = [(0, list(points))]
         else:
             grouped[edge] = group_points(states, [delays[(edge, index)] for index in range(len(states))], points)
-    return grouped
+    return {edge: [(by_edge[edge][index], index, group) for index, group in groups] for edge, groups in grouped.items()}
 
 
 def run_check(kit: kitmod.Kit, corner: nldm.Corner, cell: celldefs.Cell, netlist: Path, transistors,
@@ -545,8 +547,8 @@ def run_check(kit: kitmod.Kit, corner: nldm.Corner, cell: celldefs.Cell, netlist
     edges = []
     for arc in timed_arcs(cell):
         for edge, groups in _states(kit, corner, cell, arc, netlist, points, jobs, build).items():
-            for state, group in groups:
-                edges.append(EdgeCheck(arc, edge, state, group))
+            for state, index, group in groups:
+                edges.append(EdgeCheck(arc, edge, state, group, index))
 
     # design and central-difference runs
     sens_jobs = []
@@ -580,7 +582,7 @@ def run_check(kit: kitmod.Kit, corner: nldm.Corner, cell: celldefs.Cell, netlist
         for first in range(start, start + count, MAX_COPIES):
             copies = min(MAX_COPIES, start + count - first)
             made.append(mc_deck(kit, corner, twin, cell, edge.arc, edge.state, netlist, edge.points, windows,
-                                knob_list, copies, first // MAX_COPIES))
+                                knob_list, copies, first // MAX_COPIES, edge.state_index))
         return made
 
     def run_batches(planned: list[tuple[EdgeCheck, McJob]]) -> list[tuple[EdgeCheck, McJob, sim.Result, tuple]]:
