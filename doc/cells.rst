@@ -300,10 +300,10 @@ in every source. Its kit mismatch varies vth0, voff and toxe rather than
 Every check point has one design deck. The deck runs the nominal transient over
 the full window first, and each further transient ends at the nominal run's last
 output crossing (the far slew threshold) plus a quarter of its time after the
-clock edge and 0.2 ns. At the ci point a second deck moves one transistor at a
-time by plus and minus its step, and the sum over these central differences must
-agree with the orthogonal design within 5% for delay and transition and for each
-source. An edge with several toggling side states is checked in the slowest of
+clock edge and 0.2 ns. At the ci point the same deck then moves one transistor
+at a time by plus and minus its step, and the sum over these central differences
+must agree with the orthogonal design within 5% for delay and transition and for
+each source. An edge with several toggling side states is checked in the slowest of
 them at each point, found from nominal runs at the check points.
 
 The kit's Monte Carlo runs the cell in the mismatch twin of the corner

@@ -202,10 +202,11 @@ POINT = CheckPoint("ci", 0, 6, 0.01, 0.322)
 
 
 def test_design_deck_steps_every_transistor_by_its_level(kit, corner):
-    job = cellsigma.sens_deck(kit, corner, CELL, ARC, STATES["rise"], NETLIST, POINT, KNOBS, "design")
+    job = cellsigma.sens_deck(kit, corner, CELL, ARC, STATES["rise"], NETLIST, POINT, KNOBS, False)
     text = job.deck.text
     levels = orthogonal.two_level(3)
-    assert len(job.runs) == 4 and text.count("tran 10p $window") == 4
+    assert job.design == ["r0", "r1", "r2", "r3"] and job.central == []
+    assert text.count("tran 10p $window") == 4
     assert "let nominal_x23 = @m.xdut.x23.msky130_fd_pr__pfet_01v8_hvt[delvto]" in text
     alters = re.findall(r"^alter @m\.xdut\.(x\w+)\.\S+ = nominal_\1([+-][0-9.e+-]+)$", text, re.M)
     assert len(alters) == 12
@@ -215,18 +216,15 @@ def test_design_deck_steps_every_transistor_by_its_level(kit, corner):
     assert re.search(r"^\.lib \".*\" tt$", text, re.M) and ".param vdd=1.8 slew=0.01n cload=0.322p" in text
 
 
-def test_central_deck_moves_one_transistor_a_run(kit, corner):
-    job = cellsigma.sens_deck(kit, corner, CELL, ARC, STATES["fall"], NETLIST, POINT, KNOBS, "central")
-    assert job.runs == ["p0", "m0", "p1", "m1", "p2", "m2"]
-    blocks = job.deck.text.split("tran 10p $window")[:-1]
+def test_central_runs_follow_the_design_and_move_one_transistor_a_run(kit, corner):
+    job = cellsigma.sens_deck(kit, corner, CELL, ARC, STATES["fall"], NETLIST, POINT, KNOBS, True)
+    assert job.central == ["p0", "m0", "p1", "m1", "p2", "m2"] and job.runs[:4] == job.design
+    assert job.deck.text.count("let nominal_x12 =") == 1
+    blocks = job.deck.text.split("tran 10p $window")[len(job.design):-1]
+    assert len(blocks) == 6
     for index, block in enumerate(blocks):
         moved = re.findall(r"= nominal_(x\w+)([+-][0-9.e+-]+)$", block, re.M)
         assert moved == [(KNOBS[index // 2].key, f"{(1 if index % 2 == 0 else -1) * KNOBS[index // 2].step:+.6e}")]
-
-
-def test_unknown_deck_kind_fails(kit, corner):
-    with pytest.raises(SigmaError):
-        cellsigma.sens_deck(kit, corner, CELL, ARC, STATES["rise"], NETLIST, POINT, KNOBS, "full")
 
 
 def mc_job(kit, corner, copies=2):

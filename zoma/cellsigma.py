@@ -1,6 +1,5 @@
 from __future__ import annotations
 
-import csv
 import math
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -140,10 +139,14 @@ def _deck_context(kit: kitmod.Kit, corner: nldm.Corner, cell: celldefs.Cell, arc
 
 @dataclass
 class SensJob:
-    kind: str                     # design or central
     point: CheckPoint
-    runs: list[str]
+    design: list[str]             # run keys of the orthogonal design
+    central: list[str]            # run keys of the plus and minus runs, transistor by transistor
     deck: sim.Deck
+
+    @property
+    def runs(self) -> list[str]:
+        return self.design + self.central
 
 
 def _shift(knob: Knob, step: float) -> dict:
@@ -152,26 +155,25 @@ def _shift(knob: Knob, step: float) -> dict:
 
 def sens_deck(kit: kitmod.Kit, corner: nldm.Corner, cell: celldefs.Cell, arc: celldefs.Arc,
               state: celldefs.SideState, netlist: Path, point: CheckPoint, knob_list: list[Knob],
-              kind: str) -> SensJob:
-    """Orthogonal-design runs (kind design) or plus and minus runs of each transistor (kind central)."""
+              central: bool) -> SensJob:
+    """The orthogonal-design runs of one point and, where central is set, the central differences after
+    them, under one model load."""
     runs = []
-    if kind == "design":
-        levels = orthogonal.two_level(len(knob_list))
-        for row, signs in enumerate(levels):
-            runs.append({"key": f"r{row}",
-                         "shifts": [_shift(knob, sign * knob.step) for knob, sign in zip(knob_list, signs)]})
-    elif kind == "central":
+    levels = orthogonal.two_level(len(knob_list))
+    for row, signs in enumerate(levels):
+        runs.append({"key": f"r{row}",
+                     "shifts": [_shift(knob, sign * knob.step) for knob, sign in zip(knob_list, signs)]})
+    design = len(runs)
+    if central:
         for index, moved in enumerate(knob_list):
             for tag, sign in (("p", 1), ("m", -1)):
                 runs.append({"key": f"{tag}{index}",
                              "shifts": [_shift(knob, sign * knob.step if knob is moved else 0.0) for knob in knob_list]})
-    else:
-        raise SigmaError(f"unknown sensitivity deck kind {kind!r}")
 
     per_slew = nldm.ramp_per_slew(corner.header)
     text = sim.render(
         "cell_sens.sp", **_deck_context(kit, corner, cell, arc, state),
-        purpose="orthogonal design" if kind == "design" else "central differences",
+        purpose="orthogonal design" + (" and central differences" if central else ""),
         section=corner.section, netlist=netlist.resolve(), ports=nldm._instance_ports(kit, cell),
         slew=f"{point.slew:g}n", load=f"{point.load:g}p",
         tstop=f"{nldm.EDGE + point.slew * per_slew + nldm.SETTLE:g}n",
@@ -179,8 +181,9 @@ def sens_deck(kit: kitmod.Kit, corner: nldm.Corner, cell: celldefs.Cell, arc: ce
         margin_fraction=f"{MARGIN_FRACTION:g}", margin_floor=f"{MARGIN_FLOOR:g}n",
     )
     reads = tuple(kitmod.section_files(kit.model_library, corner.section)) + (netlist.resolve(),)
-    name = f"sigma_{cell.name}.{corner.name}.{arc.related}.{arc.output}.{state.output_edge}.{point.key}.{kind}"
-    return SensJob(kind, point, [run["key"] for run in runs], sim.Deck(name, text, reads))
+    name = f"sigma_{cell.name}.{corner.name}.{arc.related}.{arc.output}.{state.output_edge}.{point.key}"
+    keys = [run["key"] for run in runs]
+    return SensJob(point, keys[:design], keys[design:], sim.Deck(name, text, reads))
 
 
 @dataclass
@@ -421,8 +424,7 @@ class EdgeCheck:
         return f"{self.arc.related} to {self.arc.output} {self.edge}"
 
 
-def propagated(sensitivities, sigmas) -> float:
-    return propagation.cell_sigma(sensitivities, sigmas)
+propagated = propagation.cell_sigma
 
 
 @dataclass
@@ -550,27 +552,23 @@ def run_check(kit: kitmod.Kit, corner: nldm.Corner, cell: celldefs.Cell, netlist
             for state, index, group in groups:
                 edges.append(EdgeCheck(arc, edge, state, group, index))
 
-    # design and central-difference runs
-    sens_jobs = []
-    for edge in edges:
-        for point in edge.points:
-            sens_jobs.append((edge, sens_deck(kit, corner, cell, edge.arc, edge.state, netlist, point, knob_list,
-                                              "design")))
-        if central_point in edge.points:
-            sens_jobs.append((edge, sens_deck(kit, corner, cell, edge.arc, edge.state, netlist, central_point,
-                                              knob_list, "central")))
+    # design runs, and the central differences in the ci point's deck
+    sens_jobs = [(edge, sens_deck(kit, corner, cell, edge.arc, edge.state, netlist, point, knob_list,
+                                  point == central_point))
+                 for edge in edges for point in edge.points]
     results = sim.run_all([job.deck for _, job in sens_jobs], jobs=jobs, build=build, label="sigma")
     steps = np.array([knob.step for knob in knob_list])
     levels = orthogonal.two_level(len(knob_list))
     for (edge, job), result in zip(sens_jobs, results):
         nominal, responses = read_sens(job, result, edge.edge, corner.vdd)
-        edge.nominal.setdefault(job.point.key, nominal)
-        if job.kind == "design":
-            edge.sensitivities[job.point.key] = {
-                quantity: orthogonal.main_effects(levels, responses[quantity], steps) for quantity in QUANTITIES}
-        else:
+        edge.nominal[job.point.key] = nominal
+        design = len(job.design)
+        edge.sensitivities[job.point.key] = {
+            quantity: orthogonal.main_effects(levels, responses[quantity][:design], steps) for quantity in QUANTITIES}
+        if job.central:
             edge.central[job.point.key] = {
-                quantity: orthogonal.central_differences(responses[quantity][0::2], responses[quantity][1::2], steps)
+                quantity: orthogonal.central_differences(responses[quantity][design::2],
+                                                         responses[quantity][design + 1::2], steps)
                 for quantity in QUANTITIES}
     decks = len(results)
     simulated = sum(result.simulated for result in results)
@@ -640,36 +638,28 @@ class CommittedRow:
     line: str
 
 
+# rows are keyed by the fields up to source
+KEYS = HEADER.index("source") + 1
+
+
 def read_table(path: Path = TABLE) -> list[CommittedRow]:
-    path = Path(path)
-    if not path.is_file():
-        raise SigmaError(f"{path} not found")
-    lines = path.read_text().splitlines()
-    if not lines or not lines[0].startswith("# generated by ") or lines[1:2] != [",".join(HEADER)]:
-        raise SigmaError(f"{path}: not a cell sigma table with its generator and header")
+    found = mcrun.read_rows(path, HEADER, KEYS, "cell sigma", SigmaError)
+    if not found:
+        raise SigmaError(f"{path}: no rows")
     rows = []
-    seen = set()
-    for number, line in enumerate(lines[2:], 3):
-        fields = next(csv.reader([line]))
-        if len(fields) != len(HEADER):
-            raise SigmaError(f"{path}:{number}: {len(fields)} fields, expected {len(HEADER)}")
-        row = dict(zip(HEADER, fields))
+    for key, line in found.items():
+        row = dict(zip(HEADER, line.split(",")))
+        where = f"{path}: row {','.join(key)}"
         if row["quantity"] not in QUANTITIES or row["source"] not in sources.SOURCES \
                 or row["verdict"] not in ("pass", "miss") or row["chosen"] not in ("yes", "no"):
-            raise SigmaError(f"{path}:{number}: cannot read {line}")
+            raise SigmaError(f"{where}: cannot read {line}")
         try:
             count = int(row["n"])
         except ValueError:
-            raise SigmaError(f"{path}:{number}: n {row['n']!r} is not a whole number") from None
+            raise SigmaError(f"{where}: n {row['n']!r} is not a whole number") from None
         if not LEAST_SAMPLES <= count <= MOST_SAMPLES:
-            raise SigmaError(f"{path}:{number}: n {count} is outside {LEAST_SAMPLES} to {MOST_SAMPLES}")
-        key = tuple(row[name] for name in ("cell", "corner", "arc", "edge", "point", "quantity", "source"))
-        if key in seen:
-            raise SigmaError(f"{path}:{number}: row repeated")
-        seen.add(key)
+            raise SigmaError(f"{where}: n {count} is outside {LEAST_SAMPLES} to {MOST_SAMPLES}")
         rows.append(CommittedRow(row, line))
-    if not rows:
-        raise SigmaError(f"{path}: no rows")
     return rows
 
 
@@ -690,20 +680,14 @@ def committed_choice(rows: list[CommittedRow], cell: str, corner: str) -> tuple[
 
 def compare_rows(fresh: str, rows: list[CommittedRow]) -> list[str]:
     """Fresh rows that differ from the committed ones, to the printed digit, leaving out the chosen column."""
-    committed = {}
-    for row in rows:
-        key = tuple(row.fields[name] for name in ("cell", "corner", "arc", "edge", "point", "quantity", "source"))
-        committed[key] = row.fields
+    committed = {tuple(row.line.split(",")[:KEYS]): row.line for row in rows}
     differing = []
     for line in fresh.splitlines()[2:]:
-        fields = dict(zip(HEADER, next(csv.reader([line]))))
-        key = tuple(fields[name] for name in ("cell", "corner", "arc", "edge", "point", "quantity", "source"))
+        key = tuple(line.split(",")[:KEYS])
         if key not in committed:
             raise SigmaError(f"{TABLE} has no row for {','.join(key)}")
-        left = {name: value for name, value in fields.items() if name != "chosen"}
-        right = {name: value for name, value in committed[key].items() if name != "chosen"}
-        if left != right:
-            differing.append(f"{line} against {','.join(committed[key][name] for name in HEADER)}")
+        if line.split(",")[:-1] != committed[key].split(",")[:-1]:
+            differing.append(f"{line} against {committed[key]}")
     return differing
 
 

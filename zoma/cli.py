@@ -53,7 +53,8 @@ def _cells(args) -> int:
 
 def _sigma(args) -> int:
     kit, corner, descriptions, build, names = _cell_job(args)
-    fits = sources.device_fits(sources.read_fits(), sources.read_shrinks())
+    shrinks = sources.read_shrinks()
+    fits = sources.device_fits(sources.read_fits(), shrinks)
     measured = sources.read_measured()
     committed = cellsigma.read_table() if args.sample else None
     keys = cellsigma.pending_keys()
@@ -73,7 +74,7 @@ def _sigma(args) -> int:
             chosen, counts = cellsigma.committed_choice(committed, name, corner.name)
         check = cellsigma.run_check(kit, corner, cell, netlist, transistors, fits, args.sample, args.jobs, build,
                                     samples=counts)
-        check.extractors = sources.by_extractor(drawn)
+        check.extractors = sources.by_extractor(drawn, shrinks)
         elapsed = time.monotonic() - start
         text = cellsigma.table_text(check, command, commit)
         tables.append(text)
