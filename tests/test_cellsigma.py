@@ -202,10 +202,10 @@ POINT = CheckPoint("ci", 0, 6, 0.01, 0.322)
 
 
 def test_design_deck_steps_every_transistor_by_its_level(kit, corner):
-    job = cellsigma.sens_deck(kit, corner, CELL, ARC, STATES["rise"], NETLIST, POINT, KNOBS, False)
+    job = cellsigma.sens_deck(kit, corner, CELL, ARC, STATES["rise"], NETLIST, [POINT], KNOBS)
     text = job.deck.text
     levels = orthogonal.two_level(3)
-    assert job.design == ["r0", "r1", "r2", "r3"] and job.central == []
+    assert job.design == ["r0", "r1", "r2", "r3"] and job.central == {}
     assert text.count("tran 10p $window") == 4
     assert "let nominal_x23 = @m.xdut.x23.msky130_fd_pr__pfet_01v8_hvt[delvto]" in text
     alters = re.findall(r"^alter @m\.xdut\.(x\w+)\.\S+ = nominal_\1([+-][0-9.e+-]+)$", text, re.M)
@@ -214,17 +214,66 @@ def test_design_deck_steps_every_transistor_by_its_level(kit, corner):
         for knob, sign, (key, step) in zip(KNOBS, signs, alters[3 * run:3 * run + 3]):
             assert key == knob.key and float(step) == pytest.approx(sign * knob.step, rel=1e-6)
     assert re.search(r"^\.lib \".*\" tt$", text, re.M) and ".param vdd=1.8 slew=0.01n cload=0.322p" in text
+    assert "alterparam slew=0.01n\nalterparam cload=0.322p\nreset" in text
 
 
 def test_central_runs_follow_the_design_and_move_one_transistor_a_run(kit, corner):
-    job = cellsigma.sens_deck(kit, corner, CELL, ARC, STATES["fall"], NETLIST, POINT, KNOBS, True)
-    assert job.central == ["p0", "m0", "p1", "m1", "p2", "m2"] and job.runs[:4] == job.design
+    job = cellsigma.sens_deck(kit, corner, CELL, ARC, STATES["fall"], NETLIST, [POINT], KNOBS, {"ci"})
+    assert job.central == {"ci": ["p0", "m0", "p1", "m1", "p2", "m2"]} and job.runs("ci")[:4] == job.design
     assert job.deck.text.count("let nominal_x12 =") == 1
     blocks = job.deck.text.split("tran 10p $window")[len(job.design):-1]
     assert len(blocks) == 6
     for index, block in enumerate(blocks):
         moved = re.findall(r"= nominal_(x\w+)([+-][0-9.e+-]+)$", block, re.M)
         assert moved == [(KNOBS[index // 2].key, f"{(1 if index % 2 == 0 else -1) * KNOBS[index // 2].step:+.6e}")]
+
+
+ROW = [CheckPoint("0_2", 0, 2, 0.01, 0.00431783), CheckPoint("0_6", 0, 6, 0.01, 0.322)]
+
+
+def test_a_row_deck_resets_before_each_point_and_reads_delvto_again(kit, corner):
+    job = cellsigma.sens_deck(kit, corner, CELL, ARC, STATES["rise"], NETLIST, ROW, KNOBS, tag="grid.s0.0")
+    text = job.deck.text
+    assert job.deck.name.endswith(".rise.grid.s0.0") and job.central == {}
+    assert text.count("reset\n") == 2 and text.count("tran 10p $window") == 8
+    assert text.count("let nominal_x8 = @m.xdut.x8.msky130_fd_pr__special_nfet_01v8[delvto]") == 2
+    second = text[text.index("alterparam cload=0.322p"):]
+    assert "meas tran delay_0_6_r3 " in second and "delay_0_2_" not in second
+    assert "tran 10p 14.0167n" in second
+
+
+@pytest.mark.parametrize("points, central", [([], set()), (ROW + ROW[:1], set()), (ROW, {"ci"})])
+def test_a_sensitivity_deck_refuses_bad_points(kit, corner, points, central):
+    with pytest.raises(SigmaError):
+        cellsigma.sens_deck(kit, corner, CELL, ARC, STATES["rise"], NETLIST, points, KNOBS, central)
+
+
+def sens_log(job, skip=None):
+    lines = []
+    for point in job.points:
+        lines += [f"delay_{point.key}_nominal = 3.1e-10", f"slew_{point.key}_nominal = 2.0e-10",
+                  f"last_{point.key}_nominal = 8.5e-09", f"start_{point.key}_nominal = 1.0e-03"]
+        for index, run in enumerate(job.runs(point.key)):
+            lines += [f"delay_{point.key}_{run} = {3.1e-10 + 1e-13 * index:.6e}",
+                      f"slew_{point.key}_{run} = {2.0e-10 - 1e-13 * index:.6e}", f"start_{point.key}_{run} = 2.0e-03"]
+    return "\n".join(line for line in lines if not (skip and line.startswith(skip)))
+
+
+def read_sens_log(job, log, edge="rise"):
+    values = sim._parse_log(log, job.deck.name, Path("."))
+    return cellsigma.read_sens(job, sim.Result(job.deck.name, values, {}, Path("."), True), edge, 1.8)
+
+
+def test_a_row_deck_is_read_point_by_point(kit, corner):
+    job = cellsigma.sens_deck(kit, corner, CELL, ARC, STATES["rise"], NETLIST, ROW, KNOBS)
+    found = read_sens_log(job, sens_log(job))
+    assert list(found) == ["0_2", "0_6"]
+    nominal, responses = found["0_6"]
+    assert nominal.last == 8.5e-9 and responses["delay"][3] == pytest.approx(3.103e-10)
+    with pytest.raises(SigmaError, match="delay_0_6_r2 was not printed"):
+        read_sens_log(job, sens_log(job, skip="delay_0_6_r2"))
+    with pytest.raises(SigmaError, match="at the edge"):
+        read_sens_log(job, sens_log(job), edge="fall")
 
 
 def mc_job(kit, corner, copies=2):
@@ -395,3 +444,159 @@ def test_two_states_of_one_edge_get_their_own_decks_and_seeds(kit, corner):
                                10, 0, state_index=1)
     assert first.deck.name != second.deck.name and first.seed != second.seed
     assert first.seed == cellsigma.mc_seed(DFRTP, "tt", ARC, "rise", 0)
+
+
+# full-grid tables, read back from a written file
+
+GRID_SLEWS = nldm.SLEWS
+GRID_LOADS = nldm.LOADS
+SENSITIVITY = {("rise", "delay"): 1.0, ("rise", "transition"): 0.55, ("fall", "delay"): 0.7, ("fall", "transition"): 0.4}
+
+
+def grid_sigma(edge, quantity, i, j):
+    """ps: entries that all differ, rising with slew and load, with the ci point far from the far point"""
+    return SENSITIVITY[(edge, quantity)] * (12 + 9 * i + 2.5 * j + 0.3 * i * j)
+
+
+def grid_edges(states=None):
+    """One transistor of unit sigma, so the propagated sigma is the sensitivity itself"""
+    edges = []
+    for edge in ("rise", "fall"):
+        grid_edge = cellsigma.GridEdge(ARC, edge, STATES[edge], 0, cellsigma.grid_points(GRID_SLEWS, GRID_LOADS))
+        for point in grid_edge.points:
+            grid_edge.sensitivities[point.key] = {
+                quantity: np.array([grid_sigma(edge, quantity, point.slew_index, point.load_index) * PS])
+                for quantity in cellsigma.QUANTITIES}
+        edges.append(grid_edge)
+    return cellsigma.Grid(GRID_SLEWS, GRID_LOADS, edges, 14, 14)
+
+
+def test_grid_tables_follow_slew_load_and_edge():
+    tables = grid_edges().tables(np.array([1.0]))[("CLK", "Q")]
+    assert sorted(tables) == ["cell_fall", "cell_rise", "fall_transition", "rise_transition"]
+    assert tables["cell_rise"].shape == (7, 7)
+    assert tables["cell_rise"][0, 6] == pytest.approx(grid_sigma("rise", "delay", 0, 6) * 1e-3)
+    assert tables["fall_transition"][6, 0] == pytest.approx(grid_sigma("fall", "transition", 6, 0) * 1e-3)
+
+
+def test_grid_tables_with_a_point_left_out_fail():
+    grid = grid_edges()
+    grid.edges[1].points = grid.edges[1].points[:-1]
+    with pytest.raises(SigmaError, match="cell_fall"):
+        grid.tables(np.array([1.0]))
+
+
+@pytest.mark.parametrize("edge, quantity, name", [("rise", "delay", "cell_rise"), ("fall", "transition", "fall_transition")])
+def test_table_names(edge, quantity, name):
+    assert cellsigma.table_name(edge, quantity) == name
+
+
+@pytest.mark.parametrize("edge, quantity", [("high", "delay"), ("rise", "slew")])
+def test_table_name_refuses_unknown_words(edge, quantity):
+    with pytest.raises(SigmaError):
+        cellsigma.table_name(edge, quantity)
+
+
+def sigma_check():
+    """Monte Carlo samples whose sigma equals the grid's at the three check points"""
+    points = cellsigma.check_points(GRID_SLEWS, GRID_LOADS)
+    edges = []
+    for seed, edge in enumerate(("rise", "fall")):
+        found = EdgeCheck(ARC, edge, STATES[edge], points)
+        found.samples = McSamples(
+            {point.key: exact(grid_sigma(edge, "delay", point.slew_index, point.load_index) * PS, seed=seed)
+             for point in points},
+            {point.key: exact(grid_sigma(edge, "transition", point.slew_index, point.load_index) * PS, seed=seed + 5)
+             for point in points},
+            np.zeros((COUNT, 1)), [1], 20, 20)
+        edges.append(found)
+    return SigmaCheck(CELL, None, "tt_mm", [], {}, edges, False)
+
+
+def written_file(tmp_path, kit, change=None, source="measured"):
+    from zoma import liberty
+    corner = nldm.open_corner(kit, "tt")
+    nominal = {name: np.full((7, 7), 0.3) + 0.01 * index for index, name in enumerate(liberty.TABLES)}
+    arc_tables = nldm.ArcTables(ARC, GRID_SLEWS, GRID_LOADS, nominal, {"rise": ["D&RESET_B"], "fall": ["!D&RESET_B"]})
+    tables = nldm.CellTables(CELL, corner, 26.28, {pin: {"rise": 0.002, "fall": 0.0021} for pin in CELL.inputs},
+                             [arc_tables], 2, 0, 49)
+    sigma = grid_edges().tables(np.array([1.0]))
+    if change:
+        sigma = {key: change(dict(value)) for key, value in sigma.items()}
+    path = tmp_path / f"{DFRTP}.lib"
+    liberty.write(tables, path, "test", liberty.SigmaTables(source, "test tables", sigma))
+    return path
+
+
+def test_tables_read_back_pass_at_every_check_point(tmp_path, kit):
+    found = cellsigma.read_back(sigma_check(), written_file(tmp_path, kit), "measured")
+    assert len(found) == 2 * 3 * 2 * 2
+    assert all(verdict.passed and verdict.ratio == pytest.approx(1.0) for *_, verdict in found)
+
+
+def test_tables_with_slew_and_load_exchanged_fail(tmp_path, kit):
+    transposed = written_file(tmp_path, kit, lambda tables: {name: table.T.copy() for name, table in tables.items()})
+    found = cellsigma.read_back(sigma_check(), transposed, "measured")
+    missed = {(edge.edge, point.key) for edge, point, *_, verdict in found if not verdict.passed}
+    assert {("rise", "ci"), ("rise", "far"), ("fall", "ci"), ("fall", "far")} <= missed
+
+
+def test_tables_with_rise_and_fall_exchanged_fail(tmp_path, kit):
+    def exchange(tables):
+        return {"cell_rise": tables["cell_fall"], "cell_fall": tables["cell_rise"],
+                "rise_transition": tables["fall_transition"], "fall_transition": tables["rise_transition"]}
+    found = cellsigma.read_back(sigma_check(), written_file(tmp_path, kit, exchange), "measured")
+    assert all(not verdict.passed for *_, verdict in found)
+
+
+def test_tables_twice_too_large_fail(tmp_path, kit):
+    doubled = written_file(tmp_path, kit, lambda tables: {name: 2 * table for name, table in tables.items()})
+    assert not any(verdict.passed for *_, verdict in cellsigma.read_back(sigma_check(), doubled, "measured"))
+
+
+def test_a_garbled_or_missing_sigma_group_fails(tmp_path, kit):
+    from zoma import liberty
+    path = written_file(tmp_path, kit)
+    text = path.read_text()
+    garbled = text.replace('sigma_type : "late";', 'sigma_type : "latest";', 1)
+    path.write_text(garbled)
+    with pytest.raises(liberty.LibertyError):
+        cellsigma.read_back(sigma_check(), path, "measured")
+    start = text.index("ocv_sigma_fall_transition")
+    path.write_text(text[:start] + text[text.index("}", start) + 1:])
+    with pytest.raises(liberty.LibertyError):
+        cellsigma.read_back(sigma_check(), path, "measured")
+    with pytest.raises(liberty.LibertyError):
+        cellsigma.read_back(sigma_check(), tmp_path / "absent.lib", "measured")
+
+
+def test_tables_of_another_source_fail(tmp_path, kit):
+    with pytest.raises(SigmaError, match="winning_fit"):
+        cellsigma.read_back(sigma_check(), written_file(tmp_path, kit, source="winning_fit"), "measured")
+
+
+def ci_fresh(factor_rise=1.0, factor_fall=1.0):
+    point = cellsigma.check_points(GRID_SLEWS, GRID_LOADS, sample=True)[0]
+    return [(ARC, edge, point, {quantity: np.array([grid_sigma(edge, quantity, 0, 6) * PS * factor])
+                                for quantity in cellsigma.QUANTITIES})
+            for edge, factor in (("rise", factor_rise), ("fall", factor_fall))]
+
+
+@pytest.mark.parametrize("factor, passed", [(1 / 1.0099, True), (1 / 1.0101, False), (1 / 0.9901, True),
+                                            (1 / 0.9899, False)])
+def test_committed_file_within_one_percent_of_a_fresh_propagation(tmp_path, kit, factor, passed):
+    path = written_file(tmp_path, kit)
+    for moved in ("rise", "fall"):
+        fresh = ci_fresh(**{f"factor_{moved}": factor})
+        found = cellsigma.compare_file(path, DFRTP, fresh, np.array([1.0]))
+        assert len(found) == 2 * 2 * 2
+        assert {item.passed for item in found if item.edge == moved} == {passed}
+        assert all(item.passed and item.error == pytest.approx(0, abs=1e-6) for item in found if item.edge != moved)
+
+
+def test_committed_file_at_another_ci_point_fails(tmp_path, kit):
+    fresh = ci_fresh()
+    other = [(arc, edge, CheckPoint("ci", 0, 5, GRID_SLEWS[0], GRID_LOADS[5]), sensitivity)
+             for arc, edge, _, sensitivity in fresh]
+    with pytest.raises(SigmaError, match="CI point"):
+        cellsigma.compare_file(written_file(tmp_path, kit), DFRTP, other, np.array([1.0]))

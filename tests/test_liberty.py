@@ -17,6 +17,9 @@ COMMAND = "zoma cells --cell sky130_fd_sc_hd__dfrtp_2 --corner tt"
 SLEWS = (0.01, 0.1, 0.5)
 LOADS = (0.001, 0.01, 0.05, 0.2)
 BASES = {"cell_rise": 0.31, "rise_transition": 0.052, "cell_fall": 0.47, "fall_transition": 0.083}
+SIGMA_BASES = {"cell_rise": 0.123, "rise_transition": 0.047, "cell_fall": 0.181, "fall_transition": 0.069}
+SOURCE = "winning_fit"
+NOTE = "delvto sensitivities by orthogonal design, 3 sigma checked against Monte Carlo"
 
 CELLS = load_cells()
 BRACE = re.compile(r"[{}]")
@@ -25,6 +28,10 @@ BRACE = re.compile(r"[{}]")
 def grid_table(base, slews=SLEWS, loads=LOADS):
     i, j = np.meshgrid(range(len(slews)), range(len(loads)), indexing="ij")
     return base + 0.1 * i + 0.001 * j
+
+
+SIGMA = {name: grid_table(base) / 10 for name, base in SIGMA_BASES.items()}
+FIRST_SIGMA = f"{SIGMA['cell_rise'][0, 0]:.7g}"
 
 
 def arc_tables(cell, arc, slews=SLEWS, loads=LOADS):
@@ -62,6 +69,14 @@ def dfrtp_tables(corner):
 def written(dfrtp_tables, tmp_path_factory):
     path = tmp_path_factory.mktemp("lib") / f"{DFRTP}.lib"
     assert liberty.write(dfrtp_tables, path, COMMAND) == path
+    return path
+
+
+@pytest.fixture(scope="module")
+def sigma_written(dfrtp_tables, tmp_path_factory):
+    path = tmp_path_factory.mktemp("sigma") / f"{DFRTP}.lib"
+    sigma = liberty.SigmaTables(SOURCE, NOTE, {("CLK", "Q"): SIGMA})
+    assert liberty.write(dfrtp_tables, path, COMMAND, sigma) == path
     return path
 
 
@@ -210,6 +225,11 @@ def test_opensta_reads_without_warning(written, tmp_path):
     assert DFRTP in output
 
 
+def test_opensta_reads_sigma_without_warning(sigma_written, tmp_path):
+    output = run_sta(tmp_path, f"read_liberty {sigma_written}\nputs [get_name [get_lib_cells */{DFRTP}]]\n")
+    assert DFRTP in output
+
+
 def test_yosys_reads(written, tmp_path):
     done = subprocess.run([tool("yosys"), "-q", "-p", f"read_liberty -lib {written}"], cwd=tmp_path,
                           capture_output=True, text=True, timeout=60)
@@ -292,3 +312,213 @@ def test_grids_of_two_sizes(corner, tmp_path):
     assert numbers(group(text, "lu_table_template", "delay_3x4"), "index_1") == list(SLEWS)
     timing = group(group(group(text, "cell", DFBBP), "pin", "Q_N"), "timing")
     assert values(group(timing, "cell_rise", "delay_2x4")).shape == (2, 4)
+
+
+# sigma tables
+
+def read_sigma(path):
+    return liberty.read_sigma(path, DFRTP, "CLK", "Q")
+
+
+def saved(folder, text):
+    path = folder / "edited.lib"
+    path.write_text(text)
+    return path
+
+
+def after_note(text, old, new):
+    """Replace the first old that follows the sigma source comment."""
+    start = text.index("/* sigma source")
+    assert old in text[start:]
+    return text[:start] + text[start:].replace(old, new, 1)
+
+
+def sigma_group(text, kind, sigma_type):
+    match = re.search(rf'\n\s*{kind} \("delay_3x4"\) \{{\s*sigma_type : "{sigma_type}";[^}}]*\}}', text)
+    assert match, f"no {kind} {sigma_type}"
+    return match.group()
+
+
+def test_sigma_round_trip(sigma_written):
+    entries = np.concatenate([table.ravel() for table in SIGMA.values()])
+    assert len(set(entries.round(9))) == entries.size
+
+    read = read_sigma(sigma_written)
+    assert list(read) == list(liberty.SIGMA_GROUPS)
+    for name, table in SIGMA.items():
+        early, late = read[name]["early"], read[name]["late"]
+        assert early.slews == SLEWS and early.loads == LOADS
+        for i, slew in enumerate(SLEWS):
+            for j, load in enumerate(LOADS):
+                assert early.at(slew, load) == pytest.approx(table[i, j], rel=1e-6), (name, slew, load)
+                assert late.at(slew, load) == early.at(slew, load)
+
+    comments = [line.strip() for line in sigma_written.read_text().splitlines() if "sigma source" in line]
+    assert comments == [f"/* sigma source: {SOURCE}; {NOTE} */"]
+    assert liberty.sigma_source(sigma_written, DFRTP) == SOURCE
+    assert liberty.has_sigma(sigma_written, DFRTP)
+
+
+def test_no_sigma(written):
+    assert not liberty.has_sigma(written, DFRTP)
+    assert liberty.sigma_source(written, DFRTP) is None
+    with pytest.raises(liberty.LibertyError, match="ocv_sigma_cell_rise: no early or late group"):
+        read_sigma(written)
+
+
+def test_sigma_on_grid_only(sigma_written):
+    table = read_sigma(sigma_written)["cell_rise"]["early"]
+    assert table.at(SLEWS[-1], LOADS[-1]) == pytest.approx(SIGMA["cell_rise"][-1, -1], rel=1e-6)
+    with pytest.raises(liberty.LibertyError, match="slew 0.3 is on no grid line"):
+        table.at(0.3, LOADS[0])
+    with pytest.raises(liberty.LibertyError, match="load 0.03 is on no grid line"):
+        table.at(SLEWS[0], 0.03)
+
+
+def test_sigma_axes_exchanged(sigma_written, tmp_path):
+    text = sigma_written.read_text()
+    axes = re.compile(r'((?:lu_table_template|ocv_sigma_\w+) \("delay_3x4"\) \{[^{}]*?)'
+                      r'index_1 (\("[^"]*"\));(\s*)index_2 (\("[^"]*"\));')
+    exchanged, count = axes.subn(r"\1index_1 \4;\3index_2 \2;", text)
+    assert count == 1 + 2 * len(SIGMA)
+    with pytest.raises(liberty.LibertyError):
+        read_sigma(saved(tmp_path, exchanged))["cell_rise"]["early"].at(SLEWS[0], LOADS[-1])
+
+    variables = 'variable_1 : "input_net_transition";\n    variable_2 : "total_output_net_capacitance";'
+    assert text.count(variables) == 1
+    swapped = 'variable_1 : "total_output_net_capacitance";\n    variable_2 : "input_net_transition";'
+    with pytest.raises(liberty.LibertyError, match="variable_1 total_output_net_capacitance"):
+        read_sigma(saved(tmp_path, text.replace(variables, swapped)))
+
+
+def test_sigma_edges_exchanged(sigma_written, tmp_path):
+    text = sigma_written.read_text()
+    text = text.replace("ocv_sigma_cell_rise", "EDGE").replace("ocv_sigma_cell_fall", "ocv_sigma_cell_rise")
+    read = read_sigma(saved(tmp_path, text.replace("EDGE", "ocv_sigma_cell_fall")))
+
+    value = read["cell_rise"]["early"].at(SLEWS[1], LOADS[2])
+    assert value == pytest.approx(SIGMA["cell_fall"][1, 2], rel=1e-6)
+    assert value != pytest.approx(SIGMA["cell_rise"][1, 2], rel=1e-3)
+
+
+@pytest.mark.parametrize("old, new, problem", [
+    pytest.param(f'values ("{FIRST_SIGMA}', 'values ("0.0x12', "'0.0x12' is not a number", id="not a number"),
+    pytest.param(f"{FIRST_SIGMA}, ", "", r"values rows of \[3, 4, 4\]", id="row short"),
+    pytest.param(f'("{FIRST_SIGMA},', '("0,', "finite and > 0", id="zero"),
+    pytest.param(f'("{FIRST_SIGMA},', f'("-{FIRST_SIGMA},', "finite and > 0", id="negative"),
+    pytest.param('sigma_type : "early"', 'sigma_type : "early_and_late"', "early_and_late is not one of",
+                 id="early and late"),
+    pytest.param('sigma_type : "late";', "", "sigma_type missing", id="no sigma type"),
+    pytest.param('("delay_3x4")', '("delay_4x3")', "delay_4x3 is not one lu_table_template", id="template"),
+])
+def test_sigma_garbled(sigma_written, tmp_path, old, new, problem):
+    path = saved(tmp_path, after_note(sigma_written.read_text(), old, new))
+    with pytest.raises(liberty.LibertyError, match=f"{re.escape(str(path))}.*cell {DFRTP}, arc CLK -> Q.*{problem}"):
+        read_sigma(path)
+
+
+def test_sigma_group_missing(sigma_written, tmp_path):
+    text = sigma_written.read_text()
+    late = sigma_group(text, "ocv_sigma_fall_transition", "late")
+    with pytest.raises(liberty.LibertyError, match="ocv_sigma_fall_transition: no late group"):
+        read_sigma(saved(tmp_path, text.replace(late, "")))
+
+
+def test_sigma_group_twice(sigma_written, tmp_path):
+    text = sigma_written.read_text()
+    early = sigma_group(text, "ocv_sigma_cell_fall", "early")
+    with pytest.raises(liberty.LibertyError, match=r"ocv_sigma_cell_fall \(early\): given twice"):
+        read_sigma(saved(tmp_path, text.replace(early, early + early)))
+
+
+def test_sigma_in_picoseconds(sigma_written, tmp_path):
+    text = sigma_written.read_text().replace('time_unit : "1ns"', 'time_unit : "1ps"')
+    with pytest.raises(liberty.LibertyError, match="time_unit 1ps"):
+        read_sigma(saved(tmp_path, text))
+
+
+def test_sigma_file_missing(tmp_path):
+    path = tmp_path / "missing.lib"
+    with pytest.raises(liberty.LibertyError, match="not found"):
+        read_sigma(path)
+    with pytest.raises(liberty.LibertyError, match="not found"):
+        liberty.sigma_source(path, DFRTP)
+    with pytest.raises(liberty.LibertyError, match="not found"):
+        liberty.has_sigma(path, DFRTP)
+
+
+def test_sigma_lookups_fail(sigma_written, tmp_path):
+    with pytest.raises(liberty.LibertyError, match="0 cell groups sky130_fd_sc_hd__dfxtp_1"):
+        liberty.read_sigma(sigma_written, "sky130_fd_sc_hd__dfxtp_1", "CLK", "Q")
+    with pytest.raises(liberty.LibertyError, match="0 output pins Q_N"):
+        liberty.read_sigma(sigma_written, DFRTP, "CLK", "Q_N")
+    with pytest.raises(liberty.LibertyError, match="0 timing groups with related_pin D"):
+        liberty.read_sigma(sigma_written, DFRTP, "D", "Q")
+    with pytest.raises(liberty.LibertyError, match=r"edited.lib:\d+: cannot parse"):
+        read_sigma(saved(tmp_path, sigma_written.read_text().replace("sigma_type :", "sigma_type =", 1)))
+
+
+def test_sigma_source_garbled(sigma_written, tmp_path):
+    text = sigma_written.read_text()
+    comment = f"/* sigma source: {SOURCE}; {NOTE} */"
+    groups = re.sub(r'\n\s*ocv_sigma_\w+ \("delay_3x4"\) \{[^}]*\}', "", text)
+    assert "ocv_sigma" not in groups
+
+    with pytest.raises(liberty.LibertyError, match="sigma sources measured, winning_fit"):
+        liberty.sigma_source(saved(tmp_path, text.replace(comment, comment + comment.replace(SOURCE, "measured"))),
+                             DFRTP)
+    with pytest.raises(liberty.LibertyError, match="sigma groups without a sigma source comment"):
+        liberty.sigma_source(saved(tmp_path, text.replace(comment, "")), DFRTP)
+    with pytest.raises(liberty.LibertyError, match="a sigma source comment without sigma groups"):
+        liberty.sigma_source(saved(tmp_path, groups), DFRTP)
+
+
+# sigma writer
+
+def with_entry(name, value):
+    table = SIGMA[name].copy()
+    table[1, 2] = value
+    return {**SIGMA, name: table}
+
+
+@pytest.mark.parametrize("source, note, arcs, problem", [
+    pytest.param(SOURCE, NOTE, {("CLK", "Q"): {**SIGMA, "cell_rise": SIGMA["cell_rise"][:, :3]}},
+                 r"cell_rise: sigma shape \(3, 3\), expected \(3, 4\)", id="shape"),
+    pytest.param(SOURCE, NOTE, {("CLK", "Q"): with_entry("cell_fall", np.nan)}, "finite and > 0", id="nan"),
+    pytest.param(SOURCE, NOTE, {("CLK", "Q"): with_entry("rise_transition", 0.0)}, "finite and > 0", id="zero"),
+    pytest.param(SOURCE, NOTE, {("D", "Q"): SIGMA}, "not among the tables", id="arc"),
+    pytest.param(SOURCE, NOTE, {("CLK", "Q"): {name: SIGMA[name] for name in ("cell_rise", "cell_fall")}},
+                 "do not match the nominal tables", id="missing table"),
+    pytest.param("Winning fit", NOTE, {("CLK", "Q"): SIGMA}, "not a plain word", id="source"),
+    pytest.param(SOURCE, "ends */ early", {("CLK", "Q"): SIGMA}, "one comment line", id="note"),
+])
+def test_sigma_write_fails(dfrtp_tables, tmp_path, source, note, arcs, problem):
+    path = tmp_path / "sigma.lib"
+    with pytest.raises(ValueError, match=problem):
+        liberty.write(dfrtp_tables, path, COMMAND, liberty.SigmaTables(source, note, arcs))
+    assert not path.exists()
+
+
+def test_sigma_only_for_its_arcs(corner, tmp_path):
+    cell = CELLS[DFBBP]
+    tables = cell_tables(corner, cell, [arc_tables(cell, arc) for arc in cell.arcs])
+    sigma = liberty.SigmaTables(SOURCE, NOTE, {("CLK", "Q_N"): SIGMA})
+    path = liberty.write(tables, tmp_path / "one.lib", COMMAND, sigma)
+
+    assert "ocv_sigma" not in group(group(path.read_text(), "cell", DFBBP), "pin", "Q")
+    assert liberty.read_sigma(path, DFBBP, "CLK", "Q_N")["fall_transition"]["late"].values.shape == (3, 4)
+    with pytest.raises(liberty.LibertyError, match="ocv_sigma_cell_rise: no early or late group"):
+        liberty.read_sigma(path, DFBBP, "CLK", "Q")
+    assert liberty.sigma_source(path, DFBBP) == SOURCE
+
+
+def test_sigma_index_from_template(sigma_written, tmp_path):
+    text = sigma_written.read_text()
+    index = f'index_1 ("{", ".join(map(str, SLEWS))}");'
+    read = read_sigma(saved(tmp_path, after_note(text, index, "")))
+    assert read["cell_rise"]["early"].slews == SLEWS
+
+    bare = after_note(text.replace(index, "", 1), index, "")
+    assert "index_1" not in group(bare, "lu_table_template", "delay_3x4")
+    with pytest.raises(liberty.LibertyError, match=r"ocv_sigma_cell_rise \(early\): 0 index_1"):
+        read_sigma(saved(tmp_path, bare))

@@ -9,7 +9,7 @@ from scipy import stats
 
 from zoma import cells as celldefs
 from zoma import kit as kitmod
-from zoma import mcrun, montecarlo, nldm, orthogonal, propagation, sim, sources
+from zoma import liberty, mcrun, montecarlo, nldm, orthogonal, propagation, sim, sources
 from zoma.errors import ZomaError
 
 PS = 1e-12
@@ -139,14 +139,13 @@ def _deck_context(kit: kitmod.Kit, corner: nldm.Corner, cell: celldefs.Cell, arc
 
 @dataclass
 class SensJob:
-    point: CheckPoint
-    design: list[str]             # run keys of the orthogonal design
-    central: list[str]            # run keys of the plus and minus runs, transistor by transistor
+    points: list[CheckPoint]
+    design: list[str]                 # run keys of the orthogonal design
+    central: dict[str, list[str]]     # by point, the plus and minus runs, transistor by transistor
     deck: sim.Deck
 
-    @property
-    def runs(self) -> list[str]:
-        return self.design + self.central
+    def runs(self, point_key: str) -> list[str]:
+        return self.design + self.central.get(point_key, [])
 
 
 def _shift(knob: Knob, step: float) -> dict:
@@ -154,36 +153,46 @@ def _shift(knob: Knob, step: float) -> dict:
 
 
 def sens_deck(kit: kitmod.Kit, corner: nldm.Corner, cell: celldefs.Cell, arc: celldefs.Arc,
-              state: celldefs.SideState, netlist: Path, point: CheckPoint, knob_list: list[Knob],
-              central: bool) -> SensJob:
-    """The orthogonal-design runs of one point and, where central is set, the central differences after
-    them, under one model load."""
-    runs = []
+              state: celldefs.SideState, netlist: Path, points: list[CheckPoint], knob_list: list[Knob],
+              central: set[str] = frozenset(), tag: str | None = None) -> SensJob:
+    """The orthogonal-design runs of a few points under one model load, and after them, at the points named
+    in central, the central differences."""
+    if not points:
+        raise SigmaError("a sensitivity deck needs at least one point")
+    if len({point.key for point in points}) != len(points):
+        raise SigmaError("two points of a sensitivity deck share a key")
+    unknown = set(central) - {point.key for point in points}
+    if unknown:
+        raise SigmaError(f"central differences asked at points not in the deck: {sorted(unknown)}")
+
+    design = []
     levels = orthogonal.two_level(len(knob_list))
     for row, signs in enumerate(levels):
-        runs.append({"key": f"r{row}",
-                     "shifts": [_shift(knob, sign * knob.step) for knob, sign in zip(knob_list, signs)]})
-    design = len(runs)
-    if central:
-        for index, moved in enumerate(knob_list):
-            for tag, sign in (("p", 1), ("m", -1)):
-                runs.append({"key": f"{tag}{index}",
-                             "shifts": [_shift(knob, sign * knob.step if knob is moved else 0.0) for knob in knob_list]})
+        design.append({"key": f"r{row}",
+                       "shifts": [_shift(knob, sign * knob.step) for knob, sign in zip(knob_list, signs)]})
+    differences = []
+    for index, moved in enumerate(knob_list):
+        for label, sign in (("p", 1), ("m", -1)):
+            differences.append({"key": f"{label}{index}",
+                                "shifts": [_shift(knob, sign * knob.step if knob is moved else 0.0)
+                                           for knob in knob_list]})
 
     per_slew = nldm.ramp_per_slew(corner.header)
+    rendered = [{"key": point.key, "slew": f"{point.slew:g}n", "load": f"{point.load:g}p",
+                 "tstop": f"{nldm.EDGE + point.slew * per_slew + nldm.SETTLE:g}n",
+                 "runs": design + (differences if point.key in central else [])} for point in points]
     text = sim.render(
         "cell_sens.sp", **_deck_context(kit, corner, cell, arc, state),
         purpose="orthogonal design" + (" and central differences" if central else ""),
         section=corner.section, netlist=netlist.resolve(), ports=nldm._instance_ports(kit, cell),
-        slew=f"{point.slew:g}n", load=f"{point.load:g}p",
-        tstop=f"{nldm.EDGE + point.slew * per_slew + nldm.SETTLE:g}n",
-        transistors=[{"key": knob.key, "path": knob.path} for knob in knob_list], runs=runs,
+        points=rendered, transistors=[{"key": knob.key, "path": knob.path} for knob in knob_list],
         margin_fraction=f"{MARGIN_FRACTION:g}", margin_floor=f"{MARGIN_FLOOR:g}n",
     )
     reads = tuple(kitmod.section_files(kit.model_library, corner.section)) + (netlist.resolve(),)
-    name = f"sigma_{cell.name}.{corner.name}.{arc.related}.{arc.output}.{state.output_edge}.{point.key}"
-    keys = [run["key"] for run in runs]
-    return SensJob(point, keys[:design], keys[design:], sim.Deck(name, text, reads))
+    name = f"sigma_{cell.name}.{corner.name}.{arc.related}.{arc.output}.{state.output_edge}.{tag or points[0].key}"
+    return SensJob(list(points), [run["key"] for run in design],
+                   {key: [run["key"] for run in differences] for key in sorted(central)},
+                   sim.Deck(name, text, reads))
 
 
 @dataclass
@@ -251,16 +260,21 @@ class Nominal:
     last: float           # s, absolute time of the last output crossing
 
 
-def read_sens(job: SensJob, result: sim.Result, edge: str, vdd: float) -> tuple[Nominal, dict[str, np.ndarray]]:
-    _start_level(result, "start_nominal", edge, vdd)
-    nominal = Nominal(_positive(result, "delay_nominal"), _positive(result, "slew_nominal"),
-                      _positive(result, "last_nominal"))
-    responses = {"delay": [], "transition": []}
-    for run in job.runs:
-        _start_level(result, f"start_{run}", edge, vdd)
-        responses["delay"].append(_positive(result, f"delay_{run}"))
-        responses["transition"].append(_positive(result, f"slew_{run}"))
-    return nominal, {name: np.array(values) for name, values in responses.items()}
+def read_sens(job: SensJob, result: sim.Result, edge: str, vdd: float) -> dict[str, tuple[Nominal, dict]]:
+    """By point, the nominal run and the responses of the design runs followed by any central runs."""
+    found = {}
+    for point in job.points:
+        key = point.key
+        _start_level(result, f"start_{key}_nominal", edge, vdd)
+        nominal = Nominal(_positive(result, f"delay_{key}_nominal"), _positive(result, f"slew_{key}_nominal"),
+                          _positive(result, f"last_{key}_nominal"))
+        responses = {"delay": [], "transition": []}
+        for run in job.runs(key):
+            _start_level(result, f"start_{key}_{run}", edge, vdd)
+            responses["delay"].append(_positive(result, f"delay_{key}_{run}"))
+            responses["transition"].append(_positive(result, f"slew_{key}_{run}"))
+        found[key] = (nominal, {name: np.array(values) for name, values in responses.items()})
+    return found
 
 
 def window(nominal: Nominal) -> float:
@@ -305,6 +319,20 @@ def merge_mc(parts: list[tuple[McJob, sim.Result, tuple]]) -> McSamples:
     delvto = np.vstack([part[2][2] for part in parts])
     return McSamples(delay, transition, delvto, [part[0].seed for part in parts], len(parts),
                      sum(part[1].simulated for part in parts))
+
+
+def effects(job: SensJob, key: str, responses: dict[str, np.ndarray], knob_list: list[Knob]):
+    """Main effects of the design runs, and central differences where the point has them, in s/V."""
+    steps = np.array([knob.step for knob in knob_list])
+    levels = orthogonal.two_level(len(knob_list))
+    design = len(job.design)
+    main = {quantity: orthogonal.main_effects(levels, responses[quantity][:design], steps) for quantity in QUANTITIES}
+    central = {}
+    if job.central.get(key):
+        central = {quantity: orthogonal.central_differences(responses[quantity][design::2],
+                                                            responses[quantity][design + 1::2], steps)
+                   for quantity in QUANTITIES}
+    return main, central
 
 
 # statistics
@@ -553,23 +581,16 @@ def run_check(kit: kitmod.Kit, corner: nldm.Corner, cell: celldefs.Cell, netlist
                 edges.append(EdgeCheck(arc, edge, state, group, index))
 
     # design runs, and the central differences in the ci point's deck
-    sens_jobs = [(edge, sens_deck(kit, corner, cell, edge.arc, edge.state, netlist, point, knob_list,
-                                  point == central_point))
+    sens_jobs = [(edge, sens_deck(kit, corner, cell, edge.arc, edge.state, netlist, [point], knob_list,
+                                  {point.key} if point == central_point else set()))
                  for edge in edges for point in edge.points]
     results = sim.run_all([job.deck for _, job in sens_jobs], jobs=jobs, build=build, label="sigma")
-    steps = np.array([knob.step for knob in knob_list])
-    levels = orthogonal.two_level(len(knob_list))
     for (edge, job), result in zip(sens_jobs, results):
-        nominal, responses = read_sens(job, result, edge.edge, corner.vdd)
-        edge.nominal[job.point.key] = nominal
-        design = len(job.design)
-        edge.sensitivities[job.point.key] = {
-            quantity: orthogonal.main_effects(levels, responses[quantity][:design], steps) for quantity in QUANTITIES}
-        if job.central:
-            edge.central[job.point.key] = {
-                quantity: orthogonal.central_differences(responses[quantity][design::2],
-                                                         responses[quantity][design + 1::2], steps)
-                for quantity in QUANTITIES}
+        for key, (nominal, responses) in read_sens(job, result, edge.edge, corner.vdd).items():
+            edge.nominal[key] = nominal
+            edge.sensitivities[key], central = effects(job, key, responses, knob_list)
+            if central:
+                edge.central[key] = central
     decks = len(results)
     simulated = sum(result.simulated for result in results)
 
@@ -612,6 +633,146 @@ def run_check(kit: kitmod.Kit, corner: nldm.Corner, cell: celldefs.Cell, netlist
         simulated += edge.samples.simulated
 
     return SigmaCheck(cell, corner, twin, transistors, fits, edges, sample, decks, simulated)
+
+
+# full grid
+
+def grid_points(slews, loads) -> list[CheckPoint]:
+    return [CheckPoint(f"{i}_{j}", i, j, float(slew), float(load))
+            for i, slew in enumerate(slews) for j, load in enumerate(loads)]
+
+
+def table_name(edge: str, quantity: str) -> str:
+    if edge not in ("rise", "fall") or quantity not in QUANTITIES:
+        raise SigmaError(f"no table for edge {edge!r} and quantity {quantity!r}")
+    return f"cell_{edge}" if quantity == "delay" else f"{edge}_transition"
+
+
+@dataclass
+class GridEdge:
+    arc: celldefs.Arc
+    edge: str
+    state: celldefs.SideState
+    state_index: int
+    points: list[CheckPoint]
+    sensitivities: dict[str, dict[str, np.ndarray]] = field(default_factory=dict)     # s/V
+
+
+@dataclass
+class Grid:
+    slews: tuple[float, ...]
+    loads: tuple[float, ...]
+    edges: list[GridEdge]
+    decks: int
+    simulated: int
+
+    def tables(self, sigmas: np.ndarray) -> dict[tuple[str, str], dict[str, np.ndarray]]:
+        """Propagated sigma in ns by arc and table, each entry from the slowest state at its point."""
+        found: dict[tuple[str, str], dict[str, np.ndarray]] = {}
+        for grid_edge in self.edges:
+            arc_tables = found.setdefault((grid_edge.arc.related, grid_edge.arc.output), {})
+            for quantity in QUANTITIES:
+                name = table_name(grid_edge.edge, quantity)
+                table = arc_tables.setdefault(name, np.full((len(self.slews), len(self.loads)), np.nan))
+                for point in grid_edge.points:
+                    table[point.slew_index, point.load_index] = propagated(
+                        grid_edge.sensitivities[point.key][quantity], sigmas) / NS
+        for (related, output), arc_tables in found.items():
+            for name, table in arc_tables.items():
+                if not np.all(np.isfinite(table) & (table > 0)):
+                    raise SigmaError(f"{related} to {output} {name}: the grid left entries without a sigma")
+        return found
+
+
+def run_grid(kit: kitmod.Kit, corner: nldm.Corner, cell: celldefs.Cell, netlist: Path, transistors,
+             jobs: int | None, build: Path, slews=nldm.SLEWS, loads=nldm.LOADS,
+             points: list[CheckPoint] | None = None) -> Grid:
+    """Orthogonal-design sensitivities of both edges of every clocked arc at every point of the index, one
+    deck a slew row."""
+    knob_list = knobs(transistors)
+    points = grid_points(slews, loads) if points is None else points
+    edges = []
+    for arc in timed_arcs(cell):
+        for edge, groups in _states(kit, corner, cell, arc, netlist, points, jobs, build).items():
+            for state, index, group in groups:
+                edges.append(GridEdge(arc, edge, state, index, group))
+
+    planned = []
+    for grid_edge in edges:
+        rows: dict[int, list[CheckPoint]] = {}
+        for point in grid_edge.points:
+            rows.setdefault(point.slew_index, []).append(point)
+        for row, row_points in sorted(rows.items()):
+            planned.append((grid_edge, sens_deck(kit, corner, cell, grid_edge.arc, grid_edge.state, netlist, row_points,
+                                                 knob_list, tag=f"grid.s{grid_edge.state_index}.{row}")))
+    results = sim.run_all([job.deck for _, job in planned], jobs=jobs, build=build, label="sigma grid")
+    for (grid_edge, job), result in zip(planned, results):
+        for key, (_, responses) in read_sens(job, result, grid_edge.edge, corner.vdd).items():
+            grid_edge.sensitivities[key], _ = effects(job, key, responses, knob_list)
+    return Grid(tuple(slews), tuple(loads), edges, len(results), sum(result.simulated for result in results))
+
+
+# read back from the written file
+
+def read_back(check: SigmaCheck, path: Path, source: str) -> list[tuple[EdgeCheck, CheckPoint, str, str, Verdict]]:
+    """The sigma written in a Liberty file, by slew, load, edge and sigma type, judged against the check's
+    Monte Carlo at every point it ran."""
+    named = liberty.sigma_source(path, check.cell.name)
+    if named != source:
+        raise SigmaError(f"{path}: the sigma tables name the source {named}, not {source}")
+    found = []
+    for edge in check.edges:
+        tables = liberty.read_sigma(path, check.cell.name, edge.arc.related, edge.arc.output)
+        for point in edge.points:
+            for quantity in QUANTITIES:
+                values = getattr(edge.samples, quantity)[point.key]
+                for kind in liberty.SIGMA_TYPES:
+                    sigma = tables[table_name(edge.edge, quantity)][kind].at(point.slew, point.load) * NS
+                    found.append((edge, point, quantity, kind, judge(sigma, values)))
+    return found
+
+
+# committed files against a fresh propagation
+
+COMMITTED_BOUND = 0.01
+
+
+@dataclass(frozen=True)
+class FileComparison:
+    arc: str
+    edge: str
+    quantity: str
+    kind: str
+    written: float         # s
+    recomputed: float      # s
+
+    @property
+    def error(self) -> float:
+        return self.written / self.recomputed - 1
+
+    @property
+    def passed(self) -> bool:
+        return abs(self.error) <= COMMITTED_BOUND
+
+
+def compare_file(path: Path, cell: str, fresh: list[tuple[celldefs.Arc, str, CheckPoint, dict]],
+                 sigmas: np.ndarray) -> list[FileComparison]:
+    """The file's sigma at its CI point against the one propagated again from fresh sensitivities."""
+    found = []
+    for arc, edge, point, sensitivities in fresh:
+        tables = liberty.read_sigma(path, cell, arc.related, arc.output)
+        for quantity in QUANTITIES:
+            for kind in liberty.SIGMA_TYPES:
+                table = tables[table_name(edge, quantity)][kind]
+                ci = check_points(table.slews, table.loads, sample=True)[0]
+                if not (math.isclose(ci.slew, point.slew, rel_tol=1e-6) and math.isclose(ci.load, point.load, rel_tol=1e-6)):
+                    raise SigmaError(f"{path}: its CI point is {ci.label}, the fresh run's {point.label}")
+                recomputed = propagated(sensitivities[quantity], sigmas)
+                if not (math.isfinite(recomputed) and recomputed > 0):
+                    raise SigmaError(f"{path}: a recomputed sigma of {recomputed} cannot be compared")
+                found.append(FileComparison(f"{arc.related}>{arc.output}", edge, quantity, kind,
+                                            table.at(point.slew, point.load) * NS, recomputed))
+    return found
 
 
 # committed table

@@ -6,9 +6,11 @@ import sys
 import time
 from pathlib import Path
 
+import numpy as np
+
 from zoma import cells as celldefs
 from zoma import kit as kitmod
-from zoma import cellsigma, liberty, lut, mcrun, mismatch, nested, nldm, report, sources, sweeps, vtable
+from zoma import cellsigma, liberty, lut, mcrun, mismatch, nested, nldm, orthogonal, report, sources, sweeps, vtable
 from zoma.errors import ZomaError
 
 DEFAULT_CELL = "sky130_fd_sc_hd__dfrtp_2"
@@ -41,14 +43,109 @@ def _cells(args) -> int:
         start = time.monotonic()
         netlist = _netlist(kit, build, name, args.fresh_netlist)
         tables = nldm.characterise(kit, corner, descriptions[name], netlist, jobs=args.jobs, build=build)
-        command = f"zoma cells{' --nominal' if args.nominal else ''} --cell {name} --corner {corner.name}"
+        command = f"zoma cells --nominal --cell {name} --corner {corner.name}"
         path = liberty.write(tables, build / "lib" / corner.name / f"{name}.lib", command)
         elapsed = time.monotonic() - start
         print(f"{name} {corner.name}: {tables.decks} decks, {tables.simulated} simulated, "
               f"{tables.points} points a deck, {elapsed:.1f} s, wrote {path}")
-        if not args.nominal:
-            print(f"{name} {corner.name}: no sigma tables are written yet; zoma sigma runs their check")
-    return 0
+    if args.nominal:
+        return 0
+
+    # the sigma tables, which rewrite the file
+    args.sample = False
+    return _sigma(args)
+
+
+SIGMA_NOTE = {
+    "winning_fit": "the winning fit of each device at the transistor's Le and We",
+    "measured": "the kit's Monte Carlo sigma(VT) measured at each transistor's own W and L (peak gm, VSB 0)",
+}
+
+
+def _sigma_tables(kit, corner, cell, netlist, transistors, check, source, args, build) -> liberty.SigmaTables:
+    grid = cellsigma.run_grid(kit, corner, cell, netlist, transistors, args.jobs, build)
+    runs = orthogonal.order_for(len(transistors))
+    note = f"propagated from delvto sensitivities ({runs}-run orthogonal design) with {SIGMA_NOTE[source]}"
+    print(f"{cell.name} {corner.name}: full-grid design, {grid.decks} decks, {grid.simulated} simulated")
+    return liberty.SigmaTables(source, note, grid.tables(check.sigmas(source)))
+
+
+def _read_back(check, path: Path, source: str) -> tuple[int, list]:
+    found = cellsigma.read_back(check, path, source)
+    status = 0
+    for edge, point, quantity, kind, verdict in found:
+        print(f"{check.cell.name} {edge.name} {point.key} {quantity} {kind}, read back from {path}: "
+              f"{verdict.propagated / cellsigma.PS:.3f} ps, ratio {verdict.ratio:.3f} "
+              f"(band {verdict.low:.3f} to {verdict.high:.3f}) {'pass' if verdict.passed else 'miss'}")
+        if not verdict.passed:
+            status = 1
+    return status, found
+
+
+def _committed_files(kit, corner_name, check, fits, measured, shrinks, args, build) -> int:
+    """Every committed Liberty file's sigma at its CI point against a fresh propagation, within 1%."""
+    descriptions = celldefs.load_cells()
+    committed = cellsigma.read_table()
+    status = 0
+    files = sorted(Path("lib").glob("*/*.lib"))
+    if not files:
+        print("no committed Liberty file under lib/")
+        return 1
+    for path in files:
+        corner = nldm.open_corner(kit, path.parent.name)
+        name = path.stem
+        if name not in descriptions:
+            raise celldefs.CellError(f"{path}: no description of {name} in cells.toml")
+        cell = descriptions[name]
+        netlist = _netlist(kit, build, name, False)
+        transistors = sources.transistor_sigmas(kitmod.read_transistors(netlist, name), fits, measured)
+        source = liberty.sigma_source(path, name)
+        chosen, counts = cellsigma.committed_choice(committed, name, corner.name)
+        if source != chosen:
+            print(f"{path}: its sigma tables name the source {source}, {cellsigma.TABLE} chose {chosen}")
+            status = 1
+            continue
+
+        # a file without sigma tables: the winning fit's ratio and its pending row
+        if source is None:
+            own = check if check is not None and check.cell.name == name and check.corner.name == corner.name else None
+            if own is None:
+                own = cellsigma.run_check(kit, corner, cell, netlist, transistors, fits, True, args.jobs, build,
+                                          samples=counts)
+            for edge, point, quantity, source_name, verdict in own.verdicts():
+                if source_name == "winning_fit":
+                    print(f"{path}: no sigma tables; winning fit {edge.name} {point.key} {quantity} ratio "
+                          f"{verdict.ratio:.3f} ({'pass' if verdict.passed else 'miss'})")
+            for problem in cellsigma.row_problems(own, cellsigma.pending_keys()):
+                print(f"{path}: {problem}")
+                status = 1
+            continue
+
+        # sensitivities at the CI point, from the sample's check where it ran this cell
+        if check is not None and check.cell.name == name and check.corner.name == corner.name:
+            fresh = [(edge.arc, edge.edge, point, edge.sensitivities[point.key])
+                     for edge in check.edges for point in edge.points]
+        else:
+            table = next(iter(next(iter(liberty.read_sigma(
+                path, name, *_first_arc(cell)).values())).values()))
+            ci = cellsigma.check_points(table.slews, table.loads, sample=True)
+            grid = cellsigma.run_grid(kit, corner, cell, netlist, transistors, args.jobs, build,
+                                      table.slews, table.loads, points=ci)
+            fresh = [(grid_edge.arc, grid_edge.edge, point, grid_edge.sensitivities[point.key])
+                     for grid_edge in grid.edges for point in grid_edge.points]
+        sigmas = np.array([transistor.sigmas[source] for transistor in transistors])
+        for comparison in cellsigma.compare_file(path, name, fresh, sigmas):
+            passed = "pass" if comparison.passed else "miss"
+            print(f"{path}: {comparison.arc} {comparison.edge} {comparison.quantity} {comparison.kind} at the CI point, "
+                  f"file {comparison.written / cellsigma.PS:.4f} ps, recomputed {comparison.recomputed / cellsigma.PS:.4f} "
+                  f"ps, {100 * comparison.error:+.3f}% (bound {100 * cellsigma.COMMITTED_BOUND:g}%) {passed}")
+            status = status or (0 if comparison.passed else 1)
+    return status
+
+
+def _first_arc(cell) -> tuple[str, str]:
+    arc = cellsigma.timed_arcs(cell)[0]
+    return arc.related, arc.output
 
 
 def _sigma(args) -> int:
@@ -63,6 +160,7 @@ def _sigma(args) -> int:
 
     status = 0
     tables, sections = [], []
+    sample_check = None
     for name in names:
         start = time.monotonic()
         cell = descriptions[name]
@@ -75,10 +173,9 @@ def _sigma(args) -> int:
         check = cellsigma.run_check(kit, corner, cell, netlist, transistors, fits, args.sample, args.jobs, build,
                                     samples=counts)
         check.extractors = sources.by_extractor(drawn, shrinks)
-        elapsed = time.monotonic() - start
+        sample_check = check if args.sample else sample_check
         text = cellsigma.table_text(check, command, commit)
         tables.append(text)
-        sections.append(report.sigma_section(check, command, commit, chosen if args.sample else check.chosen()))
 
         # the three ratios at every point
         for edge, point, quantity, source, verdict in check.verdicts():
@@ -105,13 +202,36 @@ def _sigma(args) -> int:
                 print(f"differs from {cellsigma.TABLE}: {line}")
                 status = 1
         else:
-            found = check.chosen()
+            chosen = check.chosen()
             print(f"{name} {corner.name}: source of the sigma tables: "
-                  f"{sources.SOURCE_NAMES[found] if found else 'none, both sources miss'}")
+                  f"{sources.SOURCE_NAMES[chosen] if chosen else 'none, both sources miss'}")
         for problem in cellsigma.row_problems(check, keys):
             print(f"{name}: {problem}")
             status = 1
-        print(f"{name} {corner.name}: {check.decks} decks, {check.simulated} simulated, {elapsed:.1f} s")
+
+        # full-grid tables from the chosen source, read back at the check points
+        read_back = []
+        path = build / "lib" / corner.name / f"{name}.lib"
+        if chosen:
+            sigma = _sigma_tables(kit, corner, cell, netlist, transistors, check, chosen, args, build)
+            nominal = nldm.characterise(kit, corner, cell, netlist, jobs=args.jobs, build=build)
+            liberty.write(nominal, path, f"{command} --corner {corner.name}", sigma)
+            missed, read_back = _read_back(check, path, chosen)
+            if missed:
+                liberty.write(nominal, path, f"{command} --corner {corner.name}, sigma tables left out")
+                print(f"{name}: the sigma tables miss when read back and are left out of {path}")
+                status = 1
+            else:
+                print(f"{name} {corner.name}: wrote {path} with sigma tables from the {sources.SOURCE_NAMES[chosen]}")
+            if args.sample:
+                committed_lib = Path("lib") / corner.name / f"{name}.lib"
+                status = _read_back(check, committed_lib, chosen)[0] or status
+        sections.append(report.sigma_section(check, command, commit, chosen, read_back, path if chosen else None))
+        print(f"{name} {corner.name}: {check.decks} decks, {check.simulated} simulated, "
+              f"{time.monotonic() - start:.1f} s")
+
+    if args.sample:
+        status = _committed_files(kit, corner.name, sample_check, fits, measured, shrinks, args, build) or status
 
     stem = "sigma_sample" if args.sample else "sigma"
     (build / "sigma").mkdir(parents=True, exist_ok=True)
@@ -322,7 +442,7 @@ def _variance(args) -> int:
 def _study(args) -> int:
     args.cell = [DEFAULT_CELL]
     args.corner = "tt"
-    args.nominal = False
+    args.nominal = True
     args.fresh_netlist = True
     status = _cells(args)
 
@@ -336,7 +456,7 @@ def _study(args) -> int:
     args.write_sample = False
     status = _variance(args) or status
 
-    # the cell sigma reads the fits and sigmas that zoma mc has just written
+    # the cell sigma reads the fits and sigmas that zoma mc has just written, and rewrites the Liberty file
     args.cell = None
     args.sample = False
     status = _sigma(args) or status
@@ -347,7 +467,7 @@ def _study(args) -> int:
         path = report.write_study(Path("reports/study.txt"), sections, "zoma study --all", lut.commit(),
                                   Path("signoff/pending"))
         print(f"zoma study: wrote {path}")
-    print("not built yet, see signoff/pending: sigma tables in the Liberty files, timed paths")
+    print("not built yet, see signoff/pending: the four other cells, the ss and ff corners, timed paths")
     return status
 
 
@@ -364,7 +484,8 @@ def main(argv: list[str] | None = None) -> int:
     cells = commands.add_parser("cells", help="characterise cells and write Liberty")
     cells.add_argument("--cell", action="append", help="full cell name; default " + DEFAULT_CELL)
     cells.add_argument("--corner", default="tt")
-    cells.add_argument("--nominal", action="store_true", help="nominal tables only, no sigma tables")
+    cells.add_argument("--nominal", action="store_true",
+                       help="nominal tables only; without it zoma sigma follows and adds the sigma tables")
     cells.add_argument("--fresh-netlist", action="store_true",
                        help="copy the kit's netlist again; otherwise an existing build/netlists copy is used as it stands")
     _common(cells, _cells)

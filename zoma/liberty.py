@@ -1,13 +1,57 @@
 from __future__ import annotations
 
+import math
+import re
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from zoma import kit as kitmod
-from zoma.nldm import CellTables
+from zoma.errors import ZomaError
+from zoma.kit.header import _Group, _parse_library, _unquote
+from zoma.nldm import ArcTables, CellTables
 
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+SIGMA_GROUPS = {"cell_rise": "ocv_sigma_cell_rise", "cell_fall": "ocv_sigma_cell_fall",
+                "rise_transition": "ocv_sigma_rise_transition", "fall_transition": "ocv_sigma_fall_transition"}
+SIGMA_TYPES = ("early", "late")
+AXES = (("index_1", "variable_1", "input_net_transition"), ("index_2", "variable_2", "total_output_net_capacitance"))
+GRID_TOLERANCE = 1e-6
+
+_SOURCE = re.compile(r"[a-z_]+")
+_COMMENT = re.compile(r"/\*(.*?)\*/", re.DOTALL)
+_SOURCE_COMMENT = re.compile(r"\s*sigma source:")
+_SOURCE_NOTE = re.compile(r"\s*sigma source: ([a-z_]+);.*", re.DOTALL)
+_MARK = "sigma_source_comment"
+
+
+class LibertyError(ZomaError, ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class SigmaTables:
+    source: str
+    note: str
+    arcs: dict      # (related, output) -> table name -> sigma, ns, slews x loads
+
+
+@dataclass(frozen=True)
+class SigmaTable:
+    slews: tuple[float, ...]
+    loads: tuple[float, ...]
+    values: np.ndarray
+
+    def at(self, slew: float, load: float) -> float:
+        return float(self.values[_grid_index(self.slews, slew, "slew"), _grid_index(self.loads, load, "load")])
+
+
+def _grid_index(grid: tuple[float, ...], value: float, axis: str) -> int:
+    for index, point in enumerate(grid):
+        if math.isclose(point, value, rel_tol=GRID_TOLERANCE):
+            return index
+    raise LibertyError(f"{axis} {value} is on no grid line of ({', '.join(map(str, grid))})")
 
 
 def _number(value: float) -> str:
@@ -21,6 +65,17 @@ def _index(values) -> str:
 def _values(table: np.ndarray, indent: str) -> str:
     rows = ['"' + ", ".join(_number(value) for value in row) + '"' for row in np.atleast_2d(table)]
     return (", \\\n" + indent).join(rows)
+
+
+def _table_lines(head: str, arc_tables: ArcTables, table: np.ndarray, attributes: tuple[str, ...] = ()) -> list[str]:
+    return [
+        f"        {head} {{",
+        *attributes,
+        f"          index_1 ({_index(arc_tables.slews)});",
+        f"          index_2 ({_index(arc_tables.loads)});",
+        f"          values ({_values(table, ' ' * 18)});",
+        "        }",
+    ]
 
 
 def template_name(slews, loads) -> str:
@@ -79,7 +134,21 @@ def header_lines(header: kitmod.Header, name: str) -> list[str]:
     return lines
 
 
-def cell_lines(tables: CellTables) -> list[str]:
+def sigma_lines(arc_tables: ArcTables, sigma: SigmaTables) -> list[str]:
+    arc = arc_tables.arc
+    tables = sigma.arcs[(arc.related, arc.output)]
+    name = template_name(arc_tables.slews, arc_tables.loads)
+    lines = [f"        /* sigma source: {sigma.source}; {sigma.note} */"]
+    for table in TABLES:
+        if table not in tables:
+            continue
+        for kind in SIGMA_TYPES:
+            lines += _table_lines(f'{SIGMA_GROUPS[table]} ("{name}")', arc_tables, tables[table],
+                                  (f'          sigma_type : "{kind}";',))
+    return lines
+
+
+def cell_lines(tables: CellTables, sigma: SigmaTables | None = None) -> list[str]:
     cell = tables.cell
     wave = tables.corner.header.driver_waveform
     lines = [
@@ -138,28 +207,54 @@ def cell_lines(tables: CellTables) -> list[str]:
                 f'        timing_sense : "{arc.timing_sense}";',
             ]
             for table in TABLES:
-                if table not in arc_tables.tables:
-                    continue
-                lines += [
-                    f'        {table} ("{name}") {{',
-                    f"          index_1 ({_index(arc_tables.slews)});",
-                    f"          index_2 ({_index(arc_tables.loads)});",
-                    f"          values ({_values(arc_tables.tables[table], ' ' * 18)});",
-                    "        }",
-                ]
+                if table in arc_tables.tables:
+                    lines += _table_lines(f'{table} ("{name}")', arc_tables, arc_tables.tables[table])
+            if sigma is not None and (arc.related, arc.output) in sigma.arcs:
+                lines += sigma_lines(arc_tables, sigma)
             lines.append("      }")
         lines.append("    }")
     lines.append("  }")
     return lines
 
 
-def write(tables: CellTables, path: Path, command: str) -> Path:
+def check_sigma(tables: CellTables, sigma: SigmaTables) -> None:
+    cell = tables.cell.name
+    if not _SOURCE.fullmatch(sigma.source):
+        raise ValueError(f"{cell}: sigma source {sigma.source!r} is not a plain word")
+    if "*/" in sigma.note or "\n" in sigma.note or "\r" in sigma.note:
+        raise ValueError(f"{cell}: sigma note {sigma.note!r} does not fit on one comment line")
+
+    arcs = {}
+    for arc_tables in tables.arcs:
+        arcs.setdefault((arc_tables.arc.related, arc_tables.arc.output), []).append(arc_tables)
+    for (related, output), sigmas in sigma.arcs.items():
+        where = f"{cell} arc {related} -> {output}"
+        if (related, output) not in arcs:
+            raise ValueError(f"{where}: sigma for an arc that is not among the tables")
+        if len(arcs[(related, output)]) > 1:
+            raise ValueError(f"{where}: {len(arcs[(related, output)])} arcs share the pins, sigma cannot name one")
+        arc_tables = arcs[(related, output)][0]
+        if set(sigmas) != set(arc_tables.tables):
+            raise ValueError(f"{where}: sigma tables {', '.join(sorted(sigmas))} do not match the nominal tables "
+                             f"{', '.join(sorted(arc_tables.tables))}")
+        shape = (len(arc_tables.slews), len(arc_tables.loads))
+        for table, values in sigmas.items():
+            values = np.asarray(values, dtype=float)
+            if values.shape != shape:
+                raise ValueError(f"{where} {table}: sigma shape {values.shape}, expected {shape}")
+            if not np.all(np.isfinite(values) & (values > 0)):
+                raise ValueError(f"{where} {table}: sigma values must be finite and > 0")
+
+
+def write(tables: CellTables, path: Path, command: str, sigma: SigmaTables | None = None) -> Path:
     header = tables.corner.header
     templates = {}
     for arc in tables.arcs:
         name = template_name(arc.slews, arc.loads)
         if templates.setdefault(name, (arc.slews, arc.loads)) != (arc.slews, arc.loads):
             raise ValueError(f"{tables.cell.name}: two grids of one size ({name})")
+    if sigma is not None:
+        check_sigma(tables, sigma)
     lines = [f"/* generated by zoma from its own ngspice runs: {command} */"]
     lines += header_lines(header, f"zoma_{tables.cell.name}_{header.operating_conditions['name']}")
     for name, (slews, loads) in sorted(templates.items()):
@@ -171,8 +266,197 @@ def write(tables: CellTables, path: Path, command: str) -> Path:
             f"    index_2 ({_index(loads)});",
             "  }",
         ]
-    lines += cell_lines(tables)
+    lines += cell_lines(tables, sigma)
     lines.append("}")
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
     return path
+
+
+# reading sigma back
+
+def _library(path: Path, marked: bool = False) -> tuple[_Group, list[str]]:
+    if not path.is_file():
+        raise LibertyError(f"liberty file not found: {path}")
+    try:
+        text = path.read_text(encoding="utf-8")
+    except UnicodeDecodeError as error:
+        raise LibertyError(f"{path}: not UTF-8 text ({error.reason})") from None
+
+    # blank the comments, keep their lines
+    # a marked sigma source comment becomes an attribute, so the parser places it in the group it stands in.
+    pieces, comments = [], []
+    position = 0
+    for match in _COMMENT.finditer(text):
+        blank = "\n" * match.group().count("\n")
+        if marked and _SOURCE_COMMENT.match(match.group(1)):
+            blank = f'{_MARK} ("{len(comments)}");{blank}'
+            comments.append(match.group(1))
+        pieces += [text[position:match.start()], blank]
+        position = match.end()
+    pieces.append(text[position:])
+
+    # join continued lines
+    text = re.sub(r"\\[ \t]*\n", "\n", "".join(pieces))
+    try:
+        library = _parse_library(text, path)
+    except kitmod.KitError as error:
+        raise LibertyError(str(error)) from None
+    return library, comments
+
+
+def _check_units(library: _Group, path: Path) -> None:
+    time_unit = _unquote(library.simple.get("time_unit", ("", 0))[0]).strip().lower()
+    if time_unit != "1ns":
+        raise LibertyError(f"{path}: time_unit {time_unit or 'missing'}, the sigma reader reads 1ns")
+    loads = library.complex_named("capacitive_load_unit")
+    unit = [_unquote(arg).strip().lower() for arg in loads[0][0]] if len(loads) == 1 else []
+    if len(unit) != 2 or unit[1] != "pf" or re.fullmatch(r"1(\.0*)?", unit[0]) is None:
+        raise LibertyError(f"{path}: capacitive_load_unit {', '.join(unit) or 'missing'}, the sigma reader reads 1 pf")
+
+
+def _cell(library: _Group, path: Path, name: str) -> _Group:
+    cells = [group for group in library.groups_named("cell") if group.args == [name]]
+    if len(cells) != 1:
+        raise LibertyError(f"{path}: {len(cells)} cell groups {name}, expected one")
+    return cells[0]
+
+
+def _timing(cell: _Group, path: Path, related: str, output: str) -> _Group:
+    where = f"{path}:{cell.line}: cell {cell.args[0]}"
+    pins = [pin for pin in cell.groups_named("pin") if output in pin.args
+            and _unquote(pin.simple.get("direction", ("", 0))[0]) == "output"]
+    if len(pins) != 1:
+        raise LibertyError(f"{where}: {len(pins)} output pins {output}, expected one")
+
+    timings = [timing for timing in pins[0].groups_named("timing")
+               if related in _unquote(timing.simple.get("related_pin", ("", 0))[0]).split()]
+    if len(timings) != 1:
+        raise LibertyError(f"{where}, pin {output}: {len(timings)} timing groups with related_pin {related}, "
+                           "expected one")
+    return timings[0]
+
+
+def _axis(group: _Group, template: _Group, name: str, where: str) -> tuple[float, ...]:
+    entries = group.complex_named(name) or template.complex_named(name)
+    if len(entries) != 1:
+        raise LibertyError(f"{where}: {len(entries)} {name} in the group and its template, expected one")
+    args, line = entries[0]
+    where = f"{where}, line {line}"
+    axis = tuple(_sigma_number(item, name, where) for arg in args for item in _unquote(arg).split(","))
+    if not all(math.isfinite(value) for value in axis):
+        raise LibertyError(f"{where}: {name} holds a value that is not finite")
+    if any(later <= earlier for earlier, later in zip(axis, axis[1:])):
+        raise LibertyError(f"{where}: {name} ({', '.join(map(str, axis))}) is not strictly ascending")
+    return axis
+
+
+def _sigma_number(text: str, what: str, where: str) -> float:
+    try:
+        return float(text)
+    except ValueError:
+        raise LibertyError(f"{where}: {what} value {text.strip()!r} is not a number") from None
+
+
+def _sigma_table(library: _Group, group: _Group, where: str) -> SigmaTable:
+    if len(group.args) != 1:
+        raise LibertyError(f"{where}: {len(group.args)} template names, expected one")
+    name = group.args[0]
+    templates = [template for template in library.groups_named("lu_table_template") if template.args == [name]]
+    if len(templates) != 1:
+        raise LibertyError(f"{where}: template {name} is not one lu_table_template of the library")
+    template = templates[0]
+    for _, variable, wanted in AXES:
+        found = _unquote(template.simple.get(variable, ("missing", 0))[0])
+        if found != wanted:
+            raise LibertyError(f"{where}: template {name} has {variable} {found}, expected {wanted}")
+    slews, loads = (_axis(group, template, index, where) for index, _, _ in AXES)
+
+    # one quoted row per slew
+    entries = group.complex_named("values")
+    if len(entries) != 1:
+        raise LibertyError(f"{where}: {len(entries)} values, expected one")
+    rows, line = entries[0]
+    where = f"{where}, line {line}"
+    table = [[_sigma_number(item, "sigma", where) for item in _unquote(row).split(",")] for row in rows]
+    shape = [len(row) for row in table]
+    if shape != [len(loads)] * len(slews):
+        raise LibertyError(f"{where}: values rows of {shape} entries, expected {len(slews)} rows of {len(loads)}")
+    values = np.array(table)
+    if not np.all(np.isfinite(values) & (values > 0)):
+        raise LibertyError(f"{where}: sigma values must be finite and > 0")
+    values.setflags(write=False)
+    return SigmaTable(slews, loads, values)
+
+
+def read_sigma(path: Path, cell: str, related: str, output: str) -> dict[str, dict[str, SigmaTable]]:
+    path = Path(path)
+    library, _ = _library(path)
+    _check_units(library, path)
+    timing = _timing(_cell(library, path, cell), path, related, output)
+
+    tables = {}
+    for table, kind in SIGMA_GROUPS.items():
+        where = f"{path}: cell {cell}, arc {related} -> {output}, {kind}"
+        found = {}
+        for group in timing.groups_named(kind):
+            sigma_type = _unquote(group.simple.get("sigma_type", ("missing", 0))[0])
+            here = f"{path}:{group.line}: cell {cell}, arc {related} -> {output}, {kind} ({sigma_type})"
+            if sigma_type not in SIGMA_TYPES:
+                raise LibertyError(f"{here}: sigma_type {sigma_type} is not one of {', '.join(SIGMA_TYPES)}")
+            if sigma_type in found:
+                raise LibertyError(f"{here}: given twice")
+            found[sigma_type] = _sigma_table(library, group, here)
+        missing = [sigma_type for sigma_type in SIGMA_TYPES if sigma_type not in found]
+        if missing:
+            raise LibertyError(f"{where}: no {' or '.join(missing)} group")
+        tables[table] = {sigma_type: found[sigma_type] for sigma_type in SIGMA_TYPES}
+    return tables
+
+
+def _members(group: _Group) -> list[_Group]:
+    members = [group]
+    for child in group.groups:
+        members += _members(child)
+    return members
+
+
+def _is_sigma(group: _Group) -> bool:
+    return group.kind.startswith("ocv_sigma")
+
+
+def has_sigma(path: Path, cell: str) -> bool:
+    path = Path(path)
+    library, _ = _library(path)
+    return any(_is_sigma(member) for member in _members(_cell(library, path, cell)))
+
+
+def sigma_source(path: Path, cell: str) -> str | None:
+    path = Path(path)
+    library, comments = _library(path, marked=True)
+    group = _cell(library, path, cell)
+
+    # each comment stands in the timing group whose sigma it names
+    sources = set()
+    for member in _members(group):
+        notes = member.complex_named(_MARK)
+        sigma = member.kind == "timing" and any(_is_sigma(child) for child in member.groups)
+        where = f"{path}:{member.line}: cell {cell}, {member.kind} group"
+        if member.kind == "timing":
+            where += f" of related_pin {_unquote(member.simple.get('related_pin', ('missing', 0))[0])}"
+        if sigma and not notes:
+            raise LibertyError(f"{where}: sigma groups without a sigma source comment")
+        if notes and not sigma:
+            raise LibertyError(f"{where}: a sigma source comment without sigma groups")
+        for args, line in notes:
+            text = comments[int(_unquote(args[0]))]
+            match = _SOURCE_NOTE.fullmatch(text)
+            if not match:
+                raise LibertyError(f"{path}:{line}: cell {cell}: cannot read the sigma source comment {text.strip()!r}")
+            sources.add(match.group(1))
+
+    if any(_is_sigma(member) for member in _members(group)) and not sources:
+        raise LibertyError(f"{path}:{group.line}: cell {cell}: sigma groups without a sigma source comment")
+    if len(sources) > 1:
+        raise LibertyError(f"{path}: cell {cell}: sigma sources {', '.join(sorted(sources))}, expected one")
+    return sources.pop() if sources else None

@@ -428,7 +428,7 @@ def propagation_histogram(powers, path: Path) -> Path:
     return path
 
 
-def sigma_section(check, command: str, commit: str, chosen: str | None) -> str:
+def sigma_section(check, command: str, commit: str, chosen: str | None, read_back=(), path: Path | None = None) -> str:
     from zoma import cellsigma, orthogonal, sources
 
     cell = check.cell.name
@@ -495,6 +495,23 @@ def sigma_section(check, command: str, commit: str, chosen: str | None) -> str:
         lines.append("Source of the sigma tables (the first of the winning fit and the measured sizes that passes at "
                      f"every point, edge and quantity): {sources.SOURCE_NAMES[found] if found else 'none'}.")
     lines.append("")
+
+    # read back
+    if path is None:
+        lines += ["No sigma tables were written, because no source passed at every check point.", ""]
+    else:
+        missed = [verdict for *_, verdict in read_back if not verdict.passed]
+        lines += [f"Sigma tables in {path} (ocv_sigma_cell_rise, ocv_sigma_cell_fall, ocv_sigma_rise_transition and "
+                  f"ocv_sigma_fall_transition, early and late, on the delay index), from the "
+                  f"{sources.SOURCE_NAMES[chosen]}, read back from the file at the check points and judged against "
+                  f"the same Monte Carlo band" + (f"; {len(missed)} values miss, so the tables are left out of the "
+                                                  f"file:" if missed else ":"),
+                  "edge             point    quantity    type    read back (ps)  MC sigma (ps)  ratio  band"]
+        for edge, point, quantity, kind, verdict in read_back:
+            lines.append(f"{edge.name:16s} {point.key:7s}  {quantity:10s}  {kind:6s}  {verdict.propagated / ps:14.3f}  "
+                         f"{verdict.measured / ps:13.3f}  {verdict.ratio:5.3f}  {verdict.low:.3f}-{verdict.high:.3f} "
+                         f"{'pass' if verdict.passed else 'miss'}")
+        lines.append("")
 
     # other extractors
     if check.extractors:
