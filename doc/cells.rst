@@ -243,8 +243,9 @@ Sigma
 The clock-to-Q sigma is propagated from the mismatch of each transistor and
 checked against the kit's own Monte Carlo before any sigma table is written.
 ``zoma sigma`` runs this check for a cell at three points of each output edge.
-No ``ocv_sigma`` table is written yet (``study:sigma:committed_files``,
-``study:sigma:read_back`` and ``study:sigma:transition`` in ``signoff/pending``).
+When a source passes at all of them, the same design is run at every point of
+the delay index and the cell's Liberty file gains its ``ocv_sigma`` tables,
+which are then read back from the file and judged again at the check points.
 
 Each transistor's threshold is stepped through the BSIM4 instance parameter
 ``delvto`` with ``alter @m.xdut.XN.mMODEL[delvto]``, from its nominal value,
@@ -325,6 +326,53 @@ the measured sizes that passes at every point, edge and quantity. The report als
 regresses the sample delays on each sample's ``delvto``, so that a miss can be
 traced to a transistor.
 
+Sigma tables
+~~~~~~~~~~~~
+
+The full grid runs the orthogonal design at all 49 points of both edges, one
+deck a slew row of 7 points. Each point starts with ``alterparam`` and
+``reset``, and the deck reads every ``delvto`` again after the reset, so the
+runner stops if a reset leaves a different value. The grid decks do not reuse
+the check decks, so the value written at a check point comes from a second run
+of that point. Each entry takes the slowest toggling state at its point, and
+the sigma is propagated from the chosen source.
+
+.. list-table:: Sigma groups in each timing group
+   :header-rows: 1
+
+   * - group
+     - value
+   * - ``ocv_sigma_cell_rise``
+     - delay sigma of the rising output
+   * - ``ocv_sigma_cell_fall``
+     - delay sigma of the falling output
+   * - ``ocv_sigma_rise_transition``
+     - 20 to 80% transition sigma of the rising output
+   * - ``ocv_sigma_fall_transition``
+     - 80 to 20% transition sigma of the falling output
+
+Each group is written twice, with ``sigma_type`` early and late, holding the
+same value, because a propagated sigma is symmetric. They follow the nominal
+tables in the timing group, use the nominal tables' ``lu_table_template``
+(input_net_transition by total_output_net_capacitance) with its index, and
+stand after one comment that names the source, for example
+``/* sigma source: measured; propagated from delvto sensitivities (32-run
+orthogonal design) with the kit's Monte Carlo sigma(VT) measured at each
+transistor's own W and L (peak gm, VSB 0) */``.
+
+The gate reads the written file back (``zoma/liberty.py``, ``read_sigma``) by
+slew, load, edge and sigma type at every check point, and applies the Monte
+Carlo band to delay and transition there. A table written with its axes
+exchanged therefore fails, because it puts about 69 ps of far-point delay sigma
+where the ci point's Monte Carlo gives 22 ps. Exchanged edges fail at the ci
+point, where the fall values give 0.79 of the rise delay sigma and 0.73 of the
+rise transition sigma. At the middle and far points dfrtp_2's two edges lie
+within 8% of each other, so an exchange passes there (figures from
+``reports/cell_sigma.csv``). A missing or repeated group, a ``sigma_type`` other than early or late, a template
+whose variables are exchanged, a value off the grid, a garbled value or a file
+in other units than ns and pF stops the run. When any value read back misses,
+the file is written again without sigma tables and the run fails.
+
 .. list-table:: Outputs of ``zoma sigma``
    :header-rows: 1
 
@@ -334,10 +382,15 @@ traced to a transistor.
      - propagated and Monte Carlo sigma, N, ratio, band and verdict by cell, edge,
        point, quantity and source, and the chosen source; written by a run of the
        default cells
+   * - ``build/lib/CORNER/CELL.lib``
+     - the cell's Liberty file, written again with its ``ocv_sigma`` tables
+       when a source passed, or without them when none did or a value read back
+       missed
    * - ``build/report/sigma.txt``
      - the cell sigma section of ``reports/study.txt``: winning fits, per-transistor
        sigmas, the check, the same ratios with the fits and sigmas of the other two
-       extractors, the central differences and the regression
+       extractors, the values read back from the written file, the central
+       differences and the regression
 
 In CI, ``zoma sigma --sample`` runs the ci point of both edges with the study's
 N read from ``reports/cell_sigma.csv``. It fails when the chosen source misses
@@ -345,7 +398,21 @@ there, when a row differs from the committed one at its printed digits, when the
 central differences disagree by more than 5%, and when the winning fit passes at
 the ci point while ``study:sigma:CELL`` stands in ``signoff/pending`` (or misses
 with no such row). The sample's Monte Carlo decks hold the ci point alone, but
-their netlist and seeds are those of the study, so the draws are the same.
+their netlist and seeds are those of the study, so the draws are the same. It
+then runs the full grid with the committed source, writes
+``build/lib/tt/sky130_fd_sc_hd__dfrtp_2.lib`` and reads the sigma back at the ci
+point from that file and from the committed one in ``lib/tt/``, each against
+the same band. signoff's ``rebuilt`` check compares the fresh file, sigma tables
+included, with the committed one.
+
+Every committed file under ``lib/`` is then recomputed at its CI point, the
+smallest slew and the largest load of its own index. The sensitivities come
+from a fresh run at that point (the sample's check deck for dfrtp_2, a design
+deck of the point for any other cell), the source is the one that
+``reports/cell_sigma.csv`` chose and the file's comment names, and every arc,
+edge, quantity and sigma type must agree with the file within 1%. A file
+without sigma tables gets a check at its CI point with the study's N instead,
+which prints the winning fit's ratios and applies the pending-row rule above.
 
 .. list-table:: dfrtp_2 at tt, propagated over Monte Carlo sigma, N = 200 (``reports/cell_sigma.csv``, zoma study --all at commit e607b34)
    :header-rows: 1
@@ -451,6 +518,14 @@ output stage carries it at the ci point (X15 and X21 on the rise, X1 and X6 on
 the fall). The measured sizes pass everywhere, from 0.821 to 1.174, and are the
 source of dfrtp_2's tables. The winning fit's miss stands in ``signoff/pending``
 as ``study:sigma:sky130_fd_sc_hd__dfrtp_2``.
+
+The sigma tables of ``lib/tt/sky130_fd_sc_hd__dfrtp_2.lib`` come from the
+measured sizes. Read back from the file in ``zoma study --all`` at commit
+139d274, all 24 values at the check points (two edges, three points, delay and
+transition, early and late) pass and equal the check's measured-size
+propagation to its printed digits, from 0.821 to 1.174 of the Monte Carlo
+sigma. Over the grid the delay sigma runs from 4.6 ps (fall, 10 ps and 0.5 fF)
+to 71.2 ps (rise, 1.5 ns and 322 fF), and grows mostly with the clock slew.
 
 The central differences agree with the design within 0.12% at the ci point. The
 regression of the Monte Carlo delays on ``delvto`` gives R^2 of 0.993 to 0.999,

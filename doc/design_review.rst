@@ -8,9 +8,9 @@ part was built, and *ZOMA architecture* carries a fix for each case of the
 of the sigma tables from a later second review (issue 6), which bear on the
 sections "Sigma tables" and "Monte Carlo check" of *ZOMA architecture*. These
 three were found by reading the plan, and each was checked against the plan by
-reading it again. No simulation could show them yet, because the sigma tables are
-not built, so each case holds for the plan and its rule is written into the
-pending row of the part that will carry it. The third table holds cases 14 to 18
+reading it again. No simulation could show them then, because the sigma tables were
+not built, so each rule was first written into the pending row of the part that
+would carry it. The sigma tables of dfrtp_2 now carry all three. The third table holds cases 14 to 18
 of the *Design review*, from its review of the netlist fault, the mismatch fits
 and the variance components, and the fourth holds cases 19 to 24, from its
 second device review, made after the device study was built.
@@ -49,10 +49,11 @@ Cases from the design review
        VT grid, special_nfet_01v8 included, whose grid lies inside its bins with no square
        family (``tests/test_sweeps.py``, ``test_grid_is_legal_and_spread``). ``zoma mc``
        measures its sigma at 0.36 by 0.15 um (21.5 mV by peak gm, in ``reports/study.txt``)
-       and fits no model to it, saying that AIC cannot separate the fits over its bins. The
-       cell Monte Carlo gate of dfrtp_2 is not built yet
-       (``study:sigma:sky130_fd_sc_hd__dfrtp_2``).
-     - partly built
+       and fits no model to it, saying that AIC cannot separate the fits over its bins. Its
+       measured sigma at 0.36 by 0.15 um stands in every source of the cell sigma
+       (``tests/test_sources.py``), and the cell Monte Carlo gate of dfrtp_2 runs in the study
+       at three points an edge and in CI at the ci point (``zoma sigma``).
+     - built
    * - 2
      - A global draw of a critical dimension written as a ``.param`` line is silently ignored,
        because the kit defines that parameter by an expression.
@@ -166,9 +167,11 @@ Cases from the design review
        ``.ci/run`` prints the time of each stage. Sigma sensitivities come from an orthogonal
        design of 32 runs a point for dfrtp_2.
      - The stage times printed by ``.ci/run``, and signoff run ``signoff/zoma.toml``, check
-       faults, item x1_length_doubled, whose build uses ``--nominal``. The orthogonal design is
-       not built yet (pending row ``study:sigma:sky130_fd_sc_hd__dfrtp_2``).
-     - partly built
+       faults, item x23_length_doubled, whose build uses ``--nominal``. The orthogonal design
+       (``zoma/orthogonal.py``, ``tests/test_orthogonal.py``) gives dfrtp_2 32 runs a point, and
+       CI builds the sample's full-grid sigma tables with it (stage times in
+       ``reports/benchmark.txt``).
+     - built
    * - 10
      - The full study ran past 60 minutes once ss and ff gained sigma tables, with tt alone near
        49 minutes on 8 cores.
@@ -176,10 +179,11 @@ Cases from the design review
      - Sensitivities come from an orthogonal design, and the three Monte Carlo points of an arc
        share decks through ``alterparam`` and ``reset``. The budget on 8 cores is 40 minutes for
        tt and 20 minutes for each further corner.
-     - Not built yet. Pending rows ``study:sigma:sky130_fd_sc_hd__dfrtp_2``,
-       ``zoma:liberty:ss/present``, ``zoma:liberty:ff/present`` and ``study:report``, which
-       holds the timing report.
-     - not built yet
+     - The orthogonal design and the shared Monte Carlo decks are built for dfrtp_2 at tt
+       (``tests/test_cellsigma.py``), and ``reports/benchmark.txt`` gives the tt study's time
+       against 40 minutes. The ss and ff corners are not built (pending rows
+       ``zoma:liberty:ss/present`` and ``zoma:liberty:ff/present``).
+     - partly built
    * - 11
      - At 50 samples the sigma gate passed a sigma too high by sqrt(2), and it passed exchanged
        rise and fall tables whenever the two edges differ by less than 1.35 times.
@@ -188,8 +192,11 @@ Cases from the design review
        replicate formula, which narrows the band to 0.81 to 1.21 of the Monte Carlo sigma. A
        central-difference sum at one point per edge must agree with the propagated sigma within
        5%.
-     - Not built yet. Pending row ``study:sigma:sky130_fd_sc_hd__dfrtp_2``.
-     - not built yet
+     - ``cellsigma.sample_count`` gives N = 200 an edge for dfrtp_2 and ``cellsigma.band`` 0.811
+       to 1.209 there (a hand value by Wilson-Hilferty, a factor of 2 both ways and exchanged
+       unequal edges in ``tests/test_cellsigma.py``); the central differences agree within
+       0.12% at the ci point (``reports/study.txt``).
+     - built
    * - 12
      - Doubling L of a special_nfet_01v8 gives 0.30 um, which lies in no model bin, so the
        netlist fault crashed instead of failing on its value.
@@ -213,9 +220,11 @@ Cases from the design review
      - Each transistor's ``delvto`` is stepped with ``alter`` from its nominal value. This gave
        7.78 ps, with sensitivities within 3% of a regression of the sample delays on their
        ``delvto``.
-     - Not built yet. Pending row ``study:sigma:sky130_fd_sc_hd__dfrtp_2`` for the cell Monte
-       Carlo gate, and ``study:report`` for the regression beside the sensitivities.
-     - not built yet
+     - The design decks alter ``delvto`` from the nominal value read first
+       (``zoma/decks/cell_sens.sp``, ``tests/test_cellsigma.py``), and ``reports/study.txt``
+       gives the regression of the Monte Carlo delays on each sample's ``delvto`` beside the
+       design sensitivities (R^2 0.993 to 0.999).
+     - built
 
 Cases from the second review
 ----------------------------
@@ -236,8 +245,12 @@ Cases from the second review
      - high
      - CI recomputes the propagated sigma at one fixed point of every arc and edge of each
        committed file, and fails when the committed table differs from it by more than 1%.
-     - Not built yet. Pending row ``study:sigma:committed_files``.
-     - not built yet
+     - ``zoma sigma --sample`` in CI recomputes every committed file under ``lib/`` at its CI
+       point (smallest slew, largest load of its index) from fresh sensitivities and the source
+       that ``reports/cell_sigma.csv`` chose, and fails past 1% for any arc, edge, quantity and
+       sigma type (``cellsigma.compare_file``; cases just inside and just past 1% both ways, and
+       a file of another CI point, in ``tests/test_cellsigma.py``).
+     - built
    * - 2
      - A file whose sigma tables have slew and load exchanged passes the sigma gate, because the
        three Monte Carlo points lie on the diagonal and the gate reads the propagated sigma
@@ -246,8 +259,13 @@ Cases from the second review
      - The gated sigma is read back from the written Liberty file by slew, load and edge. A
        Monte Carlo point is added at the smallest slew and the largest load, and it becomes the
        CI point.
-     - Not built yet. Pending row ``study:sigma:read_back``.
-     - not built yet
+     - ``cellsigma.read_back`` reads the sigma from the written file by slew, load, edge and
+       sigma type at every check point and applies the band; the study runs it at the three
+       points, CI at the ci point on the fresh and the committed file. Tables written with the
+       axes exchanged, with the edges exchanged, twice too large, of another source, with a
+       garbled or missing group, or a missing file fail (``tests/test_cellsigma.py``,
+       ``tests/test_liberty.py``).
+     - built
    * - 3
      - The transition sigma tables are never compared with Monte Carlo, so a wrong slew edge or
        half the slew interval passes both sums alike.
@@ -255,8 +273,10 @@ Cases from the second review
      - The output transition is measured in the same Monte Carlo transients, and
        ``ocv_sigma_rise_transition`` and ``ocv_sigma_fall_transition`` must meet the same band
        as the delay sigma.
-     - Not built yet. Pending row ``study:sigma:transition``.
-     - not built yet
+     - ``ocv_sigma_rise_transition`` and ``ocv_sigma_fall_transition`` are written, early and
+       late, and read back and judged with the same band as the delay sigma at the check points
+       (``reports/study.txt``, cell sigma section).
+     - built
 
 Cases from the review of the next work orders
 ---------------------------------------------
@@ -354,9 +374,10 @@ Cases from the second device review
        fit's ratios stand in ``study:sigma:sky130_fd_sc_hd__dfrtp_2``. ``zoma sigma --sample``
        in CI runs the CI point with the study's N, gates the chosen source there and fails when
        the winning fit passes there while its row stands (``tests/test_cellsigma.py``). The
-       written tables, the file's comment and the recomputation of committed files are not
-       built (``study:sigma:committed_files``).
-     - partly built
+       full-grid tables of the measured sizes are written with a comment that names the source,
+       and CI recomputes every committed file at its CI point; a file without sigma tables gets
+       the winning fit's ratios and the row rule there.
+     - built
    * - 20
      - The tt study cannot meet 40 minutes once the cells' sigma is built. The device half took
        31.3 minutes on 8 cores, and a dfrtp_2 transient in the 16.5 ns window of the largest

@@ -62,12 +62,12 @@ SIGMA_NOTE = {
 }
 
 
-def _sigma_tables(kit, corner, cell, netlist, transistors, check, source, args, build) -> liberty.SigmaTables:
+def _sigma_tables(kit, corner, cell, netlist, transistors, check, source, args, build):
     grid = cellsigma.run_grid(kit, corner, cell, netlist, transistors, args.jobs, build)
     runs = orthogonal.order_for(len(transistors))
     note = f"propagated from delvto sensitivities ({runs}-run orthogonal design) with {SIGMA_NOTE[source]}"
     print(f"{cell.name} {corner.name}: full-grid design, {grid.decks} decks, {grid.simulated} simulated")
-    return liberty.SigmaTables(source, note, grid.tables(check.sigmas(source)))
+    return liberty.SigmaTables(source, note, grid.tables(check.sigmas(source))), grid
 
 
 def _read_back(check, path: Path, source: str) -> tuple[int, list]:
@@ -210,10 +210,10 @@ def _sigma(args) -> int:
             status = 1
 
         # full-grid tables from the chosen source, read back at the check points
-        read_back = []
+        read_back, grid = [], None
         path = build / "lib" / corner.name / f"{name}.lib"
         if chosen:
-            sigma = _sigma_tables(kit, corner, cell, netlist, transistors, check, chosen, args, build)
+            sigma, grid = _sigma_tables(kit, corner, cell, netlist, transistors, check, chosen, args, build)
             nominal = nldm.characterise(kit, corner, cell, netlist, jobs=args.jobs, build=build)
             liberty.write(nominal, path, f"{command} --corner {corner.name}", sigma)
             missed, read_back = _read_back(check, path, chosen)
@@ -226,7 +226,8 @@ def _sigma(args) -> int:
             if args.sample:
                 committed_lib = Path("lib") / corner.name / f"{name}.lib"
                 status = _read_back(check, committed_lib, chosen)[0] or status
-        sections.append(report.sigma_section(check, command, commit, chosen, read_back, path if chosen else None))
+        sections.append(report.sigma_section(check, command, commit, chosen, read_back, path if chosen else None,
+                                             grid))
         print(f"{name} {corner.name}: {check.decks} decks, {check.simulated} simulated, "
               f"{time.monotonic() - start:.1f} s")
 
