@@ -34,7 +34,8 @@ def clk_to_q_tables(path: Path) -> dict[str, np.ndarray]:
         raise SystemExit(f"{path}: no CLK to Q timing group")
     tables = {}
     for name in TABLES:
-        found = re.search(rf'{name} \("delay_7x7"\) \{{.*?values \((.*?)\);', timing.group(1), re.S)
+        # a nominal table, not the ocv_sigma group of the same edge
+        found = re.search(rf'^\s*{name} \("delay_7x7"\) \{{.*?values \((.*?)\);', timing.group(1), re.S | re.M)
         if not found:
             raise SystemExit(f"{path}: no {name} table")
         rows = re.findall(r'"([^"]*)"', found.group(1))
