@@ -358,7 +358,10 @@ tables in the timing group, use the nominal tables' ``lu_table_template``
 stand after one comment that names the source, for example
 ``/* sigma source: measured; propagated from delvto sensitivities (32-run
 orthogonal design) with the kit's Monte Carlo sigma(VT) measured at each
-transistor's own W and L (peak gm, VSB 0) */``.
+transistor's own W and L (peak gm, VSB 0) */``. With
+``sta::set_pocv_mode normal``, OpenSTA 3.1 reports each group as the delay or
+slew sigma, early and late, of its own output edge (``report_dcalc``, in
+``tests/test_liberty.py``).
 
 The gate reads the written file back (``zoma/liberty.py``, ``read_sigma``) by
 slew, load, edge and sigma type at every check point, and applies the Monte
@@ -521,7 +524,7 @@ as ``study:sigma:sky130_fd_sc_hd__dfrtp_2``.
 
 The sigma tables of ``lib/tt/sky130_fd_sc_hd__dfrtp_2.lib`` come from the
 measured sizes. Read back from the file in ``zoma study --all`` at commit
-139d274, all 24 values at the check points (two edges, three points, delay and
+89b4ba2, all 24 values at the check points (two edges, three points, delay and
 transition, early and late) pass and equal the check's measured-size
 propagation to its printed digits, from 0.821 to 1.174 of the Monte Carlo
 sigma. Over the grid the delay sigma runs from 4.6 ps (fall, 10 ps and 0.5 fF)

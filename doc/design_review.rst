@@ -388,9 +388,11 @@ Cases from the second device review
        budget row states the device half's share.
      - The design and Monte Carlo decks of ``zoma sigma`` end each transient at the nominal
        run's last output crossing plus a margin (``zoma.cellsigma.window``, tested in
-       ``tests/test_cellsigma.py``); the three-point check of dfrtp_2 has its CPU-s and wall
-       time in ``reports/benchmark.txt``. The full-grid design runs are not built
-       (``study:sigma:committed_files``).
+       ``tests/test_cellsigma.py``). The full-grid design runs only after a source has passed
+       at the three points. ``reports/benchmark.txt`` gives the three-point check and the
+       full grid of dfrtp_2 in CPU-s and wall time, and the tt study at 42.6 minutes on 8
+       cores, of which the device half is 33.4, so the budget is still missed (pending row
+       ``study:budget:tt``).
      - partly built
    * - 21
      - The latch in the shift register is timed on an arc that never fires. With GATE on the

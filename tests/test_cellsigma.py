@@ -600,3 +600,67 @@ def test_committed_file_at_another_ci_point_fails(tmp_path, kit):
              for arc, edge, _, sensitivity in fresh]
     with pytest.raises(SigmaError, match="CI point"):
         cellsigma.compare_file(written_file(tmp_path, kit), DFRTP, other, np.array([1.0]))
+
+
+# committed files in CI
+
+class Jobs:
+    jobs = 1
+
+
+@pytest.fixture
+def no_decks(monkeypatch):
+    def refuse(*args, **kwargs):
+        raise AssertionError("a deck was run")
+
+    monkeypatch.setattr(sim, "run_all", refuse)
+
+
+def sample_check(kit, build, factor):
+    """dfrtp_2's check at the ci point, whose sensitivities give the written values times factor"""
+    from zoma import cli, kit as kitmod
+    transistors = sources.transistor_sigmas(kitmod.read_transistors(cli._netlist(kit, build, DFRTP, False), DFRTP),
+                                            sources.device_fits(sources.read_fits(), sources.read_shrinks()),
+                                            sources.read_measured())
+    sigmas = np.array([transistor.sigmas["measured"] for transistor in transistors])
+    point = cellsigma.check_points(GRID_SLEWS, GRID_LOADS, sample=True)[0]
+    edges = []
+    for edge in ("rise", "fall"):
+        found = EdgeCheck(ARC, edge, STATES[edge], [point])
+        found.sensitivities[point.key] = {}
+        for quantity in cellsigma.QUANTITIES:
+            sensitivity = np.zeros(len(transistors))
+            sensitivity[0] = factor * grid_sigma(edge, quantity, 0, 6) * PS / sigmas[0]
+            found.sensitivities[point.key][quantity] = sensitivity
+        edges.append(found)
+    return SigmaCheck(CELL, nldm.open_corner(kit, "tt"), "tt_mm", transistors, {}, edges, True)
+
+
+def committed_run(kit, tmp_path, factor, capsys):
+    from zoma import cli
+    fits = sources.device_fits(sources.read_fits(), sources.read_shrinks())
+    check = sample_check(kit, tmp_path / "build", factor)
+    status = cli._committed_files(kit, check, fits, sources.read_measured(), Jobs, tmp_path / "build",
+                                  tmp_path / "lib")
+    return status, capsys.readouterr().out
+
+
+@pytest.mark.parametrize("factor, status", [(1.0, 0), (1.0099, 0), (1.0102, 1), (0.9899, 1)])
+def test_committed_file_against_the_sample_check(kit, tmp_path, capsys, no_decks, factor, status):
+    written_file(tmp_path / "lib" / "tt", kit)
+    found, out = committed_run(kit, tmp_path, factor, capsys)
+    assert found == status
+    assert out.count("at the CI point") == 8
+
+
+def test_committed_file_without_the_chosen_sources_tables_fails(kit, tmp_path, capsys, no_decks):
+    path = written_file(tmp_path / "lib" / "tt", kit)
+    text = path.read_text()
+    path.write_text(text[:text.index("        /* sigma source")] + text[text.index("      }\n    }\n  }"):])
+    found, out = committed_run(kit, tmp_path, 1.0, capsys)
+    assert found == 1 and "name the source None" in out
+
+
+def test_no_committed_file_fails(kit, tmp_path, capsys, no_decks):
+    status, out = committed_run(kit, tmp_path, 1.0, capsys)
+    assert status == 1 and out.endswith(f"no committed Liberty file under {tmp_path / 'lib'}\n")

@@ -282,6 +282,30 @@ def test_opensta_delay_off_grid(written, dfrtp_tables, tmp_path):
     assert opensta_delay(tmp_path, written, slew, load) == pytest.approx(expected, abs=5e-4)
 
 
+def test_opensta_reads_sigma_by_edge_and_type(sigma_written, tmp_path):
+    script = "\n".join([
+        f"read_liberty {sigma_written}",
+        f"read_verilog {CASES / 'dfrtp_2_top.v'}",
+        "link_design top",
+        "sta::set_pocv_mode normal",
+        "create_clock -name clk -period 10 [get_ports clk]",
+        "set_propagated_clock [all_clocks]",
+        f"set_input_transition {SLEWS[1]} [get_ports clk]",
+        f"set_load {LOADS[2]} [get_ports q]",
+        "report_dcalc -from inst/CLK -to inst/Q -digits 6",
+    ]) + "\n"
+    output = run_sta(tmp_path, script)
+    for edge, arrow in (("rise", "^"), ("fall", "v")):
+        block = output[output.index(f"CLK ^ -> Q {arrow}"):]
+        block = block[:block.index("Driver waveform slew")]
+        for quantity, table in (("Delay", f"cell_{edge}"), ("Slew", f"{edge}_transition")):
+            for kind in liberty.SIGMA_TYPES:
+                found = re.search(rf"{quantity} sigma\({kind}\) = ([0-9.eE+-]+)", block)
+                assert found, block
+                assert float(found[1]) == pytest.approx(SIGMA[table][1, 2], abs=2e-6), (edge, quantity, kind)
+    assert SIGMA["cell_rise"][1, 2] != pytest.approx(SIGMA["cell_fall"][1, 2], abs=1e-3)
+
+
 # templates
 
 def test_grids_of_one_size_fail(corner, tmp_path):

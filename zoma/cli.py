@@ -82,15 +82,16 @@ def _read_back(check, path: Path, source: str) -> tuple[int, list]:
     return status, found
 
 
-def _committed_files(kit, corner_name, check, fits, measured, shrinks, args, build) -> int:
+def _committed_files(kit, check, fits, measured, args, build, root: Path = Path("lib")) -> int:
     """Every committed Liberty file's sigma at its CI point against a fresh propagation, within 1%."""
     descriptions = celldefs.load_cells()
     committed = cellsigma.read_table()
-    status = 0
-    files = sorted(Path("lib").glob("*/*.lib"))
+    files = sorted(root.glob("*/*.lib"))
     if not files:
-        print("no committed Liberty file under lib/")
+        print(f"no committed Liberty file under {root}")
         return 1
+
+    status = 0
     for path in files:
         corner = nldm.open_corner(kit, path.parent.name)
         name = path.stem
@@ -105,10 +106,10 @@ def _committed_files(kit, corner_name, check, fits, measured, shrinks, args, bui
             print(f"{path}: its sigma tables name the source {source}, {cellsigma.TABLE} chose {chosen}")
             status = 1
             continue
+        own = check if check is not None and (check.cell.name, check.corner.name) == (name, corner.name) else None
 
         # a file without sigma tables: the winning fit's ratio and its pending row
         if source is None:
-            own = check if check is not None and check.cell.name == name and check.corner.name == corner.name else None
             if own is None:
                 own = cellsigma.run_check(kit, corner, cell, netlist, transistors, fits, True, args.jobs, build,
                                           samples=counts)
@@ -122,12 +123,12 @@ def _committed_files(kit, corner_name, check, fits, measured, shrinks, args, bui
             continue
 
         # sensitivities at the CI point, from the sample's check where it ran this cell
-        if check is not None and check.cell.name == name and check.corner.name == corner.name:
+        if own is not None:
             fresh = [(edge.arc, edge.edge, point, edge.sensitivities[point.key])
-                     for edge in check.edges for point in edge.points]
+                     for edge in own.edges for point in edge.points]
         else:
-            table = next(iter(next(iter(liberty.read_sigma(
-                path, name, *_first_arc(cell)).values())).values()))
+            arc = cellsigma.timed_arcs(cell)[0]
+            table = liberty.read_sigma(path, name, arc.related, arc.output)["cell_rise"]["early"]
             ci = cellsigma.check_points(table.slews, table.loads, sample=True)
             grid = cellsigma.run_grid(kit, corner, cell, netlist, transistors, args.jobs, build,
                                       table.slews, table.loads, points=ci)
@@ -135,17 +136,13 @@ def _committed_files(kit, corner_name, check, fits, measured, shrinks, args, bui
                      for grid_edge in grid.edges for point in grid_edge.points]
         sigmas = np.array([transistor.sigmas[source] for transistor in transistors])
         for comparison in cellsigma.compare_file(path, name, fresh, sigmas):
-            passed = "pass" if comparison.passed else "miss"
             print(f"{path}: {comparison.arc} {comparison.edge} {comparison.quantity} {comparison.kind} at the CI point, "
                   f"file {comparison.written / cellsigma.PS:.4f} ps, recomputed {comparison.recomputed / cellsigma.PS:.4f} "
-                  f"ps, {100 * comparison.error:+.3f}% (bound {100 * cellsigma.COMMITTED_BOUND:g}%) {passed}")
-            status = status or (0 if comparison.passed else 1)
+                  f"ps, {100 * comparison.error:+.3f}% (bound {100 * cellsigma.COMMITTED_BOUND:g}%) "
+                  f"{'pass' if comparison.passed else 'miss'}")
+            if not comparison.passed:
+                status = 1
     return status
-
-
-def _first_arc(cell) -> tuple[str, str]:
-    arc = cellsigma.timed_arcs(cell)[0]
-    return arc.related, arc.output
 
 
 def _sigma(args) -> int:
@@ -226,13 +223,13 @@ def _sigma(args) -> int:
             if args.sample:
                 committed_lib = Path("lib") / corner.name / f"{name}.lib"
                 status = _read_back(check, committed_lib, chosen)[0] or status
-        sections.append(report.sigma_section(check, command, commit, chosen, read_back, path if chosen else None,
-                                             grid))
+        sections.append(report.sigma_section(check, command, commit, chosen, read_back,
+                                             path.relative_to(build) if chosen else None, grid))
         print(f"{name} {corner.name}: {check.decks} decks, {check.simulated} simulated, "
               f"{time.monotonic() - start:.1f} s")
 
     if args.sample:
-        status = _committed_files(kit, corner.name, sample_check, fits, measured, shrinks, args, build) or status
+        status = _committed_files(kit, sample_check, fits, measured, args, build) or status
 
     stem = "sigma_sample" if args.sample else "sigma"
     (build / "sigma").mkdir(parents=True, exist_ok=True)

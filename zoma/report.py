@@ -503,7 +503,7 @@ def sigma_section(check, command: str, commit: str, chosen: str | None, read_bac
         lines += ["No sigma tables were written, because no source passed at every check point.", ""]
     else:
         missed = [verdict for *_, verdict in read_back if not verdict.passed]
-        lines += [f"Sigma tables in {path} (ocv_sigma_cell_rise, ocv_sigma_cell_fall, ocv_sigma_rise_transition and "
+        lines += [f"Sigma tables in {path} of the build folder (ocv_sigma_cell_rise, ocv_sigma_cell_fall, ocv_sigma_rise_transition and "
                   f"ocv_sigma_fall_transition, early and late, on the delay index), from the "
                   f"{sources.SOURCE_NAMES[chosen]}, made by the design at all {len(grid.slews)} by {len(grid.loads)} "
                   f"points of each edge ({grid.decks} decks, {grid.simulated} simulated in this run), "
