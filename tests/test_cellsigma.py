@@ -18,6 +18,10 @@ NFET = "sky130_fd_pr__nfet_01v8"
 PS = 1e-12
 COUNT = 200
 
+# the shipped dfrtp_2 CLK to Q index at tt
+SLEWS = (0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5)
+LOADS = (0.0005, 0.00146953, 0.00431906, 0.012694, 0.0373085, 0.109652, 0.322276)
+
 
 def exact(sigma, count=COUNT, seed=3):
     """count values whose sample sigma is exactly sigma"""
@@ -89,7 +93,7 @@ def synthetic(rise_mc, fall_mc, rise_propagated, fall_propagated, measured_scale
     step = 0.030
     transistors = [TransistorSigma("X1", NFET, 0.42, 0.15, {"winning_fit": step, "other_fit": step,
                                                             "measured": step * measured_scale}, True)]
-    point = CheckPoint("ci", 0, 6, 0.01, 0.322)
+    point = CheckPoint("ci", 0, 6, 0.01, 0.322276, 1.0)
     edges = []
     for edge, mc, propagated in (("rise", rise_mc, rise_propagated), ("fall", fall_mc, fall_propagated)):
         slope = np.array([propagated / step])
@@ -174,17 +178,29 @@ def test_regression_refuses_short_or_garbled_samples(delvto, delays):
 # points and windows
 
 def test_check_points_and_the_ci_point():
-    points = cellsigma.check_points(nldm.SLEWS, nldm.LOADS)
+    points = cellsigma.check_points(SLEWS, LOADS)
     assert [(point.key, point.slew_index, point.load_index) for point in points] == [
         ("ci", 0, 6), ("middle", 3, 3), ("far", 6, 0)]
-    assert points[0].slew == min(nldm.SLEWS) and points[0].load == max(nldm.LOADS)
-    assert points[2].slew == max(nldm.SLEWS) and points[2].load == min(nldm.LOADS)
-    assert [point.key for point in cellsigma.check_points(nldm.SLEWS, nldm.LOADS, sample=True)] == ["ci"]
+    assert points[0].slew == min(SLEWS) and points[0].load == max(LOADS)
+    assert points[2].slew == max(SLEWS) and points[2].load == min(LOADS)
+    assert [point.key for point in cellsigma.check_points(SLEWS, LOADS, sample=True)] == ["ci"]
 
 
 def test_window_ends_a_margin_after_the_last_crossing():
-    nominal = cellsigma.Nominal(1.4e-9, 1.7e-9, 9.5e-9)
+    nominal = cellsigma.Nominal(1.4e-9, 1.7e-9, 9.5e-9, 8e-9)
     assert cellsigma.window(nominal) == pytest.approx(9.5e-9 + 0.25 * 1.5e-9 + 0.2e-9)
+    early = cellsigma.Nominal(1.4e-9, 1.7e-9, 5.0e-9, 3.5e-9)
+    assert cellsigma.window(early) == pytest.approx(5.0e-9 + 0.25 * 1.5e-9 + 0.2e-9)
+
+
+def test_edge_comes_early_at_small_loads():
+    points = cellsigma.grid_points(SLEWS, LOADS)
+    edges = [point.edge_time for point in points if point.slew_index == 0]
+    assert edges == sorted(edges) and edges[0] < edges[-1]
+    assert edges[-1] == pytest.approx((nldm.TABLE_EDGE + nldm.TABLE_EDGE_SPAN) * 1e-9)
+    assert edges[0] == pytest.approx((nldm.TABLE_EDGE + nldm.TABLE_EDGE_SPAN * LOADS[0] / LOADS[-1]) * 1e-9)
+    window = points[6].window(1 / 0.6)
+    assert window == {"edge": "7n", "settled": "6n", "tstop": f"{7 + 0.01 / 0.6 + 6:g}n"}
 
 
 # decks
@@ -198,7 +214,7 @@ KNOBS = [cellsigma.Knob("x12", "x12.msky130_fd_pr__nfet_01v8", 0.05313),
          cellsigma.Knob("x23", "x23.msky130_fd_pr__pfet_01v8_hvt", 0.01801),
          cellsigma.Knob("x8", "x8.msky130_fd_pr__special_nfet_01v8", 0.02148)]
 NETLIST = Path("build/netlists") / f"{DFRTP}.spice"
-POINT = CheckPoint("ci", 0, 6, 0.01, 0.322)
+POINT = CheckPoint("ci", 0, 6, 0.01, 0.322276, 1.0)
 
 
 def test_design_deck_steps_every_transistor_by_its_level(kit, corner):
@@ -207,14 +223,16 @@ def test_design_deck_steps_every_transistor_by_its_level(kit, corner):
     levels = orthogonal.two_level(3)
     assert job.design == ["r0", "r1", "r2", "r3"] and job.central == {}
     assert text.count("tran 10p $window") == 4
+    assert "alterparam tedge=7n\nreset" in text and ".param vdd=1.8 slew=0.01n cload=0.322276p tedge=7n" in text
     assert "let nominal_x23 = @m.xdut.x23.msky130_fd_pr__pfet_01v8_hvt[delvto]" in text
     alters = re.findall(r"^alter @m\.xdut\.(x\w+)\.\S+ = nominal_\1([+-][0-9.e+-]+)$", text, re.M)
     assert len(alters) == 12
     for run, signs in enumerate(levels):
         for knob, sign, (key, step) in zip(KNOBS, signs, alters[3 * run:3 * run + 3]):
             assert key == knob.key and float(step) == pytest.approx(sign * knob.step, rel=1e-6)
-    assert re.search(r"^\.lib \".*\" tt$", text, re.M) and ".param vdd=1.8 slew=0.01n cload=0.322p" in text
-    assert "alterparam slew=0.01n\nalterparam cload=0.322p\nreset" in text
+    assert re.search(r"^\.lib \".*\" tt$", text, re.M)
+    assert "alterparam slew=0.01n\nalterparam cload=0.322276p\nalterparam tedge=7n\nreset" in text
+    assert text.count("td=7n") == 2 + 2 + 1 + 4 * 4 and "meas tran settled_ci_r3 find v(q) at=6n" in text
 
 
 def test_central_runs_follow_the_design_and_move_one_transistor_a_run(kit, corner):
@@ -228,7 +246,7 @@ def test_central_runs_follow_the_design_and_move_one_transistor_a_run(kit, corne
         assert moved == [(KNOBS[index // 2].key, f"{(1 if index % 2 == 0 else -1) * KNOBS[index // 2].step:+.6e}")]
 
 
-ROW = [CheckPoint("0_2", 0, 2, 0.01, 0.00431783), CheckPoint("0_6", 0, 6, 0.01, 0.322)]
+ROW = [CheckPoint("0_2", 0, 2, 0.01, 0.00431906, 0.00431906 / 0.322276), CheckPoint("0_6", 0, 6, 0.01, 0.322276, 1.0)]
 
 
 def test_a_row_deck_resets_before_each_point_and_reads_delvto_again(kit, corner):
@@ -237,9 +255,12 @@ def test_a_row_deck_resets_before_each_point_and_reads_delvto_again(kit, corner)
     assert job.deck.name.endswith(".rise.grid.s0.0") and job.central == {}
     assert text.count("reset\n") == 2 and text.count("tran 10p $window") == 8
     assert text.count("let nominal_x8 = @m.xdut.x8.msky130_fd_pr__special_nfet_01v8[delvto]") == 2
-    second = text[text.index("alterparam cload=0.322p"):]
+    first, second = text[:text.index("alterparam cload=0.322276p")], text[text.index("alterparam cload=0.322276p"):]
     assert "meas tran delay_0_6_r3 " in second and "delay_0_2_" not in second
-    assert "tran 10p 14.0167n" in second
+    assert "tran 10p 13.0167n" in second and "at=6n" in second
+    share = 0.00431906 / 0.322276
+    assert f"tran 10p {3.5 + 3.5 * share + 0.01 / 0.6 + 1.5 + 4.5 * share:g}n" in first
+    assert f"td={3.5 + 3.5 * share:g}n" in first
 
 
 @pytest.mark.parametrize("points, central", [([], set()), (ROW + ROW[:1], set()), (ROW, {"ci"})])
@@ -252,10 +273,12 @@ def sens_log(job, skip=None):
     lines = []
     for point in job.points:
         lines += [f"delay_{point.key}_nominal = 3.1e-10", f"slew_{point.key}_nominal = 2.0e-10",
-                  f"last_{point.key}_nominal = 8.5e-09", f"start_{point.key}_nominal = 1.0e-03"]
+                  f"last_{point.key}_nominal = 8.5e-09", f"start_{point.key}_nominal = 1.0e-03",
+                  f"settled_{point.key}_nominal = 1.5e-03"]
         for index, run in enumerate(job.runs(point.key)):
             lines += [f"delay_{point.key}_{run} = {3.1e-10 + 1e-13 * index:.6e}",
-                      f"slew_{point.key}_{run} = {2.0e-10 - 1e-13 * index:.6e}", f"start_{point.key}_{run} = 2.0e-03"]
+                      f"slew_{point.key}_{run} = {2.0e-10 - 1e-13 * index:.6e}", f"start_{point.key}_{run} = 2.0e-03",
+                      f"settled_{point.key}_{run} = 2.5e-03"]
     return "\n".join(line for line in lines if not (skip and line.startswith(skip)))
 
 
@@ -277,7 +300,7 @@ def test_a_row_deck_is_read_point_by_point(kit, corner):
 
 
 def mc_job(kit, corner, copies=2):
-    points = cellsigma.check_points(nldm.SLEWS, nldm.LOADS)
+    points = cellsigma.check_points(SLEWS, LOADS)
     windows = {point.key: 11e-9 for point in points}
     return cellsigma.mc_deck(kit, corner, "tt_mm", CELL, ARC, STATES["rise"], NETLIST, points, windows, KNOBS,
                              copies, 3)
@@ -288,7 +311,8 @@ def test_mc_deck_in_the_twin_with_its_seed_and_copies(kit, corner):
     text = job.deck.text
     assert re.search(r"^\.lib \".*\" tt_mm$", text, re.M) and f".options seed={job.seed}" in text
     assert re.search(r"^x1 clk d reset_b vgnd vgnd vpwr vpwr q1 sky130_fd_sc_hd__dfrtp_2$", text, re.M)
-    assert text.count("reset\ntran 10p 11n") == 3
+    assert text.count("reset\ntran 10p 11n") == 3 and text.count("alterparam tedge=") == 3
+    assert "meas tran settled_ci_1 find v(q1) at=6n" in text
     assert "let delvto_1_x8 = @m.x1.x8.msky130_fd_pr__special_nfet_01v8[delvto]" in text
     other = cellsigma.mc_deck(kit, corner, "tt_mm", CELL, ARC, STATES["fall"], NETLIST, job.points,
                               {point.key: 11e-9 for point in job.points}, KNOBS, 2, 3)
@@ -307,7 +331,8 @@ def mc_log(job, skip=None, change=None):
         for copy in range(job.copies):
             lines += [f"delay_{point.key}_{copy}            =  1.38{copy}e-09 targ=  9.39e-09 trig=  8.00e-09",
                       f"slew_{point.key}_{copy}             =  1.69{copy}e-09 targ=  1.03e-08 trig=  8.65e-09",
-                      f"start_{point.key}_{copy}            =  4.6e-09"]
+                      f"start_{point.key}_{copy}            =  4.6e-09",
+                      f"settled_{point.key}_{copy}          =  4.7e-09"]
         for copy in range(job.copies):
             for index, knob in enumerate(KNOBS):
                 value = 0.01 * (copy + 1) * (index + 1)
@@ -406,7 +431,7 @@ def test_committed_table_names_a_source_and_a_count():
 def test_points_follow_their_slowest_state_in_both_orders():
     states = toggling_states(load_cells()["sky130_fd_sc_hd__sdfxtp_1"], load_cells()["sky130_fd_sc_hd__sdfxtp_1"].arcs[0])
     rises = [state for state in states if state.output_edge == "rise"][:2]
-    points = cellsigma.check_points(nldm.SLEWS, nldm.LOADS)
+    points = cellsigma.check_points(SLEWS, LOADS)
     delays = [{"ci": 1.40e-9, "middle": 3.1e-10, "far": 6.0e-10}, {"ci": 1.39e-9, "middle": 3.2e-10, "far": 5.9e-10}]
     grouped = cellsigma.group_points(rises, delays, points)
     assert [(index, [point.key for point in group]) for index, group in grouped] == [(0, ["ci", "far"]), (1, ["middle"])]
@@ -418,7 +443,7 @@ def test_points_follow_their_slowest_state_in_both_orders():
 
 @pytest.mark.parametrize("first, second", [(0.5 * PS, 1.5 * PS), (1.5 * PS, 0.5 * PS)])
 def test_sample_count_is_the_largest_over_the_points_in_both_orders(first, second):
-    points = cellsigma.check_points(nldm.SLEWS, nldm.LOADS)[:2]
+    points = cellsigma.check_points(SLEWS, LOADS)[:2]
     early = McSamples({"ci": exact(first, 50), "middle": exact(second, 50)}, {}, np.zeros((50, 1)), [1], 5, 5)
     assert cellsigma.sample_count(early, points) == 144
 
@@ -436,7 +461,7 @@ def test_regression_error_matches_scipy_for_one_transistor():
 
 
 def test_two_states_of_one_edge_get_their_own_decks_and_seeds(kit, corner):
-    points = cellsigma.check_points(nldm.SLEWS, nldm.LOADS)
+    points = cellsigma.check_points(SLEWS, LOADS)
     windows = {point.key: 11e-9 for point in points}
     first = cellsigma.mc_deck(kit, corner, "tt_mm", CELL, ARC, STATES["rise"], NETLIST, points[:1], windows, KNOBS,
                               10, 0)
@@ -448,8 +473,8 @@ def test_two_states_of_one_edge_get_their_own_decks_and_seeds(kit, corner):
 
 # full-grid tables, read back from a written file
 
-GRID_SLEWS = nldm.SLEWS
-GRID_LOADS = nldm.LOADS
+GRID_SLEWS = SLEWS
+GRID_LOADS = LOADS
 SENSITIVITY = {("rise", "delay"): 1.0, ("rise", "transition"): 0.55, ("fall", "delay"): 0.7, ("fall", "transition"): 0.4}
 
 
@@ -596,7 +621,7 @@ def test_committed_file_within_one_percent_of_a_fresh_propagation(tmp_path, kit,
 
 def test_committed_file_at_another_ci_point_fails(tmp_path, kit):
     fresh = ci_fresh()
-    other = [(arc, edge, CheckPoint("ci", 0, 5, GRID_SLEWS[0], GRID_LOADS[5]), sensitivity)
+    other = [(arc, edge, CheckPoint("ci", 0, 5, GRID_SLEWS[0], GRID_LOADS[5], GRID_LOADS[5] / GRID_LOADS[-1]), sensitivity)
              for arc, edge, _, sensitivity in fresh]
     with pytest.raises(SigmaError, match="CI point"):
         cellsigma.compare_file(written_file(tmp_path, kit), DFRTP, other, np.array([1.0]))
@@ -636,13 +661,39 @@ def sample_check(kit, build, factor):
     return SigmaCheck(CELL, nldm.open_corner(kit, "tt"), "tt_mm", transistors, {}, edges, True)
 
 
-def committed_run(kit, tmp_path, factor, capsys):
+def committed_run(kit, tmp_path, factor, capsys, pending=cellsigma.PENDING):
     from zoma import cli
     fits = sources.device_fits(sources.read_fits(), sources.read_shrinks())
     check = sample_check(kit, tmp_path / "build", factor)
     status = cli._committed_files(kit, check, fits, sources.read_measured(), Jobs, tmp_path / "build",
-                                  tmp_path / "lib")
+                                  tmp_path / "lib", pending)
     return status, capsys.readouterr().out
+
+
+def unstudied_file(kit, folder, tables: bool):
+    """a latch file, with or without sigma tables, of a cell that has no rows in the committed table"""
+    path = written_file(folder, kit)
+    latch = "sky130_fd_sc_hd__dlxtp_1"
+    text = path.read_text().replace(DFRTP, latch)
+    if not tables:
+        text = text[:text.index("        /* sigma source")] + text[text.index("      }\n    }\n  }"):]
+    moved = path.with_name(f"{latch}.lib")
+    moved.write_text(text)
+    path.unlink()
+    return moved
+
+
+@pytest.mark.parametrize("row, tables, status, says", [
+    (True, False, 0, "is not studied yet (study:sigma:sky130_fd_sc_hd__dlxtp_1 stands)"),
+    (False, False, 1, "signoff/pending has no row study:sigma:sky130_fd_sc_hd__dlxtp_1"),
+    (True, True, 1, "though reports/cell_sigma.csv has no rows of sky130_fd_sc_hd__dlxtp_1"),
+])
+def test_committed_file_of_an_unstudied_cell(kit, tmp_path, capsys, no_decks, row, tables, status, says):
+    unstudied_file(kit, tmp_path / "lib" / "tt", tables)
+    pending = tmp_path / "pending"
+    pending.write_text("study:sigma:sky130_fd_sc_hd__dlxtp_1   not built\n" if row else "study:paths   not built\n")
+    found, out = committed_run(kit, tmp_path, 1.0, capsys, pending)
+    assert found == status and says in out
 
 
 @pytest.mark.parametrize("factor, status", [(1.0, 0), (1.0099, 0), (1.0102, 1), (0.9899, 1)])

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from zoma.kit import (KitError, cell_area, cell_ports, copy_cell_netlist, open_kit, read_header,
+from zoma.kit import (KitError, arc_index, cell_area, cell_ports, copy_cell_netlist, open_kit, read_header,
                       read_transistors, section_files)
 
 CASES = Path(__file__).parent / "cases"
@@ -19,6 +19,64 @@ def typical(kit):
 @pytest.fixture(scope="module")
 def dfrtp_netlist(kit, tmp_path_factory):
     return copy_cell_netlist(kit, DFRTP, tmp_path_factory.mktemp("netlists"))
+
+
+# index of a shipped arc
+
+STUDY_LOADS = {
+    ("sky130_fd_sc_hd__sdfxtp_1", "CLK", "Q"): 0.162974,
+    ("sky130_fd_sc_hd__edfxtp_1", "CLK", "Q"): 0.171214,
+    ("sky130_fd_sc_hd__dlxtp_1", "GATE", "Q"): 0.160227,
+    ("sky130_fd_sc_hd__dlxtp_1", "D", "Q"): 0.160227,
+    ("sky130_fd_sc_hd__dfbbp_1", "CLK", "Q"): 0.168467,
+    ("sky130_fd_sc_hd__dfbbp_1", "CLK", "Q_N"): 0.153819,
+}
+
+
+def test_arc_index_of_dfrtp(kit):
+    slews, loads = arc_index(kit.liberty("tt"), DFRTP, "CLK", "Q")
+    assert slews == (0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5)
+    assert loads == (0.0005, 0.00146953, 0.00431906, 0.012694, 0.0373085, 0.109652, 0.322276)
+
+
+@pytest.mark.parametrize("arc, last_load", STUDY_LOADS.items())
+def test_arc_index_of_study_cells(kit, arc, last_load):
+    slews, loads = arc_index(kit.liberty("tt"), *arc)
+    assert (len(slews), len(loads)) == (7, 7)
+    assert (slews[0], slews[-1], loads[0], loads[-1]) == (0.01, 1.5, 0.0005, last_load)
+
+
+def test_arc_index_by_related_pin():
+    path = CASES / "index_cases.lib"
+    assert arc_index(path, "good", "CLK", "Q") == ((0.01, 0.1, 1.5), (0.0005, 0.01, 0.16))
+    assert arc_index(path, "good", "D", "Q") == ((0.02, 0.2), (0.001, 0.02))
+
+
+@pytest.mark.parametrize("cell, related, output, message", [
+    ("descending", "CLK", "Q", "ascend"),
+    ("differing", "CLK", "Q", "differ in their index"),
+    ("garbled", "CLK", "Q", "cannot read"),
+    ("no_tables", "CLK", "Q", "no delay table"),
+    ("good", "SCE", "Q", "0 timing groups related to SCE"),
+    ("good", "CLK", "Q_N", "0 pins named Q_N"),
+    ("nocell", "CLK", "Q", "no cell nocell"),
+])
+def test_arc_index_fails(cell, related, output, message):
+    with pytest.raises(KitError, match=message):
+        arc_index(CASES / "index_cases.lib", cell, related, output)
+
+
+def test_arc_index_of_unclosed_cell(tmp_path):
+    text = (CASES / "index_cases.lib").read_text()
+    cut = tmp_path / "cut.lib"
+    cut.write_text(text[:text.index('cell ("differing")')] + 'cell ("open") {\n pin ("Q") {\n')
+    with pytest.raises(KitError, match="cell open is not closed"):
+        arc_index(cut, "good", "CLK", "Q")
+
+
+def test_arc_index_missing_file(tmp_path):
+    with pytest.raises(KitError, match="not found"):
+        arc_index(tmp_path / "none.lib", "good", "CLK", "Q")
 
 
 # liberty headers

@@ -11,6 +11,7 @@ from zoma.cells import load_cells
 
 CASES = Path(__file__).parent / "cases"
 DFRTP = "sky130_fd_sc_hd__dfrtp_2"
+DLXTP = "sky130_fd_sc_hd__dlxtp_1"
 DFBBP = "sky130_fd_sc_hd__dfbbp_1"
 COMMAND = "zoma cells --cell sky130_fd_sc_hd__dfrtp_2 --corner tt"
 
@@ -130,14 +131,14 @@ def test_tables_by_slew_and_load(written, dfrtp_tables):
     assert len(set(entries.round(9))) == entries.size
 
     for name in liberty.TABLES:
-        table = group(timing, name, "delay_3x4")
+        table = group(timing, name, "delay_Q_3x4")
         assert numbers(table, "index_1") == list(SLEWS)
         assert numbers(table, "index_2") == list(LOADS)
         read = values(table)
         assert read.shape == (3, 4)
         np.testing.assert_allclose(read, expected[name], rtol=1e-7, err_msg=name)
 
-    template = group(text, "lu_table_template", "delay_3x4")
+    template = group(text, "lu_table_template", "delay_Q_3x4")
     assert attribute(template, "variable_1") == "input_net_transition"
     assert attribute(template, "variable_2") == "total_output_net_capacitance"
     assert numbers(template, "index_1") == list(SLEWS)
@@ -308,22 +309,34 @@ def test_opensta_reads_sigma_by_edge_and_type(sigma_written, tmp_path):
 
 # templates
 
-def test_grids_of_one_size_fail(corner, tmp_path):
-    cell = CELLS[DFBBP]
+def test_grids_of_one_size_on_one_output_fail(corner, tmp_path):
+    cell = CELLS[DLXTP]
     other = (0.02, 0.2, 0.6)
     tables = cell_tables(corner, cell, [arc_tables(cell, cell.arcs[0]), arc_tables(cell, cell.arcs[1], slews=other)])
     path = tmp_path / "clash.lib"
-    with pytest.raises(ValueError, match="two grids of one size"):
+    with pytest.raises(ValueError, match="two grids of one size for one output"):
         liberty.write(tables, path, COMMAND)
     assert not path.exists()
 
 
-def test_one_grid_shared_by_two_arcs(corner, tmp_path):
-    cell = CELLS[DFBBP]
+def test_one_grid_shared_by_two_arcs_of_one_output(corner, tmp_path):
+    cell = CELLS[DLXTP]
     tables = cell_tables(corner, cell, [arc_tables(cell, arc) for arc in cell.arcs])
     text = liberty.write(tables, tmp_path / "shared.lib", COMMAND).read_text()
-    assert len(re.findall(r'lu_table_template \("delay_', text)) == 1
-    assert attribute(group(group(text, "cell", DFBBP), "pin", "Q_N"), "function") == "IQ_N"
+    assert re.findall(r'lu_table_template \("(delay\w+)"\)', text) == ["delay_Q_3x4"]
+
+
+def test_grids_of_one_size_on_two_outputs(corner, tmp_path):
+    cell = CELLS[DFBBP]
+    other = (0.0005, 0.005, 0.03, 0.15)
+    tables = cell_tables(corner, cell, [arc_tables(cell, cell.arcs[0]), arc_tables(cell, cell.arcs[1], loads=other)])
+    text = liberty.write(tables, tmp_path / "two.lib", COMMAND).read_text()
+
+    assert numbers(group(text, "lu_table_template", "delay_Q_3x4"), "index_2") == list(LOADS)
+    assert numbers(group(text, "lu_table_template", "delay_Q_N_3x4"), "index_2") == list(other)
+    timing = group(group(group(text, "cell", DFBBP), "pin", "Q_N"), "timing")
+    assert numbers(group(timing, "cell_rise", "delay_Q_N_3x4"), "index_2") == list(other)
+    assert attribute(group(group(text, "cell", DFBBP), "pin", "Q_N"), "max_capacitance") == "0.15"
 
 
 def test_grids_of_two_sizes(corner, tmp_path):
@@ -332,10 +345,10 @@ def test_grids_of_two_sizes(corner, tmp_path):
     tables = cell_tables(corner, cell, [arc_tables(cell, cell.arcs[0]), arc_tables(cell, cell.arcs[1], slews=small)])
     text = liberty.write(tables, tmp_path / "two.lib", COMMAND).read_text()
 
-    assert numbers(group(text, "lu_table_template", "delay_2x4"), "index_1") == list(small)
-    assert numbers(group(text, "lu_table_template", "delay_3x4"), "index_1") == list(SLEWS)
+    assert numbers(group(text, "lu_table_template", "delay_Q_N_2x4"), "index_1") == list(small)
+    assert numbers(group(text, "lu_table_template", "delay_Q_3x4"), "index_1") == list(SLEWS)
     timing = group(group(group(text, "cell", DFBBP), "pin", "Q_N"), "timing")
-    assert values(group(timing, "cell_rise", "delay_2x4")).shape == (2, 4)
+    assert values(group(timing, "cell_rise", "delay_Q_N_2x4")).shape == (2, 4)
 
 
 # sigma tables
@@ -358,7 +371,7 @@ def after_note(text, old, new):
 
 
 def sigma_group(text, kind, sigma_type):
-    match = re.search(rf'\n\s*{kind} \("delay_3x4"\) \{{\s*sigma_type : "{sigma_type}";[^}}]*\}}', text)
+    match = re.search(rf'\n\s*{kind} \("delay_Q_3x4"\) \{{\s*sigma_type : "{sigma_type}";[^}}]*\}}', text)
     assert match, f"no {kind} {sigma_type}"
     return match.group()
 
@@ -401,7 +414,7 @@ def test_sigma_on_grid_only(sigma_written):
 
 def test_sigma_axes_exchanged(sigma_written, tmp_path):
     text = sigma_written.read_text()
-    axes = re.compile(r'((?:lu_table_template|ocv_sigma_\w+) \("delay_3x4"\) \{[^{}]*?)'
+    axes = re.compile(r'((?:lu_table_template|ocv_sigma_\w+) \("delay_Q_3x4"\) \{[^{}]*?)'
                       r'index_1 (\("[^"]*"\));(\s*)index_2 (\("[^"]*"\));')
     exchanged, count = axes.subn(r"\1index_1 \4;\3index_2 \2;", text)
     assert count == 1 + 2 * len(SIGMA)
@@ -433,7 +446,7 @@ def test_sigma_edges_exchanged(sigma_written, tmp_path):
     pytest.param('sigma_type : "early"', 'sigma_type : "early_and_late"', "early_and_late is not one of",
                  id="early and late"),
     pytest.param('sigma_type : "late";', "", "sigma_type missing", id="no sigma type"),
-    pytest.param('("delay_3x4")', '("delay_4x3")', "delay_4x3 is not one lu_table_template", id="template"),
+    pytest.param('("delay_Q_3x4")', '("delay_4x3")', "delay_4x3 is not one lu_table_template", id="template"),
 ])
 def test_sigma_garbled(sigma_written, tmp_path, old, new, problem):
     path = saved(tmp_path, after_note(sigma_written.read_text(), old, new))
@@ -485,7 +498,7 @@ def test_sigma_lookups_fail(sigma_written, tmp_path):
 def test_sigma_source_garbled(sigma_written, tmp_path):
     text = sigma_written.read_text()
     comment = f"/* sigma source: {SOURCE}; {NOTE} */"
-    groups = re.sub(r'\n\s*ocv_sigma_\w+ \("delay_3x4"\) \{[^}]*\}', "", text)
+    groups = re.sub(r'\n\s*ocv_sigma_\w+ \("delay_Q_3x4"\) \{[^}]*\}', "", text)
     assert "ocv_sigma" not in groups
 
     with pytest.raises(liberty.LibertyError, match="sigma sources measured, winning_fit"):
@@ -543,6 +556,6 @@ def test_sigma_index_from_template(sigma_written, tmp_path):
     assert read["cell_rise"]["early"].slews == SLEWS
 
     bare = after_note(text.replace(index, "", 1), index, "")
-    assert "index_1" not in group(bare, "lu_table_template", "delay_3x4")
+    assert "index_1" not in group(bare, "lu_table_template", "delay_Q_3x4")
     with pytest.raises(liberty.LibertyError, match=r"ocv_sigma_cell_rise \(early\): 0 index_1"):
         read_sigma(saved(tmp_path, bare))

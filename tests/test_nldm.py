@@ -386,11 +386,12 @@ def printed(edge, final=None, start=None):
             values[f"delay_{i}_{j}"] = (0.21 + 0.1 * i + 0.01 * j) * 1e-9
             values[f"slew_{i}_{j}"] = (0.043 + 0.1 * i + 0.01 * j) * 1e-9
             values[f"start_{i}_{j}"] = 0.0 if edge == "rise" else VDD
+            values[f"settled_{i}_{j}"] = values[f"start_{i}_{j}"]
             values[f"final_{i}_{j}"] = VDD if edge == "rise" else 0.0
     if final is not None:
         values["final_1_1"] = final
     if start is not None:
-        values["start_1_1"] = start
+        values["start_1_1"] = values["settled_1_1"] = start
     return values
 
 
@@ -430,7 +431,35 @@ def test_arc_tables_output_level(dfrtp_jobs, moment, edge, fraction, passes):
             nldm.arc_tables(dfrtp_jobs[edge], result(values), VDD, SLEWS, LOADS)
 
 
-@pytest.mark.parametrize("key", ["delay_1_2", "slew_0_1", "start_0_2", "final_1_0"])
+@pytest.mark.parametrize("edge, moved, passes", [
+    ("rise", 0.0099, True), ("rise", 0.0101, False), ("fall", -0.0099, True), ("fall", -0.0101, False)])
+def test_arc_tables_output_settled_before_the_edge(dfrtp_jobs, edge, moved, passes):
+    values = printed(edge)
+    values["settled_1_2"] = values["start_1_2"] - moved * VDD
+    if passes:
+        nldm.arc_tables(dfrtp_jobs[edge], result(values), VDD, SLEWS, LOADS)
+    else:
+        with pytest.raises(CharacterisationError, match=r"still moved .* before the edge \(start_1_2\)"):
+            nldm.arc_tables(dfrtp_jobs[edge], result(values), VDD, SLEWS, LOADS)
+
+
+def test_table_window_follows_ramp_and_load_share():
+    assert nldm.table_window(0.0, 1.0) == (nldm.TABLE_EDGE + nldm.TABLE_EDGE_SPAN,
+                                          nldm.TABLE_EDGE + nldm.TABLE_EDGE_SPAN + nldm.TABLE_SETTLE
+                                          + nldm.TABLE_SETTLE_SPAN)
+    small, large = nldm.table_window(0.1, 0.01), nldm.table_window(0.1, 0.5)
+    assert small[0] < large[0] and small[1] < large[1]
+    assert nldm.table_window(2.5, 0.5)[1] - nldm.table_window(0.1, 0.5)[1] == pytest.approx(2.4)
+    assert small[0] > nldm.SIDE_MOVE + nldm.SETTLED_OVER
+
+
+@pytest.mark.parametrize("share", [0.0, -0.1, 1.0001])
+def test_table_window_refuses_share_outside(share):
+    with pytest.raises(CharacterisationError, match="load share"):
+        nldm.table_window(0.1, share)
+
+
+@pytest.mark.parametrize("key", ["delay_1_2", "slew_0_1", "start_0_2", "settled_1_1", "final_1_0"])
 def test_arc_tables_missing_value(dfrtp_jobs, key):
     values = printed("rise")
     del values[key]
@@ -488,33 +517,41 @@ def test_arc_deck_of_dfrtp(kit, netlists, dfrtp_jobs, edge, slew_from, slew_to):
     assert libraries == [[".lib", str(kit.model_library), "tt"]]
     includes = [shlex.split(line) for line in lines if line.startswith(".include")]
     assert includes == [[".include", str(netlists[DFRTP].resolve())]]
-    analyses = [line.split() for line in lines if line.startswith(".tran")]
-    assert len(analyses) == 1 and analyses[0][1] == "10p"
+    assert not [line for line in lines if line.startswith(".tran")]
 
     # control block
     control = lines[lines.index(".control") + 1:lines.index(".endc")]
     assert control.count("reset") == 6
-    assert control.count("run") == 6
+    assert len([line for line in control if line.startswith("tran ")]) == 6
     assert control[-1] == "quit"
 
     # grid points in slew by load order
-    blocks = [control[index:index + 8] for index in range(0, 48, 8)]
+    blocks = [control[index:index + 10] for index in range(0, 60, 10)]
     points = [(i, j) for i in range(2) for j in range(3)]
     for (i, j), block in zip(points, blocks):
-        assert block[:4] == [f"alterparam slew={SLEWS[i]:g}n", f"alterparam cload={LOADS[j]:g}p", "reset", "run"]
-        assert [line.split()[2] for line in block[4:]] == [
-            f"delay_{i}_{j}", f"slew_{i}_{j}", f"start_{i}_{j}", f"final_{i}_{j}"]
 
-    # measures
-    for block in blocks:
-        delay = MEASURE.fullmatch(block[4])
+        # each transient has its own edge and end, from its ramp and its share of the largest load
+        edge_time, tstop = nldm.table_window(SLEWS[i] / 0.6, LOADS[j] / LOADS[-1])
+        assert block[:5] == [f"alterparam slew={SLEWS[i]:g}n", f"alterparam cload={LOADS[j]:g}p",
+                             f"alterparam tedge={edge_time:g}n", "reset", f"tran 2p {tstop:g}n"]
+        assert [line.split()[2] for line in block[5:]] == [
+            f"delay_{i}_{j}", f"slew_{i}_{j}", f"settled_{i}_{j}", f"start_{i}_{j}", f"final_{i}_{j}"]
+        assert block[7].endswith(f"at={edge_time - nldm.SETTLED_OVER:g}n")
+        assert block[8].endswith(f"at={edge_time:g}n")
+        assert block[9].endswith(f"at={tstop - nldm.FINAL_BEFORE_END:g}n")
+
+        delay = MEASURE.fullmatch(block[5])
         assert (delay["trig"], delay["trig_edge"], delay["targ"], delay["targ_edge"]) == ("clk", "rise", "q", edge)
         assert float(delay["trig_volts"]) == float(delay["targ_volts"]) == 0.9
-        assert delay["trig_delay"] == delay["targ_delay"] == "8n"
+        assert delay["trig_delay"] == delay["targ_delay"] == f"{edge_time:g}n"
 
-        slew = MEASURE.fullmatch(block[5])
+        slew = MEASURE.fullmatch(block[6])
         assert (slew["trig"], slew["trig_edge"], slew["targ"], slew["targ_edge"]) == ("q", edge, "q", edge)
         assert (float(slew["trig_volts"]), float(slew["targ_volts"])) == (slew_from, slew_to)
+
+    # the measured clock edge is the deck parameter
+    clock = [line for line in lines if line.startswith("vclk ")][0]
+    assert clock.endswith("'tedge' 0 'tedge+ramp' 1.8)")
 
     # instance ports
     ports = kitmod.cell_ports(kit, DFRTP)
@@ -534,4 +571,102 @@ def test_arc_deck_of_dfrtp(kit, netlists, dfrtp_jobs, edge, slew_from, slew_to):
     assert float(ramp[0][1]) == pytest.approx(1.6666667, abs=1e-7)
     sources = deck_sources(job.deck.text, CELLS[DFRTP])
     assert [pin for pin, points in sources.items() if any("ramp" in time for time, _ in points)] == ["CLK"]
-    assert sources["CLK"][-2:] == [("8n", "0"), ("'8n+ramp'", "1.8")]
+    assert sources["CLK"][-2:] == [("'tedge'", "0"), ("'tedge+ramp'", "1.8")]
+
+
+# planned decks of every cell
+
+ZERO, ONE = 0, 1
+
+# side levels and stored value in which the related edge leaves the output where it is
+HOLDING = [
+    ("sky130_fd_sc_hd__sdfxtp_1", 0, {"D": 0, "SCD": 1, "SCE": 1}, ONE),
+    ("sky130_fd_sc_hd__sdfxtp_1", 0, {"D": 1, "SCD": 0, "SCE": 1}, ZERO),
+    ("sky130_fd_sc_hd__edfxtp_1", 0, {"D": 1, "DE": 0}, ZERO),
+    ("sky130_fd_sc_hd__edfxtp_1", 0, {"D": 0, "DE": 0}, ONE),
+    ("sky130_fd_sc_hd__dlxtp_1", 0, {"D": 1}, ONE),
+    ("sky130_fd_sc_hd__dlxtp_1", 1, {"GATE": 0}, ZERO),
+    ("sky130_fd_sc_hd__dfbbp_1", 0, {"D": 0, "RESET_B": 1, "SET_B": 0}, ONE),
+    ("sky130_fd_sc_hd__dfbbp_1", 1, {"D": 1, "RESET_B": 0, "SET_B": 1}, ZERO),
+]
+
+
+@pytest.fixture(scope="module")
+def plans(kit, corner, netlists):
+    return {name: nldm._plan(kit, corner, cell, netlists[name]) for name, cell in CELLS.items()}
+
+
+@pytest.mark.parametrize("name", sorted(CELLS))
+def test_planned_decks_are_the_toggling_states(plans, name):
+    cell = CELLS[name]
+    plan = plans[name]
+    for arc in cell.arcs:
+        planned = [job.state for job in plan.arc_jobs if job.arc == arc]
+        assert planned == toggling_states(cell, arc)
+        slews, loads = plan.indexes[arc]
+        assert all(len(job.keys) == len(slews) * len(loads) == 49 for job in plan.arc_jobs if job.arc == arc)
+    assert plan.decks[-1] is plan.cap
+
+
+@pytest.mark.parametrize("name, arc_index, side, stored", HOLDING,
+                         ids=[f"{short(case[0])}-{case[1]}-{case[3]}" for case in HOLDING])
+def test_holding_state_is_not_simulated(plans, name, arc_index, side, stored):
+    cell = CELLS[name]
+    arc = cell.arcs[arc_index]
+
+    # the edge leaves the output alone
+    final = 1
+    start = side | {arc.related: 1 - final}
+    history = replay(cell, start, [(EDGE, arc.related, final)], stored)
+    before, after = history[0], history[-1]
+    assert outputs(cell, before[1], before[2])[arc.output] == outputs(cell, after[1], after[2])[arc.output]
+
+    simulated = [(job.state.side, job.state.prior[cell.storage.states[0]])
+                 for job in plans[name].arc_jobs if job.arc == arc]
+    assert simulated and (side, stored) not in simulated
+
+
+def fake_values(job):
+    edge = job.state.output_edge
+    values = {}
+    for key in job.keys.values():
+        values[f"delay_{key}"] = 0.3e-9
+        values[f"slew_{key}"] = 0.05e-9
+        values[f"start_{key}"] = 0.0 if edge == "rise" else VDD
+        values[f"settled_{key}"] = values[f"start_{key}"]
+        values[f"final_{key}"] = VDD if edge == "rise" else 0.0
+    return values
+
+
+def fake_results(plan, change=None):
+    found = []
+    for number, job in enumerate(plan.arc_jobs):
+        values = fake_values(job)
+        if change is not None and number == change[0]:
+            values = change[1](values)
+        found.append(result(values))
+    found.append(result({f"charge_{window['key']}": 2e-15 for window in plan.windows}))
+    return found
+
+
+def test_fake_results_make_tables(kit, corner, plans):
+    tables = nldm._cell_tables(kit, corner, plans["sky130_fd_sc_hd__dfbbp_1"], fake_results(plans["sky130_fd_sc_hd__dfbbp_1"]))
+    assert [(arc.arc.output, sorted(arc.tables)) for arc in tables.arcs] == [
+        (output, ["cell_fall", "cell_rise", "fall_transition", "rise_transition"]) for output in ("Q", "Q_N")]
+
+
+@pytest.mark.parametrize("name, arc_index", [
+    ("sky130_fd_sc_hd__sdfxtp_1", 0), ("sky130_fd_sc_hd__edfxtp_1", 0), ("sky130_fd_sc_hd__dlxtp_1", 0),
+    ("sky130_fd_sc_hd__dlxtp_1", 1), ("sky130_fd_sc_hd__dfbbp_1", 0), ("sky130_fd_sc_hd__dfbbp_1", 1)])
+def test_failed_measurement_in_a_toggling_state_fails(kit, corner, plans, name, arc_index):
+    plan = plans[name]
+    arc = CELLS[name].arcs[arc_index]
+    numbers = [number for number, job in enumerate(plan.arc_jobs) if job.arc == arc]
+
+    # the last toggling state of the arc loses one delay
+    def drop(values):
+        del values["delay_3_4"]
+        return values
+
+    with pytest.raises(CharacterisationError, match="delay_3_4 was not printed"):
+        nldm._cell_tables(kit, corner, plan, fake_results(plan, (numbers[-1], drop)))

@@ -53,10 +53,21 @@ class CheckPoint:
     load_index: int
     slew: float          # ns
     load: float          # pF
+    share: float         # of the index's largest load
 
     @property
     def label(self) -> str:
         return f"{self.key} ({self.slew * 1e3:g} ps, {self.load * 1e3:g} fF)"
+
+    @property
+    def edge_time(self) -> float:
+        """Start of the measured edge, s."""
+        return nldm.table_window(0.0, self.share)[0] * NS
+
+    def window(self, per_slew: float) -> dict[str, str]:
+        """Edge, the moment the output must have settled by, and the end of the nominal run, as deck times."""
+        edge, stop = nldm.table_window(self.slew * per_slew, self.share)
+        return {"edge": f"{edge:g}n", "settled": f"{edge - nldm.SETTLED_OVER:g}n", "tstop": f"{stop:g}n"}
 
 
 def check_points(slews, loads, sample: bool = False) -> list[CheckPoint]:
@@ -67,7 +78,7 @@ def check_points(slews, loads, sample: bool = False) -> list[CheckPoint]:
     picks = [("ci", 0, last_load), ("middle", last_slew // 2, last_load // 2), ("far", last_slew, 0)]
     if sample:
         picks = picks[:1]
-    return [CheckPoint(key, i, j, float(slews[i]), float(loads[j])) for key, i, j in picks]
+    return [CheckPoint(key, i, j, float(slews[i]), float(loads[j]), loads[j] / max(loads)) for key, i, j in picks]
 
 
 def slowest_state(delays: list[tuple[celldefs.SideState, float]]) -> celldefs.SideState:
@@ -86,6 +97,14 @@ def timed_arcs(cell: celldefs.Cell) -> list[celldefs.Arc]:
     if not arcs:
         raise SigmaError(f"{cell.name} has no clocked arc")
     return arcs
+
+
+def sigma_index(kit: kitmod.Kit, corner: nldm.Corner, cell: celldefs.Cell):
+    """The one index of the clocked arcs, from the shipped file."""
+    indexes = {nldm.arc_index(kit, corner, cell, arc) for arc in timed_arcs(cell)}
+    if len(indexes) != 1:
+        raise SigmaError(f"{cell.name}: its clocked arcs differ in their index, and one grid serves them all")
+    return indexes.pop()
 
 
 # transistors
@@ -120,7 +139,7 @@ def _deck_context(kit: kitmod.Kit, corner: nldm.Corner, cell: celldefs.Cell, arc
                   state: celldefs.SideState) -> dict:
     header = corner.header
     vdd = corner.vdd
-    waves = nldm.arc_waves(cell, arc, state, vdd)
+    waves = nldm.arc_waves(cell, arc, state, vdd, edge="tedge")
     if state.output_edge == "rise":
         slew_from, slew_to = nldm._threshold(header, "slew_lower", "rise"), nldm._threshold(header, "slew_upper", "rise")
     else:
@@ -130,7 +149,7 @@ def _deck_context(kit: kitmod.Kit, corner: nldm.Corner, cell: celldefs.Cell, arc
         library=kit.model_library, temp=f"{corner.temp:g}", vdd=f"{vdd:g}",
         ramp_per_slew=f"{nldm.ramp_per_slew(header):.9g}",
         sources=[{"pin": pin, "pwl": waves.pwl(pin)} for pin in cell.inputs],
-        edge_time=f"{nldm.EDGE:g}n", input_edge=state.input_edge, output_edge=state.output_edge,
+        input_edge=state.input_edge, output_edge=state.output_edge,
         delay_in=f"{vdd * nldm._threshold(header, 'input', state.input_edge):g}",
         delay_out=f"{vdd * nldm._threshold(header, 'output', state.output_edge):g}",
         slew_from=f"{vdd * slew_from:g}", slew_to=f"{vdd * slew_to:g}",
@@ -178,8 +197,7 @@ def sens_deck(kit: kitmod.Kit, corner: nldm.Corner, cell: celldefs.Cell, arc: ce
                                            for knob in knob_list]})
 
     per_slew = nldm.ramp_per_slew(corner.header)
-    rendered = [{"key": point.key, "slew": f"{point.slew:g}n", "load": f"{point.load:g}p",
-                 "tstop": f"{nldm.EDGE + point.slew * per_slew + nldm.SETTLE:g}n",
+    rendered = [{"key": point.key, "slew": f"{point.slew:g}n", "load": f"{point.load:g}p", **point.window(per_slew),
                  "runs": design + (differences if point.key in central else [])} for point in points]
     text = sim.render(
         "cell_sens.sp", **_deck_context(kit, corner, cell, arc, state),
@@ -223,6 +241,7 @@ def mc_deck(kit: kitmod.Kit, corner: nldm.Corner, twin: str, cell: celldefs.Cell
         "cell_mc.sp", **_deck_context(kit, corner, cell, arc, state),
         twin=twin, netlist=netlist.resolve(), seed=seed, copies=copies, index=index, ports=copy_ports,
         points=[{"key": point.key, "slew": f"{point.slew:g}n", "load": f"{point.load:g}p",
+                 **point.window(nldm.ramp_per_slew(corner.header)),
                  "window": f"{windows[point.key] / NS:.6g}n"} for point in points],
         transistors=[{"key": knob.key, "inner": knob.inner} for knob in knob_list],
     )
@@ -258,6 +277,14 @@ class Nominal:
     delay: float
     transition: float
     last: float           # s, absolute time of the last output crossing
+    edge: float           # s, start of the measured edge
+
+
+def _settled(result: sim.Result, start: str, before: str, vdd: float) -> None:
+    try:
+        nldm.settled(result, start, before, vdd)
+    except nldm.CharacterisationError as error:
+        raise SigmaError(str(error)) from None
 
 
 def read_sens(job: SensJob, result: sim.Result, edge: str, vdd: float) -> dict[str, tuple[Nominal, dict]]:
@@ -266,11 +293,13 @@ def read_sens(job: SensJob, result: sim.Result, edge: str, vdd: float) -> dict[s
     for point in job.points:
         key = point.key
         _start_level(result, f"start_{key}_nominal", edge, vdd)
+        _settled(result, f"start_{key}_nominal", f"settled_{key}_nominal", vdd)
         nominal = Nominal(_positive(result, f"delay_{key}_nominal"), _positive(result, f"slew_{key}_nominal"),
-                          _positive(result, f"last_{key}_nominal"))
+                          _positive(result, f"last_{key}_nominal"), point.edge_time)
         responses = {"delay": [], "transition": []}
         for run in job.runs(key):
             _start_level(result, f"start_{key}_{run}", edge, vdd)
+            _settled(result, f"start_{key}_{run}", f"settled_{key}_{run}", vdd)
             responses["delay"].append(_positive(result, f"delay_{key}_{run}"))
             responses["transition"].append(_positive(result, f"slew_{key}_{run}"))
         found[key] = (nominal, {name: np.array(values) for name, values in responses.items()})
@@ -279,8 +308,7 @@ def read_sens(job: SensJob, result: sim.Result, edge: str, vdd: float) -> dict[s
 
 def window(nominal: Nominal) -> float:
     """End of a transient, in s: the nominal last crossing plus a margin for the shifted runs."""
-    edge = nldm.EDGE * NS
-    return nominal.last + MARGIN_FRACTION * (nominal.last - edge) + MARGIN_FLOOR * NS
+    return nominal.last + MARGIN_FRACTION * (nominal.last - nominal.edge) + MARGIN_FLOOR * NS
 
 
 @dataclass
@@ -303,6 +331,7 @@ def read_mc(job: McJob, result: sim.Result, knob_list: list[Knob], edge: str, vd
     for point in job.points:
         for copy in range(job.copies):
             _start_level(result, f"start_{point.key}_{copy}", edge, vdd)
+            _settled(result, f"start_{point.key}_{copy}", f"settled_{point.key}_{copy}", vdd)
             delay[point.key].append(_positive(result, f"delay_{point.key}_{copy}"))
             transition[point.key].append(_positive(result, f"slew_{point.key}_{copy}"))
     delvto = np.array([[_value(result, f"delvto_{copy}_{knob.key}") for knob in knob_list]
@@ -563,15 +592,14 @@ def _states(kit, corner, cell, arc, netlist, points, jobs, build) -> dict[str, l
 
 
 def run_check(kit: kitmod.Kit, corner: nldm.Corner, cell: celldefs.Cell, netlist: Path, transistors,
-              fits, sample: bool, jobs: int | None, build: Path, slews=nldm.SLEWS, loads=nldm.LOADS,
-              samples: dict[str, int] | None = None) -> SigmaCheck:
+              fits, sample: bool, jobs: int | None, build: Path, samples: dict[str, int] | None = None) -> SigmaCheck:
     """Design and central-difference runs, then the kit's Monte Carlo at the check points.
 
     samples gives N by output edge; without it N comes from the replicate formula on a first batch.
     """
     twin = kitmod.mismatch_twins(kit.model_library)[corner.section]
     knob_list = knobs(transistors)
-    points = check_points(slews, loads, sample)
+    points = check_points(*sigma_index(kit, corner, cell), sample)
     central_point = points[0]
 
     edges = []
@@ -638,7 +666,7 @@ def run_check(kit: kitmod.Kit, corner: nldm.Corner, cell: celldefs.Cell, netlist
 # full grid
 
 def grid_points(slews, loads) -> list[CheckPoint]:
-    return [CheckPoint(f"{i}_{j}", i, j, float(slew), float(load))
+    return [CheckPoint(f"{i}_{j}", i, j, float(slew), float(load), load / max(loads))
             for i, slew in enumerate(slews) for j, load in enumerate(loads)]
 
 
@@ -685,11 +713,11 @@ class Grid:
 
 
 def run_grid(kit: kitmod.Kit, corner: nldm.Corner, cell: celldefs.Cell, netlist: Path, transistors,
-             jobs: int | None, build: Path, slews=nldm.SLEWS, loads=nldm.LOADS,
-             points: list[CheckPoint] | None = None) -> Grid:
+             jobs: int | None, build: Path, points: list[CheckPoint] | None = None) -> Grid:
     """Orthogonal-design sensitivities of both edges of every clocked arc at every point of the index, one
     deck a slew row."""
     knob_list = knobs(transistors)
+    slews, loads = sigma_index(kit, corner, cell)
     points = grid_points(slews, loads) if points is None else points
     edges = []
     for arc in timed_arcs(cell):

@@ -39,15 +39,15 @@ def _netlist(kit, build: Path, name: str, fresh: bool) -> Path:
 
 def _cells(args) -> int:
     kit, corner, descriptions, build, names = _cell_job(args)
-    for name in names:
-        start = time.monotonic()
-        netlist = _netlist(kit, build, name, args.fresh_netlist)
-        tables = nldm.characterise(kit, corner, descriptions[name], netlist, jobs=args.jobs, build=build)
+    start = time.monotonic()
+    cells = [(descriptions[name], _netlist(kit, build, name, args.fresh_netlist)) for name in names]
+    for tables in nldm.characterise_cells(kit, corner, cells, jobs=args.jobs, build=build):
+        name = tables.cell.name
         command = f"zoma cells --nominal --cell {name} --corner {corner.name}"
         path = liberty.write(tables, build / "lib" / corner.name / f"{name}.lib", command)
-        elapsed = time.monotonic() - start
         print(f"{name} {corner.name}: {tables.decks} decks, {tables.simulated} simulated, "
-              f"{tables.points} points a deck, {elapsed:.1f} s, wrote {path}")
+              f"{tables.points} points in the arc decks, wrote {path}")
+    print(f"zoma cells: {len(cells)} cells at {corner.name}, {time.monotonic() - start:.1f} s")
     if args.nominal:
         return 0
 
@@ -82,10 +82,12 @@ def _read_back(check, path: Path, source: str) -> tuple[int, list]:
     return status, found
 
 
-def _committed_files(kit, check, fits, measured, args, build, root: Path = Path("lib")) -> int:
+def _committed_files(kit, check, fits, measured, args, build, root: Path = Path("lib"),
+                     pending: Path = cellsigma.PENDING) -> int:
     """Every committed Liberty file's sigma at its CI point against a fresh propagation, within 1%."""
     descriptions = celldefs.load_cells()
     committed = cellsigma.read_table()
+    keys = cellsigma.pending_keys(pending)
     files = sorted(root.glob("*/*.lib"))
     if not files:
         print(f"no committed Liberty file under {root}")
@@ -101,6 +103,19 @@ def _committed_files(kit, check, fits, measured, args, build, root: Path = Path(
         netlist = _netlist(kit, build, name, False)
         transistors = sources.transistor_sigmas(kitmod.read_transistors(netlist, name), fits, measured)
         source = liberty.sigma_source(path, name)
+
+        # a cell whose sigma is not studied yet stands in the pending list
+        if not any(row.fields["cell"] == name and row.fields["corner"] == corner.name for row in committed):
+            key = cellsigma.pending_key(name)
+            if source is not None:
+                print(f"{path}: sigma tables from the {source}, though {cellsigma.TABLE} has no rows of {name}")
+                status = 1
+            elif key not in keys:
+                print(f"{path}: no sigma tables and no rows in {cellsigma.TABLE}, and signoff/pending has no row {key}")
+                status = 1
+            else:
+                print(f"{path}: no sigma tables; the sigma of {name} is not studied yet ({key} stands)")
+            continue
         chosen, counts = cellsigma.committed_choice(committed, name, corner.name)
         if source != chosen:
             print(f"{path}: its sigma tables name the source {source}, {cellsigma.TABLE} chose {chosen}")
@@ -117,7 +132,7 @@ def _committed_files(kit, check, fits, measured, args, build, root: Path = Path(
                 if source_name == "winning_fit":
                     print(f"{path}: no sigma tables; winning fit {edge.name} {point.key} {quantity} ratio "
                           f"{verdict.ratio:.3f} ({'pass' if verdict.passed else 'miss'})")
-            for problem in cellsigma.row_problems(own, cellsigma.pending_keys()):
+            for problem in cellsigma.row_problems(own, keys):
                 print(f"{path}: {problem}")
                 status = 1
             continue
@@ -130,8 +145,7 @@ def _committed_files(kit, check, fits, measured, args, build, root: Path = Path(
             arc = cellsigma.timed_arcs(cell)[0]
             table = liberty.read_sigma(path, name, arc.related, arc.output)["cell_rise"]["early"]
             ci = cellsigma.check_points(table.slews, table.loads, sample=True)
-            grid = cellsigma.run_grid(kit, corner, cell, netlist, transistors, args.jobs, build,
-                                      table.slews, table.loads, points=ci)
+            grid = cellsigma.run_grid(kit, corner, cell, netlist, transistors, args.jobs, build, points=ci)
             fresh = [(grid_edge.arc, grid_edge.edge, point, grid_edge.sensitivities[point.key])
                      for grid_edge in grid.edges for point in grid_edge.points]
         sigmas = np.array([transistor.sigmas[source] for transistor in transistors])
@@ -438,7 +452,7 @@ def _variance(args) -> int:
 
 
 def _study(args) -> int:
-    args.cell = [DEFAULT_CELL]
+    args.cell = list(celldefs.load_cells()) if args.all else [DEFAULT_CELL]
     args.corner = "tt"
     args.nominal = True
     args.fresh_netlist = True
@@ -465,7 +479,8 @@ def _study(args) -> int:
         path = report.write_study(Path("reports/study.txt"), sections, "zoma study --all", lut.commit(),
                                   Path("signoff/pending"))
         print(f"zoma study: wrote {path}")
-    print("not built yet, see signoff/pending: the four other cells, the ss and ff corners, timed paths")
+    print("not built yet, see signoff/pending: the sigma tables of four cells, the constraint and asynchronous arcs, "
+          "the ss and ff corners, timed paths")
     return status
 
 
@@ -522,7 +537,8 @@ def main(argv: list[str] | None = None) -> int:
     _common(components, _variance)
 
     study = commands.add_parser("study", help="the default job: dfrtp_2 and nfet_01v8 at tt")
-    study.add_argument("--all", action="store_true", help="every built part: all six devices, reports/vt_table.csv and reports/study.txt")
+    study.add_argument("--all", action="store_true",
+                       help="every built part: all six devices, the five cells, reports/vt_table.csv and reports/study.txt")
     _common(study, _study)
 
     args = parser.parse_args(argv)

@@ -14,10 +14,6 @@ from zoma.errors import ZomaError
 NS = 1e-9
 PF = 1e-12
 
-# base index, ns and pF
-SLEWS = tuple(float(f"{x:.6g}") for x in np.geomspace(0.01, 1.5, 7))
-LOADS = tuple(float(f"{x:.6g}") for x in np.geomspace(0.0005, 0.322, 7))
-
 # stimulus timing, ns
 SETUP_SLEW = 0.05
 LOAD_EDGE = 0.5
@@ -25,6 +21,18 @@ LOAD_RELEASE = 1.5
 SIDE_MOVE = 2.0
 EDGE = 8.0
 SETTLE = 6.0
+
+# table decks: the measured edge and the end of each transient move with the point's share of the largest load
+TABLE_EDGE = 3.5
+TABLE_EDGE_SPAN = 3.5
+TABLE_SETTLE = 1.5
+TABLE_SETTLE_SPAN = 4.5
+SETTLED_WITHIN = 0.01
+SETTLED_OVER = 1.0
+FINAL_BEFORE_END = 0.1
+
+# a 10 ps step put the 20 to 80% time of a 14 ps output edge 13% high (dfbbp_1 at 0.9 fF); 2 ps is within 0.4%
+TABLE_STEP = "2p"
 CAP_SLEW = 0.05
 CAP_WINDOW = 1.5
 
@@ -54,6 +62,11 @@ def open_corner(kit: kitmod.Kit, name: str) -> Corner:
     header = kitmod.read_header(kit.liberty(name))
     kitmod.section_files(kit.model_library, name)
     return Corner(name=name, section=name, header=header)
+
+
+def arc_index(kit: kitmod.Kit, corner: Corner, cell: celldefs.Cell, arc: celldefs.Arc):
+    """Slew and load axes, ns and pF, of the arc's tables in the shipped file of the corner."""
+    return kitmod.arc_index(kit.liberty(corner.name), cell.name, arc.related, arc.output)
 
 
 def ramp_per_slew(header: kitmod.Header) -> float:
@@ -101,12 +114,13 @@ class Waves:
         self.points[pin].append((f"{time + ramp:g}n", self._volts(level)))
         self.level[pin] = level
 
-    def edge(self, pin: str, level: int, time: float) -> None:
-        """Measured edge, its length set by the deck parameter ramp."""
+    def edge(self, pin: str, level: int, time: float | str) -> None:
+        """Measured edge, its length set by the deck parameter ramp; a str time names a deck parameter."""
         if self.level[pin] == level:
             raise CharacterisationError(f"edge on {pin} does not move it")
-        self.points[pin].append((f"{time:g}n", self._volts(self.level[pin])))
-        self.points[pin].append((f"'{time:g}n+ramp'", self._volts(level)))
+        start = time if isinstance(time, str) else f"{time:g}n"
+        self.points[pin].append((f"'{start}'" if isinstance(time, str) else start, self._volts(self.level[pin])))
+        self.points[pin].append((f"'{start}+ramp'", self._volts(level)))
         self.level[pin] = level
 
     def pwl(self, pin: str) -> str:
@@ -152,7 +166,8 @@ def _load_vector(cell: celldefs.Cell, state: celldefs.SideState) -> dict[str, in
     return min(candidates, key=distance)
 
 
-def arc_waves(cell: celldefs.Cell, arc: celldefs.Arc, state: celldefs.SideState, vdd: float) -> Waves:
+def arc_waves(cell: celldefs.Cell, arc: celldefs.Arc, state: celldefs.SideState, vdd: float,
+              edge: float | str = EDGE) -> Waves:
     """Inputs that load the prior state, set the side inputs and then move the related pin."""
     final = 1 if state.input_edge == "rise" else 0
     if arc.timing_type == "combinational":
@@ -174,7 +189,7 @@ def arc_waves(cell: celldefs.Cell, arc: celldefs.Arc, state: celldefs.SideState,
             waves.move(pin, level, SIDE_MOVE)
         if waves.level[arc.related] == final:
             raise CharacterisationError(f"{cell.name}: {arc.related} is already at its final level")
-    waves.edge(arc.related, final, EDGE)
+    waves.edge(arc.related, final, edge)
     return waves
 
 
@@ -209,13 +224,34 @@ def _state_label(state: celldefs.SideState) -> str:
     return f"{state.input_edge} to {state.output_edge}, {side or 'no side inputs'}"
 
 
+def table_window(ramp: float, share: float) -> tuple[float, float]:
+    """Edge time and end of a transient, ns, from the full ramp and the load's share of the largest.
+
+    The output settles after the loading clock edge as slowly as it switches at that load, so a small load
+    lets the edge come early.
+    """
+    if not 0 < share <= 1:
+        raise CharacterisationError(f"load share {share} is outside (0, 1]")
+    edge = TABLE_EDGE + TABLE_EDGE_SPAN * share
+    return edge, edge + ramp + TABLE_SETTLE + TABLE_SETTLE_SPAN * share
+
+
+def settled(result: sim.Result, start: str, before: str, vdd: float) -> float:
+    """How far the output moved in the SETTLED_OVER ns before the edge, V; more than SETTLED_WITHIN fails."""
+    moved = abs(_value(result, start) - _value(result, before))
+    if moved > SETTLED_WITHIN * vdd:
+        raise CharacterisationError(
+            f"{result.name}: output still moved {1e3 * moved:.1f} mV in the {SETTLED_OVER:g} ns before the edge "
+            f"({start}); see {result.run_dir}")
+    return moved
+
+
 def arc_deck(kit: kitmod.Kit, corner: Corner, cell: celldefs.Cell, arc: celldefs.Arc,
              state: celldefs.SideState, netlist: Path, slews, loads, index: int) -> ArcJob:
     header = corner.header
     vdd = corner.vdd
-    waves = arc_waves(cell, arc, state, vdd)
+    waves = arc_waves(cell, arc, state, vdd, edge="tedge")
     per_slew = ramp_per_slew(header)
-    tstop = EDGE + max(slews) * per_slew + SETTLE
 
     points = []
     keys = {}
@@ -223,7 +259,10 @@ def arc_deck(kit: kitmod.Kit, corner: Corner, cell: celldefs.Cell, arc: celldefs
         for j, load in enumerate(loads):
             key = f"{i}_{j}"
             keys[(i, j)] = key
-            points.append({"key": key, "slew": f"{slew:g}n", "load": f"{load:g}p"})
+            edge, tstop = table_window(slew * per_slew, load / max(loads))
+            points.append({"key": key, "slew": f"{slew:g}n", "load": f"{load:g}p",
+                           "edge": f"{edge:g}n", "settled": f"{edge - SETTLED_OVER:g}n",
+                           "tstop": f"{tstop:g}n", "final": f"{tstop - FINAL_BEFORE_END:g}n"})
 
     output_edge = state.output_edge
     if output_edge == "rise":
@@ -238,8 +277,7 @@ def arc_deck(kit: kitmod.Kit, corner: Corner, cell: celldefs.Cell, arc: celldefs
         library=kit.model_library, section=corner.section, netlist=netlist.resolve(),
         temp=f"{corner.temp:g}", vdd=f"{vdd:g}", ramp_per_slew=f"{per_slew:.9g}",
         sources=[{"pin": pin, "pwl": waves.pwl(pin)} for pin in cell.inputs],
-        ports=ports, tstop=f"{tstop:g}n", points=points,
-        edge_time=f"{EDGE:g}n",
+        ports=ports, points=points, step=TABLE_STEP,
         input_edge=state.input_edge, output_edge=output_edge,
         delay_in=f"{vdd * _threshold(header, 'input', state.input_edge):g}",
         delay_out=f"{vdd * _threshold(header, 'output', output_edge):g}",
@@ -287,6 +325,7 @@ def arc_tables(job: ArcJob, result: sim.Result, vdd: float, slews, loads):
             if abs(level / vdd - rail) > RAIL_TOLERANCE:
                 raise CharacterisationError(
                     f"{job.deck.name}: output is at {level:.3f} V at the {moment} of point {key}; see {result.run_dir}")
+        settled(result, f"start_{key}", f"settled_{key}", vdd)
 
         delay[i, j] = _value(result, f"delay_{key}") / NS
         transition[i, j] = _value(result, f"slew_{key}") / NS
@@ -414,22 +453,39 @@ class CellTables:
     points: int
 
 
-def characterise(kit: kitmod.Kit, corner: Corner, cell: celldefs.Cell, netlist: Path,
-                 slews=SLEWS, loads=LOADS, jobs: int | None = None, build: Path = Path("build")) -> CellTables:
+@dataclass
+class _Plan:
+    cell: celldefs.Cell
+    indexes: dict
+    arc_jobs: list[ArcJob]
+    cap: sim.Deck
+    windows: list[dict]
+
+    @property
+    def decks(self) -> list[sim.Deck]:
+        return [job.deck for job in self.arc_jobs] + [self.cap]
+
+
+def _plan(kit: kitmod.Kit, corner: Corner, cell: celldefs.Cell, netlist: Path) -> _Plan:
+    indexes = {arc: arc_index(kit, corner, cell, arc) for arc in cell.arcs}
     arc_jobs = []
     for arc in cell.arcs:
         for index, state in enumerate(celldefs.toggling_states(cell, arc)):
-            arc_jobs.append(arc_deck(kit, corner, cell, arc, state, netlist, slews, loads, index))
+            arc_jobs.append(arc_deck(kit, corner, cell, arc, state, netlist, *indexes[arc], index))
     cap, windows = cap_deck(kit, corner, cell, netlist)
+    return _Plan(cell, indexes, arc_jobs, cap, windows)
 
-    results = sim.run_all([job.deck for job in arc_jobs] + [cap], jobs=jobs, build=build, label="cells")
+
+def _cell_tables(kit: kitmod.Kit, corner: Corner, plan: _Plan, results: list[sim.Result]) -> CellTables:
+    cell = plan.cell
 
     # slowest toggling state per entry
     arcs = []
     for arc in cell.arcs:
         merged: dict[str, np.ndarray] = {}
         states: dict[str, list[str]] = {"rise": [], "fall": []}
-        for job, result in zip(arc_jobs, results):
+        slews, loads = plan.indexes[arc]
+        for job, result in zip(plan.arc_jobs, results):
             if job.arc != arc:
                 continue
             delay, transition = arc_tables(job, result, corner.vdd, slews, loads)
@@ -444,7 +500,25 @@ def characterise(kit: kitmod.Kit, corner: Corner, cell: celldefs.Cell, netlist: 
 
     return CellTables(
         cell=cell, corner=corner, area=kitmod.cell_area(kit, cell.name),
-        capacitance=capacitances(results[-1], windows, corner.vdd), arcs=arcs,
+        capacitance=capacitances(results[-1], plan.windows, corner.vdd), arcs=arcs,
         decks=len(results), simulated=sum(result.simulated for result in results),
-        points=len(slews) * len(loads),
+        points=sum(len(job.keys) for job in plan.arc_jobs),
     )
+
+
+def characterise_cells(kit: kitmod.Kit, corner: Corner, cells: list[tuple[celldefs.Cell, Path]],
+                       jobs: int | None = None, build: Path = Path("build")) -> list[CellTables]:
+    """Nominal tables of several cells, their decks run in one pool."""
+    plans = [_plan(kit, corner, cell, netlist) for cell, netlist in cells]
+    results = sim.run_all([deck for plan in plans for deck in plan.decks], jobs=jobs, build=build, label="cells")
+    found = []
+    for plan in plans:
+        count = len(plan.decks)
+        found.append(_cell_tables(kit, corner, plan, results[:count]))
+        results = results[count:]
+    return found
+
+
+def characterise(kit: kitmod.Kit, corner: Corner, cell: celldefs.Cell, netlist: Path,
+                 jobs: int | None = None, build: Path = Path("build")) -> CellTables:
+    return characterise_cells(kit, corner, [(cell, netlist)], jobs, build)[0]

@@ -3,7 +3,7 @@
 .include "{{ netlist }}"
 .temp {{ temp }}
 .options seed={{ seed }}
-.param vdd={{ vdd }} slew={{ points[0].slew }} cload={{ points[0].load }}
+.param vdd={{ vdd }} slew={{ points[0].slew }} cload={{ points[0].load }} tedge={{ points[0].edge }}
 .param ramp='slew*{{ ramp_per_slew }}'
 
 vpwr vpwr 0 'vdd'
@@ -20,12 +20,14 @@ cload{{ copy }} {{ output | lower }}{{ copy }} 0 'cload'
 {% for point in points %}
 alterparam slew={{ point.slew }}
 alterparam cload={{ point.load }}
+alterparam tedge={{ point.edge }}
 reset
 tran 10p {{ point.window }}
 {% for copy in range(copies) %}
-meas tran delay_{{ point.key }}_{{ copy }} trig v({{ related | lower }}) val={{ delay_in }} td={{ edge_time }} {{ input_edge }}=1 targ v({{ output | lower }}{{ copy }}) val={{ delay_out }} td={{ edge_time }} {{ output_edge }}=1
-meas tran slew_{{ point.key }}_{{ copy }} trig v({{ output | lower }}{{ copy }}) val={{ slew_from }} td={{ edge_time }} {{ output_edge }}=1 targ v({{ output | lower }}{{ copy }}) val={{ slew_to }} td={{ edge_time }} {{ output_edge }}=1
-meas tran start_{{ point.key }}_{{ copy }} find v({{ output | lower }}{{ copy }}) at={{ edge_time }}
+meas tran delay_{{ point.key }}_{{ copy }} trig v({{ related | lower }}) val={{ delay_in }} td={{ point.edge }} {{ input_edge }}=1 targ v({{ output | lower }}{{ copy }}) val={{ delay_out }} td={{ point.edge }} {{ output_edge }}=1
+meas tran slew_{{ point.key }}_{{ copy }} trig v({{ output | lower }}{{ copy }}) val={{ slew_from }} td={{ point.edge }} {{ output_edge }}=1 targ v({{ output | lower }}{{ copy }}) val={{ slew_to }} td={{ point.edge }} {{ output_edge }}=1
+meas tran settled_{{ point.key }}_{{ copy }} find v({{ output | lower }}{{ copy }}) at={{ point.settled }}
+meas tran start_{{ point.key }}_{{ copy }} find v({{ output | lower }}{{ copy }}) at={{ point.edge }}
 {% endfor %}
 
 * each copy's delvto after every reset; the runner fails on a value printed twice that differs

@@ -2,7 +2,7 @@
 .lib "{{ library }}" {{ section }}
 .include "{{ netlist }}"
 .temp {{ temp }}
-.param vdd={{ vdd }} slew={{ points[0].slew }} cload={{ points[0].load }}
+.param vdd={{ vdd }} slew={{ points[0].slew }} cload={{ points[0].load }} tedge={{ points[0].edge }}
 .param ramp='slew*{{ ramp_per_slew }}'
 
 vpwr vpwr 0 'vdd'
@@ -17,6 +17,7 @@ cload {{ output | lower }} 0 'cload'
 {% for point in points %}
 alterparam slew={{ point.slew }}
 alterparam cload={{ point.load }}
+alterparam tedge={{ point.edge }}
 reset
 
 * nominal delvto after the reset; the runner fails on a value printed twice that differs
@@ -27,11 +28,12 @@ print nominal_{{ transistor.key }}
 
 * nominal run over the full window, which sets the window of the others
 tran 10p {{ point.tstop }}
-meas tran delay_{{ point.key }}_nominal trig v({{ related | lower }}) val={{ delay_in }} td={{ edge_time }} {{ input_edge }}=1 targ v({{ output | lower }}) val={{ delay_out }} td={{ edge_time }} {{ output_edge }}=1
-meas tran slew_{{ point.key }}_nominal trig v({{ output | lower }}) val={{ slew_from }} td={{ edge_time }} {{ output_edge }}=1 targ v({{ output | lower }}) val={{ slew_to }} td={{ edge_time }} {{ output_edge }}=1
-meas tran last_{{ point.key }}_nominal when v({{ output | lower }})={{ slew_to }} td={{ edge_time }} {{ output_edge }}=1
-meas tran start_{{ point.key }}_nominal find v({{ output | lower }}) at={{ edge_time }}
-let window = last_{{ point.key }}_nominal + {{ margin_fraction }}*(last_{{ point.key }}_nominal - {{ edge_time }}) + {{ margin_floor }}
+meas tran delay_{{ point.key }}_nominal trig v({{ related | lower }}) val={{ delay_in }} td={{ point.edge }} {{ input_edge }}=1 targ v({{ output | lower }}) val={{ delay_out }} td={{ point.edge }} {{ output_edge }}=1
+meas tran slew_{{ point.key }}_nominal trig v({{ output | lower }}) val={{ slew_from }} td={{ point.edge }} {{ output_edge }}=1 targ v({{ output | lower }}) val={{ slew_to }} td={{ point.edge }} {{ output_edge }}=1
+meas tran last_{{ point.key }}_nominal when v({{ output | lower }})={{ slew_to }} td={{ point.edge }} {{ output_edge }}=1
+meas tran settled_{{ point.key }}_nominal find v({{ output | lower }}) at={{ point.settled }}
+meas tran start_{{ point.key }}_nominal find v({{ output | lower }}) at={{ point.edge }}
+let window = last_{{ point.key }}_nominal + {{ margin_fraction }}*(last_{{ point.key }}_nominal - {{ point.edge }}) + {{ margin_floor }}
 set window = "$&window"
 {% for run in point.runs %}
 
@@ -39,9 +41,10 @@ set window = "$&window"
 alter {{ shift.path }} = nominal_{{ shift.key }}{{ shift.step }}
 {% endfor %}
 tran 10p $window
-meas tran delay_{{ point.key }}_{{ run.key }} trig v({{ related | lower }}) val={{ delay_in }} td={{ edge_time }} {{ input_edge }}=1 targ v({{ output | lower }}) val={{ delay_out }} td={{ edge_time }} {{ output_edge }}=1
-meas tran slew_{{ point.key }}_{{ run.key }} trig v({{ output | lower }}) val={{ slew_from }} td={{ edge_time }} {{ output_edge }}=1 targ v({{ output | lower }}) val={{ slew_to }} td={{ edge_time }} {{ output_edge }}=1
-meas tran start_{{ point.key }}_{{ run.key }} find v({{ output | lower }}) at={{ edge_time }}
+meas tran delay_{{ point.key }}_{{ run.key }} trig v({{ related | lower }}) val={{ delay_in }} td={{ point.edge }} {{ input_edge }}=1 targ v({{ output | lower }}) val={{ delay_out }} td={{ point.edge }} {{ output_edge }}=1
+meas tran slew_{{ point.key }}_{{ run.key }} trig v({{ output | lower }}) val={{ slew_from }} td={{ point.edge }} {{ output_edge }}=1 targ v({{ output | lower }}) val={{ slew_to }} td={{ point.edge }} {{ output_edge }}=1
+meas tran settled_{{ point.key }}_{{ run.key }} find v({{ output | lower }}) at={{ point.settled }}
+meas tran start_{{ point.key }}_{{ run.key }} find v({{ output | lower }}) at={{ point.edge }}
 {% endfor %}
 
 {% endfor %}
