@@ -10,9 +10,12 @@ it stands, and ``--fresh-netlist`` copies it again.
 
 One deck is written for each arc and toggling side state. It loads the model
 library once and steps over every point of the slew by load grid with
-``alterparam`` and ``reset`` inside ``.control``, with ``.tran 10p`` and the step
-left to ngspice. A further deck measures every input capacitance in one
-transient. The decks run on a pool of ``--jobs`` workers, one ngspice thread
+``alterparam`` and ``reset`` inside ``.control``, one ``tran`` a point with a
+2 ps step. A 10 ps step put the 20 to 80% time of a 14 ps output edge 13% high
+(dfbbp_1, CLK to Q fall at 87.8 ps and 0.91 fF, 15.54 ps against 13.76 ps at
+0.2 ps), which signoff's check between grid points found; 2 ps gives 13.80 ps.
+A further deck measures every input capacitance in one transient. The decks of
+all cells asked for run on one pool of ``--jobs`` workers, one ngspice thread
 each, and the writer puts ``build/lib/CORNER/CELL.lib`` together from the
 results.
 
@@ -38,10 +41,19 @@ does not scale with slew, one that disagrees with the slew thresholds, and a
      - clock pulse with 50 ps edges, which stores the prior state
    * - 2.0
      - side inputs move to the levels of the state
-   * - 8.0
-     - measured clock edge
-   * - 16.5
-     - end (8.0 ns, plus 2.5 ns for the longest ramp, plus 6 ns)
+   * - 3.5 to 7.0
+     - measured clock edge, 3.5 ns plus 3.5 ns times the point's load over the
+       arc's largest load (deck parameter ``tedge``)
+   * - edge plus ramp plus 1.5 to 6.0
+     - end, 1.5 ns plus 4.5 ns times the same share after the ramp
+
+The output settles after the loading clock edge as slowly as it switches at
+that load. dfrtp_2 at 322 fF took 6 ns to come within 0.3% of VDD, while the
+smaller loads settle within 1 ns, so the measured edge moves with the load and
+each transient ends its own time after its own ramp. Every deck checks that the
+output moved less than 1% of VDD in the nanosecond before the edge. The
+sensitivity and Monte Carlo decks of the sigma use the same edge and check, with
+a 10 ps step.
 
 A latch deck opens the latch with the data at the prior state, closes it at
 1.5 ns and then moves the side inputs. A combinational arc starts with the side
@@ -69,6 +81,9 @@ Measurements
    * - start and final level
      - the output at the measured edge must be within 10% of VDD of the prior rail,
        and at the end within 10% of VDD of the other rail
+   * - settled
+     - the output must move less than 1% of VDD in the 1 ns before the measured
+       edge
    * - pin capacitance
      - charge into the pin over a rise and a fall (50 ps slew, 1.5 ns windows),
        divided by VDD, with the other inputs and the stored state chosen so that
@@ -80,75 +95,147 @@ the run with the path of its run folder. Nothing is defaulted.
 Index
 -----
 
-.. list-table::
+Each arc takes the slew and load axes of its delay tables from the shipped
+Liberty file of the corner (``zoma.kit.arc_index``), and only the axes are read.
+The load axis ends at the output's ``max_capacitance``, which follows the drive
+strength, so every cell has its own. Both axes are geometric with 7 points, and
+the slew axis is 0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743 and
+1.5 ns for every arc at tt.
+
+.. list-table:: Load axes at tt (``total_output_net_capacitance``, pF)
    :header-rows: 1
 
-   * - axis
-     - Liberty variable
-     - points (ns or pF)
-   * - index_1
-     - ``input_net_transition``
-     - 0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5
-   * - index_2
-     - ``total_output_net_capacitance``
-     - 0.0005, 0.00146932, 0.00431783, 0.0126886, 0.0372873, 0.109574, 0.322
-
-Both axes are geometric. signoff's check between grid points passes on this
-7 by 7 grid, so no points were added.
-
-sky130_fd_sc_hd__dfrtp_2
-------------------------
-
-.. list-table:: Pins at tt (``lib/tt/sky130_fd_sc_hd__dfrtp_2.lib``)
-   :header-rows: 1
-
-   * - pin
-     - direction
-     - role
-     - rise capacitance (fF)
-     - fall capacitance (fF)
-   * - CLK
-     - input
-     - clock, ``clocked_on``
-     - 1.309
-     - 1.327
-   * - D
-     - input
-     - ``next_state``
-     - 1.094
-     - 1.079
-   * - RESET_B
-     - input
-     - ``clear : "!RESET_B"``
-     - 1.867
-     - 1.854
-   * - Q
+   * - cell
      - output
-     - ``function : "IQ"``, ``max_capacitance`` 0.322 pF
-     -
-     -
+     - index_2
+   * - dfrtp_2
+     - Q
+     - 0.0005, 0.00146953, 0.00431906, 0.012694, 0.0373085, 0.109652, 0.322276
+   * - sdfxtp_1
+     - Q
+     - 0.0005, 0.00131168, 0.00344101, 0.00902701, 0.0236811, 0.0621241, 0.162974
+   * - edfxtp_1
+     - Q
+     - 0.0005, 0.00132251, 0.00349805, 0.00925239, 0.0244727, 0.0647307, 0.171214
+   * - dlxtp_1
+     - Q
+     - 0.0005, 0.00130797, 0.00342157, 0.00895062, 0.0234143, 0.0612504, 0.160227
+   * - dfbbp_1
+     - Q
+     - 0.0005, 0.00131895, 0.00347924, 0.00917788, 0.0242103, 0.0638642, 0.168467
+   * - dfbbp_1
+     - Q_N
+     - 0.0005, 0.0012991, 0.00337533, 0.00876979, 0.0227857, 0.0592019, 0.153819
 
-The capacitances lie within 11% of the intrinsic gate capacitance of the
-transistors on each pin (Cox W L from the models' ``toxe``), which
-``tests/test_capacitance_hand.py`` checks against a band of 0.7 to 1.4.
+Each output pin has its own ``lu_table_template`` (``delay_Q_7x7``,
+``delay_Q_N_7x7``), and two arcs of one output must share their axes. signoff's
+check between grid points passes on these axes at tt, so no points were added.
 
-.. list-table:: Arcs
+Cells and arcs
+--------------
+
+.. list-table:: Arcs and the side states simulated
    :header-rows: 1
 
-   * - arc
-     - timing_type
-     - timing_sense
-     - side state, Q rise
-     - side state, Q fall
-   * - CLK to Q
-     - ``rising_edge``
-     - ``non_unate``
-     - D = 1, RESET_B = 1, IQ was 0
-     - D = 0, RESET_B = 1, IQ was 1
+   * - cell
+     - arc
+     - timing_type, timing_sense
+     - output rises
+     - output falls
+   * - dfrtp_2
+     - CLK to Q
+     - ``rising_edge``, ``non_unate``
+     - D = 1, RESET_B = 1
+     - D = 0, RESET_B = 1
+   * - sdfxtp_1
+     - CLK to Q
+     - ``rising_edge``, ``non_unate``
+     - SCE = 0 with D = 1 (SCD either level), or SCE = 1 with SCD = 1 (D either
+       level)
+     - SCE = 0 with D = 0, or SCE = 1 with SCD = 0
+   * - edfxtp_1
+     - CLK to Q
+     - ``rising_edge``, ``non_unate``
+     - D = 1, DE = 1
+     - D = 0, DE = 1
+   * - dlxtp_1
+     - GATE to Q
+     - ``rising_edge``, ``non_unate``
+     - D = 1
+     - D = 0
+   * - dlxtp_1
+     - D to Q
+     - ``combinational``, ``positive_unate``
+     - GATE = 1, D rising
+     - GATE = 1, D falling
+   * - dfbbp_1
+     - CLK to Q
+     - ``rising_edge``, ``non_unate``
+     - D = 1, SET_B = 1, RESET_B = 1
+     - D = 0, SET_B = 1, RESET_B = 1
+   * - dfbbp_1
+     - CLK to Q_N
+     - ``rising_edge``, ``non_unate``
+     - D = 0, SET_B = 1, RESET_B = 1
+     - D = 1, SET_B = 1, RESET_B = 1
 
-The RESET_B clear arc, setup and hold of D, and recovery and removal of RESET_B
-are not characterised yet (``study:arcs:sky130_fd_sc_hd__dfrtp_2`` in
-``signoff/pending``).
+In every clocked state the stored value before the edge is the opposite of the
+one the edge stores. sdfxtp_1 has four states for each output edge, and its
+table entry is the slowest of them. The states in which the edge leaves the
+output alone (DE = 0, SCE = 1 with SCD equal to Q, GATE low on the D arc, SET_B or
+RESET_B low, D equal to Q) are never simulated (``tests/test_nldm.py``). The
+``when`` of each arc is left empty, because every entry is the slowest state
+that the arc allows.
+
+The constraint arcs of all five cells (setup, hold, recovery, removal and
+minimum pulse width) and the asynchronous arcs of dfrtp_2 and dfbbp_1 are not
+characterised yet. Each cell stands in ``signoff/pending`` as
+``study:arcs:CELL``.
+
+Pins
+----
+
+Each file holds the cell's area (from the kit's LEF), its four power pins
+(VPWR ``primary_power``, VPB ``nwell``, VGND ``primary_ground``, VNB ``pwell``),
+the ``ff`` or ``latch`` group of ``zoma/cells.toml``, every input's rise and
+fall capacitance and each output's ``function`` and ``max_capacitance`` (the
+last point of its load axis).
+
+.. list-table:: Inputs at tt, rise and fall capacitance in fF (``lib/tt``)
+   :header-rows: 1
+
+   * - cell
+     - area (um2)
+     - storage
+     - inputs
+   * - dfrtp_2
+     - 26.2752
+     - ``ff``, ``clear : "!RESET_B"``
+     - CLK 1.309 and 1.327, D 1.094 and 1.079, RESET_B 1.867 and 1.854
+   * - sdfxtp_1
+     - 26.2752
+     - ``ff``, ``next_state : "(D&!SCE) | (SCD&SCE)"``
+     - CLK 1.309 and 1.327, D 1.320 and 1.320, SCD 1.161 and 1.130, SCE 2.223
+       and 2.283
+   * - edfxtp_1
+     - 30.0288
+     - ``ff``, ``next_state : "(D&DE) | (IQ&!DE)"``
+     - CLK 1.309 and 1.327, D 0.880 and 0.923, DE 2.483 and 2.467
+   * - dlxtp_1
+     - 15.0144
+     - ``latch``, ``enable : "GATE"``, ``data_in : "D"``
+     - D 1.324 and 1.318, GATE 1.309 and 1.331
+   * - dfbbp_1
+     - 32.5312
+     - ``ff``, ``clear : "!RESET_B"``, ``preset : "!SET_B"``, both low gives
+       Q high and Q_N low
+     - CLK 1.309 and 1.327, D 1.094 and 1.079, RESET_B 1.320 and 1.319, SET_B
+       1.993 and 1.994
+
+The four flip-flops share one clock input stage, so their CLK capacitances are
+equal. dfrtp_2's capacitances lie within 11% of the intrinsic gate capacitance
+of the transistors on each pin (Cox W L from the models' ``toxe``), which
+``tests/test_capacitance_hand.py`` checks against a band of 0.7 to 1.4.
 
 Results at tt
 -------------
@@ -414,8 +501,12 @@ from a fresh run at that point (the sample's check deck for dfrtp_2, a design
 deck of the point for any other cell), the source is the one that
 ``reports/cell_sigma.csv`` chose and the file's comment names, and every arc,
 edge, quantity and sigma type must agree with the file within 1%. A file
-without sigma tables gets a check at its CI point with the study's N instead,
-which prints the winning fit's ratios and applies the pending-row rule above.
+without sigma tables of a cell that ``reports/cell_sigma.csv`` holds gets a
+check at its CI point with the study's N instead, which prints the winning
+fit's ratios and applies the pending-row rule above. A cell that the table does
+not hold has no sigma study yet. Its file must then carry no sigma tables and
+its row ``study:sigma:CELL`` must stand in ``signoff/pending``, as the rows of
+sdfxtp_1, edfxtp_1, dlxtp_1 and dfbbp_1 do; nothing is simulated for it.
 
 .. list-table:: dfrtp_2 at tt, propagated over Monte Carlo sigma, N = 200 (``reports/cell_sigma.csv``, zoma study --all at commit e607b34)
    :header-rows: 1

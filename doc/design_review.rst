@@ -13,7 +13,9 @@ not built, so each rule was first written into the pending row of the part that
 would carry it. The sigma tables of dfrtp_2 now carry all three. The third table holds cases 14 to 18
 of the *Design review*, from its review of the netlist fault, the mismatch fits
 and the variance components, and the fourth holds cases 19 to 24, from its
-second device review, made after the device study was built.
+second device review, made after the device study was built. The fifth holds
+cases 25 to 30, from the third device review of the constraint and asynchronous
+arcs, the corners and the histograms.
 
 The status reads "built" when the fix and its test exist and pass, "partly
 built" when only some of the fix exists, and "not built yet" when the part is
@@ -133,7 +135,12 @@ Cases from the design review
      - ``tests/test_cells.py::test_dfrtp_2``, ``tests/test_cells.py::test_sdfxtp_1``,
        ``tests/test_cells.py::test_edfxtp_1``, ``tests/test_cells.py::test_dlxtp_1``,
        ``tests/test_cells.py::test_dfbbp_1`` and
-       ``tests/test_cells.py::test_arc_that_never_toggles_fails``.
+       ``tests/test_cells.py::test_arc_that_never_toggles_fails``. For every arc of the five
+       cells, ``tests/test_nldm.py`` checks that the planned decks are exactly the toggling
+       states (``test_planned_decks_are_the_toggling_states``), that eight holding states are
+       not among them (``test_holding_state_is_not_simulated``) and that a missing delay in a
+       toggling state stops the run (``test_failed_measurement_in_a_toggling_state_fails``).
+       The five cells' files are built from those decks and pass signoff's ``arcs`` check.
      - built
    * - 7
      - With 50 samples, a missing sqrt(2) in the pair ratio passed in 17 to 41% of seeds, and a
@@ -420,8 +427,7 @@ Cases from the second device review
      - medium
      - Instantiate dfbbp_1 with SET_B and RESET_B from ports, as sdfxtp_1 is instantiated; the
        README names both and says why.
-     - Not built yet. Pending rows ``study:paths`` and
-       ``zoma:liberty:sky130_fd_sc_hd__dfbbp_1/tt/present``.
+     - Not built yet. Pending row ``study:paths``; dfbbp_1's Liberty file at tt is built.
      - not built yet
    * - 24
      - The table gate never tests the VDS knee. It held VDS on its 50 mV grid except in its
@@ -447,3 +453,76 @@ Cases from the second device review
        in the first VDS interval); pygmid's own reading stands beside it in the same section of
        ``reports/study.txt``.
      - built
+
+Cases from the third device review
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 26 28 10
+
+   * - No.
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 25
+     - A flip-flop's setup criterion cannot find the latch's setup to GATE falling. With GATE
+       open from 2 to 5 ns and D rising 2 ns before GATE falls, Q crosses 50% 1.75 ns before
+       the related edge, so a measurement from that edge fails, and a push-out rule writes
+       about 1.8 ns where the latch holds D at 0.3 ns.
+     - high
+     - Latch setup and hold against GATE falling, GATE open longer than the bracket, the D to Q
+       delay at a long offset as the reference, and a pass only when Q holds the new D after
+       GATE closes.
+     - Not built yet. Pending row ``study:arcs:sky130_fd_sc_hd__dlxtp_1``.
+     - not built yet
+   * - 26
+     - Setup and hold verdicts taken from the pin's role are inverted on edfxtp_1's DE falling,
+       and with D equal to Q the hold bracket passes at both ends.
+     - high
+     - Every verdict derived from ``next_state``, ``clear`` and ``preset``, from a starting
+       state whose stored value differs from the new input's.
+     - Not built yet. Pending rows ``study:arcs:CELL`` of the five cells.
+     - not built yet
+   * - 27
+     - A fixed bracket of plus and minus 2 ns fails at ss, where the shipped constraint index
+       reaches 5 ns and dfrtp_2's removal 3.09 ns.
+     - high
+     - A bracket of plus and minus (1 ns plus the slower input's full ramp), doubled at most
+       four times until its ends differ; pulse width from one full ramp; the index read from
+       the shipped file of each corner.
+     - Not built yet. Pending rows ``study:arcs:CELL`` and ``zoma:liberty:ss/present``.
+     - not built yet
+   * - 28
+     - dfbbp_1's Q_N asynchronous arcs carried swapped timing types, which OpenSTA 3.1.0 loads
+       with no warning and times on the wrong edge.
+     - medium
+     - The timing type follows the value the output goes to; a test checks every written
+       asynchronous arc with ``report_edges`` against ``cells.toml``.
+     - Not built yet. Pending row ``study:arcs:sky130_fd_sc_hd__dfbbp_1``.
+     - not built yet
+   * - 29
+     - The constraint arcs had no budget: about 7,000 transients, some 3.8 minutes on 8 cores
+       against about 5 minutes left of the tt budget.
+     - medium
+     - Bisection to 0.5 ps, one deck a table, and a budget row with the figure.
+     - Not built yet. Pending rows ``study:arcs:CELL``; the tt budget row
+       ``study:budget:tt`` stands.
+     - not built yet
+   * - 30
+     - One fixed index for every cell and corner runs the _1 cells past their legal load and
+       misses the ss range. The base index ended at dfrtp_2's 322 fF, while the four _1 cells
+       end at 154 to 171 fF at tt.
+     - medium
+     - Each cell and corner reads its index axes from the shipped file of that corner, never a
+       value.
+     - ``zoma.kit.arc_index`` reads the slew and load axes of each arc's delay tables from the
+       shipped Liberty of the corner, and refuses a missing cell, pin or related pin, axes that
+       differ between an arc's tables, axes that do not ascend and a garbled number
+       (``tests/test_kit.py``, with the written case ``tests/cases/index_cases.lib``). Every
+       arc of the five files in ``lib/tt`` uses its shipped axes, dfbbp_1's Q_N its own, and
+       signoff's ``arcs`` and ``reference`` checks pass on them. The ss and ff files are not
+       built (pending rows ``zoma:liberty:ss/present`` and ``zoma:liberty:ff/present``).
+     - partly built

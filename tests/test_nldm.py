@@ -9,7 +9,7 @@ import pytest
 from zoma import kit as kitmod
 from zoma import nldm, sim
 from zoma.cells import evaluate, load_cells, toggling_states
-from zoma.nldm import EDGE, SIDE_MOVE, CharacterisationError
+from zoma.nldm import SIDE_MOVE, CharacterisationError
 
 CASES = Path(__file__).parent / "cases"
 DFRTP = "sky130_fd_sc_hd__dfrtp_2"
@@ -20,6 +20,9 @@ SLEWS = (0.02, 0.3)
 LOADS = (0.002, 0.04, 0.15)
 
 CELLS = load_cells()
+
+# a fixed edge time for the logic replay, ns
+EDGE = 8.0
 
 
 def short(name):
@@ -255,7 +258,7 @@ def test_arc_stimulus_toggles_output(name, arc_index, state_index):
     arc = cell.arcs[arc_index]
     state = toggling_states(cell, arc)[state_index]
     final = int(state.input_edge == "rise")
-    start, moves = stimulus(nldm.arc_waves(cell, arc, state, VDD).points)
+    start, moves = stimulus(nldm.arc_waves(cell, arc, state, VDD, EDGE).points)
     assert set(start) == set(cell.inputs)
 
     # the measured edge

@@ -14,7 +14,7 @@ def test_reads_the_committed_tables():
     tables = scan.clk_to_q_tables(scan.CLEAN)
     assert set(tables) == set(scan.TABLES)
     assert all(table.shape == (7, 7) for table in tables.values())
-    assert tables["cell_rise"][0, 0] == pytest.approx(0.1827846)
+    assert tables["cell_rise"][0, 0] == pytest.approx(0.1831206)
 
 
 @pytest.mark.parametrize("cut", ["cell_fall (", "related_pin : \"CLK\";"])

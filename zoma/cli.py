@@ -100,8 +100,6 @@ def _committed_files(kit, check, fits, measured, args, build, root: Path = Path(
         if name not in descriptions:
             raise celldefs.CellError(f"{path}: no description of {name} in cells.toml")
         cell = descriptions[name]
-        netlist = _netlist(kit, build, name, False)
-        transistors = sources.transistor_sigmas(kitmod.read_transistors(netlist, name), fits, measured)
         source = liberty.sigma_source(path, name)
 
         # a cell whose sigma is not studied yet stands in the pending list
@@ -116,6 +114,8 @@ def _committed_files(kit, check, fits, measured, args, build, root: Path = Path(
             else:
                 print(f"{path}: no sigma tables; the sigma of {name} is not studied yet ({key} stands)")
             continue
+        netlist = _netlist(kit, build, name, False)
+        transistors = sources.transistor_sigmas(kitmod.read_transistors(netlist, name), fits, measured)
         chosen, counts = cellsigma.committed_choice(committed, name, corner.name)
         if source != chosen:
             print(f"{path}: its sigma tables name the source {source}, {cellsigma.TABLE} chose {chosen}")

@@ -19,10 +19,8 @@ SETUP_SLEW = 0.05
 LOAD_EDGE = 0.5
 LOAD_RELEASE = 1.5
 SIDE_MOVE = 2.0
-EDGE = 8.0
-SETTLE = 6.0
 
-# table decks: the measured edge and the end of each transient move with the point's share of the largest load
+# the measured edge and the end of each transient move with the point's share of the largest load
 TABLE_EDGE = 3.5
 TABLE_EDGE_SPAN = 3.5
 TABLE_SETTLE = 1.5
@@ -167,7 +165,7 @@ def _load_vector(cell: celldefs.Cell, state: celldefs.SideState) -> dict[str, in
 
 
 def arc_waves(cell: celldefs.Cell, arc: celldefs.Arc, state: celldefs.SideState, vdd: float,
-              edge: float | str = EDGE) -> Waves:
+              edge: float | str) -> Waves:
     """Inputs that load the prior state, set the side inputs and then move the related pin."""
     final = 1 if state.input_edge == "rise" else 0
     if arc.timing_type == "combinational":

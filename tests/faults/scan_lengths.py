@@ -35,7 +35,7 @@ def clk_to_q_tables(path: Path) -> dict[str, np.ndarray]:
     tables = {}
     for name in TABLES:
         # a nominal table, not the ocv_sigma group of the same edge
-        found = re.search(rf'^\s*{name} \("delay_7x7"\) \{{.*?values \((.*?)\);', timing.group(1), re.S | re.M)
+        found = re.search(rf'^\s*{name} \("\w+"\) \{{.*?values \((.*?)\);', timing.group(1), re.S | re.M)
         if not found:
             raise SystemExit(f"{path}: no {name} table")
         rows = re.findall(r'"([^"]*)"', found.group(1))
