@@ -456,10 +456,11 @@ Carlo band to delay and transition there. A table written with its axes
 exchanged therefore fails, because it puts about 69 ps of far-point delay sigma
 where the ci point's Monte Carlo gives 22 ps. Exchanged edges fail at the ci
 point, where the fall values give 0.79 of the rise delay sigma and 0.73 of the
-rise transition sigma. At the middle and far points dfrtp_2's two edges lie
-within 8% of each other, so an exchange passes there (figures from
-``reports/cell_sigma.csv``). A missing or repeated group, a ``sigma_type`` other than early or late, a template
-whose variables are exchanged, a value off the grid, a garbled value or a file
+rise transition sigma. At the middle and far points each edge's delay sigma
+gives 0.83 to 1.08 of the other edge's Monte Carlo, inside the band, so an
+exchange passes there (figures from ``reports/cell_sigma.csv``). A missing or
+repeated group, a ``sigma_type`` other than early or late, a template whose
+variables are exchanged, a value off the grid, a garbled value or a file
 in other units than ns and pF stops the run. When any value read back misses,
 the file is written again without sigma tables and the run fails.
 
@@ -508,7 +509,7 @@ not hold has no sigma study yet. Its file must then carry no sigma tables and
 its row ``study:sigma:CELL`` must stand in ``signoff/pending``, as the rows of
 sdfxtp_1, edfxtp_1, dlxtp_1 and dfbbp_1 do; nothing is simulated for it.
 
-.. list-table:: dfrtp_2 at tt, propagated over Monte Carlo sigma, N = 200 (``reports/cell_sigma.csv``, zoma study --all at commit e607b34)
+.. list-table:: dfrtp_2 at tt, propagated over Monte Carlo sigma, N = 200 (``reports/cell_sigma.csv``, zoma study --all at commit 51302a5)
    :header-rows: 1
 
    * - edge
@@ -521,14 +522,14 @@ sdfxtp_1, edfxtp_1, dlxtp_1 and dfbbp_1 do; nothing is simulated for it.
    * - rise
      - ci
      - delay
-     - 22.04
+     - 22.06
      - 0.795
      - 0.840
      - 0.838
    * - rise
      - ci
      - transition
-     - 27.42
+     - 27.44
      - 0.817
      - 0.870
      - 0.821
@@ -538,7 +539,7 @@ sdfxtp_1, edfxtp_1, dlxtp_1 and dfbbp_1 do; nothing is simulated for it.
      - 10.10
      - 0.649
      - 0.627
-     - 0.977
+     - 0.978
    * - rise
      - middle
      - transition
@@ -556,38 +557,38 @@ sdfxtp_1, edfxtp_1, dlxtp_1 and dfbbp_1 do; nothing is simulated for it.
    * - rise
      - far
      - transition
-     - 0.682
-     - 0.903
-     - 0.913
-     - 1.174
+     - 0.681
+     - 0.884
+     - 0.893
+     - 1.154
    * - fall
      - ci
      - delay
      - 18.04
      - 0.842
      - 0.852
-     - 0.962
+     - 0.963
    * - fall
      - ci
      - transition
-     - 21.13
+     - 21.14
      - 0.822
      - 0.827
      - 0.948
    * - fall
      - middle
      - delay
-     - 9.155
+     - 9.154
      - 0.707
-     - 0.715
+     - 0.714
      - 0.918
    * - fall
      - middle
      - transition
-     - 1.021
+     - 1.022
      - 0.849
      - 0.891
-     - 0.899
+     - 0.898
    * - fall
      - far
      - delay
@@ -598,10 +599,10 @@ sdfxtp_1, edfxtp_1, dlxtp_1 and dfbbp_1 do; nothing is simulated for it.
    * - fall
      - far
      - transition
-     - 0.737
-     - 0.801
-     - 0.852
-     - 0.831
+     - 0.734
+     - 0.802
+     - 0.854
+     - 0.832
 
 The winning fit (three-term C1 for nfet_01v8 and pfet_01v8_hvt) misses at five
 of the six points, with 0.595 to 0.795 of the Monte Carlo delay sigma there, and
@@ -609,24 +610,25 @@ passes only on the fall edge at the ci point. It gives 34.49 mV at 0.42 by
 0.15 um where 53.13 mV was measured. That size carries most
 of the variance at the middle and far points (X12, X19 and X24), while the
 output stage carries it at the ci point (X15 and X21 on the rise, X1 and X6 on
-the fall). The measured sizes pass everywhere, from 0.821 to 1.174, and are the
+the fall). The measured sizes pass everywhere, from 0.821 to 1.154, and are the
 source of dfrtp_2's tables. The winning fit's miss stands in ``signoff/pending``
 as ``study:sigma:sky130_fd_sc_hd__dfrtp_2``.
 
 The sigma tables of ``lib/tt/sky130_fd_sc_hd__dfrtp_2.lib`` come from the
 measured sizes. Read back from the file in ``zoma study --all`` at commit
-89b4ba2, all 24 values at the check points (two edges, three points, delay and
+51302a5, all 24 values at the check points (two edges, three points, delay and
 transition, early and late) pass and equal the check's measured-size
-propagation to its printed digits, from 0.821 to 1.174 of the Monte Carlo
+propagation to its printed digits, from 0.821 to 1.154 of the Monte Carlo
 sigma. Over the grid the delay sigma runs from 4.6 ps (fall, 10 ps and 0.5 fF)
 to 71.2 ps (rise, 1.5 ns and 322 fF), and grows mostly with the clock slew.
 
-The central differences agree with the design within 0.12% at the ci point. The
+The central differences agree with the design within 0.13% at the ci point. The
 regression of the Monte Carlo delays on ``delvto`` gives R^2 of 0.993 to 0.999,
-and its slopes lie within 2% of the design sensitivities for every term above 5%
-of the variance (X6 on the fall edge at the middle point, 4.97% of it, differs
-by 3.7%). The measured-size propagation stays below the Monte Carlo sigma
-(0.82 to 0.98 for delay) because the kit draws ``delvto`` with a wider spread than
+and its slopes lie within 2.2% of the design sensitivities for every term above
+5% of the variance, but for X6 on the fall edge at the middle point (5.0% of it),
+which differs by 3.6% (``reports/study.txt`` of the same run). The
+measured-size propagation stays below the Monte Carlo sigma (0.84 to 0.98 for
+delay) because the kit draws ``delvto`` with a wider spread than
 the peak-gm sigma(VT) of the same size: 13.0 and 14.8 mV against 11.88 mV for the
 two output pull-ups X15 and X21, and 50 to 58 mV against 53.13 mV for the
 nfet_01v8 at 0.42 by 0.15 um. With the sampled ``delvto`` spreads in place of

@@ -202,7 +202,7 @@ Cases from the design review
      - ``cellsigma.sample_count`` gives N = 200 an edge for dfrtp_2 and ``cellsigma.band`` 0.811
        to 1.209 there (a hand value by Wilson-Hilferty, a factor of 2 both ways and exchanged
        unequal edges in ``tests/test_cellsigma.py``); the central differences agree within
-       0.12% at the ci point (``reports/study.txt``).
+       0.13% at the ci point (``reports/study.txt``).
      - built
    * - 12
      - Doubling L of a special_nfet_01v8 gives 0.30 um, which lies in no model bin, so the
@@ -395,10 +395,13 @@ Cases from the second device review
        budget row states the device half's share.
      - The design and Monte Carlo decks of ``zoma sigma`` end each transient at the nominal
        run's last output crossing plus a margin (``zoma.cellsigma.window``, tested in
-       ``tests/test_cellsigma.py``). The full-grid design runs only after a source has passed
-       at the three points. ``reports/benchmark.txt`` gives the three-point check and the
-       full grid of dfrtp_2 in CPU-s and wall time, and the tt study at 42.6 minutes on 8
-       cores, of which the device half is 33.4, so the budget is still missed (pending row
+       ``tests/test_cellsigma.py``), and every deck, tables included, puts the measured edge
+       as early as the point's load lets the output settle (``zoma.nldm.table_window``, with a
+       check that the output moved less than 1% of VDD in the nanosecond before the edge). The
+       full-grid design runs only after a source has passed at the three points.
+       ``reports/benchmark.txt`` gives the three-point check, the full grid of dfrtp_2 and the
+       five cells' nominal tables in CPU-s and wall time, and the tt study at 42.0 minutes on 8
+       cores, of which the device half is 32.4, so the budget is still missed (pending row
        ``study:budget:tt``).
      - partly built
    * - 21
