@@ -48,9 +48,10 @@ does not scale with slew, one that disagrees with the slew thresholds, and a
      - end, 1.5 ns plus 4.5 ns times the same share after the ramp
 
 The output settles after the loading clock edge as slowly as it switches at
-that load. dfrtp_2 at 322 fF took 6 ns to come within 0.3% of VDD, while the
-smaller loads settle within 1 ns, so the measured edge moves with the load and
-each transient ends its own time after its own ramp. Every deck checks that the
+that load. dfrtp_2 at 322 fF took 6 ns from the loading edge to come within
+0.3% of VDD, and a small load settles in a fraction of that, so the measured
+edge moves with the load and each transient ends its own time after its own
+ramp. Every deck checks that the
 output moved less than 1% of VDD in the nanosecond before the edge. The
 sensitivity and Monte Carlo decks of the sigma use the same edge and check, with
 a 10 ps step.
@@ -240,52 +241,67 @@ of the transistors on each pin (Cox W L from the models' ``toxe``), which
 Results at tt
 -------------
 
-The figures below come from ``make test`` on commit 07c6411, whose signoff run
-is ``signoff run signoff/zoma.toml -v`` (``build/signoff/zoma/report.json``).
+The figures below come from ``signoff run signoff/zoma.toml --only
+liberty,logic,arcs,reference,rebuilt -v`` at commit e7948a0, on the five files
+of ``zoma study --all`` at commit 51302a5 (``build/signoff/zoma/report.json`` and
+``models/reference.tt.csv`` of that run). ``liberty``, ``logic``, ``arcs``,
+``reference`` and ``rebuilt`` pass. ``liberty`` stays open only on the ss and ff
+rows of ``signoff/pending``, and notes the constraint and asynchronous arcs that
+the files leave out.
 
-.. list-table:: signoff, dfrtp_2 at tt
+.. list-table:: signoff ``arcs`` by cell, the item furthest from ngspice
    :header-rows: 1
 
-   * - item
-     - slew (ps)
-     - load (fF)
+   * - cell
+     - items
+     - furthest item
      - table (ps)
      - ngspice (ps)
-   * - delay CLK-Q fall
-     - 10
-     - 1.469
-     - 224.3
-     - 224.1
-   * - slew CLK-Q fall
-     - 10
-     - 1.469
-     - 29.63
-     - 28.49
-   * - delay CLK-Q fall, between points
-     - 38.09
-     - 8.503
-     - 262.8
-     - 264.3
-   * - delay CLK-Q rise
-     - 650.7
-     - 37.29
-     - 433.8
-     - 433.6
-   * - slew CLK-Q rise
-     - 650.7
-     - 37.29
-     - 206.3
-     - 206.6
-   * - delay CLK-Q rise, between points
-     - 38.09
-     - 73.43
-     - 480.8
-     - 481.5
+     - error
+   * - dfrtp_2
+     - 8
+     - slew CLK-Q fall, between points (38.09 ps, 8.507 fF)
+     - 45.98
+     - 46.59
+     - -1.3%
+   * - sdfxtp_1
+     - 8
+     - slew CLK-Q rise (23.05 ps, 62.12 fF)
+     - 658.2
+     - 662.1 (slowest of its states)
+     - -0.6%
+   * - edfxtp_1
+     - 8
+     - delay CLK-Q fall, between points (1075 ps, 2.41 fF)
+     - 340.6
+     - 346.5
+     - -1.7%
+   * - dlxtp_1
+     - 16
+     - delay D-Q fall, between points (466.5 ps, 0.904 fF)
+     - 280.7
+     - 284.2
+     - -1.2%
+   * - dfbbp_1
+     - 16
+     - delay CLK-Q_N fall, between points (1075 ps, 6.073 fF)
+     - 379.7
+     - 386.8
+     - -1.8%
 
-The median error of the 196 delay and slew entries against the kit's tt tables
-is 17.1% (``kit_median_error_tt_plain_pct``, bound 25%). The kit's tables come
-from extracted layouts, so the plain netlist is faster at small loads: cell_rise
-at 10 ps and 0.5 fF is 182.8 ps here against 302.6 ps in the kit.
+Every one of the 56 delay and slew items lies within 2% of ngspice, against a
+bound of 5% or 2 ps, on the grid and between grid points. ``logic`` agrees over
+54 steps for dfrtp_2, 162 for sdfxtp_1, 66 for edfxtp_1, 18 for dlxtp_1 and 85
+for each output of dfbbp_1.
+
+The median error of the 1,372 delay and slew entries of the five cells against
+the kit's tt tables is 22.46% (``kit_median_error_tt_plain_pct``, bound 25%).
+By cell it is 19.3% (dfrtp_2), 25.3% (sdfxtp_1), 23.1% (edfxtp_1), 19.0%
+(dlxtp_1) and 24.7% (dfbbp_1), and every cell is faster than the kit at its
+median. The kit's tables come from extracted layouts, so the plain netlist is
+faster, most of all at small loads: dfbbp_1's cell_fall at 10 ps and 0.5 fF is
+263.6 ps here against 404.0 ps in the kit. The bound applies to the five cells
+together, and sdfxtp_1 alone lies 0.3% past it.
 
 The netlist fault doubles the length of one transistor in the working netlist
 and rebuilds the nominal tables. The transistor is chosen by a scan
@@ -385,8 +401,9 @@ in every source. Its kit mismatch varies vth0, voff and toxe rather than
      - largest (1.5 ns)
      - smallest (0.5 fF)
 
-Every check point has one design deck. The deck runs the nominal transient over
-the full window first, and each further transient ends at the nominal run's last
+Every check point has one design deck. The deck runs the nominal transient with
+the edge and end of the table deck at that point first, and each further
+transient ends at the nominal run's last
 output crossing (the far slew threshold) plus a quarter of its time after the
 clock edge and 0.2 ns. At the ci point the same deck then moves one transistor
 at a time by plus and minus its step, and the sum over these central differences
