@@ -244,7 +244,8 @@ Results at tt
 The figures below come from ``signoff run signoff/zoma.toml --only
 liberty,logic,arcs,reference,rebuilt -v`` at commit e7948a0, on the five files
 of ``zoma study --all`` at commit 51302a5 (``build/signoff/zoma/report.json`` and
-``models/reference.tt.csv`` of that run). ``liberty``, ``logic``, ``arcs``,
+``models/reference.tt.csv`` of that run). The CI run at commit 37bd90d gave the
+same items and median. ``liberty``, ``logic``, ``arcs``,
 ``reference`` and ``rebuilt`` pass. ``liberty`` stays open only on the ss and ff
 rows of ``signoff/pending``, and notes the constraint and asynchronous arcs that
 the files leave out.
@@ -335,10 +336,12 @@ are left out, because 0.30 um lies in no model bin.
      - fall_transition
      - 0.68
 
-The fault is ``x23_length_doubled``. signoff caught it at
-``delay/CLK-Q/fall``, 303.8 ps in the table against 224.1 ps in ngspice at
-10 ps and 1.469 fF, which is +35.5% against an allowed 11.2 ps, 7.1 times the
-bound. The earlier fault on X1 was caught there by 0.2 ps.
+The fault is ``x23_length_doubled``. In the CI run at commit 37bd90d signoff
+caught it at ``delay/CLK-Q/fall``, 303.7 ps in the table against 224.1 ps in
+ngspice at 10 ps and 1.47 fF, which is +35.5% against an allowed 11.2 ps, 7.1
+times the bound. The earlier fault on X1 was caught there by 0.2 ps. The scan
+above ran on the tables of the 10 ps step and the fixed 8 ns edge, and was not
+run again.
 
 Sigma
 -----
