@@ -74,6 +74,23 @@ def test_arc_index_of_unclosed_cell(tmp_path):
         arc_index(cut, "good", "CLK", "Q")
 
 
+def test_arc_index_of_a_cell_described_twice(tmp_path):
+    text = (CASES / "index_cases.lib").read_text()
+    good = text[text.index('    cell ("good")'):text.index('    cell ("descending")')]
+    twice = tmp_path / "twice.lib"
+    twice.write_text(text.replace(good, good + good))
+    with pytest.raises(KitError, match="cell good is described twice"):
+        arc_index(twice, "good", "CLK", "Q")
+
+
+def test_arc_index_of_a_table_without_its_load_axis(tmp_path):
+    text = (CASES / "index_cases.lib").read_text()
+    cut = tmp_path / "cut.lib"
+    cut.write_text(text.replace('                    index_2 ("0.001, 0.02");\n', "", 1))
+    with pytest.raises(KitError, match="needs one index_2, found 0"):
+        arc_index(cut, "good", "D", "Q")
+
+
 def test_arc_index_missing_file(tmp_path):
     with pytest.raises(KitError, match="not found"):
         arc_index(tmp_path / "none.lib", "good", "CLK", "Q")
