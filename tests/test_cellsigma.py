@@ -493,7 +493,7 @@ def grid_edges(states=None):
                 quantity: np.array([grid_sigma(edge, quantity, point.slew_index, point.load_index) * PS])
                 for quantity in cellsigma.QUANTITIES}
         edges.append(grid_edge)
-    return cellsigma.Grid(GRID_SLEWS, GRID_LOADS, edges, 14, 14)
+    return cellsigma.Grid({("CLK", "Q"): (GRID_SLEWS, GRID_LOADS)}, edges, 14, 14)
 
 
 def test_grid_tables_follow_slew_load_and_edge():
@@ -502,6 +502,49 @@ def test_grid_tables_follow_slew_load_and_edge():
     assert tables["cell_rise"].shape == (7, 7)
     assert tables["cell_rise"][0, 6] == pytest.approx(grid_sigma("rise", "delay", 0, 6) * 1e-3)
     assert tables["fall_transition"][6, 0] == pytest.approx(grid_sigma("fall", "transition", 6, 0) * 1e-3)
+
+
+DFBBP = load_cells()["sky130_fd_sc_hd__dfbbp_1"]
+Q_LOADS = (0.0005, 0.0012, 0.0035, 0.0101, 0.0291, 0.0839, 0.2420)
+QN_LOADS = (0.0005, 0.0011, 0.0026, 0.0061, 0.0145, 0.0344, 0.0816)
+
+
+def two_output_grid(slews=GRID_SLEWS, q_loads=Q_LOADS, qn_loads=QN_LOADS):
+    """Q and Q_N on load axes of their own, each sensitivity a function of its own arc's point"""
+    edges, indexes = [], {}
+    for arc, loads, scale in ((DFBBP.arcs[0], q_loads, 1.0), (DFBBP.arcs[1], qn_loads, 3.0)):
+        indexes[(arc.related, arc.output)] = (slews, loads)
+        for edge in ("rise", "fall"):
+            grid_edge = cellsigma.GridEdge(arc, edge, None, 0, cellsigma.grid_points(slews, loads))
+            for point in grid_edge.points:
+                grid_edge.sensitivities[point.key] = {
+                    quantity: np.array([scale * grid_sigma(edge, quantity, point.slew_index, point.load_index) * PS])
+                    for quantity in cellsigma.QUANTITIES}
+            edges.append(grid_edge)
+    return cellsigma.Grid(indexes, edges, 28, 28)
+
+
+def test_each_output_keeps_its_own_grid():
+    arcs = [(arc.related, arc.output) for arc in DFBBP.arcs[:2]]
+    assert arcs == [("CLK", "Q"), ("CLK", "Q_N")]
+    tables = two_output_grid(q_loads=Q_LOADS[:6]).tables(np.array([1.0]))
+    assert tables[arcs[0]]["cell_rise"].shape == (7, 6) and tables[arcs[1]]["cell_rise"].shape == (7, 7)
+    assert tables[arcs[1]]["cell_fall"][6, 5] == pytest.approx(3 * grid_sigma("fall", "delay", 6, 5) * 1e-3)
+    assert tables[arcs[0]]["cell_fall"][6, 5] == pytest.approx(grid_sigma("fall", "delay", 6, 5) * 1e-3)
+
+
+def test_a_grid_arc_without_its_index_fails():
+    grid = two_output_grid()
+    del grid.indexes[("CLK", "Q_N")]
+    with pytest.raises(SigmaError, match="Q_N: the grid has no index"):
+        grid.tables(np.array([1.0]))
+
+
+def test_sigma_indexes_from_the_kit(kit, corner):
+    assert cellsigma.sigma_indexes(kit, corner, CELL) == [(ARC, SLEWS, LOADS)]
+    (q, q_slews, q_loads), (qn, qn_slews, qn_loads) = cellsigma.sigma_indexes(kit, corner, DFBBP)
+    assert (q.output, qn.output) == ("Q", "Q_N")
+    assert q_slews == qn_slews and q_loads != qn_loads
 
 
 def test_grid_tables_with_a_point_left_out_fail():

@@ -126,6 +126,7 @@ def test_second_run_is_cache_hit(tmp_path):
 
     assert first.simulated and not second.simulated
     assert second.values == first.values
+    assert first.cpu > 0 and second.cpu == 0
 
 
 def test_changed_include_reruns(tmp_path):
@@ -195,7 +196,14 @@ def test_progress_stays_within_budget(total, lines):
     printed = counted(total, lines)
     assert 1 <= len(printed) <= lines
     assert printed[-1].startswith(f"zoma lut: {total} of {total} decks, {total} simulated, 0 cached, ")
-    assert printed[-1].endswith(" s")
+    assert printed[-1].endswith(" CPU-s")
+
+
+def test_progress_adds_the_cpu_of_simulated_decks():
+    progress = Progress("sigma", 4, 1)
+    lines = [progress.count(simulated, cpu) for simulated, cpu in ((True, 1.5), (True, 2.25), (False, 0.0), (True, 2.25))]
+    assert lines[:3] == [None, None, None]
+    assert lines[3].endswith(", 6 CPU-s") and "3 simulated, 1 cached" in lines[3]
 
 
 def test_progress_splits_simulated_and_cached():

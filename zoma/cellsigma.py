@@ -29,6 +29,7 @@ STUDY_SEED = mcrun.STUDY_SEED
 
 # second simulation
 CENTRAL_BOUND = 0.05
+CENTRAL_POINT = "ci"
 
 # window after the nominal run's last output crossing
 MARGIN_FRACTION = 0.25
@@ -99,12 +100,9 @@ def timed_arcs(cell: celldefs.Cell) -> list[celldefs.Arc]:
     return arcs
 
 
-def sigma_index(kit: kitmod.Kit, corner: nldm.Corner, cell: celldefs.Cell):
-    """The one index of the clocked arcs, from the shipped file."""
-    indexes = {nldm.arc_index(kit, corner, cell, arc) for arc in timed_arcs(cell)}
-    if len(indexes) != 1:
-        raise SigmaError(f"{cell.name}: its clocked arcs differ in their index, and one grid serves them all")
-    return indexes.pop()
+def sigma_indexes(kit: kitmod.Kit, corner: nldm.Corner, cell: celldefs.Cell) -> list[tuple[celldefs.Arc, tuple, tuple]]:
+    """Each clocked arc with its own index from the shipped file."""
+    return [(arc, *nldm.arc_index(kit, corner, cell, arc)) for arc in timed_arcs(cell)]
 
 
 # transistors
@@ -496,6 +494,7 @@ class SigmaCheck:
     decks: int = 0
     simulated: int = 0
     extractors: dict[str, list[sources.TransistorSigma]] = field(default_factory=dict)
+    cpu: dict[str, float] = field(default_factory=dict)     # ngspice CPU-s of the design runs and the Monte Carlo
 
     def sigmas(self, source: str) -> np.ndarray:
         return np.array([transistor.sigmas[source] for transistor in self.transistors])
@@ -599,18 +598,18 @@ def run_check(kit: kitmod.Kit, corner: nldm.Corner, cell: celldefs.Cell, netlist
     """
     twin = kitmod.mismatch_twins(kit.model_library)[corner.section]
     knob_list = knobs(transistors)
-    points = check_points(*sigma_index(kit, corner, cell), sample)
-    central_point = points[0]
 
+    # each arc's check points on its own index
     edges = []
-    for arc in timed_arcs(cell):
+    for arc, slews, loads in sigma_indexes(kit, corner, cell):
+        points = check_points(slews, loads, sample)
         for edge, groups in _states(kit, corner, cell, arc, netlist, points, jobs, build).items():
             for state, index, group in groups:
                 edges.append(EdgeCheck(arc, edge, state, group, index))
 
     # design runs, and the central differences in the ci point's deck
     sens_jobs = [(edge, sens_deck(kit, corner, cell, edge.arc, edge.state, netlist, [point], knob_list,
-                                  {point.key} if point == central_point else set()))
+                                  {point.key} if point.key == CENTRAL_POINT else set()))
                  for edge in edges for point in edge.points]
     results = sim.run_all([job.deck for _, job in sens_jobs], jobs=jobs, build=build, label="sigma")
     for (edge, job), result in zip(sens_jobs, results):
@@ -621,6 +620,7 @@ def run_check(kit: kitmod.Kit, corner: nldm.Corner, cell: celldefs.Cell, netlist
                 edge.central[key] = central
     decks = len(results)
     simulated = sum(result.simulated for result in results)
+    cpu = {"design": sum(result.cpu for result in results), "mc": 0.0}
 
     # Monte Carlo, a first batch and the rest
     def batch(edge: EdgeCheck, start: int, count: int) -> list[McJob]:
@@ -659,8 +659,9 @@ def run_check(kit: kitmod.Kit, corner: nldm.Corner, cell: celldefs.Cell, netlist
         edge.samples = merge_mc(parts)
         decks += edge.samples.decks
         simulated += edge.samples.simulated
+    cpu["mc"] = sum(part[2].cpu for part in finished)
 
-    return SigmaCheck(cell, corner, twin, transistors, fits, edges, sample, decks, simulated)
+    return SigmaCheck(cell, corner, twin, transistors, fits, edges, sample, decks, simulated, cpu=cpu)
 
 
 # full grid
@@ -688,20 +689,24 @@ class GridEdge:
 
 @dataclass
 class Grid:
-    slews: tuple[float, ...]
-    loads: tuple[float, ...]
+    indexes: dict[tuple[str, str], tuple[tuple[float, ...], tuple[float, ...]]]     # slews and loads by arc
     edges: list[GridEdge]
     decks: int
     simulated: int
+    cpu: float = 0.0       # ngspice CPU-s
 
     def tables(self, sigmas: np.ndarray) -> dict[tuple[str, str], dict[str, np.ndarray]]:
         """Propagated sigma in ns by arc and table, each entry from the slowest state at its point."""
         found: dict[tuple[str, str], dict[str, np.ndarray]] = {}
         for grid_edge in self.edges:
-            arc_tables = found.setdefault((grid_edge.arc.related, grid_edge.arc.output), {})
+            pins = (grid_edge.arc.related, grid_edge.arc.output)
+            if pins not in self.indexes:
+                raise SigmaError(f"{pins[0]} to {pins[1]}: the grid has no index for the arc")
+            slews, loads = self.indexes[pins]
+            arc_tables = found.setdefault(pins, {})
             for quantity in QUANTITIES:
                 name = table_name(grid_edge.edge, quantity)
-                table = arc_tables.setdefault(name, np.full((len(self.slews), len(self.loads)), np.nan))
+                table = arc_tables.setdefault(name, np.full((len(slews), len(loads)), np.nan))
                 for point in grid_edge.points:
                     table[point.slew_index, point.load_index] = propagated(
                         grid_edge.sensitivities[point.key][quantity], sigmas) / NS
@@ -713,14 +718,14 @@ class Grid:
 
 
 def run_grid(kit: kitmod.Kit, corner: nldm.Corner, cell: celldefs.Cell, netlist: Path, transistors,
-             jobs: int | None, build: Path, points: list[CheckPoint] | None = None) -> Grid:
-    """Orthogonal-design sensitivities of both edges of every clocked arc at every point of the index, one
-    deck a slew row."""
+             jobs: int | None, build: Path, sample: bool = False) -> Grid:
+    """Orthogonal-design sensitivities of both edges of every clocked arc at every point of its own index, one
+    deck a slew row; with sample, at each arc's CI point alone."""
     knob_list = knobs(transistors)
-    slews, loads = sigma_index(kit, corner, cell)
-    points = grid_points(slews, loads) if points is None else points
-    edges = []
-    for arc in timed_arcs(cell):
+    edges, indexes = [], {}
+    for arc, slews, loads in sigma_indexes(kit, corner, cell):
+        indexes[(arc.related, arc.output)] = (tuple(slews), tuple(loads))
+        points = check_points(slews, loads, sample=True) if sample else grid_points(slews, loads)
         for edge, groups in _states(kit, corner, cell, arc, netlist, points, jobs, build).items():
             for state, index, group in groups:
                 edges.append(GridEdge(arc, edge, state, index, group))
@@ -737,7 +742,8 @@ def run_grid(kit: kitmod.Kit, corner: nldm.Corner, cell: celldefs.Cell, netlist:
     for (grid_edge, job), result in zip(planned, results):
         for key, (_, responses) in read_sens(job, result, grid_edge.edge, corner.vdd).items():
             grid_edge.sensitivities[key], _ = effects(job, key, responses, knob_list)
-    return Grid(tuple(slews), tuple(loads), edges, len(results), sum(result.simulated for result in results))
+    return Grid(indexes, edges, len(results), sum(result.simulated for result in results),
+                sum(result.cpu for result in results))
 
 
 # read back from the written file

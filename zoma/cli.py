@@ -22,7 +22,7 @@ def _cell_job(args):
     kit = kitmod.open_kit()
     corner = nldm.open_corner(kit, args.corner)
     descriptions = celldefs.load_cells()
-    names = args.cell or [DEFAULT_CELL]
+    names = list(descriptions) if getattr(args, "all", False) else args.cell or [DEFAULT_CELL]
     for name in names:
         if name not in descriptions:
             raise celldefs.CellError(f"no description of {name} in cells.toml")
@@ -142,10 +142,7 @@ def _committed_files(kit, check, fits, measured, args, build, root: Path = Path(
             fresh = [(edge.arc, edge.edge, point, edge.sensitivities[point.key])
                      for edge in own.edges for point in edge.points]
         else:
-            arc = cellsigma.timed_arcs(cell)[0]
-            table = liberty.read_sigma(path, name, arc.related, arc.output)["cell_rise"]["early"]
-            ci = cellsigma.check_points(table.slews, table.loads, sample=True)
-            grid = cellsigma.run_grid(kit, corner, cell, netlist, transistors, args.jobs, build, points=ci)
+            grid = cellsigma.run_grid(kit, corner, cell, netlist, transistors, args.jobs, build, sample=True)
             fresh = [(grid_edge.arc, grid_edge.edge, point, grid_edge.sensitivities[point.key])
                      for grid_edge in grid.edges for point in grid_edge.points]
         sigmas = np.array([transistor.sigmas[source] for transistor in transistors])
@@ -167,10 +164,12 @@ def _sigma(args) -> int:
     committed = cellsigma.read_table() if args.sample else None
     keys = cellsigma.pending_keys()
     commit = lut.commit()
-    command = "zoma sigma" + (" --sample" if args.sample else "") + "".join(f" --cell {name}" for name in args.cell or [])
+    every = getattr(args, "all", False)
+    command = "zoma sigma" + (" --sample" if args.sample else "") + (
+        " --all" if every else "".join(f" --cell {name}" for name in args.cell or []))
 
     status = 0
-    tables, sections = [], []
+    tables, sections, checks = [], [], []
     sample_check = None
     for name in names:
         start = time.monotonic()
@@ -222,6 +221,7 @@ def _sigma(args) -> int:
 
         # full-grid tables from the chosen source, read back at the check points
         read_back, grid = [], None
+        held = chosen if args.sample else None
         path = build / "lib" / corner.name / f"{name}.lib"
         if chosen:
             sigma, grid = _sigma_tables(kit, corner, cell, netlist, transistors, check, chosen, args, build)
@@ -233,14 +233,17 @@ def _sigma(args) -> int:
                 print(f"{name}: the sigma tables miss when read back and are left out of {path}")
                 status = 1
             else:
+                held = chosen
                 print(f"{name} {corner.name}: wrote {path} with sigma tables from the {sources.SOURCE_NAMES[chosen]}")
             if args.sample:
                 committed_lib = Path("lib") / corner.name / f"{name}.lib"
                 status = _read_back(check, committed_lib, chosen)[0] or status
+        checks.append((check, held))
         sections.append(report.sigma_section(check, command, commit, chosen, read_back,
                                              path.relative_to(build) if chosen else None, grid))
         print(f"{name} {corner.name}: {check.decks} decks, {check.simulated} simulated, "
-              f"{time.monotonic() - start:.1f} s")
+              f"{time.monotonic() - start:.1f} s; ngspice CPU-s simulated here: design {check.cpu['design']:.0f}, "
+              f"Monte Carlo {check.cpu['mc']:.0f}, grid {grid.cpu if grid else 0:.0f}")
 
     if args.sample:
         status = _committed_files(kit, sample_check, fits, measured, args, build) or status
@@ -251,10 +254,12 @@ def _sigma(args) -> int:
     (build / "sigma" / f"{stem}.csv").write_text(table)
     section = build / "report" / f"{stem}.txt"
     section.parent.mkdir(parents=True, exist_ok=True)
-    section.write_text("\n".join(sections))
-    if not args.sample and not args.cell:
+    section.write_text("\n".join([report.sigma_summary(checks, command, commit)] + sections))
+    if not args.sample and every:
         cellsigma.TABLE.write_text(table)
         print(f"zoma sigma: wrote {cellsigma.TABLE}")
+    elif not args.sample:
+        print(f"zoma sigma: {cellsigma.TABLE} is written by zoma sigma --all alone; left as it stands")
     print(f"zoma sigma: report {section}")
     return status
 
@@ -468,7 +473,7 @@ def _study(args) -> int:
     args.write_sample = False
     status = _variance(args) or status
 
-    # the cell sigma reads the fits and sigmas that zoma mc has just written, and rewrites the Liberty file
+    # the cell sigma reads the fits and sigmas that zoma mc has just written, and rewrites the Liberty files
     args.cell = None
     args.sample = False
     status = _sigma(args) or status
@@ -479,8 +484,8 @@ def _study(args) -> int:
         path = report.write_study(Path("reports/study.txt"), sections, "zoma study --all", lut.commit(),
                                   Path("signoff/pending"))
         print(f"zoma study: wrote {path}")
-    print("not built yet, see signoff/pending: the sigma tables of four cells, the constraint and asynchronous arcs, "
-          "the ss and ff corners, timed paths")
+    print("not built yet, see signoff/pending: the constraint and asynchronous arcs, the ss and ff corners, "
+          "timed paths")
     return status
 
 
@@ -509,6 +514,8 @@ def main(argv: list[str] | None = None) -> int:
     spread.add_argument("--corner", default="tt")
     spread.add_argument("--sample", action="store_true",
                         help="the CI sample: the CI point alone, with the study's N, against reports/cell_sigma.csv")
+    spread.add_argument("--all", action="store_true",
+                        help="every cell of cells.toml; writes reports/cell_sigma.csv")
     _common(spread, _sigma)
 
     tables = commands.add_parser("lut", help="gm/ID look-up tables of the study devices and their 2%% gate")

@@ -3,6 +3,7 @@ import hashlib
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -73,6 +74,7 @@ class Result:
     tables: dict[str, np.ndarray]
     run_dir: Path
     simulated: bool
+    cpu: float = 0.0          # s of ngspice user and system time, where it was simulated in this run
 
 
 def render(template: str, **context) -> str:
@@ -179,7 +181,7 @@ def _simulate(
     version: str,
     name: str,
     run_dir: Path,
-    started: list[str],
+    started: list,      # the deck name, then the CPU-s of its ngspice run
 ) -> tuple[dict[str, float], dict[str, np.ndarray]]:
     # joblib stores only the return value, so the body records that ngspice really ran
     started.append(name)
@@ -193,6 +195,7 @@ def _simulate(
 
     # ngspice run
     environment = dict(os.environ, OMP_NUM_THREADS="1")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with log_file.open("w") as log:
         done = subprocess.run(
             ["ngspice", "-b", deck_file.name],
@@ -201,6 +204,8 @@ def _simulate(
             stderr=subprocess.STDOUT,
             env=environment,
         )
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    started.append((after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime))
 
     # log check
     log_text = log_file.read_text(errors="replace")
@@ -233,9 +238,9 @@ def run(deck: Deck, build: Path = Path("build")) -> Result:
     # cached run
     memory = joblib.Memory(location=Path(build).resolve() / "cache", verbose=0)
     cached = memory.cache(_simulate, ignore=["name", "run_dir", "started"])
-    started: list[str] = []
+    started: list = []
     values, tables = cached(deck.text, tuple(deck.outputs), reads, version, deck.name, run_dir, started)
-    return Result(deck.name, values, tables, run_dir, simulated=bool(started))
+    return Result(deck.name, values, tables, run_dir, simulated=bool(started), cpu=sum(started[1:]))
 
 
 # progress
@@ -254,10 +259,12 @@ class Progress:
         self.step = max(1, math.ceil(total / lines))
         self.simulated = 0
         self.cached = 0
+        self.cpu = 0.0
         self.printed = 0
         self.start = time.monotonic()
 
-    def count(self, simulated: bool) -> str | None:
+    def count(self, simulated: bool, cpu: float = 0.0) -> str | None:
+        self.cpu += cpu
         if simulated:
             self.simulated += 1
         else:
@@ -267,7 +274,7 @@ class Progress:
             return None
         self.printed += 1
         return (f"zoma {self.label}: {done} of {self.total} decks, {self.simulated} simulated, "
-                f"{self.cached} cached, {time.monotonic() - self.start:.0f} s")
+                f"{self.cached} cached, {time.monotonic() - self.start:.0f} s, {self.cpu:.0f} CPU-s")
 
 
 def _run_numbered(index: int, deck: Deck, build: Path) -> tuple[int, Result]:
@@ -290,7 +297,7 @@ def run_all(decks: list[Deck], jobs: int | None = None, build: Path = Path("buil
     results: list[Result | None] = [None] * len(decks)
     for index, result in pool(joblib.delayed(_run_numbered)(index, deck, build) for index, deck in enumerate(decks)):
         results[index] = result
-        line = progress.count(result.simulated) if progress else None
+        line = progress.count(result.simulated, result.cpu) if progress else None
         if line:
             print(line, file=sys.stderr, flush=True)
     if progress:

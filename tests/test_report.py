@@ -1,0 +1,75 @@
+import numpy as np
+import pytest
+
+from zoma import report
+from zoma.cellsigma import McSamples, SigmaError
+
+COUNT = 400
+
+
+def samples(first, second):
+    """delays of two transistors' delvto with slopes first and second (s/V): orthogonal columns of equal
+    spread, a third transistor held, and a residual orthogonal to both"""
+    pattern = np.array([[1, 1, 0], [-1, 1, 0], [1, -1, 0], [-1, -1, 0]], dtype=float)
+    delvto = 0.02 * np.tile(pattern, (COUNT // 4, 1))
+    residual = 1e-15 * np.tile([1, -1, -1, 1], COUNT // 4)
+    delays = 1e-10 + first * delvto[:, 0] + second * delvto[:, 1] + residual
+    return McSamples({"ci": delays}, {"ci": delays}, delvto, [1], 40, 40), delays
+
+
+@pytest.mark.parametrize("first, second, expected", [
+    (3e-10, 1e-10, "x1 90%, x2 10%"),
+    (1e-10, 3e-10, "x2 90%, x1 10%"),
+])
+def test_regression_terms_largest_first_in_both_orders(first, second, expected):
+    # shares by hand: 9 and 1 parts of 10 at equal delvto spread
+    found, delays = samples(first, second)
+    assert report.regression_terms(found, delays, ["x1", "x2", "x3"]) == expected
+
+
+def test_regression_terms_leave_out_a_fixed_delvto():
+    found, delays = samples(3e-10, 1e-10)
+    assert "x3" not in report.regression_terms(found, delays, ["x1", "x2", "x3"], count=3)
+
+
+def test_regression_terms_refuse_garbled_samples():
+    found, delays = samples(3e-10, 1e-10)
+    delays = delays.copy()
+    delays[4] = np.nan
+    with pytest.raises(SigmaError, match="not finite"):
+        report.regression_terms(found, delays, ["x1", "x2", "x3"])
+
+
+def test_summary_needs_a_check():
+    with pytest.raises(ValueError, match="at least one"):
+        report.sigma_summary([], "zoma sigma --all", "abc1234")
+
+
+def summary_check(fit_scale):
+    """dfrtp_2 CLK to Q, two transistors; the measured sizes propagate the Monte Carlo sigma exactly, the
+    winning fit fit_scale times it"""
+    from zoma.cells import load_cells, toggling_states
+    from zoma.cellsigma import CheckPoint, EdgeCheck, SigmaCheck
+    from zoma.sources import TransistorSigma
+
+    cell = load_cells()["sky130_fd_sc_hd__dfrtp_2"]
+    arc = cell.arcs[0]
+    found, delays = samples(3e-10, 1e-10)
+    spread = found.delvto.std(axis=0, ddof=1)[:2]
+    transistors = [TransistorSigma(name, "sky130_fd_pr__nfet_01v8", 0.42, 0.15,
+                                   {"winning_fit": fit_scale * step, "other_fit": step, "measured": step}, True)
+                   for name, step in (("X1", spread[0]), ("X2", spread[1]))]
+    point = CheckPoint("ci", 0, 6, 0.01, 0.322276, 1.0)
+    edges = [EdgeCheck(arc, state.output_edge, state, [point],
+                       sensitivities={"ci": {"delay": np.array([3e-10, 1e-10]), "transition": np.array([3e-10, 1e-10])}},
+                       samples=found) for state in toggling_states(cell, arc)]
+    return SigmaCheck(cell, None, "tt_mm", transistors, {}, edges, False)
+
+
+@pytest.mark.parametrize("fit_scale, marks", [(1.0, 0), (0.6, 4)])
+def test_summary_row_per_edge_and_point_with_misses_marked(fit_scale, marks):
+    text = report.sigma_summary([(summary_check(fit_scale), "measured")], "zoma sigma --all", "abc1234")
+    rows = [line for line in text.splitlines() if line.startswith("dfrtp_2 ")]
+    assert len(rows) == 2 and [row.split()[4] for row in rows] == ["rise", "fall"]
+    assert all("sizes" in row and row.endswith("X1 90%, X2 10%") for row in rows)
+    assert sum(row.count("*") for row in rows) == marks
