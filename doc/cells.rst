@@ -346,12 +346,42 @@ run again.
 Sigma
 -----
 
-The clock-to-Q sigma is propagated from the mismatch of each transistor and
-checked against the kit's own Monte Carlo before any sigma table is written.
-``zoma sigma`` runs this check for a cell at three points of each output edge.
-When a source passes at all of them, the same design is run at every point of
-the delay index and the cell's Liberty file gains its ``ocv_sigma`` tables,
-which are then read back from the file and judged again at the check points.
+The sigma of each clocked arc is propagated from the mismatch of each
+transistor and checked against the kit's own Monte Carlo before any sigma table
+is written. ``zoma sigma`` runs this check for a cell at three points of each
+output edge of each clocked arc. When a source passes at all of them, the same
+design is run at every point of each arc's delay index and the cell's Liberty
+file gains its ``ocv_sigma`` tables, which are then read back from the file and
+judged again at the check points.
+
+.. list-table:: Clocked arcs with sigma tables, and the last load of each arc's index at tt
+   :header-rows: 1
+
+   * - cell
+     - arc
+     - last load (fF)
+   * - dfrtp_2
+     - CLK to Q
+     - 322.276
+   * - sdfxtp_1
+     - CLK to Q
+     - 162.974
+   * - edfxtp_1
+     - CLK to Q
+     - 171.214
+   * - dlxtp_1
+     - GATE to Q
+     - 160.227
+   * - dfbbp_1
+     - CLK to Q
+     - 168.467
+   * - dfbbp_1
+     - CLK to Q_N
+     - 153.819
+
+Each arc keeps its own index, so dfbbp_1's Q and Q_N have check points and a
+grid of their own (``zoma.cellsigma.sigma_indexes``). dlxtp_1's D to Q is a
+combinational arc and gets no sigma tables; it stands in ``signoff/pending``.
 
 Each transistor's threshold is stepped through the BSIM4 instance parameter
 ``delvto`` with ``alter @m.xdut.XN.mMODEL[delvto]``, from its nominal value,
@@ -490,15 +520,16 @@ the file is written again without sigma tables and the run fails.
    * - output
      - contents
    * - ``reports/cell_sigma.csv``
-     - propagated and Monte Carlo sigma, N, ratio, band and verdict by cell, edge,
-       point, quantity and source, and the chosen source; written by a run of the
-       default cells
+     - propagated and Monte Carlo sigma, N, ratio, band and verdict by cell, arc,
+       edge, point, quantity and source, and the chosen source; written by
+       ``zoma sigma --all`` alone
    * - ``build/lib/CORNER/CELL.lib``
      - the cell's Liberty file, written again with its ``ocv_sigma`` tables
        when a source passed, or without them when none did or a value read back
        missed
    * - ``build/report/sigma.txt``
-     - the cell sigma section of ``reports/study.txt``: winning fits, per-transistor
+     - the cell sigma section of ``reports/study.txt``: one table of every cell's
+       ratios, chosen source and largest regression terms, then by cell the winning fits, per-transistor
        sigmas, the check, the same ratios with the fits and sigmas of the other two
        extractors, the values read back from the written file, the central
        differences and the regression

@@ -731,7 +731,14 @@ def unstudied_file(kit, folder, tables: bool):
     (False, False, 1, "signoff/pending has no row study:sigma:sky130_fd_sc_hd__dlxtp_1"),
     (True, True, 1, "though reports/cell_sigma.csv has no rows of sky130_fd_sc_hd__dlxtp_1"),
 ])
-def test_committed_file_of_an_unstudied_cell(kit, tmp_path, capsys, no_decks, row, tables, status, says):
+def test_committed_file_of_an_unstudied_cell(kit, tmp_path, capsys, monkeypatch, no_decks, row, tables, status,
+                                            says):
+    # the committed table without the latch's rows
+    table = tmp_path / "cell_sigma.csv"
+    table.write_text("".join(line for line in cellsigma.TABLE.read_text().splitlines(keepends=True)
+                             if "sky130_fd_sc_hd__dlxtp_1," not in line))
+    read_table = cellsigma.read_table
+    monkeypatch.setattr(cellsigma, "read_table", lambda: read_table(table))
     unstudied_file(kit, tmp_path / "lib" / "tt", tables)
     pending = tmp_path / "pending"
     pending.write_text("study:sigma:sky130_fd_sc_hd__dlxtp_1   not built\n" if row else "study:paths   not built\n")

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -55,7 +57,8 @@ def summary_check(fit_scale):
     cell = load_cells()["sky130_fd_sc_hd__dfrtp_2"]
     arc = cell.arcs[0]
     found, delays = samples(3e-10, 1e-10)
-    spread = found.delvto.std(axis=0, ddof=1)[:2]
+    found.delvto = found.delvto[:, :2]
+    spread = found.delvto.std(axis=0, ddof=1)
     transistors = [TransistorSigma(name, "sky130_fd_pr__nfet_01v8", 0.42, 0.15,
                                    {"winning_fit": fit_scale * step, "other_fit": step, "measured": step}, True)
                    for name, step in (("X1", spread[0]), ("X2", spread[1]))]
@@ -73,3 +76,23 @@ def test_summary_row_per_edge_and_point_with_misses_marked(fit_scale, marks):
     assert len(rows) == 2 and [row.split()[4] for row in rows] == ["rise", "fall"]
     assert all("sizes" in row and row.endswith("X1 90%, X2 10%") for row in rows)
     assert sum(row.count("*") for row in rows) == marks
+
+
+def test_grid_sizes_name_each_arc():
+    from zoma.cellsigma import Grid
+    grid = Grid({("CLK", "Q"): ((0.01, 1.5), (0.0005, 0.01, 0.17)), ("CLK", "Q_N"): ((0.01,) * 4, (0.0005,) * 5)},
+                [], 0, 0)
+    assert report.grid_sizes(grid) == "CLK to Q 2 by 3, CLK to Q_N 4 by 5"
+
+
+def test_cell_section_with_tables_read_back():
+    from types import SimpleNamespace
+    from zoma.cellsigma import Grid, judge
+    check = summary_check(1.0)
+    check.corner = SimpleNamespace(name="tt")
+    edge, point = check.edges[0], check.edges[0].points[0]
+    read_back = [(edge, point, "delay", "early", judge(1e-12, edge.samples.delay["ci"]))]
+    grid = Grid({("CLK", "Q"): ((0.01,) * 7, (0.0005,) * 7)}, [], 14, 14)
+    text = report.sigma_section(check, "zoma sigma --all", "abc1234", "measured", read_back, Path("lib/tt/x.lib"), grid)
+    assert text.startswith("Cell sigma of sky130_fd_sc_hd__dfrtp_2\n")
+    assert "CLK to Q 7 by 7; 14 decks" in text

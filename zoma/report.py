@@ -432,6 +432,12 @@ def propagation_histogram(powers, path: Path) -> Path:
 SUMMARY_TERMS = 2
 
 
+def grid_sizes(grid) -> str:
+    """Each arc's index size, as slews by loads."""
+    return ", ".join(f"{related} to {output} {len(slews)} by {len(loads)}"
+                     for (related, output), (slews, loads) in grid.indexes.items())
+
+
 def regression_terms(samples, delays, names: list[str], count: int = SUMMARY_TERMS) -> str:
     """The largest shares of the Monte Carlo delay variance that the regression gives single transistors."""
     from zoma import cellsigma
@@ -560,7 +566,7 @@ def sigma_section(check, command: str, commit: str, chosen: str | None, read_bac
         lines += [f"Sigma tables in {path} of the build folder (ocv_sigma_cell_rise, ocv_sigma_cell_fall, ocv_sigma_rise_transition and "
                   f"ocv_sigma_fall_transition, early and late, on the delay index), from the "
                   f"{sources.SOURCE_NAMES[chosen]}, made by the design at every point of each edge on its arc's own index ("
-                  f"{grid_sizes(grid)} ; {grid.decks} decks, {grid.simulated} simulated in this run), "
+                  f"{grid_sizes(grid)}; {grid.decks} decks, {grid.simulated} simulated in this run), "
                   f"read back from the file at the check points and judged against "
                   f"the same Monte Carlo band" + (f"; {len(missed)} values miss, so the tables are left out of the "
                                                   f"file:" if missed else ":"),
