@@ -765,3 +765,22 @@ def test_committed_file_without_the_chosen_sources_tables_fails(kit, tmp_path, c
 def test_no_committed_file_fails(kit, tmp_path, capsys, no_decks):
     status, out = committed_run(kit, tmp_path, 1.0, capsys)
     assert status == 1 and out.endswith(f"no committed Liberty file under {tmp_path / 'lib'}\n")
+
+
+class Stop(Exception):
+    pass
+
+
+def test_state_decks_of_both_edges_carry_the_nominal_names(kit, corner, monkeypatch):
+    cell = load_cells()["sky130_fd_sc_hd__sdfxtp_1"]
+    seen = []
+
+    def record(decks, **kwargs):
+        seen.extend(deck.name for deck in decks)
+        raise Stop
+
+    monkeypatch.setattr(sim, "run_all", record)
+    with pytest.raises(Stop):
+        cellsigma._states(kit, corner, cell, cell.arcs[0], NETLIST, cellsigma.check_points(SLEWS, LOADS), 1, Path("."))
+    nominal = [job.deck.name for job in nldm._plan(kit, corner, cell, NETLIST).arc_jobs]
+    assert len(seen) == len(set(seen)) == 8 and seen == nominal

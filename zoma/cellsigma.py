@@ -562,8 +562,9 @@ def group_points(states: list[celldefs.SideState], delays: list[dict[str, float]
 
 def _states(kit, corner, cell, arc, netlist, points, jobs, build) -> dict[str, list]:
     """For each output edge, the slowest toggling state at each check point, grouped by state."""
+    every = celldefs.toggling_states(cell, arc)
     by_edge: dict[str, list[celldefs.SideState]] = {}
-    for state in celldefs.toggling_states(cell, arc):
+    for state in every:
         by_edge.setdefault(state.output_edge, []).append(state)
 
     # nominal runs at the check points only where an edge has a choice
@@ -573,8 +574,9 @@ def _states(kit, corner, cell, arc, netlist, points, jobs, build) -> dict[str, l
     if several:
         slews = sorted({point.slew for point in points})
         loads = sorted({point.load for point in points})
-        planned = [nldm.arc_deck(kit, corner, cell, arc, state, netlist, slews, loads, index)
-                   for _, index, state in several]
+        # named as the nominal tables' decks, by the state's place among all of the arc
+        planned = [nldm.arc_deck(kit, corner, cell, arc, state, netlist, slews, loads, every.index(state))
+                   for _, _, state in several]
         results = sim.run_all([job.deck for job in planned], jobs=jobs, build=build, label="sigma states")
         for (edge, index, _), job, result in zip(several, planned, results):
             table, _ = nldm.arc_tables(job, result, corner.vdd, slews, loads)
