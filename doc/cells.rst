@@ -554,11 +554,15 @@ deck of the point for any other cell), the source is the one that
 ``reports/cell_sigma.csv`` chose and the file's comment names, and every arc,
 edge, quantity and sigma type must agree with the file within 1%. A file
 without sigma tables of a cell that ``reports/cell_sigma.csv`` holds gets a
-check at its CI point with the study's N instead, which prints the winning
-fit's ratios and applies the pending-row rule above. A cell that the table does
-not hold has no sigma study yet. Its file must then carry no sigma tables and
-its row ``study:sigma:CELL`` must stand in ``signoff/pending``, as the rows of
-sdfxtp_1, edfxtp_1, dlxtp_1 and dfbbp_1 do; nothing is simulated for it.
+design deck at the CI point of each arc instead (``cli._committed_ratios``):
+the winning fit propagated from it must agree within 1% with the table's
+winning-fit row at that point, and its ratio to the table's Monte Carlo sigma,
+in the band of the table's N, applies the pending-row rule above. The Monte
+Carlo itself is not run again there; for dfrtp_2 the sample reruns it, and for
+the other cells it stands as the study made it. A cell that the table does not
+hold has no sigma study yet. Its file must then carry no sigma tables and its
+row ``study:sigma:CELL`` must stand in ``signoff/pending``; nothing is
+simulated for it.
 
 .. list-table:: dfrtp_2 at tt, propagated over Monte Carlo sigma, N = 200 (``reports/cell_sigma.csv``, zoma study --all at commit 51302a5)
    :header-rows: 1

@@ -784,3 +784,77 @@ def test_state_decks_of_both_edges_carry_the_nominal_names(kit, corner, monkeypa
         cellsigma._states(kit, corner, cell, cell.arcs[0], NETLIST, cellsigma.check_points(SLEWS, LOADS), 1, Path("."))
     nominal = [job.deck.name for job in nldm._plan(kit, corner, cell, NETLIST).arc_jobs]
     assert len(seen) == len(set(seen)) == 8 and seen == nominal
+
+
+# a committed file without sigma tables, against the committed Monte Carlo
+
+CI_POINT = CheckPoint("ci", 0, 6, 0.01, 0.322276, 1.0)
+
+
+def committed_rows(mc_ps=20.0, sigma_ps=16.0, count="200", slew="0.01"):
+    rows = []
+    for edge in ("rise", "fall"):
+        for quantity in cellsigma.QUANTITIES:
+            values = [DFRTP, "tt", "CLK>Q", edge, "ci", slew, "0.322276", quantity, "winning_fit", f"{sigma_ps:g}",
+                      f"{mc_ps:g}", count, "0.8", "0.811", "1.209", "miss", "no"]
+            rows.append(cellsigma.CommittedRow(dict(zip(cellsigma.HEADER, values)), ",".join(values)))
+    return rows
+
+
+def fresh_at_ci(sigma_ps):
+    """one transistor of unit sigma, so the propagated sigma is the sensitivity"""
+    return [(ARC, edge, CI_POINT, {quantity: np.array([sigma_ps * PS]) for quantity in cellsigma.QUANTITIES})
+            for edge in ("rise", "fall")]
+
+
+@pytest.mark.parametrize("fresh, agrees", [(16.0, True), (16.159, True), (16.17, False), (15.83, False)])
+def test_a_recomputed_winning_fit_within_one_percent_of_the_table(fresh, agrees):
+    found = cellsigma.committed_verdicts(committed_rows(), DFRTP, "tt", fresh_at_ci(fresh), np.array([1.0]))
+    assert len(found) == 4 and all(item.agrees == agrees for item in found)
+
+
+@pytest.mark.parametrize("mc, passed", [(16.0 / 0.8115, True), (16.0 / 0.8105, False), (16.0 / 1.2085, True),
+                                        (16.0 / 1.2095, False)])
+def test_a_recomputed_winning_fit_against_the_committed_band(mc, passed):
+    found = cellsigma.committed_verdicts(committed_rows(mc_ps=mc), DFRTP, "tt", fresh_at_ci(16.0), np.array([1.0]))
+    assert all(item.verdict.passed == passed for item in found)
+
+
+@pytest.mark.parametrize("rows, message", [
+    (committed_rows()[:3], "no winning_fit row"),
+    (committed_rows(count="many"), "cannot read"),
+    (committed_rows(slew="0.0230506"), "was checked at"),
+    (committed_rows(mc_ps=0.0), "not positive"),
+])
+def test_a_missing_garbled_or_moved_committed_row_fails(rows, message):
+    with pytest.raises(SigmaError, match=message):
+        cellsigma.committed_verdicts(rows, DFRTP, "tt", fresh_at_ci(16.0), np.array([1.0]))
+
+
+@pytest.mark.parametrize("misses, row, problems", [([], False, 0), ([], True, 1), (["rise"], True, 0), (["rise"], False, 1)])
+def test_pending_problems_in_both_directions(misses, row, problems):
+    keys = {cellsigma.pending_key(DFRTP)} if row else set()
+    assert len(cellsigma.pending_problems(DFRTP, misses, "ci", keys)) == problems
+
+
+@pytest.mark.parametrize("fresh, row, status, says", [
+    (16.0, True, 0, "ratio 0.800"),                       # misses, its row stands
+    (16.0, False, 1, "signoff/pending has no row"),
+    (19.0, True, 1, "still holds"),                       # 0.95 passes while the row stands
+    (16.2, True, 1, "differs by over 1%"),
+])
+def test_committed_ratios_of_a_file_without_tables(kit, corner, monkeypatch, capsys, fresh, row, status, says):
+    from zoma import cli
+    grid_edges = []
+    for arc, edge, point, sensitivities in fresh_at_ci(fresh):
+        grid_edge = cellsigma.GridEdge(arc, edge, STATES[edge], 0, [point])
+        grid_edge.sensitivities[point.key] = sensitivities
+        grid_edges.append(grid_edge)
+    monkeypatch.setattr(cellsigma, "run_grid", lambda *args, **kwargs: cellsigma.Grid({}, grid_edges, 2, 2))
+    transistors = [TransistorSigma("X1", NFET, 0.42, 0.15, {"winning_fit": 1.0, "other_fit": 1.0, "measured": 1.0}, True)]
+    keys = {cellsigma.pending_key(DFRTP)} if row else set()
+    found = cli._committed_ratios(kit, corner, CELL, NETLIST, transistors, committed_rows(), Path("x.lib"), Jobs,
+                                  Path("."), keys)
+    out = capsys.readouterr().out
+    assert found == status and says in out
+    assert out.count("no sigma tables; winning fit CLK>Q") == 4

@@ -61,6 +61,6 @@ def test_unexpected_error_keeps_traceback(tmp_path, monkeypatch):
         cli.main(["lut", "--build", str(tmp_path)])
 
 
-def test_sigma_sample_of_a_cell_the_study_did_not_check(tmp_path, capsys, no_decks):
-    argv = ["sigma", "--sample", "--cell", "sky130_fd_sc_hd__sdfxtp_1", "--build", str(tmp_path)]
-    assert fails(capsys, argv).endswith("has no rows of sky130_fd_sc_hd__sdfxtp_1 at tt")
+def test_sigma_sample_of_a_corner_the_study_did_not_check(tmp_path, capsys, no_decks):
+    argv = ["sigma", "--sample", "--cell", "sky130_fd_sc_hd__dfrtp_2", "--corner", "ss", "--build", str(tmp_path)]
+    assert fails(capsys, argv).endswith("has no rows of sky130_fd_sc_hd__dfrtp_2 at ss")

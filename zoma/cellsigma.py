@@ -907,13 +907,67 @@ def pending_keys(path: Path = PENDING) -> set[str]:
 
 def row_problems(check: SigmaCheck, keys: set[str]) -> list[str]:
     """The winning fit's row must stand exactly while the fit misses at a point that was run."""
-    key = pending_key(check.cell.name)
     misses = [f"{edge.name} {point.key} {quantity} {verdict.ratio:.2f}"
               for edge, point, quantity, source, verdict in check.verdicts()
               if source == "winning_fit" and not verdict.passed]
+    where = ", ".join(sorted({point.key for edge in check.edges for point in edge.points}))
+    return pending_problems(check.cell.name, misses, where, keys)
+
+
+def pending_problems(cell: str, misses: list[str], where: str, keys: set[str]) -> list[str]:
+    key = pending_key(cell)
     if misses and key not in keys:
         return [f"the winning fit misses ({', '.join(misses)}) and signoff/pending has no row {key}"]
     if not misses and key in keys:
-        where = ", ".join(point.key for point in check.edges[0].points)
         return [f"the winning fit passes at every point run ({where}) while signoff/pending still holds {key}"]
     return []
+
+
+# a committed file without sigma tables, against the study's Monte Carlo
+
+@dataclass(frozen=True)
+class RowVerdict:
+    arc: str
+    edge: str
+    point: str
+    quantity: str
+    recomputed: float      # s, the winning fit propagated from fresh sensitivities
+    written: float         # s, the same figure in the committed table
+    verdict: Verdict       # the recomputed sigma against the committed Monte Carlo sigma and N
+
+    @property
+    def agrees(self) -> bool:
+        return abs(self.recomputed / self.written - 1) <= COMMITTED_BOUND
+
+
+def committed_verdicts(rows: list[CommittedRow], cell: str, corner: str,
+                       fresh: list[tuple[celldefs.Arc, str, CheckPoint, dict]], sigmas: np.ndarray,
+                       source: str = "winning_fit") -> list[RowVerdict]:
+    """A source's sigma propagated from fresh sensitivities at the CI points, judged against the Monte Carlo
+    sigma and N of the committed rows of the same arc, edge, point and quantity."""
+    own = {(row.fields["arc"], row.fields["edge"], row.fields["point"], row.fields["quantity"]): row.fields
+           for row in rows if (row.fields["cell"], row.fields["corner"], row.fields["source"]) == (cell, corner, source)}
+    found = []
+    for arc, edge, point, sensitivities in fresh:
+        for quantity in QUANTITIES:
+            key = (f"{arc.related}>{arc.output}", edge, point.key, quantity)
+            if key not in own:
+                raise SigmaError(f"{TABLE} has no {source} row of {cell} {corner} {' '.join(key)}")
+            row = own[key]
+            if not math.isclose(float(row["slew_ns"]), point.slew, rel_tol=1e-6) \
+                    or not math.isclose(float(row["load_pF"]), point.load, rel_tol=1e-6):
+                raise SigmaError(f"{TABLE}: {cell} {' '.join(key)} was checked at {row['slew_ns']} ns and "
+                                 f"{row['load_pF']} pF, the fresh run at {point.label}")
+            try:
+                written, mc, count = float(row["sigma_ps"]) * PS, float(row["mc_sigma_ps"]) * PS, int(row["n"])
+            except ValueError:
+                raise SigmaError(f"{TABLE}: cannot read {cell} {' '.join(key)}") from None
+            if not (written > 0 and mc > 0):
+                raise SigmaError(f"{TABLE}: {cell} {' '.join(key)} has a sigma that is not positive")
+            recomputed = propagated(sensitivities[quantity], sigmas)
+            if not (math.isfinite(recomputed) and recomputed > 0):
+                raise SigmaError(f"{cell} {' '.join(key)}: a recomputed sigma of {recomputed} cannot be judged")
+            low, high = band(count)
+            found.append(RowVerdict(key[0], edge, point.key, quantity, recomputed, written,
+                                    Verdict(recomputed, mc, count, low, high)))
+    return found

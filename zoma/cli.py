@@ -82,6 +82,32 @@ def _read_back(check, path: Path, source: str) -> tuple[int, list]:
     return status, found
 
 
+def _committed_ratios(kit, corner, cell, netlist, transistors, committed, path: Path, args, build,
+                      keys: set[str]) -> int:
+    """A file without sigma tables of a cell that CI does not sample: the winning fit from fresh sensitivities at
+    the CI points, against the study's Monte Carlo sigma in the committed table."""
+    grid = cellsigma.run_grid(kit, corner, cell, netlist, transistors, args.jobs, build, sample=True)
+    fresh = [(grid_edge.arc, grid_edge.edge, point, grid_edge.sensitivities[point.key])
+             for grid_edge in grid.edges for point in grid_edge.points]
+    sigmas = np.array([transistor.sigmas["winning_fit"] for transistor in transistors])
+    status, misses = 0, []
+    for found in cellsigma.committed_verdicts(committed, cell.name, corner.name, fresh, sigmas):
+        verdict = found.verdict
+        print(f"{path}: no sigma tables; winning fit {found.arc} {found.edge} {found.point} {found.quantity} "
+              f"{found.recomputed / cellsigma.PS:.4f} ps, {cellsigma.TABLE} {found.written / cellsigma.PS:.4g} ps "
+              f"({'agrees' if found.agrees else 'differs by over'} {100 * cellsigma.COMMITTED_BOUND:g}%), ratio "
+              f"{verdict.ratio:.3f} to the study's Monte Carlo (band {verdict.low:.3f} to {verdict.high:.3f}, "
+              f"N {verdict.samples}) {'pass' if verdict.passed else 'miss'}")
+        if not found.agrees:
+            status = 1
+        if not verdict.passed:
+            misses.append(f"{found.arc} {found.edge} {found.point} {found.quantity} {verdict.ratio:.2f}")
+    for problem in cellsigma.pending_problems(cell.name, misses, "the CI points", keys):
+        print(f"{path}: {problem}")
+        status = 1
+    return status
+
+
 def _committed_files(kit, check, fits, measured, args, build, root: Path = Path("lib"),
                      pending: Path = cellsigma.PENDING) -> int:
     """Every committed Liberty file's sigma at its CI point against a fresh propagation, within 1%."""
@@ -125,14 +151,17 @@ def _committed_files(kit, check, fits, measured, args, build, root: Path = Path(
 
         # a file without sigma tables: the winning fit's ratio and its pending row
         if source is None:
-            if own is None:
-                own = cellsigma.run_check(kit, corner, cell, netlist, transistors, fits, True, args.jobs, build,
-                                          samples=counts)
-            for edge, point, quantity, source_name, verdict in own.verdicts():
-                if source_name == "winning_fit":
-                    print(f"{path}: no sigma tables; winning fit {edge.name} {point.key} {quantity} ratio "
-                          f"{verdict.ratio:.3f} ({'pass' if verdict.passed else 'miss'})")
-            for problem in cellsigma.row_problems(own, keys):
+            if own is not None:
+                for edge, point, quantity, source_name, verdict in own.verdicts():
+                    if source_name == "winning_fit":
+                        print(f"{path}: no sigma tables; winning fit {edge.name} {point.key} {quantity} ratio "
+                              f"{verdict.ratio:.3f} ({'pass' if verdict.passed else 'miss'})")
+                problems = cellsigma.row_problems(own, keys)
+            else:
+                status = _committed_ratios(kit, corner, cell, netlist, transistors, committed, path, args, build,
+                                           keys) or status
+                problems = []
+            for problem in problems:
                 print(f"{path}: {problem}")
                 status = 1
             continue
