@@ -690,6 +690,77 @@ nfet_01v8 at 0.42 by 0.15 um. With the sampled ``delvto`` spreads in place of
 sigma(VT) the design sensitivities give 0.97 to 1.04 of the Monte Carlo delay
 sigma.
 
+.. list-table:: The five cells at tt, N = 200 an edge (``reports/cell_sigma.csv`` and ``reports/study.txt``, zoma sigma --all at commit 0077c63)
+   :header-rows: 1
+
+   * - cell
+     - arc
+     - winning fit misses
+     - measured sizes, delay and transition
+     - largest term, rise ci
+     - sigma tables
+   * - dfrtp_2
+     - CLK to Q
+     - 7 of 12
+     - 0.821 to 1.154, all pass
+     - X21
+     - measured sizes
+   * - sdfxtp_1
+     - CLK to Q
+     - 4 of 12
+     - 0.820 to 1.113, all pass
+     - X7
+     - measured sizes
+   * - edfxtp_1
+     - CLK to Q
+     - 10 of 12
+     - 0.785 to 1.030, 3 miss
+     - X31
+     - none
+   * - dlxtp_1
+     - GATE to Q
+     - 5 of 12
+     - 0.858 to 1.056, all pass
+     - X17
+     - measured sizes
+   * - dfbbp_1
+     - CLK to Q
+     - 7 of 12
+     - 0.847 to 1.032, all pass
+     - X23
+     - none (Q_N misses)
+   * - dfbbp_1
+     - CLK to Q_N
+     - 10 of 12
+     - 0.763 to 1.017, 3 miss
+     - X39
+     - none
+
+The winning fit misses on every cell, at the middle and far points mostly,
+where an nfet_01v8 of 0.42 by 0.15 um carries the variance (X19 of sdfxtp_1,
+X21 of edfxtp_1, X12 of dlxtp_1, X24 of dfbbp_1), as in dfrtp_2. The
+measured sizes pass on sdfxtp_1 and dlxtp_1, whose files in ``lib/tt/`` carry
+``ocv_sigma`` tables from them; all 24 values of each, read back from the
+written file at the check points, pass. They miss on edfxtp_1 and on dfbbp_1's
+Q_N: on the rise at the ci point (0.793 and 0.763 of the delay sigma, 0.795 and
+0.781 of the transition sigma) and on the rise transition at the middle point
+(0.785 and 0.772). At the ci point the output pull-up carries 98.2% (X31) and
+94.5% (X39) of the propagated variance, and the kit drew its ``delvto`` with a
+sample spread of 14.75 and 15.16 mV against a measured sigma(VT) of 11.88 mV at
+that size, the gap seen on dfrtp_2's X15 and X21. With the sampled spreads in
+place of sigma(VT) the design gives 0.98 and 0.97 of the Monte Carlo delay sigma
+there, so the sensitivities hold and the per-transistor sigma of that size does
+not. dfbbp_1 gets no tables at all, because one source serves a cell's file.
+The rows ``study:sigma:CELL`` in ``signoff/pending`` give every ratio. The
+central differences agree with the design within 0.13% at the ci point of every
+edge of the five cells. Transistor names are the netlist's instance names, which
+differ from cell to cell.
+
+A regression share in the summary table of ``reports/study.txt`` is the
+transistor's slope times its sampled ``delvto`` spread, squared, over the Monte
+Carlo delay variance, so it can pass 100% a little where the sampled ``delvto``
+of two transistors correlate (X19 of sdfxtp_1, 101%).
+
 Runner
 ------
 

@@ -383,7 +383,15 @@ Cases from the second device review
        the winning fit passes there while its row stands (``tests/test_cellsigma.py``). The
        full-grid tables of the measured sizes are written with a comment that names the source,
        and CI recomputes every committed file at its CI point; a file without sigma tables gets
-       the winning fit's ratios and the row rule there.
+       a design deck at its CI points, whose winning-fit sigma must agree with
+       ``reports/cell_sigma.csv`` within 1% and whose ratio to the study's Monte Carlo there
+       applies the row rule (``cli._committed_ratios``, tested in
+       ``tests/test_cellsigma.py``). ``zoma sigma --all`` at 0077c63 ran the same check on the
+       other four cells, each clocked arc on its own index: the winning fit misses on every
+       cell (4 to 17 of its 12 or 24 ratios), the measured sizes pass on sdfxtp_1 and dlxtp_1,
+       whose files carry their tables, and miss on the rise at the ci point of edfxtp_1 and of
+       dfbbp_1's Q_N, whose files carry none; each cell's row in ``signoff/pending`` gives its
+       ratios.
      - built
    * - 20
      - The tt study cannot meet 40 minutes once the cells' sigma is built. The device half took
@@ -400,9 +408,10 @@ Cases from the second device review
        check that the output moved less than 1% of VDD in the nanosecond before the edge). The
        full-grid design runs only after a source has passed at the three points.
        ``reports/benchmark.txt`` gives the three-point check, the full grid of dfrtp_2 and the
-       five cells' nominal tables in CPU-s and wall time, and the tt study at 42.0 minutes on 8
-       cores, of which the device half is 32.4, so the budget is still missed (pending row
-       ``study:budget:tt``).
+       five cells' nominal tables in CPU-s and wall time, and, from the ngspice CPU-s that each
+       progress line now adds up, each cell's design runs, Monte Carlo and grid. The five
+       cells' sigma took about 32 minutes on 8 cores and the device half 32.4, so the tt study
+       misses its 40 minutes by far (pending row ``study:budget:tt``).
      - partly built
    * - 21
      - The latch in the shift register is timed on an arc that never fires. With GATE on the

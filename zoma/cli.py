@@ -142,7 +142,7 @@ def _committed_files(kit, check, fits, measured, args, build, root: Path = Path(
             continue
         netlist = _netlist(kit, build, name, False)
         transistors = sources.transistor_sigmas(kitmod.read_transistors(netlist, name), fits, measured)
-        chosen, counts = cellsigma.committed_choice(committed, name, corner.name)
+        chosen, _ = cellsigma.committed_choice(committed, name, corner.name)
         if source != chosen:
             print(f"{path}: its sigma tables name the source {source}, {cellsigma.TABLE} chose {chosen}")
             status = 1
