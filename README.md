@@ -4,7 +4,7 @@ ZOMA characterises devices and sequential cells of the SkyWater sky130 kit in ng
 
 Every number in its outputs comes from its own ngspice runs on the kit's models and transistor netlists. The kit's shipped Liberty is read only for its header (units, thresholds, slew derate, operating conditions, driver waveform), for the slew and load axes of each arc, and as the reference that the tables are compared against.
 
-Built today: the kit readers (model bins and legal sizes, mismatch twins and the mismatch switch among them), the ngspice runner and its cache, the cell descriptions of all five cells, the nominal tables and pin capacitances of the five cells at tt (CLK to Q of dfrtp_2, sdfxtp_1 and edfxtp_1, GATE to Q and D to Q of dlxtp_1, CLK to Q and Q_N of dfbbp_1, each on the axes of the kit's own file, in `lib/tt/`), the threshold voltages of the six devices by three extractors (`reports/vt_table.csv`), their kit Monte Carlo with the Pelgrom and three-term fits and pair ratios (`reports/mismatch.csv`, `reports/mismatch_geometries.csv`), the global and local VT variance of the five study devices from a nested die run with the alpha-power propagation (`reports/variance.csv`), and the gm/ID look-up tables of the five study devices with their 2% gate, and the sigma check of the clocked arcs of the five cells (CLK to Q, GATE to Q of dlxtp_1, CLK to Q and Q_N of dfbbp_1): `delvto` sensitivities by a two-level orthogonal design, propagated from three sources of per-transistor sigma and compared with the kit's Monte Carlo at three points an edge (`reports/cell_sigma.csv`), and each cell's `ocv_sigma` tables at every point of each arc's own index from the source that passed, read back from the written file at those points. Everything else is listed in `signoff/pending`.
+Built today: the kit readers (model bins and legal sizes, mismatch twins and the mismatch switch among them), the ngspice runner and its cache, the cell descriptions of all five cells, the nominal tables and pin capacitances of the five cells at tt (CLK to Q of dfrtp_2, sdfxtp_1 and edfxtp_1, GATE to Q and D to Q of dlxtp_1, CLK to Q and Q_N of dfbbp_1, each on the axes of the kit's own file, in `lib/tt/`), the threshold voltages of the six devices by three extractors (`reports/vt_table.csv`), their kit Monte Carlo with the Pelgrom and three-term fits and pair ratios (`reports/mismatch.csv`, `reports/mismatch_geometries.csv`), the global and local VT variance of the five study devices from a nested die run with the alpha-power propagation (`reports/variance.csv`), and the gm/ID look-up tables of the five study devices with their 2% gate, and the sigma check of the clocked arcs of the five cells (CLK to Q, GATE to Q of dlxtp_1, CLK to Q and Q_N of dfbbp_1): `delvto` sensitivities by a two-level orthogonal design, propagated from three sources of per-transistor sigma and compared with the kit's Monte Carlo at three points an edge (`reports/cell_sigma.csv`), and the `ocv_sigma` tables at every point of each arc's own index from the source that passed, read back from the written file at those points (dfrtp_2, sdfxtp_1 and dlxtp_1; on edfxtp_1 and dfbbp_1 no source passed, so their files carry none). Everything else is listed in `signoff/pending`.
 
 ## Commands
 
