@@ -354,7 +354,7 @@ design is run at every point of each arc's delay index and the cell's Liberty
 file gains its ``ocv_sigma`` tables, which are then read back from the file and
 judged again at the check points.
 
-.. list-table:: Clocked arcs with sigma tables, and the last load of each arc's index at tt
+.. list-table:: Clocked arcs of the sigma check, and the last load of each arc's index at tt
    :header-rows: 1
 
    * - cell

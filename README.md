@@ -12,7 +12,7 @@ Built today: the kit readers (model bins and legal sizes, mismatch twins and the
 |---|---|
 | `make study` | makes `.venv`, installs ZOMA and runs the default job: dfrtp_2 at tt, written to `build/lib/tt/` with its sigma check and sigma tables, and the threshold voltages, Monte Carlo and look-up table of nfet_01v8 |
 | `zoma study --all` | every built part: the six devices, the nominal tables and sigma of the five cells, `reports/vt_table.csv`, `reports/cell_sigma.csv` and `reports/study.txt` |
-| `make test` | unit tests, the CI samples (dfrtp_2 at tt rebuilt into `build/lib/tt/`, nfet_01v8 VT at two geometries compared with `reports/vt_table.csv`, nfet_01v8 Monte Carlo at four geometries compared with `reports/mismatch_geometries.csv` and its pooled pair ratio, the nested run of nfet_01v8 alone compared with `reports/variance_sample.csv`, the nfet_01v8 table sample and its gate, the dfrtp_2 sigma check at its CI point with the study's N compared with `reports/cell_sigma.csv`, its full-grid sigma tables written into the fresh file, and every committed Liberty file's sigma recomputed at its CI point within 1%), `signoff run signoff/zoma.toml` on the fresh dfrtp_2 file and the committed files of the other four cells, and the pending list printed |
+| `make test` | unit tests, the CI samples (dfrtp_2 at tt rebuilt into `build/lib/tt/`, nfet_01v8 VT at two geometries compared with `reports/vt_table.csv`, nfet_01v8 Monte Carlo at four geometries compared with `reports/mismatch_geometries.csv` and its pooled pair ratio, the nested run of nfet_01v8 alone compared with `reports/variance_sample.csv`, the nfet_01v8 table sample and its gate, the dfrtp_2 sigma check at its CI point with the study's N compared with `reports/cell_sigma.csv`, its full-grid sigma tables written into the fresh file, and every committed Liberty file's sigma recomputed at its CI points within 1%, or for a file without sigma tables the winning fit there against `reports/cell_sigma.csv`), `signoff run signoff/zoma.toml` on the fresh dfrtp_2 file and the committed files of the other four cells, and the pending list printed |
 
 `JOBS=N` sets the number of ngspice workers (default: the core count). The `zoma` command does the same work piece by piece, for example `zoma cells --nominal --cell sky130_fd_sc_hd__dfrtp_2 --corner tt --jobs 8` or `zoma lut --device nfet_01v8 --jobs 8`. `zoma vt` sweeps every geometry of the six devices and writes `reports/vt_table.csv` (doc/vt.rst). `zoma mc` runs the kit's Monte Carlo of the same grid and writes `reports/mismatch.csv` and `reports/mismatch_geometries.csv` (doc/mismatch.rst). `zoma variance` runs the nested die run, splits each device's VT variance into global and local parts, gates its ratios with one family-wise bound and writes `reports/variance.csv` with the alpha-power propagation in its report (doc/variance.rst). `zoma sigma` steps each transistor's `delvto` in an orthogonal design at three points of each edge of a cell's clocked arcs, runs the kit's Monte Carlo there, and judges the winning fit, the other fit and the measured sizes against it; from the first of the winning fit and the measured sizes that passes everywhere it runs the design at every point of each arc's index and writes the cell's Liberty file again with its `ocv_sigma` tables (doc/cells.rst). `zoma sigma --all` runs the five cells and alone writes `reports/cell_sigma.csv`. `zoma cells` runs the decks of every `--cell` in one pool, and without `--nominal` runs `zoma sigma` after the nominal tables. `zoma study --all` runs every built part and writes `reports/vt_table.csv` and `reports/study.txt`. While decks run, a command prints progress lines to standard error, about twenty in all (each batch of decks uses at most half of the lines left and always prints its last), such as `zoma lut: 12 of 40 decks, 9 simulated, 3 cached, 85 s, 410 CPU-s` (the ngspice user and system time of the decks simulated so far); a project error ends it with one line `zoma: MESSAGE` on standard error and exit status 1.
 
