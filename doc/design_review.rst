@@ -163,8 +163,9 @@ Cases from the design review
      - The mismatch section of ``reports/study.txt`` gives the Pelgrom fit and the winning
        three-term fit beside the measured sigma at every size that the cells use, for each
        extractor; ``tests/test_sweeps.py``, ``test_grid_is_legal_and_spread``, checks that the
-       small target family holds those sizes. The propagation that will use the fits is not
-       built (``study:sigma:sky130_fd_sc_hd__dfrtp_2``).
+       small target family holds those sizes. The cell sigma propagates the fits and the
+       measured sigma at each size side by side (``zoma sigma --all``), and the winning fit
+       misses the kit's Monte Carlo on all five cells (rows ``study:sigma:CELL``).
      - built
    * - 9
      - CI took 53 to 70 minutes on 2 cores, because the dfrtp_2 sigma by central differences
