@@ -823,6 +823,7 @@ def test_a_recomputed_winning_fit_against_the_committed_band(mc, passed):
 @pytest.mark.parametrize("rows, message", [
     (committed_rows()[:3], "no winning_fit row"),
     (committed_rows(count="many"), "cannot read"),
+    (committed_rows(slew="10ps"), "cannot read"),
     (committed_rows(slew="0.0230506"), "was checked at"),
     (committed_rows(mc_ps=0.0), "not positive"),
 ])

@@ -954,14 +954,14 @@ def committed_verdicts(rows: list[CommittedRow], cell: str, corner: str,
             if key not in own:
                 raise SigmaError(f"{TABLE} has no {source} row of {cell} {corner} {' '.join(key)}")
             row = own[key]
-            if not math.isclose(float(row["slew_ns"]), point.slew, rel_tol=1e-6) \
-                    or not math.isclose(float(row["load_pF"]), point.load, rel_tol=1e-6):
-                raise SigmaError(f"{TABLE}: {cell} {' '.join(key)} was checked at {row['slew_ns']} ns and "
-                                 f"{row['load_pF']} pF, the fresh run at {point.label}")
             try:
+                slew, load = float(row["slew_ns"]), float(row["load_pF"])
                 written, mc, count = float(row["sigma_ps"]) * PS, float(row["mc_sigma_ps"]) * PS, int(row["n"])
             except ValueError:
                 raise SigmaError(f"{TABLE}: cannot read {cell} {' '.join(key)}") from None
+            if not (math.isclose(slew, point.slew, rel_tol=1e-6) and math.isclose(load, point.load, rel_tol=1e-6)):
+                raise SigmaError(f"{TABLE}: {cell} {' '.join(key)} was checked at {row['slew_ns']} ns and "
+                                 f"{row['load_pF']} pF, the fresh run at {point.label}")
             if not (written > 0 and mc > 0):
                 raise SigmaError(f"{TABLE}: {cell} {' '.join(key)} has a sigma that is not positive")
             recomputed = propagated(sensitivities[quantity], sigmas)
