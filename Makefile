@@ -36,6 +36,7 @@ sample: venv
 	$(PY) -m zoma cells --nominal --fresh-netlist --cell $(SAMPLE_CELL) --corner tt --jobs $(JOBS)
 	$(PY) -m zoma vt --sample --jobs $(JOBS)
 	$(PY) -m zoma mc --sample --jobs $(JOBS)
+	$(PY) -m zoma gain --sample --jobs $(JOBS)
 	$(PY) -m zoma variance --sample --jobs $(JOBS)
 	$(PY) -m zoma lut --sample --device $(SAMPLE_DEVICE) --jobs $(JOBS)
 	$(PY) -m zoma sigma --sample --cell $(SAMPLE_CELL) --jobs $(JOBS)

@@ -92,7 +92,7 @@ def synthetic(rise_mc, fall_mc, rise_propagated, fall_propagated, measured_scale
     """MC sigmas and propagated sigmas (winning fit) in s; the measured source is measured_scale times the fit"""
     step = 0.030
     transistors = [TransistorSigma("X1", NFET, 0.42, 0.15, {"winning_fit": step, "other_fit": step,
-                                                            "measured": step * measured_scale}, True)]
+                                                            "measured": step * measured_scale}, True, 1.0)]
     point = CheckPoint("ci", 0, 6, 0.01, 0.322276, 1.0)
     edges = []
     for edge, mc, propagated in (("rise", rise_mc, rise_propagated), ("fall", fall_mc, fall_propagated)):
@@ -123,6 +123,27 @@ def test_the_first_source_that_passes_is_chosen_in_both_orders():
     # the fit passes and the measured sizes miss: the fit is still first
     assert synthetic(10 * PS, 12 * PS, 10 * PS, 12 * PS, measured_scale=1.6).chosen() == "winning_fit"
     assert synthetic(10 * PS, 12 * PS, 5 * PS, 6 * PS, measured_scale=1.1).chosen() is None
+
+
+@pytest.mark.parametrize("gains, expected", [((0.8, 0.5), 5.0), ((0.5, 0.8), 6.44)])
+def test_propagation_over_unequal_gains_by_hand(gains, expected):
+    # S = 0.2 and 0.1 ps/mV, sigma(VT) = 16 and 24 mV: sqrt((0.2 * 16 / g1)^2 + (0.1 * 24 / g2)^2) is
+    # sqrt(4^2 + 4.8^2) = 6.25 ps at gains 0.8 and 0.5, and sqrt(6.4^2 + 3^2) = 7.07 ps at 0.5 and 0.8
+    hand = {(0.8, 0.5): (4.0**2 + 4.8**2) ** 0.5, (0.5, 0.8): (6.4**2 + 3.0**2) ** 0.5}[gains]
+    transistors = [TransistorSigma(name, NFET, 0.42, 0.15, {source: sigma for source in sources.SOURCES}, True, g)
+                   for name, sigma, g in (("X1", 16e-3, gains[0]), ("X2", 24e-3, gains[1]))]
+    point = CheckPoint("ci", 0, 6, 0.01, 0.322276, 1.0)
+    slope = np.array([0.2e-9, 0.1e-9])
+    edge = EdgeCheck(ARC, "rise", STATES["rise"], [point], sensitivities={"ci": {"delay": slope, "transition": slope}},
+                     samples=McSamples({"ci": exact(expected * PS)}, {"ci": exact(expected * PS)},
+                                       np.zeros((COUNT, 2)), [1], 20, 20))
+    check = SigmaCheck(CELL, None, "tt_mm", transistors, {}, [edge], True)
+    with_gain = check.verdicts()[0][4]
+    without = check.verdicts(gain=False)[0][4]
+    assert with_gain.propagated == pytest.approx(hand * PS, rel=1e-12)
+    assert without.propagated == pytest.approx((3.2**2 + 2.4**2) ** 0.5 * PS, rel=1e-12)
+    assert with_gain.ratio == pytest.approx(hand / expected, rel=1e-9)
+    assert check.sigmas("measured") == pytest.approx([16e-3 / gains[0], 24e-3 / gains[1]])
 
 
 def test_one_missed_edge_rules_a_source_out():
@@ -689,8 +710,8 @@ def sample_check(kit, build, factor):
     from zoma import cli, kit as kitmod
     transistors = sources.transistor_sigmas(kitmod.read_transistors(cli._netlist(kit, build, DFRTP, False), DFRTP),
                                             sources.device_fits(sources.read_fits(), sources.read_shrinks()),
-                                            sources.read_measured())
-    sigmas = np.array([transistor.sigmas["measured"] for transistor in transistors])
+                                            sources.read_measured(), sources.read_gains())
+    sigmas = np.array([transistor.step("measured") for transistor in transistors])
     point = cellsigma.check_points(GRID_SLEWS, GRID_LOADS, sample=True)[0]
     edges = []
     for edge in ("rise", "fall"):
@@ -708,8 +729,8 @@ def committed_run(kit, tmp_path, factor, capsys, pending=cellsigma.PENDING):
     from zoma import cli
     fits = sources.device_fits(sources.read_fits(), sources.read_shrinks())
     check = sample_check(kit, tmp_path / "build", factor)
-    status = cli._committed_files(kit, check, fits, sources.read_measured(), Jobs, tmp_path / "build",
-                                  tmp_path / "lib", pending)
+    status = cli._committed_files(kit, check, fits, sources.read_measured(), sources.read_gains(), Jobs,
+                                  tmp_path / "build", tmp_path / "lib", pending)
     return status, capsys.readouterr().out
 
 
@@ -746,15 +767,31 @@ def test_committed_file_of_an_unstudied_cell(kit, tmp_path, capsys, monkeypatch,
     assert found == status and says in out
 
 
+@pytest.fixture
+def measured_chosen(tmp_path, monkeypatch):
+    """the committed table with dfrtp_2's measured sizes as its chosen source, whatever the study chose"""
+    lines = []
+    for line in cellsigma.TABLE.read_text().splitlines(keepends=True):
+        if line.startswith(f"{DFRTP},"):
+            fields = line.rstrip("\n").split(",")
+            fields[-1] = "yes" if fields[cellsigma.HEADER.index("source")] == "measured" else "no"
+            line = ",".join(fields) + "\n"
+        lines.append(line)
+    table = tmp_path / "cell_sigma.csv"
+    table.write_text("".join(lines))
+    read_table = cellsigma.read_table
+    monkeypatch.setattr(cellsigma, "read_table", lambda: read_table(table))
+
+
 @pytest.mark.parametrize("factor, status", [(1.0, 0), (1.0099, 0), (1.0102, 1), (0.9899, 1)])
-def test_committed_file_against_the_sample_check(kit, tmp_path, capsys, no_decks, factor, status):
+def test_committed_file_against_the_sample_check(kit, tmp_path, capsys, no_decks, measured_chosen, factor, status):
     written_file(tmp_path / "lib" / "tt", kit)
     found, out = committed_run(kit, tmp_path, factor, capsys)
     assert found == status
     assert out.count("at the CI point") == 8
 
 
-def test_committed_file_without_the_chosen_sources_tables_fails(kit, tmp_path, capsys, no_decks):
+def test_committed_file_without_the_chosen_sources_tables_fails(kit, tmp_path, capsys, no_decks, measured_chosen):
     path = written_file(tmp_path / "lib" / "tt", kit)
     text = path.read_text()
     path.write_text(text[:text.index("        /* sigma source")] + text[text.index("      }\n    }\n  }"):])
@@ -852,7 +889,7 @@ def test_committed_ratios_of_a_file_without_tables(kit, corner, monkeypatch, cap
         grid_edge.sensitivities[point.key] = sensitivities
         grid_edges.append(grid_edge)
     monkeypatch.setattr(cellsigma, "run_grid", lambda *args, **kwargs: cellsigma.Grid({}, grid_edges, 2, 2))
-    transistors = [TransistorSigma("X1", NFET, 0.42, 0.15, {"winning_fit": 1.0, "other_fit": 1.0, "measured": 1.0}, True)]
+    transistors = [TransistorSigma("X1", NFET, 0.42, 0.15, {"winning_fit": 1.0, "other_fit": 1.0, "measured": 1.0}, True, 1.0)]
     keys = {cellsigma.pending_key(DFRTP)} if row else set()
     found = cli._committed_ratios(kit, corner, CELL, NETLIST, transistors, committed_rows(), Path("x.lib"), Jobs,
                                   Path("."), keys)

@@ -60,7 +60,7 @@ def summary_check(fit_scale):
     found.delvto = found.delvto[:, :2]
     spread = found.delvto.std(axis=0, ddof=1)
     transistors = [TransistorSigma(name, "sky130_fd_pr__nfet_01v8", 0.42, 0.15,
-                                   {"winning_fit": fit_scale * step, "other_fit": step, "measured": step}, True)
+                                   {"winning_fit": fit_scale * step, "other_fit": step, "measured": step}, True, 1.0)
                    for name, step in (("X1", spread[0]), ("X2", spread[1]))]
     point = CheckPoint("ci", 0, 6, 0.01, 0.322276, 1.0)
     edges = [EdgeCheck(arc, state.output_edge, state, [point],
@@ -96,3 +96,20 @@ def test_cell_section_with_tables_read_back():
     text = report.sigma_section(check, "zoma sigma --all", "abc1234", "measured", read_back, Path("lib/tt/x.lib"), grid)
     assert text.startswith("Cell sigma of sky130_fd_sc_hd__dfrtp_2\n")
     assert "CLK to Q 7 by 7; 14 decks" in text
+
+
+def test_gain_section_gives_every_gain_and_the_step_check():
+    from zoma import gain, sweeps
+    from zoma.sweeps import Geometry
+
+    device = sweeps.DEVICES["sky130_fd_pr__pfet_01v8_hvt"]
+    rows = [gain.Gain(device, Geometry("target", 1.0, 0.15), extractor, 0.85, 0.85 + 2 * gain.SHIFT * value)
+            for extractor, value in zip(gain.EXTRACTORS, (0.9128, 0.8555, 0.9626))]
+    check = gain.StepCheck(device.name, 1.0, 0.15, 200, 0.0118838, 0.0118838, 0.8555, 0.0118838 / 0.8555, 0.013904,
+                           0.8547)
+    text = report.gain_section(gain.Outcome(rows, 1, 1, 8.0), gain.StepRun(check, [11, 12], 2, 2, 18.0), "zoma gain",
+                               "abc1234")
+    assert "sky130_fd_pr__pfet_01v8_hvt       1/0.15                 0.9128            0.8555            0.9626" in text
+    assert "step 13.891 mV, delvto spread 13.904 mV, -0.09% pass; without the gain -14.53%, with it twice +16.78%" in text
+    assert "slope 0.8547, gain 0.8555, -0.09% pass" in text
+    assert "(the same samples)" in text and "seeds 11/12, 2 decks" in text

@@ -10,7 +10,7 @@ import numpy as np
 
 from zoma import cells as celldefs
 from zoma import kit as kitmod
-from zoma import cellsigma, liberty, lut, mcrun, mismatch, nested, nldm, orthogonal, report, sources, sweeps, vtable
+from zoma import cellsigma, gain, liberty, lut, mcrun, mismatch, nested, nldm, orthogonal, report, sources, sweeps, vtable
 from zoma.errors import ZomaError
 
 DEFAULT_CELL = "sky130_fd_sc_hd__dfrtp_2"
@@ -60,12 +60,13 @@ SIGMA_NOTE = {
     "winning_fit": "the winning fit of each device at the transistor's Le and We",
     "measured": "the kit's Monte Carlo sigma(VT) measured at each transistor's own W and L (peak gm, VSB 0)",
 }
+GAIN_NOTE = "each over the extraction gain dVT/d(delvto) at the transistor's size"
 
 
 def _sigma_tables(kit, corner, cell, netlist, transistors, check, source, args, build):
     grid = cellsigma.run_grid(kit, corner, cell, netlist, transistors, args.jobs, build)
     runs = orthogonal.order_for(len(transistors))
-    note = f"propagated from delvto sensitivities ({runs}-run orthogonal design) with {SIGMA_NOTE[source]}"
+    note = f"propagated from delvto sensitivities ({runs}-run orthogonal design) with {SIGMA_NOTE[source]}, {GAIN_NOTE}"
     print(f"{cell.name} {corner.name}: full-grid design, {grid.decks} decks, {grid.simulated} simulated")
     return liberty.SigmaTables(source, note, grid.tables(check.sigmas(source))), grid
 
@@ -89,7 +90,7 @@ def _committed_ratios(kit, corner, cell, netlist, transistors, committed, path: 
     grid = cellsigma.run_grid(kit, corner, cell, netlist, transistors, args.jobs, build, sample=True)
     fresh = [(grid_edge.arc, grid_edge.edge, point, grid_edge.sensitivities[point.key])
              for grid_edge in grid.edges for point in grid_edge.points]
-    sigmas = np.array([transistor.sigmas["winning_fit"] for transistor in transistors])
+    sigmas = np.array([transistor.step("winning_fit") for transistor in transistors])
     status, misses = 0, []
     for found in cellsigma.committed_verdicts(committed, cell.name, corner.name, fresh, sigmas):
         verdict = found.verdict
@@ -108,7 +109,7 @@ def _committed_ratios(kit, corner, cell, netlist, transistors, committed, path: 
     return status
 
 
-def _committed_files(kit, check, fits, measured, args, build, root: Path = Path("lib"),
+def _committed_files(kit, check, fits, measured, gains, args, build, root: Path = Path("lib"),
                      pending: Path = cellsigma.PENDING) -> int:
     """Every committed Liberty file's sigma at its CI point against a fresh propagation, within 1%."""
     descriptions = celldefs.load_cells()
@@ -141,7 +142,7 @@ def _committed_files(kit, check, fits, measured, args, build, root: Path = Path(
                 print(f"{path}: no sigma tables; the sigma of {name} is not studied yet ({key} stands)")
             continue
         netlist = _netlist(kit, build, name, False)
-        transistors = sources.transistor_sigmas(kitmod.read_transistors(netlist, name), fits, measured)
+        transistors = sources.transistor_sigmas(kitmod.read_transistors(netlist, name), fits, measured, gains)
         chosen, _ = cellsigma.committed_choice(committed, name, corner.name)
         if source != chosen:
             print(f"{path}: its sigma tables name the source {source}, {cellsigma.TABLE} chose {chosen}")
@@ -174,7 +175,7 @@ def _committed_files(kit, check, fits, measured, args, build, root: Path = Path(
             grid = cellsigma.run_grid(kit, corner, cell, netlist, transistors, args.jobs, build, sample=True)
             fresh = [(grid_edge.arc, grid_edge.edge, point, grid_edge.sensitivities[point.key])
                      for grid_edge in grid.edges for point in grid_edge.points]
-        sigmas = np.array([transistor.sigmas[source] for transistor in transistors])
+        sigmas = np.array([transistor.step(source) for transistor in transistors])
         for comparison in cellsigma.compare_file(path, name, fresh, sigmas):
             print(f"{path}: {comparison.arc} {comparison.edge} {comparison.quantity} {comparison.kind} at the CI point, "
                   f"file {comparison.written / cellsigma.PS:.4f} ps, recomputed {comparison.recomputed / cellsigma.PS:.4f} "
@@ -190,6 +191,7 @@ def _sigma(args) -> int:
     shrinks = sources.read_shrinks()
     fits = sources.device_fits(sources.read_fits(), shrinks)
     measured = sources.read_measured()
+    gains = sources.read_gains()
     committed = cellsigma.read_table() if args.sample else None
     keys = cellsigma.pending_keys()
     commit = lut.commit()
@@ -205,7 +207,7 @@ def _sigma(args) -> int:
         cell = descriptions[name]
         netlist = _netlist(kit, build, name, False)
         drawn = kitmod.read_transistors(netlist, name)
-        transistors = sources.transistor_sigmas(drawn, fits, measured)
+        transistors = sources.transistor_sigmas(drawn, fits, measured, gains)
         chosen, counts = (None, None)
         if args.sample:
             chosen, counts = cellsigma.committed_choice(committed, name, corner.name)
@@ -217,10 +219,10 @@ def _sigma(args) -> int:
         tables.append(text)
 
         # the three ratios at every point
-        for edge, point, quantity, source, verdict in check.verdicts():
+        for (edge, point, quantity, source, verdict), without in zip(check.verdicts(), check.verdicts(gain=False)):
             print(f"{name} {edge.name} {point.label} {quantity}: {sources.SOURCE_NAMES[source]} "
                   f"{verdict.ratio:.3f} (band {verdict.low:.3f} to {verdict.high:.3f}, N {verdict.samples}) "
-                  f"{'pass' if verdict.passed else 'miss'}")
+                  f"{'pass' if verdict.passed else 'miss'}, {without[4].ratio:.3f} without the gain")
 
         # second simulation
         for edge, point, quantity, source, design, central in check.central_checks():
@@ -275,7 +277,7 @@ def _sigma(args) -> int:
               f"Monte Carlo {check.cpu['mc']:.0f}, grid {grid.cpu if grid else 0:.0f}")
 
     if args.sample:
-        status = _committed_files(kit, sample_check, fits, measured, args, build) or status
+        status = _committed_files(kit, sample_check, fits, measured, gains, args, build) or status
 
     stem = "sigma_sample" if args.sample else "sigma"
     (build / "sigma").mkdir(parents=True, exist_ok=True)
@@ -444,6 +446,54 @@ def _mc(args) -> int:
     return status
 
 
+def _gain(args) -> int:
+    kit = kitmod.open_kit()
+    names, command = _devices(args, "gain", sweeps.DEVICES, gain.SAMPLE_DEVICE)
+    build = Path(args.build)
+    start = time.monotonic()
+    outcome = gain.run_gains(kit, names, args.jobs, build)
+    commit = lut.commit()
+    text = gain.table_text(outcome.gains, command, commit)
+    stem = "gain_sample" if args.sample else "gain"
+    (build / "gain").mkdir(parents=True, exist_ok=True)
+    (build / "gain" / f"{stem}.csv").write_text(text)
+
+    status = 0
+    if args.sample:
+        for line in gain.compare_rows(text):
+            print(f"differs from {gain.TABLE}: {line}")
+            status = 1
+    elif set(names) == set(sweeps.DEVICES):
+        gain.TABLE.write_text(text)
+        print(f"zoma gain: wrote {gain.TABLE}")
+
+    # second simulation of the step, with this run's gain where it measured the step device
+    if gain.SAMPLE_DEVICE in names:
+        gains, gain_from = outcome.by_extractor(sources.EXTRACTOR), "this run"
+    else:
+        gains, gain_from = sources.read_gains(), str(gain.TABLE)
+    step = gain.run_step_check(kit, gains, sources.read_measured(), args.jobs, build)
+    step.gain_from = gain_from
+    check = step.check
+    print(f"{check.device} {check.width:g}/{check.length:g} um: delvto step {check.step * 1e3:.3f} mV against the "
+          f"spread of {check.samples} printed delvto {check.spread * 1e3:.3f} mV, {100 * check.step_error:+.2f}% "
+          f"(bound {100 * gain.STEP_BOUND:g}%); slope {check.slope:.4f} against gain {check.gain:.4f}, "
+          f"{100 * check.slope_error:+.2f}% (bound {100 * gain.SLOPE_BOUND:g}%); "
+          f"{'pass' if check.passed else 'miss'}")
+    if not check.same_samples:
+        print(f"{check.device}: the samples give sigma(VT) {check.sigma * 1e3:.4f} mV, the geometry table "
+              f"{check.recorded * 1e3:.4f} mV, so the step was recorded from other samples")
+    if not check.passed:
+        status = 1
+
+    section = build / "report" / f"{stem}.txt"
+    section.parent.mkdir(parents=True, exist_ok=True)
+    section.write_text(report.gain_section(outcome, step, command, commit))
+    print(f"zoma gain: {len(names)} devices, {len(outcome.gains)} rows, {outcome.decks + step.decks} decks, "
+          f"{outcome.simulated + step.simulated} simulated, {time.monotonic() - start:.1f} s, report {section}")
+    return status
+
+
 def _variance(args) -> int:
     kit = kitmod.open_kit()
     names = [nested.SAMPLE_DEVICE] if args.sample else list(lut.DEVICES)
@@ -493,7 +543,7 @@ def _study(args) -> int:
     status = _cells(args)
 
     args.sample = False
-    for part in (_vt, _mc, _lut):
+    for part in (_vt, _mc, _gain, _lut):
         args.device = None if args.all else [DEFAULT_DEVICE]
         status = part(args) or status
 
@@ -508,7 +558,7 @@ def _study(args) -> int:
     status = _sigma(args) or status
 
     if args.all:
-        names = ("vt.txt", "mismatch.txt", "variance.txt", "lut.txt", "sigma.txt")
+        names = ("vt.txt", "mismatch.txt", "gain.txt", "variance.txt", "lut.txt", "sigma.txt")
         sections = [(Path(args.build) / "report" / name).read_text() for name in names]
         path = report.write_study(Path("reports/study.txt"), sections, "zoma study --all", lut.commit(),
                                   Path("signoff/pending"))
@@ -564,6 +614,13 @@ def main(argv: list[str] | None = None) -> int:
     carlo.add_argument("--sample", action="store_true",
                        help="the CI sample: nfet_01v8 at VSB 0 and four geometries, against reports/mismatch_geometries.csv")
     _common(carlo, _mc)
+
+    gains = commands.add_parser("gain", help="extraction gain dVT/d(delvto) at the target sizes and its step check; "
+                                "writes reports/vt_gain.csv")
+    gains.add_argument("--device", action="append", help="device, with or without sky130_fd_pr__; default all six")
+    gains.add_argument("--sample", action="store_true",
+                       help="the CI sample: pfet_01v8_hvt, against reports/vt_gain.csv, and the step check")
+    _common(gains, _gain)
 
     components = commands.add_parser("variance", help="nested die and device run: global and local VT variance")
     components.add_argument("--sample", action="store_true",

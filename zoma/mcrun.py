@@ -23,6 +23,10 @@ EXTRACTORS = vtable.EXTRACTORS
 SAMPLE_DEVICE = "sky130_fd_pr__nfet_01v8"
 SAMPLE_SIZES = ((0.42, 0.15), (0.42, 0.18), (0.5, 0.15), (0.64, 0.15))
 
+# every sample of this geometry prints its delvto for the extraction gain's step check
+STEP_DEVICE = "sky130_fd_pr__pfet_01v8_hvt"
+STEP_SIZE = (1.0, 0.15)
+
 
 class MonteCarloError(ZomaError, RuntimeError):
     pass
@@ -131,7 +135,7 @@ def extract_samples(vgs: np.ndarray, currents: np.ndarray, geometry: Geometry,
     return values, failures
 
 
-def _merge(runs: list[tuple[Batch, sim.Result]]) -> GeometryRun:
+def merge(runs: list[tuple[Batch, sim.Result]]) -> GeometryRun:
     first = runs[0][0]
     parts = {name: [] for name in EXTRACTORS}
     failures = []
@@ -158,6 +162,20 @@ def _first_sigma(batch: Batch, result: sim.Result) -> float:
     if found.size < 2:
         raise MonteCarloError(f"{batch.device.name} {batch.geometry.label}: no constant-current VT in the first batch")
     return float(np.std(found, ddof=1))
+
+
+def rest_batch(kit: kitmod.Kit, twin: str, batch: Batch, result: sim.Result) -> Batch | None:
+    """The second deck of a geometry, sized by the replicate formula on its first batch's sigma."""
+    total = montecarlo.replicates(_first_sigma(batch, result))
+    rest = total - FIRST_BATCH
+    rest += rest % 2
+    if rest <= 0:
+        return None
+    return batch_deck(kit, twin, batch.device, batch.geometry, batch.vsb, 1, rest, batch.shift)
+
+
+def printed(device: Device, geometry: Geometry, vsb: float) -> bool:
+    return (device.name, (geometry.width, geometry.length), vsb) == (STEP_DEVICE, STEP_SIZE, 0.0)
 
 
 @dataclass
@@ -199,18 +217,12 @@ def run_devices(kit: kitmod.Kit, names: list[str], sample: bool, jobs: int | Non
     for device, grid, vsbs, checked in plans:
         for geometry in grid:
             for vsb in vsbs:
-                shift = geometry == checked and vsb == 0.0
+                shift = (geometry == checked and vsb == 0.0) or printed(device, geometry, vsb)
                 first.append(batch_deck(kit, twin, device, geometry, vsb, 0, FIRST_BATCH, shift))
     done = sim.run_all([batch.deck for batch in first], jobs=jobs, build=build, label="mc")
 
     # the rest, sized by the replicate formula on the first batch's sigma
-    second = []
-    for batch, result in zip(first, done):
-        total = montecarlo.replicates(_first_sigma(batch, result))
-        rest = total - FIRST_BATCH
-        rest += rest % 2
-        if rest > 0:
-            second.append(batch_deck(kit, twin, batch.device, batch.geometry, batch.vsb, 1, rest, batch.shift))
+    second = [rest for rest in (rest_batch(kit, twin, batch, result) for batch, result in zip(first, done)) if rest]
     more = sim.run_all([batch.deck for batch in second], jobs=jobs, build=build, label="mc") if second else []
 
     grouped: dict[tuple, list] = {}
@@ -220,7 +232,7 @@ def run_devices(kit: kitmod.Kit, names: list[str], sample: bool, jobs: int | Non
     # extraction is the slow part in Python, so it is spread over the workers too
     keys = [(device.name, geometry, vsb) for device, grid, vsbs, _ in plans for geometry in grid for vsb in vsbs]
     pool = joblib.Parallel(n_jobs=jobs or os.cpu_count(), backend="loky")
-    merged = dict(zip(keys, pool(joblib.delayed(_merge)(grouped[key]) for key in keys)))
+    merged = dict(zip(keys, pool(joblib.delayed(merge)(grouped[key]) for key in keys)))
 
     runs = []
     for device, grid, vsbs, checked in plans:

@@ -18,7 +18,8 @@ VSB = "0"
 FIT_TABLE = Path("reports/mismatch.csv")
 GEOMETRY_TABLE = Path("reports/mismatch_geometries.csv")
 VT_TABLE = Path("reports/vt_table.csv")
-
+GAIN_TABLE = Path("reports/vt_gain.csv")
+GAIN_HEADER = ["device", "W_um", "L_um", "VSB_V", "extractor", "VT_plus_V", "VT_minus_V", "gain"]
 
 
 class SourceError(ZomaError, ValueError):
@@ -44,8 +45,13 @@ class TransistorSigma:
     model: str
     width: float
     length: float
-    sigmas: dict[str, float]       # V, by source
+    sigmas: dict[str, float]       # V of extracted VT, by source
     fitted: bool                   # False where every source is the measured sigma
+    gain: float                    # dVT/d(delvto) of the extractor at this size
+
+    def step(self, source: str) -> float:
+        """sigma of delvto, V: the source's sigma(VT) over the extraction gain"""
+        return self.sigmas[source] / self.gain
 
 
 # committed tables
@@ -142,6 +148,22 @@ def read_measured(path: Path = GEOMETRY_TABLE, extractor: str = EXTRACTOR) -> di
     return measured
 
 
+def read_gains(path: Path = GAIN_TABLE, extractor: str = EXTRACTOR) -> dict[tuple[str, float, float], float]:
+    """Extraction gain dVT/d(delvto) by device, W and L, one extractor at zero body bias."""
+    gains = {}
+    for where, row in _rows(path, GAIN_HEADER, 5, extractor):
+        if row["VSB_V"] != VSB:
+            continue
+        key = (row["device"], _float(where, "W", row["W_um"], positive=True),
+               _float(where, "L", row["L_um"], positive=True))
+        if key in gains:
+            raise SourceError(f"{where}: the size is listed twice")
+        gains[key] = _float(where, "gain", row["gain"], positive=True)
+    if not gains:
+        raise SourceError(f"{path}: no {extractor} gain at VSB {VSB}")
+    return gains
+
+
 def device_fits(pairs: dict[str, tuple[mismatch.Fit, mismatch.Fit]],
                 shrinks: dict[str, tuple[float, float]]) -> dict[str, DeviceFits]:
     fits = {}
@@ -157,15 +179,18 @@ def device_fits(pairs: dict[str, tuple[mismatch.Fit, mismatch.Fit]],
 
 # per transistor
 
-def transistor_sigmas(transistors, fits: dict[str, DeviceFits],
-                      measured: dict[tuple[str, float, float], float]) -> list[TransistorSigma]:
-    """sigma(VT) of every transistor from the three sources; a device without fits takes its measured sigma."""
+def transistor_sigmas(transistors, fits: dict[str, DeviceFits], measured: dict[tuple[str, float, float], float],
+                      gains: dict[tuple[str, float, float], float]) -> list[TransistorSigma]:
+    """sigma(VT) of every transistor from the three sources, with its extraction gain; a device without fits takes
+    its measured sigma."""
     found = []
     for transistor in transistors:
         key = (transistor.model, transistor.w_um, transistor.l_um)
+        where = f"{transistor.name} ({transistor.model} at {transistor.w_um:g}/{transistor.l_um:g} um)"
         if key not in measured:
-            raise SourceError(f"{transistor.name} ({transistor.model} at {transistor.w_um:g}/{transistor.l_um:g} um) "
-                              f"has no measured sigma in the geometry table")
+            raise SourceError(f"{where} has no measured sigma in the geometry table")
+        if key not in gains:
+            raise SourceError(f"{where} has no extraction gain in the gain table")
         own = measured[key]
         device = fits.get(transistor.model)
         if device is None:
@@ -175,7 +200,7 @@ def transistor_sigmas(transistors, fits: dict[str, DeviceFits],
                       "other_fit": device.sigma(device.other, transistor.w_um, transistor.l_um),
                       "measured": own}
         found.append(TransistorSigma(transistor.name, transistor.model, transistor.w_um, transistor.l_um, sigmas,
-                                     device is not None))
+                                     device is not None, gains[key]))
     return found
 
 
@@ -184,8 +209,9 @@ def fit_label(fit: mismatch.Fit) -> str:
 
 
 def by_extractor(transistors, shrinks: dict[str, tuple[float, float]], fit_table: Path = FIT_TABLE,
-                 geometry_table: Path = GEOMETRY_TABLE) -> dict[str, list[TransistorSigma]]:
-    """The three sources of every transistor from the fits and sigmas of each extractor."""
+                 geometry_table: Path = GEOMETRY_TABLE,
+                 gain_table: Path = GAIN_TABLE) -> dict[str, list[TransistorSigma]]:
+    """The three sources of every transistor from the fits, sigmas and gains of each extractor."""
     return {extractor: transistor_sigmas(transistors, device_fits(read_fits(fit_table, extractor), shrinks),
-                                         read_measured(geometry_table, extractor))
+                                         read_measured(geometry_table, extractor), read_gains(gain_table, extractor))
             for extractor in EXTRACTORS}
