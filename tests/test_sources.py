@@ -110,13 +110,14 @@ def test_a_repeated_short_or_headless_gain_table_fails(tmp_path):
         sources.read_gains(edited(tmp_path, GAINS, "VT_plus_V", "VT_up_V"))
 
 
-def test_a_gain_table_without_the_extractor_fails(tmp_path):
-    text = GAINS.read_text()
-    kept = [line for line in text.splitlines() if ",peak_gm," not in line]
-    path = tmp_path / "vt_gain.csv"
+@pytest.mark.parametrize("table, reader, what", [(GAINS, sources.read_gains, "gain"),
+                                                (GEOMETRIES, sources.read_measured, "sigma")])
+def test_a_table_without_the_extractor_fails(tmp_path, table, reader, what):
+    kept = [line for line in table.read_text().splitlines() if ",peak_gm," not in line]
+    path = tmp_path / table.name
     path.write_text("\n".join(kept) + "\n")
-    with pytest.raises(SourceError, match="no peak_gm gain at VSB 0"):
-        sources.read_gains(path)
+    with pytest.raises(SourceError, match=f"no peak_gm {what} at VSB 0"):
+        reader(path)
 
 
 def edited(tmp_path, source, old, new, count=1):

@@ -10,7 +10,8 @@ import numpy as np
 
 from zoma import cells as celldefs
 from zoma import kit as kitmod
-from zoma import cellsigma, gain, liberty, lut, mcrun, mismatch, nested, nldm, orthogonal, report, sources, sweeps, vtable
+from zoma import (cellsigma, gain, liberty, lut, mcrun, mismatch, nested, nldm, orthogonal, report, sources, sweeps,
+                  vtable)
 from zoma.errors import ZomaError
 
 DEFAULT_CELL = "sky130_fd_sc_hd__dfrtp_2"

@@ -134,34 +134,31 @@ def read_shrinks(path: Path = VT_TABLE) -> dict[str, tuple[float, float]]:
     return {device: vt.split_lengths(*values) for device, values in sizes.items()}
 
 
-def read_measured(path: Path = GEOMETRY_TABLE, extractor: str = EXTRACTOR) -> dict[tuple[str, float, float], float]:
-    """Measured sigma(VT) in V by device, W and L, one extractor at zero body bias."""
-    measured = {}
-    for where, row in _rows(path, mcrun.GEOMETRY_HEADER, 5, extractor):
+def _by_size(path: Path, header: list[str], extractor: str, column: str,
+             name: str) -> dict[tuple[str, float, float], float]:
+    """one positive value by device, W and L, of one extractor at zero body bias"""
+    found = {}
+    for where, row in _rows(path, header, 5, extractor):
         if row["VSB_V"] != VSB:
             continue
         key = (row["device"], _float(where, "W", row["W_um"], positive=True),
                _float(where, "L", row["L_um"], positive=True))
-        if key in measured:
+        if key in found:
             raise SourceError(f"{where}: the size is listed twice")
-        measured[key] = _float(where, "sigma", row["sigma_VT_V"], positive=True)
-    return measured
+        found[key] = _float(where, name, row[column], positive=True)
+    if not found:
+        raise SourceError(f"{path}: no {extractor} {name} at VSB {VSB}")
+    return found
+
+
+def read_measured(path: Path = GEOMETRY_TABLE, extractor: str = EXTRACTOR) -> dict[tuple[str, float, float], float]:
+    """Measured sigma(VT) in V by device, W and L, one extractor at zero body bias."""
+    return _by_size(path, mcrun.GEOMETRY_HEADER, extractor, "sigma_VT_V", "sigma")
 
 
 def read_gains(path: Path = GAIN_TABLE, extractor: str = EXTRACTOR) -> dict[tuple[str, float, float], float]:
     """Extraction gain dVT/d(delvto) by device, W and L, one extractor at zero body bias."""
-    gains = {}
-    for where, row in _rows(path, GAIN_HEADER, 5, extractor):
-        if row["VSB_V"] != VSB:
-            continue
-        key = (row["device"], _float(where, "W", row["W_um"], positive=True),
-               _float(where, "L", row["L_um"], positive=True))
-        if key in gains:
-            raise SourceError(f"{where}: the size is listed twice")
-        gains[key] = _float(where, "gain", row["gain"], positive=True)
-    if not gains:
-        raise SourceError(f"{path}: no {extractor} gain at VSB {VSB}")
-    return gains
+    return _by_size(path, GAIN_HEADER, extractor, "gain", "gain")
 
 
 def device_fits(pairs: dict[str, tuple[mismatch.Fit, mismatch.Fit]],
