@@ -392,10 +392,19 @@ the columns after the first of a normalised Hadamard matrix whose order is the
 smallest above the transistor count (``zoma/orthogonal.py``, Sylvester doubling
 and Paley's two constructions). dfrtp_2 has 30 transistors, so a point costs 32
 transients. The main effect of each column divided by its step gives the
-sensitivity of delay and transition per volt of ``delvto``, and each source of
-sigma(VT) only reweights it:
+sensitivity of delay and transition per volt of ``delvto``. Every source gives
+the sigma of an extracted VT, which moves by g = dVT/d(delvto) of a ``delvto``
+step, so each source's sigma_i becomes the ``delvto`` sigma sigma_i/g_i, with g_i
+the extraction gain of the same extractor at the transistor's size
+(``reports/vt_gain.csv``, doc/vt.rst), and only reweights the sensitivities:
 
-    sigma^2 = sum over i of (S_i sigma_i)^2
+    sigma^2 = sum over i of (S_i sigma_i / g_i)^2
+
+The design steps stay plus and minus the measured sigma(VT), so the design decks
+are those of the propagation before the gain. pfet_01v8_hvt at L 0.15 um has g
+from 0.824 to 0.856 with the peak-gm extractor and nfet_01v8 at the cells' sizes
+0.987 to 0.991, so without the gain every output pull-up was propagated about
+15% low.
 
 .. list-table:: Sources of the per-transistor sigma(VT)
    :header-rows: 1
@@ -416,7 +425,9 @@ sigma(VT) only reweights it:
 
 special_nfet_01v8 has no fit, so its measured sigma at 0.36 by 0.15 um stands
 in every source. Its kit mismatch varies vth0, voff and toxe rather than
-``delvto``, so its ``delvto`` step stands for a threshold shift of the same size.
+``delvto``, so its ``delvto`` step sigma/g stands for a threshold shift of the
+same size, with g measured the same way (0.985 with peak gm). The report gives
+the share of the propagated variance that it carries at each check point.
 
 .. list-table:: Check points of each output edge
    :header-rows: 1
@@ -495,7 +506,8 @@ tables in the timing group, use the nominal tables' ``lu_table_template``
 stand after one comment that names the source, for example
 ``/* sigma source: measured; propagated from delvto sensitivities (32-run
 orthogonal design) with the kit's Monte Carlo sigma(VT) measured at each
-transistor's own W and L (peak gm, VSB 0) */``. With
+transistor's own W and L (peak gm, VSB 0), each over the extraction gain
+dVT/d(delvto) at the transistor's size */``. With
 ``sta::set_pocv_mode normal``, OpenSTA 3.1 reports each group as the delay or
 slew sigma, early and late, of its own output edge (``report_dcalc``, in
 ``tests/test_liberty.py``).
@@ -503,12 +515,14 @@ slew sigma, early and late, of its own output edge (``report_dcalc``, in
 The gate reads the written file back (``zoma/liberty.py``, ``read_sigma``) by
 slew, load, edge and sigma type at every check point, and applies the Monte
 Carlo band to delay and transition there. A table written with its axes
-exchanged therefore fails, because it puts about 69 ps of far-point delay sigma
-where the ci point's Monte Carlo gives 22 ps. Exchanged edges fail at the ci
-point, where the fall values give 0.79 of the rise delay sigma and 0.73 of the
-rise transition sigma. At the middle and far points each edge's delay sigma
-gives 0.83 to 1.08 of the other edge's Monte Carlo, inside the band, so an
-exchange passes there (figures from ``reports/cell_sigma.csv``). A missing or
+exchanged therefore fails, because it puts about 70 ps of far-point delay sigma
+where the ci point's Monte Carlo gives 22 ps. On dfrtp_2's check, exchanged
+edges fail at the ci point, where the fall values give 0.809 of the rise delay
+sigma and 0.741 of the rise transition sigma, and the rise values 1.246 of the
+fall transition sigma. At the middle and far points each edge's sigma gives 0.83
+to 1.14 of the other edge's Monte Carlo, inside the band, so an exchange passes
+there (measured sizes with the gain, ``reports/cell_sigma.csv`` of zoma study
+--all at commit 3055fec). A missing or
 repeated group, a ``sigma_type`` other than early or late, a template whose
 variables are exchanged, a value off the grid, a garbled value or a file
 in other units than ns and pF stops the run. When any value read back misses,
@@ -521,8 +535,8 @@ the file is written again without sigma tables and the run fails.
      - contents
    * - ``reports/cell_sigma.csv``
      - propagated and Monte Carlo sigma, N, ratio, band and verdict by cell, arc,
-       edge, point, quantity and source, and the chosen source; written by
-       ``zoma sigma --all`` alone
+       edge, point, quantity and source, the ratio without the extraction gain,
+       and the chosen source; written by ``zoma sigma --all`` alone
    * - ``build/lib/CORNER/CELL.lib``
      - the cell's Liberty file, written again with its ``ocv_sigma`` tables
        when a source passed, or without them when none did or a value read back
@@ -530,22 +544,27 @@ the file is written again without sigma tables and the run fails.
    * - ``build/report/sigma.txt``
      - the cell sigma section of ``reports/study.txt``: one table of every cell's
        ratios, chosen source and largest regression terms, then by cell the winning fits, per-transistor
-       sigmas, the check, the same ratios with the fits and sigmas of the other two
-       extractors, the values read back from the written file, the central
-       differences and the regression
+       sigmas, gains and steps, the check with and without the gain, the same ratios with the fits, sigmas
+       and gains of the other two extractors, the values read back from the written file, the central
+       differences, the regression and the share of the transistors without fits
 
-In CI, ``zoma sigma --sample`` runs the ci point of both edges with the study's
+In CI, ``zoma gain --sample`` first runs pfet_01v8_hvt's gain deck against
+``reports/vt_gain.csv`` and the step check (doc/vt.rst). ``zoma sigma --sample``
+then runs the ci point of both edges with the study's
 N read from ``reports/cell_sigma.csv``. It fails when the chosen source misses
 there, when a row differs from the committed one at its printed digits, when the
 central differences disagree by more than 5%, and when the winning fit passes at
 the ci point while ``study:sigma:CELL`` stands in ``signoff/pending`` (or misses
 with no such row). The sample's Monte Carlo decks hold the ci point alone, but
-their netlist and seeds are those of the study, so the draws are the same. It
-then runs the full grid with the committed source, writes
+their netlist and seeds are those of the study, so the draws are the same. Where
+the study chose a source, it then runs the full grid with it, writes
 ``build/lib/tt/sky130_fd_sc_hd__dfrtp_2.lib`` and reads the sigma back at the ci
 point from that file and from the committed one in ``lib/tt/``, each against
 the same band. signoff's ``rebuilt`` check compares the fresh file, sigma tables
-included, with the committed one.
+included, with the committed one. The study at commit 3055fec chose no source
+for dfrtp_2 (below), so the sample writes no grid and its file, like the
+committed one, carries no sigma tables; the winning fit's ratios at the ci point
+are then printed and judged by the pending-row rule.
 
 Every committed file under ``lib/`` is then recomputed at its CI point, the
 smallest slew and the largest load of its own index. The sensitivities come
@@ -564,7 +583,7 @@ hold has no sigma study yet. Its file must then carry no sigma tables and its
 row ``study:sigma:CELL`` must stand in ``signoff/pending``; nothing is
 simulated for it.
 
-.. list-table:: dfrtp_2 at tt, propagated over Monte Carlo sigma, N = 200 (``reports/cell_sigma.csv``, zoma study --all at commit 51302a5)
+.. list-table:: dfrtp_2 at tt, propagated over Monte Carlo sigma with the extraction gain, and the measured sizes without it, N = 200 (``reports/study.txt`` and ``reports/cell_sigma.csv``, zoma study --all at commit 3055fec)
    :header-rows: 1
 
    * - edge
@@ -574,187 +593,195 @@ simulated for it.
      - winning fit
      - other fit
      - measured sizes
+     - measured sizes, no gain
    * - rise
      - ci
      - delay
-     - 22.06
-     - 0.795
-     - 0.840
+     - 22.055
+     - 0.920
+     - 0.974
+     - 0.959
      - 0.838
    * - rise
      - ci
      - transition
-     - 27.44
-     - 0.817
-     - 0.870
+     - 27.438
+     - 0.955
+     - 1.017
+     - 0.960
      - 0.821
    * - rise
      - middle
      - delay
-     - 10.10
-     - 0.649
-     - 0.627
+     - 10.096
+     - 0.665
+     - 0.644
+     - 0.993
      - 0.978
    * - rise
      - middle
      - transition
      - 1.237
-     - 0.754
-     - 0.789
+     - 0.861
+     - 0.904
+     - 0.943
      - 0.844
    * - rise
      - far
      - delay
-     - 70.70
-     - 0.636
-     - 0.609
+     - 70.700
+     - 0.642
+     - 0.615
+     - 0.987
      - 0.978
    * - rise
      - far
      - transition
      - 0.681
-     - 0.884
-     - 0.893
+     - 0.963
+     - 0.980
+     - 1.219
      - 1.154
    * - fall
      - ci
      - delay
-     - 18.04
-     - 0.842
-     - 0.852
+     - 18.042
+     - 0.869
+     - 0.881
+     - 0.989
      - 0.963
    * - fall
      - ci
      - transition
-     - 21.14
-     - 0.822
-     - 0.827
+     - 21.142
+     - 0.833
+     - 0.838
+     - 0.961
      - 0.948
    * - fall
      - middle
      - delay
      - 9.154
-     - 0.707
-     - 0.714
+     - 0.768
+     - 0.782
+     - 0.969
      - 0.918
    * - fall
      - middle
      - transition
      - 1.022
-     - 0.849
-     - 0.891
+     - 0.964
+     - 1.017
+     - 1.008
      - 0.898
    * - fall
      - far
      - delay
-     - 73.94
-     - 0.595
-     - 0.571
+     - 73.940
+     - 0.602
+     - 0.577
+     - 0.922
      - 0.913
    * - fall
      - far
      - transition
      - 0.734
-     - 0.802
-     - 0.854
+     - 0.945
+     - 1.008
+     - 0.969
      - 0.832
 
-The winning fit (three-term C1 for nfet_01v8 and pfet_01v8_hvt) misses at five
-of the six points, with 0.595 to 0.795 of the Monte Carlo delay sigma there, and
-passes only on the fall edge at the ci point. It gives 34.49 mV at 0.42 by
-0.15 um where 53.13 mV was measured. That size carries most
-of the variance at the middle and far points (X12, X19 and X24), while the
-output stage carries it at the ci point (X15 and X21 on the rise, X1 and X6 on
-the fall). The measured sizes pass everywhere, from 0.821 to 1.154, and are the
-source of dfrtp_2's tables. The winning fit's miss stands in ``signoff/pending``
-as ``study:sigma:sky130_fd_sc_hd__dfrtp_2``.
+With the extraction gain the measured sizes of dfrtp_2 pass at 11 of the 12
+figures, from 0.922 to 1.008, and miss on the rise transition at the far point,
+1.219 of a Monte Carlo sigma of 0.681 ps, so dfrtp_2 gets no sigma tables and
+stands in ``signoff/pending``. At the ci point the output pull-ups X15 and X21
+(pfet_01v8_hvt 1 by 0.15 um, g 0.856) carry the rise variance, and the
+measured-size delay ratio there goes from 0.838 without the gain to 0.959 with
+it. The winning fit (three-term C1 for nfet_01v8 and pfet_01v8_hvt) still
+misses on the delay at the middle and far points of both edges, where the
+nfet_01v8 at 0.42 by 0.15 um carries the variance (X12, X19 and X24) and the fit
+gives 34.49 mV against 53.13 mV measured.
 
-The sigma tables of ``lib/tt/sky130_fd_sc_hd__dfrtp_2.lib`` come from the
-measured sizes. Read back from the file in ``zoma study --all`` at commit
-51302a5, all 24 values at the check points (two edges, three points, delay and
-transition, early and late) pass and equal the check's measured-size
-propagation to its printed digits, from 0.821 to 1.154 of the Monte Carlo
-sigma. Over the grid the delay sigma runs from 4.6 ps (fall, 10 ps and 0.5 fF)
-to 71.2 ps (rise, 1.5 ns and 322 fF), and grows mostly with the clock slew.
+The far-point miss comes from the sigma decks' 10 ps step. The output edge there
+takes about 20 ps, so the transition of each run is measured from two or three
+time points, and the noise of each run enters every main effect of the design.
+In trial decks that are not committed, the far-point design deck of the rise
+edge run at a 2 ps step gave 0.627 ps of transition sigma (measured sizes, with
+the gain) against 0.830 ps at 10 ps, and its central differences 0.646 ps
+against 1.386 ps. The same 200 Monte Carlo samples at 2 ps gave 0.631 ps against
+0.681 ps at 10 ps, so at 2 ps the ratio is 0.993. The delay sigma there moved by
+under 0.1% in both. The study's decks keep 10 ps until the sigma decks are
+changed as a whole, with their cost, and the miss stands until then.
 
-The central differences agree with the design within 0.13% at the ci point. The
-regression of the Monte Carlo delays on ``delvto`` gives R^2 of 0.993 to 0.999,
-and its slopes lie within 2.2% of the design sensitivities for every term above
-5% of the variance, but for X6 on the fall edge at the middle point (5.0% of it),
-which differs by 3.6% (``reports/study.txt`` of the same run). The
-measured-size propagation stays below the Monte Carlo sigma (0.84 to 0.98 for
-delay) because the kit draws ``delvto`` with a wider spread than
-the peak-gm sigma(VT) of the same size: 13.0 and 14.8 mV against 11.88 mV for the
-two output pull-ups X15 and X21, and 50 to 58 mV against 53.13 mV for the
-nfet_01v8 at 0.42 by 0.15 um. With the sampled ``delvto`` spreads in place of
-sigma(VT) the design sensitivities give 0.97 to 1.04 of the Monte Carlo delay
-sigma.
-
-.. list-table:: The five cells at tt, N = 200 an edge (``reports/cell_sigma.csv`` and ``reports/study.txt``, zoma sigma --all at commit 0077c63)
+.. list-table:: The five cells at tt, N = 200 an edge (``reports/cell_sigma.csv`` and ``reports/study.txt``, zoma study --all at commit 3055fec)
    :header-rows: 1
 
    * - cell
      - arc
      - winning fit misses
-     - measured sizes, delay and transition
+     - measured sizes, with the gain
+     - measured sizes, no gain
      - largest term, rise ci
      - sigma tables
    * - dfrtp_2
      - CLK to Q
-     - 7 of 12
-     - 0.821 to 1.154, all pass
+     - 4 of 12
+     - 0.922 to 1.219, 1 miss
+     - 0.821 to 1.154
      - X21
-     - measured sizes
+     - none
    * - sdfxtp_1
      - CLK to Q
      - 4 of 12
-     - 0.820 to 1.113, all pass
+     - 0.937 to 1.128, all pass
+     - 0.820 to 1.113
      - X7
      - measured sizes
    * - edfxtp_1
      - CLK to Q
-     - 10 of 12
+     - 4 of 12
+     - 0.881 to 1.039, all pass
      - 0.785 to 1.030, 3 miss
      - X31
-     - none
+     - measured sizes
    * - dlxtp_1
      - GATE to Q
-     - 5 of 12
-     - 0.858 to 1.056, all pass
+     - 4 of 12
+     - 0.945 to 1.132, all pass
+     - 0.858 to 1.056
      - X17
      - measured sizes
    * - dfbbp_1
      - CLK to Q
      - 7 of 12
-     - 0.847 to 1.032, all pass
+     - 0.860 to 1.140, all pass
+     - 0.847 to 1.032
      - X23
-     - none (Q_N misses)
+     - measured sizes
    * - dfbbp_1
      - CLK to Q_N
-     - 10 of 12
+     - 5 of 12
+     - 0.887 to 1.120, all pass
      - 0.763 to 1.017, 3 miss
      - X39
-     - none
+     - measured sizes
 
-The winning fit misses on every cell, at the middle and far points mostly,
-where an nfet_01v8 of 0.42 by 0.15 um carries the variance (X19 of sdfxtp_1,
-X21 of edfxtp_1, X12 of dlxtp_1, X24 of dfbbp_1), as in dfrtp_2. The
-measured sizes pass on sdfxtp_1 and dlxtp_1, whose files in ``lib/tt/`` carry
-``ocv_sigma`` tables from them; all 24 values of each, read back from the
-written file at the check points, pass. They miss on edfxtp_1 and on dfbbp_1's
-Q_N: on the rise at the ci point (0.793 and 0.763 of the delay sigma, 0.795 and
-0.781 of the transition sigma) and on the rise transition at the middle point
-(0.785 and 0.772). At the ci point the output pull-up carries 98.2% (X31) and
-94.5% (X39) of the propagated variance, and the kit drew its ``delvto`` with a
-sample spread of 14.75 and 15.16 mV against a measured sigma(VT) of 11.88 mV at
-that size, the gap seen on dfrtp_2's X15 and X21. With the sampled spreads in
-place of sigma(VT) the design gives 0.98 and 0.97 of the Monte Carlo delay sigma
-there, so the sensitivities hold and the per-transistor sigma of that size does
-not. dfbbp_1 gets no tables at all, because one source serves a cell's file.
-The rows ``study:sigma:CELL`` in ``signoff/pending`` give every ratio. The
-central differences agree with the design within 0.13% at the ci point of every
-edge of the five cells. Transistor names are the netlist's instance names, which
-differ from cell to cell.
+The gain raises every edge whose variance sits in an output pull-up, and the
+misses of edfxtp_1 and dfbbp_1's Q_N on the rise at the ci point (0.793 and
+0.763 of the delay sigma without the gain) become 0.925 and 0.887. Both now pass
+at every point, so the files of sdfxtp_1, edfxtp_1, dlxtp_1 and dfbbp_1 in
+``lib/tt/`` carry ``ocv_sigma`` tables from the measured sizes, and every value
+read back from them at the check points passes. The winning fit misses on every
+cell at the middle and far points, where an nfet_01v8 of 0.42 by 0.15 um
+carries the variance (X19 of sdfxtp_1, X21 of edfxtp_1, X12 of dlxtp_1, X24 of
+dfbbp_1), and on dfbbp_1's Q fall at the ci point (0.757). The rows
+``study:sigma:CELL`` in ``signoff/pending`` give every ratio. The central
+differences agree with the design within 0.28% at the ci point of every edge of
+the five cells. The transistors without fits (special_nfet_01v8) carry at most
+5.6% of the propagated delay variance at any check point, and up to 15.2% of
+the transition variance at a far point (edfxtp_1, rise), where the 10 ps step
+adds noise to every transistor's term. Transistor names are the netlist's
+instance names, which differ from cell to cell.
 
 A regression share in the summary table of ``reports/study.txt`` is the
 transistor's slope times its sampled ``delvto`` spread, squared, over the Monte

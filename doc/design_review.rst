@@ -15,7 +15,11 @@ of the *Design review*, from its review of the netlist fault, the mismatch fits
 and the variance components, and the fourth holds cases 19 to 24, from its
 second device review, made after the device study was built. The fifth holds
 cases 25 to 30, from the third device review of the constraint and asynchronous
-arcs, the corners and the histograms.
+arcs, the corners and the histograms. The sixth holds cases 31, 32 and 34 of
+the fourth review, on the extraction gain between an extracted VT and
+``delvto``. Its cases 33, 35 and 36 concern the study as one graph of decks and
+its budget, and join the table with that part; cases 37 to 41 concern the
+extracted netlists of the next release.
 
 The status reads "built" when the fix and its test exist and pass, "partly
 built" when only some of the fix exists, and "not built yet" when the part is
@@ -539,3 +543,62 @@ Cases from the third device review
        signoff's ``arcs`` and ``reference`` checks pass on them. The ss and ff files are not
        built (pending rows ``zoma:liberty:ss/present`` and ``zoma:liberty:ff/present``).
      - partly built
+
+Cases from the fourth review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 26 28 10
+
+   * - No.
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 31
+     - The propagation stepped ``delvto`` by the sigma of an extracted VT. Peak-gm VT of
+       pfet_01v8_hvt at L 0.15 um moves by 0.83 to 0.86 of a ``delvto`` step, so every output
+       pull-up was propagated about 15% low: every rise edge's check ran 0.76 to 0.86 at its ci
+       point, and edfxtp_1 and dfbbp_1 got no sigma tables.
+     - high
+     - Measure g = dVT/d(delvto) per device, size and extractor, and propagate sigma_i/g_i
+       from every source.
+     - ``zoma gain`` writes ``reports/vt_gain.csv`` (doc/vt.rst); ``tests/test_gain.py``
+       recovers gains of 1, 0.5 and 0.855 from a synthetic device and tells 1 from 0.5;
+       ``tests/test_cellsigma.py`` checks sigma_i/g_i against a hand sum with unequal gains
+       in both orders; ``tests/test_sources.py`` stops on a size without a gain row and on a
+       garbled, missing or non-positive row. The five cells' sigma at commit 3055fec: the
+       measured sizes' ratios on the rise at the ci point went from 0.763 to 0.892 without
+       the gain to 0.887 to 1.042 with it, and edfxtp_1 and dfbbp_1 now carry sigma tables;
+       dfrtp_2 lost its tables to a miss of the far-point rise transition (1.219), which
+       comes from the sigma decks' 10 ps step (doc/cells.rst, ``signoff/pending``).
+     - built
+   * - 32
+     - Nothing caught a gain that is missing, doubled or from the wrong extractor: at
+       dfrtp_2's CI point the check ratio is 0.838 without it, 0.959 with it and 1.102 with it
+       twice, all inside the band.
+     - high
+     - At pfet_01v8_hvt 1 by 0.15 um the propagation's step must equal the sample spread of
+       the printed ``delvto`` within 2% and the slope of the extracted VT on it must equal g
+       within 3%, in magnitudes, in CI and the study.
+     - The step check of ``zoma gain`` and ``zoma gain --sample`` (doc/vt.rst), at commit
+       3055fec -0.09% and -0.09%; without the gain it reads -14.5% and with it twice +16.8%.
+       It runs on the device Monte Carlo's own 200 samples of that size rather than on a
+       separate 50-instance deck, because the first 50 alone put the recorded step 3.4%
+       off their spread. ``tests/test_gain.py`` covers the bounds just inside and past on
+       both sides, a missing and a doubled gain, a signed PMOS slope, other samples and
+       samples whose ``delvto`` was not printed.
+     - built
+   * - 34
+     - A gain measured at the corner's temperature would convert a sigma extracted at 25 C: g of
+       pfet_01v8_hvt at 1 by 0.15 um is 0.856 at tt 25 C and 0.782 at tt 100 C.
+     - medium
+     - Measure g once under the Monte Carlo's own conditions (tt, 25 C, VDS 50 mV, VSB 0) and
+       use it at every corner.
+     - ``tests/test_gain.py`` renders the gain deck and the device Monte Carlo deck and
+       requires the same temperature, drain and body voltages, and the gain deck's section
+       to be the plain twin of the Monte Carlo's. The ss and ff sigma are not built yet
+       (``zoma:liberty:ss/present``, ``zoma:liberty:ff/present``).
+     - built

@@ -149,6 +149,67 @@ both biases of a device, iterated with mu0 Cox because the square's own Le/We
 depends on them. special_nfet_01v8 has no square, so it has no mu0 Cox, Le/We, dL
 or dW, and its table rows leave Le/We empty.
 
+Extraction gain
+---------------
+
+The kit draws its local mismatch as a shift of the BSIM4 instance parameter
+``delvto``, while the mismatch study measures the spread of an extracted VT, and
+an extracted VT does not move one for one with ``delvto``. ``zoma gain``
+measures the extraction gain g = dVT/d(delvto) of every device at each size of
+its small target family, which holds every size the five cells use. One deck a
+device holds two instances a size. Inside ``.control`` each instance reads its
+nominal ``delvto``, which the section sets, and is moved by plus or minus 10 mV
+from it with ``alter``. The deck prints the move back, and a move other than
+10 mV stops the run. The sweep is that of the device Monte Carlo (VDS 50 mV, VSB
+0, 25 C, 5 mV steps), in its plain section tt, because the twin would draw a
+mismatch for every instance. Each sweep goes through the extractors of the Monte
+Carlo (``zoma.mcrun.extract_samples``), and
+
+    g = (VT(+10 mV) - VT(-10 mV)) / 20 mV
+
+in magnitudes, so that a positive ``delvto``, which lowers the magnitude of a
+PMOS threshold, gives a positive g for either polarity. A failed extraction or
+a gain that is not positive stops the run and names the size. The same g serves
+every corner, because the kit draws the same ``delvto`` spread in every
+mismatch twin and the corner's supply and temperature reach the cell sigma
+through its sensitivities alone.
+
+``reports/vt_gain.csv`` holds one row for each device, size and extractor, with
+both VTs and g, and names its command and commit in its first line. The cell
+sigma reads the gain of each transistor's size from it, and a size without a
+row stops the run and names the transistor. In CI, ``zoma gain --sample`` runs
+pfet_01v8_hvt's deck and compares its rows with the committed ones at their
+printed digits.
+
+The gain of the intrinsic extractor carries that extractor's window steps: a
+point entering or leaving the fit window moves its VT by up to about 0.2 mV,
+which is 1% of the 20 mV span. On a synthetic device (``tests/test_gain.py``)
+the constant-current and peak-gm gains come within 0.1% of the generating
+slope, the intrinsic gain within 2%.
+
+Step check
+~~~~~~~~~~
+
+A gain that is missing, doubled or taken from another extractor would pass the
+cell's Monte Carlo band, so the step that the cell sigma takes from it has a
+second simulation of its own. At pfet_01v8_hvt 1 by 0.15 um, VSB 0, whose
+sigma carries most of the rise-edge variance of every cell, the decks of the
+device Monte Carlo (first batch of 50 and the rest, the study's seeds) print
+every sample's ``delvto``. The step sigma(VT)/g that the propagation records
+for that size from the measured sizes must equal the sample spread of the
+printed ``delvto`` within 2%, and the slope of the extracted peak-gm VT on the
+printed ``delvto``, both as magnitudes, must equal g within 3%. The samples'
+peak-gm sigma must also equal the geometry table's to its printed digits, which
+shows that the step was recorded from the same samples. A missing gain then
+reads about -14.5% and a doubled one about +17%.
+
+The check uses all the samples of the recorded sigma because the first 50 alone
+do not hold it: their ``delvto`` spread is 14.37 mV against 13.90 mV over all
+200, so the recorded step would read -3.4% on them. The same samples give the
+same VT with and without the printed ``delvto``, because the draws follow the
+seed and the instance lines alone. ``zoma gain`` runs the check in the study,
+and ``zoma gain --sample`` in CI.
+
 Results
 -------
 
