@@ -205,10 +205,36 @@ reads about -14.5% and a doubled one about +17%.
 
 The check uses all the samples of the recorded sigma because the first 50 alone
 do not hold it: their ``delvto`` spread is 14.37 mV against 13.90 mV over all
-200, so the recorded step would read -3.4% on them. The same samples give the
-same VT with and without the printed ``delvto``, because the draws follow the
-seed and the instance lines alone. ``zoma gain`` runs the check in the study,
-and ``zoma gain --sample`` in CI.
+200, so the recorded step would read -3.4% on them. Printing ``delvto`` changes
+only the control section of those decks, and in a trial on the working tree of
+commit 3055fec the same seeds gave the geometry's sigma of all three extractors
+to seven digits with and without it, so ``zoma mc`` prints it at that size and
+the committed rows stand. ``zoma gain`` runs the check in the study, where its
+decks come from ``zoma mc``'s own run, and ``zoma gain --sample`` in CI.
+
+.. list-table:: Step check at pfet_01v8_hvt 1 by 0.15 um, VSB 0 (``reports/study.txt``, zoma study --all at commit 3055fec)
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - samples, peak-gm sigma(VT)
+     - 200, 11.884 mV, equal to the geometry table's
+   * - gain g (peak gm)
+     - 0.8555
+   * - recorded step sigma(VT)/g
+     - 13.891 mV
+   * - spread of the printed ``delvto``
+     - 13.904 mV
+   * - step against spread
+     - -0.09% (bound 2%); -14.53% without the gain, +16.78% with it twice
+   * - slope of VT on ``delvto`` against g
+     - 0.8547, -0.09% (bound 3%)
+
+The peak-gm gains run from 0.824 to 0.856 for pfet_01v8_hvt at L 0.15 um, 0.861
+to 0.876 for pfet_01v8, 0.966 to 0.974 for nfet_01v8_lvt, 0.985 to 0.991 for
+nfet_01v8, 0.983 to 0.985 for special_nfet_01v8 and 0.998 for nfet_g5v0d10v5
+(``reports/vt_gain.csv`` of the same run). The PMOS gains are the lowest, so the
+rise edges, whose variance sits in an output pull-up, moved most.
 
 Results
 -------
