@@ -554,8 +554,11 @@ then runs the ci point of both edges with the study's
 N read from ``reports/cell_sigma.csv``. It fails when the chosen source misses
 there, when a row differs from the committed one at its printed digits, when the
 central differences disagree by more than 5%, and when the winning fit passes at
-the ci point while ``study:sigma:CELL`` stands in ``signoff/pending`` (or misses
-with no such row). The sample's Monte Carlo decks hold the ci point alone, but
+the ci point and at every other point of the study's rows while
+``study:sigma:CELL`` stands in ``signoff/pending``, or misses at one of them
+with no such row. The points that the sample does not run are judged by the
+committed verdicts, so a fit that passes at the ci point but missed at the
+middle or far point in the study keeps its row. The sample's Monte Carlo decks hold the ci point alone, but
 their netlist and seeds are those of the study, so the draws are the same. Where
 the study chose a source, it then runs the full grid with it, writes
 ``build/lib/tt/sky130_fd_sc_hd__dfrtp_2.lib`` and reads the sigma back at the ci
@@ -576,7 +579,8 @@ without sigma tables of a cell that ``reports/cell_sigma.csv`` holds gets a
 design deck at the CI point of each arc instead (``cli._committed_ratios``):
 the winning fit propagated from it must agree within 1% with the table's
 winning-fit row at that point, and its ratio to the table's Monte Carlo sigma,
-in the band of the table's N, applies the pending-row rule above. The Monte
+in the band of the table's N, applies the pending-row rule above, with the
+table's verdicts at the other points. The Monte
 Carlo itself is not run again there; for dfrtp_2 the sample reruns it, and for
 the other cells it stands as the study made it. A cell that the table does not
 hold has no sigma study yet. Its file must then carry no sigma tables and its

@@ -828,14 +828,46 @@ def test_state_decks_of_both_edges_carry_the_nominal_names(kit, corner, monkeypa
 CI_POINT = CheckPoint("ci", 0, 6, 0.01, 0.322276, 1.0)
 
 
-def committed_rows(mc_ps=20.0, sigma_ps=16.0, count="200", slew="0.01"):
+def committed_rows(mc_ps=20.0, sigma_ps=16.0, count="200", slew="0.01", point="ci", ratio="0.8", verdict="miss"):
     rows = []
     for edge in ("rise", "fall"):
         for quantity in cellsigma.QUANTITIES:
-            values = [DFRTP, "tt", "CLK>Q", edge, "ci", slew, "0.322276", quantity, "winning_fit", f"{sigma_ps:g}",
-                      f"{mc_ps:g}", count, "0.8", "0.811", "1.209", "miss", "no"]
+            values = [DFRTP, "tt", "CLK>Q", edge, point, slew, "0.322276", quantity, "winning_fit", f"{sigma_ps:g}",
+                      f"{mc_ps:g}", count, ratio, "0.811", "1.209", verdict, "0.7", "no"]
             rows.append(cellsigma.CommittedRow(dict(zip(cellsigma.HEADER, values)), ",".join(values)))
     return rows
+
+
+class Tt:
+    name = "tt"
+
+
+@pytest.mark.parametrize("fit, study, row, problems, says", [
+    (10.0, "miss", True, 0, ""),                                  # passes at ci, misses at the study's middle point
+    (10.0, "miss", False, 1, "CLK>Q rise middle delay 0.62 (study)"),
+    (10.0, "pass", True, 1, "every point run (ci and the study's other points)"),
+    (10.0, "pass", False, 0, ""),
+    (6.0, "pass", True, 0, ""),                                   # misses at ci itself
+    (6.0, "pass", False, 1, "has no row"),
+])
+def test_the_pending_row_of_a_sample_weighs_the_study_points_it_did_not_run(fit, study, row, problems, says):
+    check = synthetic(10 * PS, 12 * PS, fit * PS, 12 * PS)
+    check.corner = Tt()
+    keys = {cellsigma.pending_key(DFRTP)} if row else set()
+    committed = committed_rows(point="middle", ratio="0.62", verdict=study) + committed_rows(ratio="0.5")
+    found = cellsigma.row_problems(check, keys, committed)
+    assert len(found) == problems and says in "".join(found)
+
+
+def test_a_study_miss_at_a_point_that_ran_is_left_to_the_fresh_verdict():
+    # the committed ci rows say miss, the fresh check passes there
+    assert cellsigma.study_misses(committed_rows(), DFRTP, "tt", {("CLK>Q", "rise", "ci"), ("CLK>Q", "fall", "ci")}) == []
+    assert len(cellsigma.study_misses(committed_rows(), DFRTP, "tt", {("CLK>Q", "rise", "ci")})) == 2
+
+
+def test_a_garbled_study_ratio_fails():
+    with pytest.raises(SigmaError, match="cannot read the ratio"):
+        cellsigma.study_misses(committed_rows(point="far", ratio="0.6x"), DFRTP, "tt", set())
 
 
 def fresh_at_ci(sigma_ps):
@@ -875,13 +907,19 @@ def test_pending_problems_in_both_directions(misses, row, problems):
     assert len(cellsigma.pending_problems(DFRTP, misses, "ci", keys)) == problems
 
 
-@pytest.mark.parametrize("fresh, row, status, says", [
-    (16.0, True, 0, "ratio 0.800"),                       # misses, its row stands
-    (16.0, False, 1, "signoff/pending has no row"),
-    (19.0, True, 1, "still holds"),                       # 0.95 passes while the row stands
-    (16.2, True, 1, "differs by over 1%"),
+# the study's rows of a fit that passes at the CI points, 0.95 of 20 ps, and misses at the far point
+STUDY = committed_rows(sigma_ps=19.0) + committed_rows(point="far", ratio="0.6")
+
+
+@pytest.mark.parametrize("fresh, row, rows, status, says", [
+    (16.0, True, committed_rows(), 0, "ratio 0.800"),                       # misses, its row stands
+    (16.0, False, committed_rows(), 1, "signoff/pending has no row"),
+    (19.0, True, committed_rows(), 1, "still holds"),                       # 0.95 passes while the row stands
+    (16.2, True, committed_rows(), 1, "differs by over 1%"),
+    (19.0, True, STUDY, 0, "ratio 0.950"),
+    (19.0, False, STUDY, 1, "CLK>Q fall far delay 0.60 (study)"),
 ])
-def test_committed_ratios_of_a_file_without_tables(kit, corner, monkeypatch, capsys, fresh, row, status, says):
+def test_committed_ratios_of_a_file_without_tables(kit, corner, monkeypatch, capsys, fresh, row, rows, status, says):
     from zoma import cli
     grid_edges = []
     for arc, edge, point, sensitivities in fresh_at_ci(fresh):
@@ -891,8 +929,8 @@ def test_committed_ratios_of_a_file_without_tables(kit, corner, monkeypatch, cap
     monkeypatch.setattr(cellsigma, "run_grid", lambda *args, **kwargs: cellsigma.Grid({}, grid_edges, 2, 2))
     transistors = [TransistorSigma("X1", NFET, 0.42, 0.15, {"winning_fit": 1.0, "other_fit": 1.0, "measured": 1.0}, True, 1.0)]
     keys = {cellsigma.pending_key(DFRTP)} if row else set()
-    found = cli._committed_ratios(kit, corner, CELL, NETLIST, transistors, committed_rows(), Path("x.lib"), Jobs,
-                                  Path("."), keys)
+    found = cli._committed_ratios(kit, corner, CELL, NETLIST, transistors, rows, Path("x.lib"), Jobs, Path("."),
+                                  keys)
     out = capsys.readouterr().out
     assert found == status and says in out
     assert out.count("no sigma tables; winning fit CLK>Q") == 4

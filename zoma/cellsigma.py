@@ -910,13 +910,37 @@ def pending_keys(path: Path = PENDING) -> set[str]:
     return keys
 
 
-def row_problems(check: SigmaCheck, keys: set[str]) -> list[str]:
-    """The winning fit's row must stand exactly while the fit misses at a point that was run."""
+def row_problems(check: SigmaCheck, keys: set[str], committed: list[CommittedRow] | None = None) -> list[str]:
+    """The winning fit's row must stand exactly while the fit misses at a point that was run, or, with the committed
+    rows of a sample, at a point of the study that the sample did not run."""
     misses = [f"{edge.name} {point.key} {quantity} {verdict.ratio:.2f}"
               for edge, point, quantity, source, verdict in check.verdicts()
               if source == "winning_fit" and not verdict.passed]
     where = ", ".join(sorted({point.key for edge in check.edges for point in edge.points}))
+    if committed is not None:
+        ran = {(f"{edge.arc.related}>{edge.arc.output}", edge.edge, point.key) for edge in check.edges
+               for point in edge.points}
+        misses += study_misses(committed, check.cell.name, check.corner.name, ran)
+        where += " and the study's other points"
     return pending_problems(check.cell.name, misses, where, keys)
+
+
+def study_misses(rows: list[CommittedRow], cell: str, corner: str, ran: set[tuple[str, str, str]],
+                 source: str = "winning_fit") -> list[str]:
+    """A source's misses in the committed table at the arcs, edges and points that this run did not make."""
+    found = []
+    for row in rows:
+        fields = row.fields
+        if (fields["cell"], fields["corner"], fields["source"]) != (cell, corner, source):
+            continue
+        if (fields["arc"], fields["edge"], fields["point"]) in ran or fields["verdict"] != "miss":
+            continue
+        try:
+            ratio = float(fields["ratio"])
+        except ValueError:
+            raise SigmaError(f"{TABLE}: cannot read the ratio of {row.line}") from None
+        found.append(f"{fields['arc']} {fields['edge']} {fields['point']} {fields['quantity']} {ratio:.2f} (study)")
+    return found
 
 
 def pending_problems(cell: str, misses: list[str], where: str, keys: set[str]) -> list[str]:

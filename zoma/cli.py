@@ -104,7 +104,10 @@ def _committed_ratios(kit, corner, cell, netlist, transistors, committed, path: 
             status = 1
         if not verdict.passed:
             misses.append(f"{found.arc} {found.edge} {found.point} {found.quantity} {verdict.ratio:.2f}")
-    for problem in cellsigma.pending_problems(cell.name, misses, "the CI points", keys):
+    ran = {(f"{grid_edge.arc.related}>{grid_edge.arc.output}", grid_edge.edge, point.key) for grid_edge in grid.edges
+           for point in grid_edge.points}
+    misses += cellsigma.study_misses(committed, cell.name, corner.name, ran)
+    for problem in cellsigma.pending_problems(cell.name, misses, "the CI points and the study's other points", keys):
         print(f"{path}: {problem}")
         status = 1
     return status
@@ -158,7 +161,7 @@ def _committed_files(kit, check, fits, measured, gains, args, build, root: Path 
                     if source_name == "winning_fit":
                         print(f"{path}: no sigma tables; winning fit {edge.name} {point.key} {quantity} ratio "
                               f"{verdict.ratio:.3f} ({'pass' if verdict.passed else 'miss'})")
-                problems = cellsigma.row_problems(own, keys)
+                problems = cellsigma.row_problems(own, keys, committed)
             else:
                 status = _committed_ratios(kit, corner, cell, netlist, transistors, committed, path, args, build,
                                            keys) or status
@@ -247,7 +250,7 @@ def _sigma(args) -> int:
             chosen = check.chosen()
             print(f"{name} {corner.name}: source of the sigma tables: "
                   f"{sources.SOURCE_NAMES[chosen] if chosen else 'none, both sources miss'}")
-        for problem in cellsigma.row_problems(check, keys):
+        for problem in cellsigma.row_problems(check, keys, committed):
             print(f"{name}: {problem}")
             status = 1
 
