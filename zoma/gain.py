@@ -204,7 +204,7 @@ def judge_step(run: mcrun.GeometryRun, transistor: sources.TransistorSigma) -> S
     where = f"{run.device.name} {run.geometry.label} VSB {run.vsb:g}"
     if run.shifts is None:
         raise GainError(f"{where}: the samples' delvto was not printed")
-    values = np.asarray(run.vt["peak_gm"], dtype=float)
+    values = np.asarray(run.vt[sources.EXTRACTOR], dtype=float)
     shifts = np.asarray(run.shifts, dtype=float)
     if shifts.shape != values.shape:
         raise GainError(f"{where}: {shifts.size} delvto values for {values.size} samples")
