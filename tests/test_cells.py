@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from zoma.cells import CellError, evaluate, load_cells, toggling_states
+from zoma.cell.cells import CellError, evaluate, load_cells, toggling_states
 
 CASES = Path(__file__).parent / "cases"
 CELL_NAMES = {

@@ -4,10 +4,15 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from zoma import cellsigma, montecarlo, nldm, orthogonal, sim, sources
-from zoma.cells import load_cells, toggling_states
-from zoma.cellsigma import CheckPoint, EdgeCheck, McSamples, SigmaCheck, SigmaError
-from zoma.sources import TransistorSigma
+from zoma import sim
+from zoma.cell import (checkpoints, mccheck, nldm, orthogonal, pendingrows, sensitivity, sigmacheck, sigmafiles,
+                       sigmagrid, sources)
+from zoma.cell.cells import load_cells, toggling_states
+from zoma.cell.checkpoints import CheckPoint, SigmaError
+from zoma.cell.mccheck import McSamples
+from zoma.cell.sigmacheck import EdgeCheck, SigmaCheck
+from zoma.cell.sources import TransistorSigma
+from zoma.device import montecarlo
 
 ROOT = Path(__file__).resolve().parent.parent
 DFRTP = "sky130_fd_sc_hd__dfrtp_2"
@@ -36,54 +41,54 @@ def test_band_at_200_samples_by_hand():
     # Wilson-Hilferty: chi2_p(k) = k (1 - 2/(9k) + z sqrt(2/(9k)))^3, z = 1.959964, k = 199
     k, z = 199, 1.959964
     quantile = [k * (1 - 2 / (9 * k) + sign * z * (2 / (9 * k)) ** 0.5) ** 3 for sign in (1, -1)]
-    low, high = cellsigma.band(200)
+    low, high = mccheck.band(200)
     assert low == pytest.approx((k / quantile[0]) ** 0.5 - 0.10, abs=2e-4)
     assert high == pytest.approx((k / quantile[1]) ** 0.5 + 0.10, abs=2e-4)
     assert (round(low, 2), round(high, 2)) == (0.81, 1.21)
 
 
 def test_band_at_50_samples_is_wider():
-    low, high = cellsigma.band(50)
-    assert low < cellsigma.band(200)[0] and high > cellsigma.band(200)[1]
+    low, high = mccheck.band(50)
+    assert low < mccheck.band(200)[0] and high > mccheck.band(200)[1]
 
 
 @pytest.mark.parametrize("count", [2, 0, 200.0])
 def test_band_refuses_sample_counts(count):
     with pytest.raises(SigmaError):
-        cellsigma.band(count)
+        mccheck.band(count)
 
 
 @pytest.mark.parametrize("edge, factor, passed", [
     ("low", 1 + 1e-6, True), ("low", 1 - 1e-6, False), ("high", 1 - 1e-6, True), ("high", 1 + 1e-6, False)])
 def test_band_edges_inside_and_past(edge, factor, passed):
     values = exact(8.27 * PS)
-    low, high = cellsigma.band(COUNT)
+    low, high = mccheck.band(COUNT)
     ratio = (low if edge == "low" else high) * factor
-    verdict = cellsigma.judge(ratio * 8.27 * PS, values)
+    verdict = mccheck.judge(ratio * 8.27 * PS, values)
     assert verdict.ratio == pytest.approx(ratio, rel=1e-9)
     assert verdict.passed is passed
 
 
 @pytest.mark.parametrize("factor", [2.0, 0.5])
 def test_sigma_off_by_a_factor_of_two_fails(factor):
-    assert not cellsigma.judge(factor * 8.27 * PS, exact(8.27 * PS)).passed
+    assert not mccheck.judge(factor * 8.27 * PS, exact(8.27 * PS)).passed
 
 
 @pytest.mark.parametrize("values", [np.full(COUNT, 1e-9), np.array([1e-9, np.nan, 2e-9, 1.5e-9]), np.ones(2)])
 def test_flat_garbled_or_short_samples_fail(values):
     with pytest.raises(SigmaError):
-        cellsigma.judge(1e-12, values)
+        mccheck.judge(1e-12, values)
 
 
 def test_non_positive_propagated_sigma_fails():
     with pytest.raises(SigmaError):
-        cellsigma.judge(0.0, exact(PS))
+        mccheck.judge(0.0, exact(PS))
 
 
 def test_replicate_count_at_a_quarter_picosecond():
-    assert montecarlo.replicates(8.27 * PS, cellsigma.TOLERANCE) == 200
-    assert montecarlo.replicates(1.5 * PS, cellsigma.TOLERANCE) == 144
-    assert montecarlo.replicates(0.5 * PS, cellsigma.TOLERANCE) == 50
+    assert montecarlo.replicates(8.27 * PS, mccheck.TOLERANCE) == 200
+    assert montecarlo.replicates(1.5 * PS, mccheck.TOLERANCE) == 144
+    assert montecarlo.replicates(0.5 * PS, mccheck.TOLERANCE) == 50
 
 
 # a synthetic check with one transistor
@@ -153,26 +158,26 @@ def test_one_missed_edge_rules_a_source_out():
 
 def test_choice_without_a_verdict_fails():
     with pytest.raises(SigmaError):
-        cellsigma.choose({"winning_fit": False})
+        sigmacheck.choose({"winning_fit": False})
 
 
 @pytest.mark.parametrize("first, second, expected", [(1.2, 1.1, 0), (1.1, 1.2, 1), (1.1, 1.1, 0)])
 def test_slowest_state_in_both_orders(first, second, expected):
     states = list(STATES.values())
-    assert cellsigma.slowest_state([(states[0], first), (states[1], second)]) is states[expected]
+    assert checkpoints.slowest_state([(states[0], first), (states[1], second)]) is states[expected]
 
 
 @pytest.mark.parametrize("delays", [[], [0.0], [float("nan")]])
 def test_slowest_state_refuses_no_or_bad_delays(delays):
     with pytest.raises(SigmaError):
-        cellsigma.slowest_state([(STATES["rise"], delay) for delay in delays])
+        checkpoints.slowest_state([(STATES["rise"], delay) for delay in delays])
 
 
 # central differences
 
 @pytest.mark.parametrize("design, passed", [(1.0499, True), (1.0501, False), (0.9501, True), (0.9499, False)])
 def test_central_bound_inside_and_past(design, passed):
-    assert cellsigma.central_agrees(design * 10 * PS, 10 * PS) is passed
+    assert sigmacheck.central_agrees(design * 10 * PS, 10 * PS) is passed
 
 
 # regression
@@ -183,7 +188,7 @@ def test_regression_returns_exact_slopes_and_leaves_out_a_fixed_delvto():
     delvto[:, 2] = 0.0
     slopes = np.array([1.2e-10, -4e-11, 7e-10, 2e-12])
     delays = 3e-10 + delvto @ slopes
-    found = cellsigma.regression(delvto, delays)
+    found = mccheck.regression(delvto, delays)
     assert np.allclose(found.slopes[[0, 1, 3]], slopes[[0, 1, 3]], rtol=1e-8)
     assert np.isnan(found.slopes[2]) and list(found.varied) == [True, True, False, True]
     assert found.r_squared == pytest.approx(1.0)
@@ -193,29 +198,29 @@ def test_regression_returns_exact_slopes_and_leaves_out_a_fixed_delvto():
                                             (np.full((10, 1), np.nan), np.ones(10))])
 def test_regression_refuses_short_or_garbled_samples(delvto, delays):
     with pytest.raises(SigmaError):
-        cellsigma.regression(delvto, delays)
+        mccheck.regression(delvto, delays)
 
 
 # points and windows
 
 def test_check_points_and_the_ci_point():
-    points = cellsigma.check_points(SLEWS, LOADS)
+    points = checkpoints.check_points(SLEWS, LOADS)
     assert [(point.key, point.slew_index, point.load_index) for point in points] == [
         ("ci", 0, 6), ("middle", 3, 3), ("far", 6, 0)]
     assert points[0].slew == min(SLEWS) and points[0].load == max(LOADS)
     assert points[2].slew == max(SLEWS) and points[2].load == min(LOADS)
-    assert [point.key for point in cellsigma.check_points(SLEWS, LOADS, sample=True)] == ["ci"]
+    assert [point.key for point in checkpoints.check_points(SLEWS, LOADS, sample=True)] == ["ci"]
 
 
 def test_window_ends_a_margin_after_the_last_crossing():
-    nominal = cellsigma.Nominal(1.4e-9, 1.7e-9, 9.5e-9, 8e-9)
-    assert cellsigma.window(nominal) == pytest.approx(9.5e-9 + 0.25 * 1.5e-9 + 0.2e-9)
-    early = cellsigma.Nominal(1.4e-9, 1.7e-9, 5.0e-9, 3.5e-9)
-    assert cellsigma.window(early) == pytest.approx(5.0e-9 + 0.25 * 1.5e-9 + 0.2e-9)
+    nominal = sensitivity.Nominal(1.4e-9, 1.7e-9, 9.5e-9, 8e-9)
+    assert sensitivity.window(nominal) == pytest.approx(9.5e-9 + 0.25 * 1.5e-9 + 0.2e-9)
+    early = sensitivity.Nominal(1.4e-9, 1.7e-9, 5.0e-9, 3.5e-9)
+    assert sensitivity.window(early) == pytest.approx(5.0e-9 + 0.25 * 1.5e-9 + 0.2e-9)
 
 
 def test_edge_comes_early_at_small_loads():
-    points = cellsigma.grid_points(SLEWS, LOADS)
+    points = checkpoints.grid_points(SLEWS, LOADS)
     edges = [point.edge_time for point in points if point.slew_index == 0]
     assert edges == sorted(edges) and edges[0] < edges[-1]
     assert edges[-1] == pytest.approx((nldm.TABLE_EDGE + nldm.TABLE_EDGE_SPAN) * 1e-9)
@@ -231,15 +236,15 @@ def corner(kit):
     return nldm.open_corner(kit, "tt")
 
 
-KNOBS = [cellsigma.Knob("x12", "x12.msky130_fd_pr__nfet_01v8", 0.05313),
-         cellsigma.Knob("x23", "x23.msky130_fd_pr__pfet_01v8_hvt", 0.01801),
-         cellsigma.Knob("x8", "x8.msky130_fd_pr__special_nfet_01v8", 0.02148)]
+KNOBS = [sensitivity.Knob("x12", "x12.msky130_fd_pr__nfet_01v8", 0.05313),
+         sensitivity.Knob("x23", "x23.msky130_fd_pr__pfet_01v8_hvt", 0.01801),
+         sensitivity.Knob("x8", "x8.msky130_fd_pr__special_nfet_01v8", 0.02148)]
 NETLIST = Path("build/netlists") / f"{DFRTP}.spice"
 POINT = CheckPoint("ci", 0, 6, 0.01, 0.322276, 1.0)
 
 
 def test_design_deck_steps_every_transistor_by_its_level(kit, corner):
-    job = cellsigma.sens_deck(kit, corner, CELL, ARC, STATES["rise"], NETLIST, [POINT], KNOBS)
+    job = sensitivity.sens_deck(kit, corner, CELL, ARC, STATES["rise"], NETLIST, [POINT], KNOBS)
     text = job.deck.text
     levels = orthogonal.two_level(3)
     assert job.design == ["r0", "r1", "r2", "r3"] and job.central == {}
@@ -257,7 +262,7 @@ def test_design_deck_steps_every_transistor_by_its_level(kit, corner):
 
 
 def test_central_runs_follow_the_design_and_move_one_transistor_a_run(kit, corner):
-    job = cellsigma.sens_deck(kit, corner, CELL, ARC, STATES["fall"], NETLIST, [POINT], KNOBS, {"ci"})
+    job = sensitivity.sens_deck(kit, corner, CELL, ARC, STATES["fall"], NETLIST, [POINT], KNOBS, {"ci"})
     assert job.central == {"ci": ["p0", "m0", "p1", "m1", "p2", "m2"]} and job.runs("ci")[:4] == job.design
     assert job.deck.text.count("let nominal_x12 =") == 1
     blocks = job.deck.text.split("tran 10p $window")[len(job.design):-1]
@@ -271,7 +276,7 @@ ROW = [CheckPoint("0_2", 0, 2, 0.01, 0.00431906, 0.00431906 / 0.322276), CheckPo
 
 
 def test_a_row_deck_resets_before_each_point_and_reads_delvto_again(kit, corner):
-    job = cellsigma.sens_deck(kit, corner, CELL, ARC, STATES["rise"], NETLIST, ROW, KNOBS, tag="grid.s0.0")
+    job = sensitivity.sens_deck(kit, corner, CELL, ARC, STATES["rise"], NETLIST, ROW, KNOBS, tag="grid.s0.0")
     text = job.deck.text
     assert job.deck.name.endswith(".rise.grid.s0.0") and job.central == {}
     assert text.count("reset\n") == 2 and text.count("tran 10p $window") == 8
@@ -287,7 +292,7 @@ def test_a_row_deck_resets_before_each_point_and_reads_delvto_again(kit, corner)
 @pytest.mark.parametrize("points, central", [([], set()), (ROW + ROW[:1], set()), (ROW, {"ci"})])
 def test_a_sensitivity_deck_refuses_bad_points(kit, corner, points, central):
     with pytest.raises(SigmaError):
-        cellsigma.sens_deck(kit, corner, CELL, ARC, STATES["rise"], NETLIST, points, KNOBS, central)
+        sensitivity.sens_deck(kit, corner, CELL, ARC, STATES["rise"], NETLIST, points, KNOBS, central)
 
 
 def sens_log(job, skip=None):
@@ -305,11 +310,11 @@ def sens_log(job, skip=None):
 
 def read_sens_log(job, log, edge="rise"):
     values = sim._parse_log(log, job.deck.name, Path("."))
-    return cellsigma.read_sens(job, sim.Result(job.deck.name, values, {}, Path("."), True), edge, 1.8)
+    return sensitivity.read_sens(job, sim.Result(job.deck.name, values, {}, Path("."), True), edge, 1.8)
 
 
 def test_a_row_deck_is_read_point_by_point(kit, corner):
-    job = cellsigma.sens_deck(kit, corner, CELL, ARC, STATES["rise"], NETLIST, ROW, KNOBS)
+    job = sensitivity.sens_deck(kit, corner, CELL, ARC, STATES["rise"], NETLIST, ROW, KNOBS)
     found = read_sens_log(job, sens_log(job))
     assert list(found) == ["0_2", "0_6"]
     nominal, responses = found["0_6"]
@@ -321,9 +326,9 @@ def test_a_row_deck_is_read_point_by_point(kit, corner):
 
 
 def mc_job(kit, corner, copies=2):
-    points = cellsigma.check_points(SLEWS, LOADS)
+    points = checkpoints.check_points(SLEWS, LOADS)
     windows = {point.key: 11e-9 for point in points}
-    return cellsigma.mc_deck(kit, corner, "tt_mm", CELL, ARC, STATES["rise"], NETLIST, points, windows, KNOBS,
+    return mccheck.mc_deck(kit, corner, "tt_mm", CELL, ARC, STATES["rise"], NETLIST, points, windows, KNOBS,
                              copies, 3)
 
 
@@ -335,7 +340,7 @@ def test_mc_deck_in_the_twin_with_its_seed_and_copies(kit, corner):
     assert text.count("reset\ntran 10p 11n") == 3 and text.count("alterparam tedge=") == 3
     assert "meas tran settled_ci_1 find v(q1) at=6n" in text
     assert "let delvto_1_x8 = @m.x1.x8.msky130_fd_pr__special_nfet_01v8[delvto]" in text
-    other = cellsigma.mc_deck(kit, corner, "tt_mm", CELL, ARC, STATES["fall"], NETLIST, job.points,
+    other = mccheck.mc_deck(kit, corner, "tt_mm", CELL, ARC, STATES["fall"], NETLIST, job.points,
                               {point.key: 11e-9 for point in job.points}, KNOBS, 2, 3)
     assert other.seed != job.seed
 
@@ -365,7 +370,7 @@ def mc_log(job, skip=None, change=None):
 
 def read_log(job, log):
     values = sim._parse_log(log, job.deck.name, Path("."))
-    return cellsigma.read_mc(job, sim.Result(job.deck.name, values, {}, Path("."), True), KNOBS, "rise", 1.8)
+    return mccheck.read_mc(job, sim.Result(job.deck.name, values, {}, Path("."), True), KNOBS, "rise", 1.8)
 
 
 def test_mc_output_is_read(kit, corner):
@@ -404,15 +409,15 @@ def test_a_draw_that_changes_after_a_reset_fails(kit, corner):
 def test_table_round_trip(tmp_path):
     check = synthetic(10 * PS, 12 * PS, 6 * PS, 7.2 * PS, measured_scale=1.6)
     check.corner = nldm.Corner("tt", "tt", None)
-    text = cellsigma.table_text(check, "zoma sigma", "abc1234")
+    text = sigmafiles.table_text(check, "zoma sigma", "abc1234")
     path = tmp_path / "cell_sigma.csv"
     path.write_text(text)
-    rows = cellsigma.read_table(path)
+    rows = sigmafiles.read_table(path)
     assert len(rows) == 2 * 2 * 3
-    assert cellsigma.committed_choice(rows, DFRTP, "tt") == ("measured", {"rise": COUNT, "fall": COUNT})
-    assert cellsigma.compare_rows(text, rows) == []
+    assert sigmafiles.committed_choice(rows, DFRTP, "tt") == ("measured", {"rise": COUNT, "fall": COUNT})
+    assert sigmafiles.compare_rows(text, rows) == []
     changed = text.replace(",0.6000,", ",0.6001,", 1)
-    assert len(cellsigma.compare_rows(changed, rows)) == 1
+    assert len(sigmafiles.compare_rows(changed, rows)) == 1
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -422,29 +427,29 @@ def test_garbled_table_fails(tmp_path, old, new, message):
     check = synthetic(10 * PS, 12 * PS, 10 * PS, 12 * PS)
     check.corner = nldm.Corner("tt", "tt", None)
     path = tmp_path / "cell_sigma.csv"
-    path.write_text(cellsigma.table_text(check, "zoma sigma", "abc1234").replace(old, new, 1))
+    path.write_text(sigmafiles.table_text(check, "zoma sigma", "abc1234").replace(old, new, 1))
     with pytest.raises(SigmaError, match=message):
-        cellsigma.read_table(path)
+        sigmafiles.read_table(path)
 
 
 def test_missing_table_fails(tmp_path):
     with pytest.raises(SigmaError, match="not found"):
-        cellsigma.read_table(tmp_path / "cell_sigma.csv")
+        sigmafiles.read_table(tmp_path / "cell_sigma.csv")
 
 
 def test_pending_row_stands_exactly_while_the_fit_misses():
-    key = cellsigma.pending_key(DFRTP)
+    key = pendingrows.pending_key(DFRTP)
     missing = synthetic(10 * PS, 12 * PS, 6 * PS, 12 * PS)
-    assert cellsigma.row_problems(missing, {key}) == []
-    assert "has no row" in cellsigma.row_problems(missing, set())[0]
+    assert pendingrows.row_problems(missing, {key}) == []
+    assert "has no row" in pendingrows.row_problems(missing, set())[0]
     passing = synthetic(10 * PS, 12 * PS, 10 * PS, 12 * PS)
-    assert cellsigma.row_problems(passing, set()) == []
-    assert "still holds" in cellsigma.row_problems(passing, {key})[0]
+    assert pendingrows.row_problems(passing, set()) == []
+    assert "still holds" in pendingrows.row_problems(passing, {key})[0]
 
 
 def test_committed_table_names_a_source_and_a_count():
-    rows = cellsigma.read_table(ROOT / "reports" / "cell_sigma.csv")
-    chosen, counts = cellsigma.committed_choice(rows, DFRTP, "tt")
+    rows = sigmafiles.read_table(ROOT / "reports" / "cell_sigma.csv")
+    chosen, counts = sigmafiles.committed_choice(rows, DFRTP, "tt")
     assert chosen in (None, *sources.SOURCES)
     assert set(counts) == {"rise", "fall"}
 
@@ -452,21 +457,21 @@ def test_committed_table_names_a_source_and_a_count():
 def test_points_follow_their_slowest_state_in_both_orders():
     states = toggling_states(load_cells()["sky130_fd_sc_hd__sdfxtp_1"], load_cells()["sky130_fd_sc_hd__sdfxtp_1"].arcs[0])
     rises = [state for state in states if state.output_edge == "rise"][:2]
-    points = cellsigma.check_points(SLEWS, LOADS)
+    points = checkpoints.check_points(SLEWS, LOADS)
     delays = [{"ci": 1.40e-9, "middle": 3.1e-10, "far": 6.0e-10}, {"ci": 1.39e-9, "middle": 3.2e-10, "far": 5.9e-10}]
-    grouped = cellsigma.group_points(rises, delays, points)
+    grouped = checkpoints.group_points(rises, delays, points)
     assert [(index, [point.key for point in group]) for index, group in grouped] == [(0, ["ci", "far"]), (1, ["middle"])]
-    grouped = cellsigma.group_points(rises[::-1], delays[::-1], points)
+    grouped = checkpoints.group_points(rises[::-1], delays[::-1], points)
     assert [(index, [point.key for point in group]) for index, group in grouped] == [(0, ["middle"]), (1, ["ci", "far"])]
     with pytest.raises(SigmaError):
-        cellsigma.group_points(rises, delays[:1], points)
+        checkpoints.group_points(rises, delays[:1], points)
 
 
 @pytest.mark.parametrize("first, second", [(0.5 * PS, 1.5 * PS), (1.5 * PS, 0.5 * PS)])
 def test_sample_count_is_the_largest_over_the_points_in_both_orders(first, second):
-    points = cellsigma.check_points(SLEWS, LOADS)[:2]
+    points = checkpoints.check_points(SLEWS, LOADS)[:2]
     early = McSamples({"ci": exact(first, 50), "middle": exact(second, 50)}, {}, np.zeros((50, 1)), [1], 5, 5)
-    assert cellsigma.sample_count(early, points) == 144
+    assert mccheck.sample_count(early, points) == 144
 
 
 def test_regression_error_matches_scipy_for_one_transistor():
@@ -474,7 +479,7 @@ def test_regression_error_matches_scipy_for_one_transistor():
     generator = np.random.default_rng(21)
     delvto = generator.normal(0, 0.05, (COUNT, 1))
     delays = 2e-10 + 1.3e-10 * delvto[:, 0] + generator.normal(0, 1e-12, COUNT)
-    found = cellsigma.regression(delvto, delays)
+    found = mccheck.regression(delvto, delays)
     line = scipy_stats.linregress(delvto[:, 0], delays)
     assert found.slopes[0] == pytest.approx(line.slope, rel=1e-10)
     assert found.errors[0] == pytest.approx(line.stderr, rel=1e-8)
@@ -482,14 +487,14 @@ def test_regression_error_matches_scipy_for_one_transistor():
 
 
 def test_two_states_of_one_edge_get_their_own_decks_and_seeds(kit, corner):
-    points = cellsigma.check_points(SLEWS, LOADS)
+    points = checkpoints.check_points(SLEWS, LOADS)
     windows = {point.key: 11e-9 for point in points}
-    first = cellsigma.mc_deck(kit, corner, "tt_mm", CELL, ARC, STATES["rise"], NETLIST, points[:1], windows, KNOBS,
+    first = mccheck.mc_deck(kit, corner, "tt_mm", CELL, ARC, STATES["rise"], NETLIST, points[:1], windows, KNOBS,
                               10, 0)
-    second = cellsigma.mc_deck(kit, corner, "tt_mm", CELL, ARC, STATES["rise"], NETLIST, points[1:], windows, KNOBS,
+    second = mccheck.mc_deck(kit, corner, "tt_mm", CELL, ARC, STATES["rise"], NETLIST, points[1:], windows, KNOBS,
                                10, 0, state_index=1)
     assert first.deck.name != second.deck.name and first.seed != second.seed
-    assert first.seed == cellsigma.mc_seed(DFRTP, "tt", ARC, "rise", 0)
+    assert first.seed == mccheck.mc_seed(DFRTP, "tt", ARC, "rise", 0)
 
 
 # full-grid tables, read back from a written file
@@ -508,13 +513,13 @@ def grid_edges(states=None):
     """One transistor of unit sigma, so the propagated sigma is the sensitivity itself"""
     edges = []
     for edge in ("rise", "fall"):
-        grid_edge = cellsigma.GridEdge(ARC, edge, STATES[edge], 0, cellsigma.grid_points(GRID_SLEWS, GRID_LOADS))
+        grid_edge = sigmagrid.GridEdge(ARC, edge, STATES[edge], 0, checkpoints.grid_points(GRID_SLEWS, GRID_LOADS))
         for point in grid_edge.points:
             grid_edge.sensitivities[point.key] = {
                 quantity: np.array([grid_sigma(edge, quantity, point.slew_index, point.load_index) * PS])
-                for quantity in cellsigma.QUANTITIES}
+                for quantity in checkpoints.QUANTITIES}
         edges.append(grid_edge)
-    return cellsigma.Grid({("CLK", "Q"): (GRID_SLEWS, GRID_LOADS)}, edges, 14, 14)
+    return sigmagrid.Grid({("CLK", "Q"): (GRID_SLEWS, GRID_LOADS)}, edges, 14, 14)
 
 
 def test_grid_tables_follow_slew_load_and_edge():
@@ -536,13 +541,13 @@ def two_output_grid(slews=GRID_SLEWS, q_loads=Q_LOADS, qn_loads=QN_LOADS):
     for arc, loads, scale in ((DFBBP.arcs[0], q_loads, 1.0), (DFBBP.arcs[1], qn_loads, 3.0)):
         indexes[(arc.related, arc.output)] = (slews, loads)
         for edge in ("rise", "fall"):
-            grid_edge = cellsigma.GridEdge(arc, edge, None, 0, cellsigma.grid_points(slews, loads))
+            grid_edge = sigmagrid.GridEdge(arc, edge, None, 0, checkpoints.grid_points(slews, loads))
             for point in grid_edge.points:
                 grid_edge.sensitivities[point.key] = {
                     quantity: np.array([scale * grid_sigma(edge, quantity, point.slew_index, point.load_index) * PS])
-                    for quantity in cellsigma.QUANTITIES}
+                    for quantity in checkpoints.QUANTITIES}
             edges.append(grid_edge)
-    return cellsigma.Grid(indexes, edges, 28, 28)
+    return sigmagrid.Grid(indexes, edges, 28, 28)
 
 
 def test_each_output_keeps_its_own_grid():
@@ -562,8 +567,8 @@ def test_a_grid_arc_without_its_index_fails():
 
 
 def test_sigma_indexes_from_the_kit(kit, corner):
-    assert cellsigma.sigma_indexes(kit, corner, CELL) == [(ARC, SLEWS, LOADS)]
-    (q, q_slews, q_loads), (qn, qn_slews, qn_loads) = cellsigma.sigma_indexes(kit, corner, DFBBP)
+    assert checkpoints.sigma_indexes(kit, corner, CELL) == [(ARC, SLEWS, LOADS)]
+    (q, q_slews, q_loads), (qn, qn_slews, qn_loads) = checkpoints.sigma_indexes(kit, corner, DFBBP)
     assert (q.output, qn.output) == ("Q", "Q_N")
     assert q_slews == qn_slews and q_loads != qn_loads
 
@@ -577,18 +582,18 @@ def test_grid_tables_with_a_point_left_out_fail():
 
 @pytest.mark.parametrize("edge, quantity, name", [("rise", "delay", "cell_rise"), ("fall", "transition", "fall_transition")])
 def test_table_names(edge, quantity, name):
-    assert cellsigma.table_name(edge, quantity) == name
+    assert checkpoints.table_name(edge, quantity) == name
 
 
 @pytest.mark.parametrize("edge, quantity", [("high", "delay"), ("rise", "slew")])
 def test_table_name_refuses_unknown_words(edge, quantity):
     with pytest.raises(SigmaError):
-        cellsigma.table_name(edge, quantity)
+        checkpoints.table_name(edge, quantity)
 
 
 def sigma_check():
     """Monte Carlo samples whose sigma equals the grid's at the three check points"""
-    points = cellsigma.check_points(GRID_SLEWS, GRID_LOADS)
+    points = checkpoints.check_points(GRID_SLEWS, GRID_LOADS)
     edges = []
     for seed, edge in enumerate(("rise", "fall")):
         found = EdgeCheck(ARC, edge, STATES[edge], points)
@@ -603,7 +608,7 @@ def sigma_check():
 
 
 def written_file(tmp_path, kit, change=None, source="measured"):
-    from zoma import liberty
+    from zoma.cell import liberty
     corner = nldm.open_corner(kit, "tt")
     nominal = {name: np.full((7, 7), 0.3) + 0.01 * index for index, name in enumerate(liberty.TABLES)}
     arc_tables = nldm.ArcTables(ARC, GRID_SLEWS, GRID_LOADS, nominal, {"rise": ["D&RESET_B"], "fall": ["!D&RESET_B"]})
@@ -618,14 +623,14 @@ def written_file(tmp_path, kit, change=None, source="measured"):
 
 
 def test_tables_read_back_pass_at_every_check_point(tmp_path, kit):
-    found = cellsigma.read_back(sigma_check(), written_file(tmp_path, kit), "measured")
+    found = sigmagrid.read_back(sigma_check(), written_file(tmp_path, kit), "measured")
     assert len(found) == 2 * 3 * 2 * 2
     assert all(verdict.passed and verdict.ratio == pytest.approx(1.0) for *_, verdict in found)
 
 
 def test_tables_with_slew_and_load_exchanged_fail(tmp_path, kit):
     transposed = written_file(tmp_path, kit, lambda tables: {name: table.T.copy() for name, table in tables.items()})
-    found = cellsigma.read_back(sigma_check(), transposed, "measured")
+    found = sigmagrid.read_back(sigma_check(), transposed, "measured")
     missed = {(edge.edge, point.key) for edge, point, *_, verdict in found if not verdict.passed}
     assert {("rise", "ci"), ("rise", "far"), ("fall", "ci"), ("fall", "far")} <= missed
 
@@ -634,40 +639,40 @@ def test_tables_with_rise_and_fall_exchanged_fail(tmp_path, kit):
     def exchange(tables):
         return {"cell_rise": tables["cell_fall"], "cell_fall": tables["cell_rise"],
                 "rise_transition": tables["fall_transition"], "fall_transition": tables["rise_transition"]}
-    found = cellsigma.read_back(sigma_check(), written_file(tmp_path, kit, exchange), "measured")
+    found = sigmagrid.read_back(sigma_check(), written_file(tmp_path, kit, exchange), "measured")
     assert all(not verdict.passed for *_, verdict in found)
 
 
 def test_tables_twice_too_large_fail(tmp_path, kit):
     doubled = written_file(tmp_path, kit, lambda tables: {name: 2 * table for name, table in tables.items()})
-    assert not any(verdict.passed for *_, verdict in cellsigma.read_back(sigma_check(), doubled, "measured"))
+    assert not any(verdict.passed for *_, verdict in sigmagrid.read_back(sigma_check(), doubled, "measured"))
 
 
 def test_a_garbled_or_missing_sigma_group_fails(tmp_path, kit):
-    from zoma import liberty
+    from zoma.cell import liberty
     path = written_file(tmp_path, kit)
     text = path.read_text()
     garbled = text.replace('sigma_type : "late";', 'sigma_type : "latest";', 1)
     path.write_text(garbled)
     with pytest.raises(liberty.LibertyError):
-        cellsigma.read_back(sigma_check(), path, "measured")
+        sigmagrid.read_back(sigma_check(), path, "measured")
     start = text.index("ocv_sigma_fall_transition")
     path.write_text(text[:start] + text[text.index("}", start) + 1:])
     with pytest.raises(liberty.LibertyError):
-        cellsigma.read_back(sigma_check(), path, "measured")
+        sigmagrid.read_back(sigma_check(), path, "measured")
     with pytest.raises(liberty.LibertyError):
-        cellsigma.read_back(sigma_check(), tmp_path / "absent.lib", "measured")
+        sigmagrid.read_back(sigma_check(), tmp_path / "absent.lib", "measured")
 
 
 def test_tables_of_another_source_fail(tmp_path, kit):
     with pytest.raises(SigmaError, match="winning_fit"):
-        cellsigma.read_back(sigma_check(), written_file(tmp_path, kit, source="winning_fit"), "measured")
+        sigmagrid.read_back(sigma_check(), written_file(tmp_path, kit, source="winning_fit"), "measured")
 
 
 def ci_fresh(factor_rise=1.0, factor_fall=1.0):
-    point = cellsigma.check_points(GRID_SLEWS, GRID_LOADS, sample=True)[0]
+    point = checkpoints.check_points(GRID_SLEWS, GRID_LOADS, sample=True)[0]
     return [(ARC, edge, point, {quantity: np.array([grid_sigma(edge, quantity, 0, 6) * PS * factor])
-                                for quantity in cellsigma.QUANTITIES})
+                                for quantity in checkpoints.QUANTITIES})
             for edge, factor in (("rise", factor_rise), ("fall", factor_fall))]
 
 
@@ -677,7 +682,7 @@ def test_committed_file_within_one_percent_of_a_fresh_propagation(tmp_path, kit,
     path = written_file(tmp_path, kit)
     for moved in ("rise", "fall"):
         fresh = ci_fresh(**{f"factor_{moved}": factor})
-        found = cellsigma.compare_file(path, DFRTP, fresh, np.array([1.0]))
+        found = sigmafiles.compare_file(path, DFRTP, fresh, np.array([1.0]))
         assert len(found) == 2 * 2 * 2
         assert {item.passed for item in found if item.edge == moved} == {passed}
         assert all(item.passed and item.error == pytest.approx(0, abs=1e-6) for item in found if item.edge != moved)
@@ -688,7 +693,7 @@ def test_committed_file_at_another_ci_point_fails(tmp_path, kit):
     other = [(arc, edge, CheckPoint("ci", 0, 5, GRID_SLEWS[0], GRID_LOADS[5], GRID_LOADS[5] / GRID_LOADS[-1]), sensitivity)
              for arc, edge, _, sensitivity in fresh]
     with pytest.raises(SigmaError, match="CI point"):
-        cellsigma.compare_file(written_file(tmp_path, kit), DFRTP, other, np.array([1.0]))
+        sigmafiles.compare_file(written_file(tmp_path, kit), DFRTP, other, np.array([1.0]))
 
 
 # committed files in CI
@@ -707,17 +712,18 @@ def no_decks(monkeypatch):
 
 def sample_check(kit, build, factor):
     """dfrtp_2's check at the ci point, whose sensitivities give the written values times factor"""
-    from zoma import cli, kit as kitmod
+    from zoma import kit as kitmod
+    from zoma import cli
     transistors = sources.transistor_sigmas(kitmod.read_transistors(cli._netlist(kit, build, DFRTP, False), DFRTP),
                                             sources.device_fits(sources.read_fits(), sources.read_shrinks()),
                                             sources.read_measured(), sources.read_gains())
     sigmas = np.array([transistor.step("measured") for transistor in transistors])
-    point = cellsigma.check_points(GRID_SLEWS, GRID_LOADS, sample=True)[0]
+    point = checkpoints.check_points(GRID_SLEWS, GRID_LOADS, sample=True)[0]
     edges = []
     for edge in ("rise", "fall"):
         found = EdgeCheck(ARC, edge, STATES[edge], [point])
         found.sensitivities[point.key] = {}
-        for quantity in cellsigma.QUANTITIES:
+        for quantity in checkpoints.QUANTITIES:
             sensitivity = np.zeros(len(transistors))
             sensitivity[0] = factor * grid_sigma(edge, quantity, 0, 6) * PS / sigmas[0]
             found.sensitivities[point.key][quantity] = sensitivity
@@ -725,7 +731,7 @@ def sample_check(kit, build, factor):
     return SigmaCheck(CELL, nldm.open_corner(kit, "tt"), "tt_mm", transistors, {}, edges, True)
 
 
-def committed_run(kit, tmp_path, factor, capsys, pending=cellsigma.PENDING):
+def committed_run(kit, tmp_path, factor, capsys, pending=pendingrows.PENDING):
     from zoma import cli
     fits = sources.device_fits(sources.read_fits(), sources.read_shrinks())
     check = sample_check(kit, tmp_path / "build", factor)
@@ -756,10 +762,10 @@ def test_committed_file_of_an_unstudied_cell(kit, tmp_path, capsys, monkeypatch,
                                             says):
     # the committed table without the latch's rows
     table = tmp_path / "cell_sigma.csv"
-    table.write_text("".join(line for line in cellsigma.TABLE.read_text().splitlines(keepends=True)
+    table.write_text("".join(line for line in sigmafiles.TABLE.read_text().splitlines(keepends=True)
                              if "sky130_fd_sc_hd__dlxtp_1," not in line))
-    read_table = cellsigma.read_table
-    monkeypatch.setattr(cellsigma, "read_table", lambda: read_table(table))
+    read_table = sigmafiles.read_table
+    monkeypatch.setattr(sigmafiles, "read_table", lambda: read_table(table))
     unstudied_file(kit, tmp_path / "lib" / "tt", tables)
     pending = tmp_path / "pending"
     pending.write_text("study:sigma:sky130_fd_sc_hd__dlxtp_1   not built\n" if row else "study:paths   not built\n")
@@ -771,16 +777,16 @@ def test_committed_file_of_an_unstudied_cell(kit, tmp_path, capsys, monkeypatch,
 def measured_chosen(tmp_path, monkeypatch):
     """the committed table with dfrtp_2's measured sizes as its chosen source, whatever the study chose"""
     lines = []
-    for line in cellsigma.TABLE.read_text().splitlines(keepends=True):
+    for line in sigmafiles.TABLE.read_text().splitlines(keepends=True):
         if line.startswith(f"{DFRTP},"):
             fields = line.rstrip("\n").split(",")
-            fields[-1] = "yes" if fields[cellsigma.HEADER.index("source")] == "measured" else "no"
+            fields[-1] = "yes" if fields[sigmafiles.HEADER.index("source")] == "measured" else "no"
             line = ",".join(fields) + "\n"
         lines.append(line)
     table = tmp_path / "cell_sigma.csv"
     table.write_text("".join(lines))
-    read_table = cellsigma.read_table
-    monkeypatch.setattr(cellsigma, "read_table", lambda: read_table(table))
+    read_table = sigmafiles.read_table
+    monkeypatch.setattr(sigmafiles, "read_table", lambda: read_table(table))
 
 
 @pytest.mark.parametrize("factor, status", [(1.0, 0), (1.0099, 0), (1.0102, 1), (0.9899, 1)])
@@ -818,7 +824,7 @@ def test_state_decks_of_both_edges_carry_the_nominal_names(kit, corner, monkeypa
 
     monkeypatch.setattr(sim, "run_all", record)
     with pytest.raises(Stop):
-        cellsigma._states(kit, corner, cell, cell.arcs[0], NETLIST, cellsigma.check_points(SLEWS, LOADS), 1, Path("."))
+        checkpoints.edge_states(kit, corner, cell, cell.arcs[0], NETLIST, checkpoints.check_points(SLEWS, LOADS), 1, Path("."))
     nominal = [job.deck.name for job in nldm._plan(kit, corner, cell, NETLIST).arc_jobs]
     assert len(seen) == len(set(seen)) == 8 and seen == nominal
 
@@ -831,10 +837,10 @@ CI_POINT = CheckPoint("ci", 0, 6, 0.01, 0.322276, 1.0)
 def committed_rows(mc_ps=20.0, sigma_ps=16.0, count="200", slew="0.01", point="ci", ratio="0.8", verdict="miss"):
     rows = []
     for edge in ("rise", "fall"):
-        for quantity in cellsigma.QUANTITIES:
+        for quantity in checkpoints.QUANTITIES:
             values = [DFRTP, "tt", "CLK>Q", edge, point, slew, "0.322276", quantity, "winning_fit", f"{sigma_ps:g}",
                       f"{mc_ps:g}", count, ratio, "0.811", "1.209", verdict, "0.7", "no"]
-            rows.append(cellsigma.CommittedRow(dict(zip(cellsigma.HEADER, values)), ",".join(values)))
+            rows.append(sigmafiles.CommittedRow(dict(zip(sigmafiles.HEADER, values)), ",".join(values)))
     return rows
 
 
@@ -853,39 +859,39 @@ class Tt:
 def test_the_pending_row_of_a_sample_weighs_the_study_points_it_did_not_run(fit, study, row, problems, says):
     check = synthetic(10 * PS, 12 * PS, fit * PS, 12 * PS)
     check.corner = Tt()
-    keys = {cellsigma.pending_key(DFRTP)} if row else set()
+    keys = {pendingrows.pending_key(DFRTP)} if row else set()
     committed = committed_rows(point="middle", ratio="0.62", verdict=study) + committed_rows(ratio="0.5")
-    found = cellsigma.row_problems(check, keys, committed)
+    found = pendingrows.row_problems(check, keys, committed)
     assert len(found) == problems and says in "".join(found)
 
 
 def test_a_study_miss_at_a_point_that_ran_is_left_to_the_fresh_verdict():
     # the committed ci rows say miss, the fresh check passes there
-    assert cellsigma.study_misses(committed_rows(), DFRTP, "tt", {("CLK>Q", "rise", "ci"), ("CLK>Q", "fall", "ci")}) == []
-    assert len(cellsigma.study_misses(committed_rows(), DFRTP, "tt", {("CLK>Q", "rise", "ci")})) == 2
+    assert pendingrows.study_misses(committed_rows(), DFRTP, "tt", {("CLK>Q", "rise", "ci"), ("CLK>Q", "fall", "ci")}) == []
+    assert len(pendingrows.study_misses(committed_rows(), DFRTP, "tt", {("CLK>Q", "rise", "ci")})) == 2
 
 
 def test_a_garbled_study_ratio_fails():
     with pytest.raises(SigmaError, match="cannot read the ratio"):
-        cellsigma.study_misses(committed_rows(point="far", ratio="0.6x"), DFRTP, "tt", set())
+        pendingrows.study_misses(committed_rows(point="far", ratio="0.6x"), DFRTP, "tt", set())
 
 
 def fresh_at_ci(sigma_ps):
     """one transistor of unit sigma, so the propagated sigma is the sensitivity"""
-    return [(ARC, edge, CI_POINT, {quantity: np.array([sigma_ps * PS]) for quantity in cellsigma.QUANTITIES})
+    return [(ARC, edge, CI_POINT, {quantity: np.array([sigma_ps * PS]) for quantity in checkpoints.QUANTITIES})
             for edge in ("rise", "fall")]
 
 
 @pytest.mark.parametrize("fresh, agrees", [(16.0, True), (16.159, True), (16.17, False), (15.83, False)])
 def test_a_recomputed_winning_fit_within_one_percent_of_the_table(fresh, agrees):
-    found = cellsigma.committed_verdicts(committed_rows(), DFRTP, "tt", fresh_at_ci(fresh), np.array([1.0]))
+    found = sigmafiles.committed_verdicts(committed_rows(), DFRTP, "tt", fresh_at_ci(fresh), np.array([1.0]))
     assert len(found) == 4 and all(item.agrees == agrees for item in found)
 
 
 @pytest.mark.parametrize("mc, passed", [(16.0 / 0.8115, True), (16.0 / 0.8105, False), (16.0 / 1.2085, True),
                                         (16.0 / 1.2095, False)])
 def test_a_recomputed_winning_fit_against_the_committed_band(mc, passed):
-    found = cellsigma.committed_verdicts(committed_rows(mc_ps=mc), DFRTP, "tt", fresh_at_ci(16.0), np.array([1.0]))
+    found = sigmafiles.committed_verdicts(committed_rows(mc_ps=mc), DFRTP, "tt", fresh_at_ci(16.0), np.array([1.0]))
     assert all(item.verdict.passed == passed for item in found)
 
 
@@ -898,13 +904,13 @@ def test_a_recomputed_winning_fit_against_the_committed_band(mc, passed):
 ])
 def test_a_missing_garbled_or_moved_committed_row_fails(rows, message):
     with pytest.raises(SigmaError, match=message):
-        cellsigma.committed_verdicts(rows, DFRTP, "tt", fresh_at_ci(16.0), np.array([1.0]))
+        sigmafiles.committed_verdicts(rows, DFRTP, "tt", fresh_at_ci(16.0), np.array([1.0]))
 
 
 @pytest.mark.parametrize("misses, row, problems", [([], False, 0), ([], True, 1), (["rise"], True, 0), (["rise"], False, 1)])
 def test_pending_problems_in_both_directions(misses, row, problems):
-    keys = {cellsigma.pending_key(DFRTP)} if row else set()
-    assert len(cellsigma.pending_problems(DFRTP, misses, "ci", keys)) == problems
+    keys = {pendingrows.pending_key(DFRTP)} if row else set()
+    assert len(pendingrows.pending_problems(DFRTP, misses, "ci", keys)) == problems
 
 
 # the study's rows of a fit that passes at the CI points, 0.95 of 20 ps, and misses at the far point
@@ -923,12 +929,12 @@ def test_committed_ratios_of_a_file_without_tables(kit, corner, monkeypatch, cap
     from zoma import cli
     grid_edges = []
     for arc, edge, point, sensitivities in fresh_at_ci(fresh):
-        grid_edge = cellsigma.GridEdge(arc, edge, STATES[edge], 0, [point])
+        grid_edge = sigmagrid.GridEdge(arc, edge, STATES[edge], 0, [point])
         grid_edge.sensitivities[point.key] = sensitivities
         grid_edges.append(grid_edge)
-    monkeypatch.setattr(cellsigma, "run_grid", lambda *args, **kwargs: cellsigma.Grid({}, grid_edges, 2, 2))
+    monkeypatch.setattr(sigmagrid, "run_grid", lambda *args, **kwargs: sigmagrid.Grid({}, grid_edges, 2, 2))
     transistors = [TransistorSigma("X1", NFET, 0.42, 0.15, {"winning_fit": 1.0, "other_fit": 1.0, "measured": 1.0}, True, 1.0)]
-    keys = {cellsigma.pending_key(DFRTP)} if row else set()
+    keys = {pendingrows.pending_key(DFRTP)} if row else set()
     found = cli._committed_ratios(kit, corner, CELL, NETLIST, transistors, rows, Path("x.lib"), Jobs, Path("."),
                                   keys)
     out = capsys.readouterr().out

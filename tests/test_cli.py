@@ -1,7 +1,8 @@
 import pytest
 
-from zoma import cli, lut, sim
 from zoma import kit as kitmod
+from zoma import cli, sim
+from zoma.device import lutrun
 
 
 def fails(capsys, argv):
@@ -47,7 +48,7 @@ def test_worker_sim_error(tmp_path, capsys, monkeypatch):
     # the decks lack quit, so each worker raises before ngspice starts
     decks = [sim.Deck(f"noquit{index}", ".control\nrun\n.endc\n.end\n") for index in range(4)]
     monkeypatch.setattr(kitmod, "open_kit", lambda: None)
-    monkeypatch.setattr(lut, "run_tables", lambda *args: sim.run_all(decks, jobs=2, build=tmp_path))
+    monkeypatch.setattr(lutrun, "run_tables", lambda *args: sim.run_all(decks, jobs=2, build=tmp_path))
     line = fails(capsys, ["lut", "--build", str(tmp_path)])
     assert "no quit line" in line
 

@@ -4,11 +4,15 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from zoma import kit as kitmod
+from zoma import sim
+from zoma.cell import sources
+from zoma.cell.sources import TransistorSigma
+from zoma.device import gain, mcrun, sweeps
+from zoma.device.gain import GainError, StepCheck
+from zoma.device.sweeps import Geometry
+
 from ekv import ekv
-from zoma import gain, kit as kitmod, mcrun, sim, sources, sweeps
-from zoma.gain import GainError, StepCheck
-from zoma.sources import TransistorSigma
-from zoma.sweeps import Geometry
 
 NFET = sweeps.DEVICES["sky130_fd_pr__nfet_01v8"]
 HVT = sweeps.DEVICES["sky130_fd_pr__pfet_01v8_hvt"]

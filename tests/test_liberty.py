@@ -6,8 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from zoma import liberty, nldm
-from zoma.cells import load_cells
+from zoma.cell import liberty, nldm
+from zoma.cell.cells import load_cells
 
 CASES = Path(__file__).parent / "cases"
 DFRTP = "sky130_fd_sc_hd__dfrtp_2"

@@ -5,8 +5,9 @@ import numpy as np
 import pytest
 from numpy.polynomial.polynomial import polyval3d
 
+from zoma.device.lookup import QUANTITIES, Table, TableError, write_table
+
 from ekv import ekv
-from zoma.lookup import QUANTITIES, Table, TableError, write_table
 
 # unequal spacings, five lengths in the first bin and two in the second
 L = np.array([0.15, 0.18, 0.25, 0.32, 0.45, 0.5, 1.2])

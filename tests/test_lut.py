@@ -5,7 +5,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from zoma import lookup, lut, sim
+from zoma import sim
+from zoma.device import lookup, lut, lutcheck, lutgate
 
 NFET = lut.DEVICES["sky130_fd_pr__nfet_01v8"]
 PFET = lut.DEVICES["sky130_fd_pr__pfet_01v8"]
@@ -274,21 +275,21 @@ def test_sweep_decks_cover_every_instance_once(kit):
 
 def test_gate_points_lie_off_the_grid():
     grid = small_grid()
-    lengths = lut.gate_lengths(grid)
+    lengths = lutgate.gate_lengths(grid)
     assert not np.isin(lengths, grid.lengths).any()
     assert lengths[0] < grid.lengths[1] and grid.lengths[-2] < lengths[-1] < grid.lengths[-1]
-    biases = lut.gate_biases(grid)
+    biases = lutgate.gate_biases(grid)
     for vgs, vds, _ in biases:
         assert abs(vgs / lut.VGS_STEP - round(vgs / lut.VGS_STEP)) > 0.1
         assert np.min(np.abs(grid.vds - vds)) > 1e-3
     assert (1.7875, 1.775, "last") in biases and (0.4375, 0.0015625, "first") in biases
-    assert {vgs for vgs, _, _ in biases} == set(lut.GATE_VGS[NFET.name])
-    for vgs in lut.GATE_VGS[NFET.name]:
+    assert {vgs for vgs, _, _ in biases} == set(lutgate.GATE_VGS[NFET.name])
+    for vgs in lutgate.GATE_VGS[NFET.name]:
         assert {span for gate, _, span in biases if gate == vgs} == {"first", "knee", "middle", "last"}
 
     sample = lut.Grid(NFET, np.concatenate([grid.lengths[:4], grid.lengths[-4:]]), grid.bins[[0, -1]],
                       grid.vgs, grid.vds, (0.0,), sample=True)
-    picked = lut.gate_lengths(sample)
+    picked = lutgate.gate_lengths(sample)
     assert len(picked) == 4 and picked[2] < grid.lengths[3] and picked[3] > grid.lengths[-2]
 
 
@@ -299,29 +300,29 @@ def test_gate_points_lie_off_the_grid():
     (0.4375, (0.05625, 0.1125, 0.1625)),
 ])
 def test_gate_knee_follows_the_overdrive(vgs, knee, monkeypatch):
-    monkeypatch.setitem(lut.GATE_VGS, NFET.name, (vgs,))
-    assert tuple(vds for _, vds, span in lut.gate_biases(small_grid()) if span == "knee") == knee
+    monkeypatch.setitem(lutgate.GATE_VGS, NFET.name, (vgs,))
+    assert tuple(vds for _, vds, span in lutgate.gate_biases(small_grid()) if span == "knee") == knee
 
 
 def test_gate_knee_stays_inside_the_axis(monkeypatch):
     # 1.5 times 1.2325 V lies past VDD, so that knee point is dropped, not moved to the last interval
-    monkeypatch.setitem(lut.GATE_VGS, NFET.name, (1.7875,))
-    spans = [(vds, span) for _, vds, span in lut.gate_biases(small_grid())]
+    monkeypatch.setitem(lutgate.GATE_VGS, NFET.name, (1.7875,))
+    spans = [(vds, span) for _, vds, span in lutgate.gate_biases(small_grid())]
     assert spans == [(0.0015625, "first"), (0.625, "knee"), (0.925, "middle"), (1.225, "knee"), (1.775, "last")]
 
 
 def test_gate_deck_holds_the_knee_cases(kit):
     device = lut.DEVICES["sky130_fd_pr__pfet_01v8_hvt"]
     grid = lut.device_grid(kit, device)
-    sweep, biases, pairs = lut.gate_deck(kit, grid)
+    sweep, biases, pairs = lutgate.gate_deck(kit, grid)
     cases = [(sweep.instances[k][0], biases[p].vgs, biases[p].vds, grid.vsb[sweep.instances[k][1]])
              for k, p in pairs if biases[p].span == "case"]
-    assert cases == list(lut.KNEE_CASES[device.name])
+    assert cases == list(lutgate.KNEE_CASES[device.name])
     assert sum(1 for _, p in pairs if biases[p].span != "case") == (len(sweep.instances) - 2) * (len(biases) - 2)
 
     # the sample grid has no L points around 1.33 um, so it leaves the cases out
     sample = lut.device_grid(kit, device, sample=True, vsb=(0.0,))
-    assert lut.knee_cases(sample) == []
+    assert lutgate.knee_cases(sample) == []
 
 
 def test_knee_case_reproduces(kit, tmp_path):
@@ -331,7 +332,7 @@ def test_knee_case_reproduces(kit, tmp_path):
     case = tomllib.loads((Path(__file__).parent / "cases" / "lut_knee_pfet_01v8_hvt.toml").read_text())
     assert case["device"] == DEVICE
     points = case["point"]
-    assert [(p["length_um"], p["vgs_v"], p["vds_v"], p["vsb_v"]) for p in points] == list(lut.KNEE_CASES[DEVICE])
+    assert [(p["length_um"], p["vgs_v"], p["vds_v"], p["vsb_v"]) for p in points] == list(lutgate.KNEE_CASES[DEVICE])
     for got, want in zip(direct(kit, tmp_path), points):
         for name in QUANTITIES:
             assert got[name] == pytest.approx(want[name], rel=1e-6), name
@@ -340,14 +341,14 @@ def test_knee_case_reproduces(kit, tmp_path):
 # gate and checks
 
 def gate_point(error, note=""):
-    return lut.GatePoint("d", 1.0, 0.5, 0.9, 0.0, "ID", 1.0, 1.0 + error, error, 12.0, 25.0, note)
+    return lutgate.GatePoint("d", 1.0, 0.5, 0.9, 0.0, "ID", 1.0, 1.0 + error, error, 12.0, 25.0, note)
 
 
 def test_gate_bound_edges():
     assert gate_point(0.02).passed
     assert not gate_point(0.0201).passed
-    assert lut.gate_misses([gate_point(0.0201), gate_point(0.001)]) == [gate_point(0.0201)]
-    assert lut.gate_misses([gate_point(0.5, "outside: ID under the floor")]) == []
+    assert lutgate.gate_misses([gate_point(0.0201), gate_point(0.001)]) == [gate_point(0.0201)]
+    assert lutgate.gate_misses([gate_point(0.5, "outside: ID under the floor")]) == []
     assert gate_point(0.0, "table refused: stencil").in_domain
 
 
@@ -374,14 +375,14 @@ def test_plateau_takes_the_largest_ratio(tmp_path, peak):
     table = lookup.write_table(tmp_path / "t.npz", {**axes, **arrays}, {"INFO": "p", "CORNER": "tt", "TEMP": 25.0})
 
     # the point under the current floor does not count
-    assert lut.plateau(table, 0.5, 0.9, 0.0) == pytest.approx(25.0)
+    assert lutgate.plateau(table, 0.5, 0.9, 0.0) == pytest.approx(25.0)
 
 
 def test_check_bound_edges():
-    assert lut.Check("d", "GM", 1.0999, 1.0, 0.10, "m").passed
-    assert not lut.Check("d", "GM", 1.1001, 1.0, 0.10, "m").passed
-    assert not lut.Check("d", "GM", 0.8999, 1.0, 0.10, "m").passed
-    assert not lut.Check("d", "GM", 1.0, 0.0, 0.10, "m").passed
+    assert lutcheck.Check("d", "GM", 1.0999, 1.0, 0.10, "m").passed
+    assert not lutcheck.Check("d", "GM", 1.1001, 1.0, 0.10, "m").passed
+    assert not lutcheck.Check("d", "GM", 0.8999, 1.0, 0.10, "m").passed
+    assert not lutcheck.Check("d", "GM", 1.0, 0.0, 0.10, "m").passed
 
 
 def synthetic_table(tmp_path, grid):
@@ -399,7 +400,7 @@ def synthetic_table(tmp_path, grid):
 def test_gate_against_a_known_table(tmp_path):
     grid = small_grid()
     table, _ = synthetic_table(tmp_path, grid)
-    lengths = lut.gate_lengths(grid)[:2]
+    lengths = lutgate.gate_lengths(grid)[:2]
     instances = [(float(length), 0) for length in lengths]
     biases = [lut.Bias(0.6125, 0.9, "middle"), lut.Bias(1.0125, 1.775, "last")]
     pairs = [(k, p) for k in range(len(instances)) for p in range(len(biases))]
@@ -422,25 +423,25 @@ def test_gate_against_a_known_table(tmp_path):
             noise[p * frequency.size:(p + 1) * frequency.size, 2 + 2 * k] = flicker
     result = sim.Result("fake", {}, {"op.txt": op, "noise.txt": noise}, Path("."), True)
 
-    points = lut.gate(grid, table, sweep, biases, result, pairs)
+    points = lutgate.gate(grid, table, sweep, biases, result, pairs)
     assert len(points) == len(instances) * len(biases) * len(lut.QUANTITIES)
     assert max(point.error for point in points) < 1e-3
-    assert lut.gate_misses(points) == []
+    assert lutgate.gate_misses(points) == []
 
     # a direct current 2.1% away is a miss
     op[0, 1] *= 1.021
-    points = lut.gate(grid, table, sweep, biases, result, pairs)
-    misses = lut.gate_misses(points)
+    points = lutgate.gate(grid, table, sweep, biases, result, pairs)
+    misses = lutgate.gate_misses(points)
     assert [(miss.quantity, miss.length, miss.vgs) for miss in misses] == [("ID", lengths[0], 0.6125)]
 
 
 def test_gate_floor_edges(tmp_path):
     grid = small_grid()
     table, _ = synthetic_table(tmp_path, grid)
-    length = float(lut.gate_lengths(grid)[0])
+    length = float(lutgate.gate_lengths(grid)[0])
     sweep = lut.SweepDeck(sim.Deck("fake", "", (), ("op.txt", "noise.txt")), [(length, 0)])
     frequency = lut.noise_frequencies()
-    floor = lut.ID_FLOOR * lut.WIDTH
+    floor = lutgate.ID_FLOOR * lut.WIDTH
     notes = []
     for current in (floor * 1.001, floor * 0.999):
         op = np.zeros((1, 1 + len(lut.OP_PARAMETERS)))
@@ -449,7 +450,7 @@ def test_gate_floor_edges(tmp_path):
         noise[:, 0] = frequency
         noise[:, 1] = current
         result = sim.Result("fake", {}, {"op.txt": op, "noise.txt": noise}, Path("."), True)
-        points = lut.gate(grid, table, sweep, [lut.Bias(0.6125, 0.9, "middle")], result, [(0, 0)])
+        points = lutgate.gate(grid, table, sweep, [lut.Bias(0.6125, 0.9, "middle")], result, [(0, 0)])
         notes.append({point.in_domain for point in points if point.quantity == "ID"})
     assert notes == [{True}, {False}]
 
@@ -462,7 +463,7 @@ def check_result(grid, **changes):
     values.update(changes)
     values = {key: value for key, value in values.items() if value is not None}
     frequency = lut.noise_frequencies()
-    impedance = lut.CHECK_LOAD / (1 + lut.CHECK_LOAD * 1e-6)
+    impedance = lutcheck.CHECK_LOAD / (1 + lutcheck.CHECK_LOAD * 1e-6)
     flicker = 1e-18 / frequency ** 0.84
     noise = np.column_stack([frequency, (4e-24 + flicker) * impedance ** 2, flicker * impedance ** 2])
     return sim.Result("fake", values, {"noise.txt": noise}, Path("."), True)
@@ -471,7 +472,7 @@ def check_result(grid, **changes):
 def test_checks_read_the_deck(tmp_path):
     grid = small_grid()
     table, _ = synthetic_table(tmp_path, grid)
-    checks = lut.checks(grid, table, check_result(grid))
+    checks = lutcheck.checks(grid, table, check_result(grid))
     assert [check.quantity for check in checks] == ["ID", "GM", "GDS", "GMB", "CGG", "CGS", "CGD", "STH", "SFL", "STH"]
     sth = [check for check in checks if check.method.startswith("common-source")][0]
     assert sth.reference == pytest.approx(4e-24, rel=1e-9)
@@ -486,7 +487,7 @@ def test_checks_refuse_a_broken_deck(tmp_path, changes, error):
     grid = small_grid()
     table, _ = synthetic_table(tmp_path, grid)
     with pytest.raises(error):
-        lut.checks(grid, table, check_result(grid, **changes))
+        lutcheck.checks(grid, table, check_result(grid, **changes))
 
 
 def test_checks_refuse_short_noise(tmp_path):
@@ -495,7 +496,7 @@ def test_checks_refuse_short_noise(tmp_path):
     result = check_result(grid)
     result.tables["noise.txt"] = result.tables["noise.txt"][:-1]
     with pytest.raises(sim.SimError, match="noise.txt"):
-        lut.checks(grid, table, result)
+        lutcheck.checks(grid, table, result)
 
 
 # pygmid peer
@@ -504,15 +505,15 @@ def test_pygmid_peer_reads_the_table(tmp_path):
     grid = small_grid()
     table, _ = synthetic_table(tmp_path, grid)
     points = [gate_point(0.0)]
-    points[0].length, points[0].vgs = float(lut.gate_lengths(grid)[0]), 0.6125
-    peer = lut.pygmid_peer(table, points, tmp_path / "table.pkl")
+    points[0].length, points[0].vgs = float(lutgate.gate_lengths(grid)[0]), 0.6125
+    peer = lutgate.pygmid_peer(table, points, tmp_path / "table.pkl")
     assert peer.compared == 1 and peer.worst < 1e-12 and peer.passed
 
 
-@pytest.mark.parametrize("compared, worst, passed", [(1, lut.PEER_TOLERANCE, True),
-                                                     (1, lut.PEER_TOLERANCE * 1.01, False), (0, 0.0, False)])
+@pytest.mark.parametrize("compared, worst, passed", [(1, lutgate.PEER_TOLERANCE, True),
+                                                     (1, lutgate.PEER_TOLERANCE * 1.01, False), (0, 0.0, False)])
 def test_pygmid_peer_limits(compared, worst, passed):
-    assert lut.Peer(Path("x.pkl"), compared, worst).passed is passed
+    assert lutgate.Peer(Path("x.pkl"), compared, worst).passed is passed
 
 
 def test_pygmid_error_against_hand_values(tmp_path):
@@ -531,7 +532,7 @@ def test_pygmid_error_against_hand_values(tmp_path):
     points = [gate_point(0.0), gate_point(0.0), gate_point(0.0, note="outside: ID under the floor")]
     for point, direct in zip(points, (exact, exact / 1.25, exact)):
         point.length, point.vgs, point.vds, point.vsb, point.direct = 0.3, 0.6125, 0.1125, 0.5, direct
-    lut.pygmid_errors(exported, points)
+    lutgate.pygmid_errors(exported, points)
     assert points[0].pygmid == pytest.approx(0.0, abs=1e-12)
     assert points[1].pygmid == pytest.approx(0.25, rel=1e-9)
     assert math.isnan(points[2].pygmid)

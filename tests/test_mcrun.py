@@ -3,11 +3,11 @@ from pathlib import Path
 
 import numpy as np
 import pytest
-
-from zoma import mcrun, sim, sweeps
-from zoma.sweeps import Geometry
-
 from cases.synthetic_device import current as synthetic_current
+
+from zoma import sim
+from zoma.device import mcrun, sweeps
+from zoma.device.sweeps import Geometry
 
 NFET = sweeps.DEVICES["sky130_fd_pr__nfet_01v8"]
 PFET = sweeps.DEVICES["sky130_fd_pr__pfet_01v8_hvt"]

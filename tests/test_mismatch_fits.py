@@ -6,8 +6,8 @@ import numpy as np
 import pytest
 from scipy import stats
 
-from zoma import mismatch
-from zoma.mismatch import FitError, GeometryVariance, PairError
+from zoma.device import mismatch
+from zoma.device.mismatch import FitError, GeometryVariance, PairError
 
 from planted import apply_patch, copy_tree, own_module, run_tests
 
@@ -249,7 +249,7 @@ def test_pooled_bound():
 def clean(tmp_path_factory):
     folder = tmp_path_factory.mktemp("clean")
     copy_tree(folder)
-    found, error = own_module(folder, "zoma.mismatch")
+    found, error = own_module(folder, "zoma.device.mismatch")
     assert found, error
     passed = run_tests(folder, THREE_TERM_TEST, POOLED_TEST)
     assert passed.returncode == 0, passed.stdout + passed.stderr
@@ -260,7 +260,7 @@ def faulty_copy(folder, patch):
     copy_tree(folder)
     done = apply_patch(folder, FAULTS / patch)
     assert done.returncode == 0, done.stdout + done.stderr
-    found, error = own_module(folder, "zoma.mismatch")
+    found, error = own_module(folder, "zoma.device.mismatch")
     assert found, error
 
 

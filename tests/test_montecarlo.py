@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from zoma import montecarlo
+from zoma.device import montecarlo
 
 ROOT = Path(__file__).resolve().parent.parent
 NFET = "sky130_fd_pr__nfet_01v8"
@@ -66,7 +66,7 @@ def test_seed_repeats():
 
 
 def test_seed_same_in_another_process():
-    code = f"from zoma import montecarlo; print(montecarlo.seed(130, {NFET!r}, (0.42, 0.15), 0.0, 0))"
+    code = f"from zoma.device import montecarlo; print(montecarlo.seed(130, {NFET!r}, (0.42, 0.15), 0.0, 0))"
     for hash_seed in ("1", "2"):
         env = {**os.environ, "PYTHONHASHSEED": hash_seed, "PYTHONPATH": str(ROOT)}
         done = subprocess.run([sys.executable, "-c", code], env=env, capture_output=True, text=True, timeout=60)

@@ -5,8 +5,9 @@ import numpy as np
 import pytest
 
 from zoma import kit as kitmod
-from zoma import lut, nested, sim, sweeps
-from zoma.sweeps import Geometry
+from zoma import sim
+from zoma.device import lut, nested, sweeps
+from zoma.device.sweeps import Geometry
 
 NFET = sweeps.DEVICES["sky130_fd_pr__nfet_01v8"]
 PFET = sweeps.DEVICES["sky130_fd_pr__pfet_01v8_hvt"]

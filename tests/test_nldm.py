@@ -7,9 +7,10 @@ import numpy as np
 import pytest
 
 from zoma import kit as kitmod
-from zoma import nldm, sim
-from zoma.cells import evaluate, load_cells, toggling_states
-from zoma.nldm import SIDE_MOVE, CharacterisationError
+from zoma import sim
+from zoma.cell import nldm
+from zoma.cell.cells import evaluate, load_cells, toggling_states
+from zoma.cell.nldm import CharacterisationError, SIDE_MOVE
 
 CASES = Path(__file__).parent / "cases"
 DFRTP = "sky130_fd_sc_hd__dfrtp_2"

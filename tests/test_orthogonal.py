@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from zoma import orthogonal
-from zoma.orthogonal import DesignError
+from zoma.cell import orthogonal
+from zoma.cell.orthogonal import DesignError
 from zoma.propagation import PropagationError, cell_sigma
 
 BUILT = (1, 2, 4, 8, 12, 16, 20, 24, 28, 32, 36, 40, 44, 48, 56, 64)

@@ -2,8 +2,9 @@ import numpy as np
 import pytest
 from pygmid import Lookup
 
+from zoma.device.lookup import QUANTITIES, Table, TableError, export_pygmid, write_table
+
 from ekv import ekv
-from zoma.lookup import QUANTITIES, Table, TableError, export_pygmid, write_table
 
 L = np.array([0.15, 0.18, 0.25, 0.32, 0.45, 0.5, 1.2])
 LBINS = np.array([[0.15, 0.48], [0.5, 2.0]])

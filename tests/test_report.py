@@ -3,8 +3,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from zoma import report
-from zoma.cellsigma import McSamples, SigmaError
+from zoma.cell.checkpoints import SigmaError
+from zoma.cell.mccheck import McSamples
+from zoma.report import cell as cellreport
+from zoma.report import device as devicereport
 
 COUNT = 400
 
@@ -26,12 +28,12 @@ def samples(first, second):
 def test_regression_terms_largest_first_in_both_orders(first, second, expected):
     # shares by hand: 9 and 1 parts of 10 at equal delvto spread
     found, delays = samples(first, second)
-    assert report.regression_terms(found, delays, ["x1", "x2", "x3"]) == expected
+    assert cellreport.regression_terms(found, delays, ["x1", "x2", "x3"]) == expected
 
 
 def test_regression_terms_leave_out_a_fixed_delvto():
     found, delays = samples(3e-10, 1e-10)
-    assert "x3" not in report.regression_terms(found, delays, ["x1", "x2", "x3"], count=3)
+    assert "x3" not in cellreport.regression_terms(found, delays, ["x1", "x2", "x3"], count=3)
 
 
 def test_regression_terms_refuse_garbled_samples():
@@ -39,20 +41,21 @@ def test_regression_terms_refuse_garbled_samples():
     delays = delays.copy()
     delays[4] = np.nan
     with pytest.raises(SigmaError, match="not finite"):
-        report.regression_terms(found, delays, ["x1", "x2", "x3"])
+        cellreport.regression_terms(found, delays, ["x1", "x2", "x3"])
 
 
 def test_summary_needs_a_check():
     with pytest.raises(ValueError, match="at least one"):
-        report.sigma_summary([], "zoma sigma --all", "abc1234")
+        cellreport.sigma_summary([], "zoma sigma --all", "abc1234")
 
 
 def summary_check(fit_scale):
     """dfrtp_2 CLK to Q, two transistors; the measured sizes propagate the Monte Carlo sigma exactly, the
     winning fit fit_scale times it"""
-    from zoma.cells import load_cells, toggling_states
-    from zoma.cellsigma import CheckPoint, EdgeCheck, SigmaCheck
-    from zoma.sources import TransistorSigma
+    from zoma.cell.cells import load_cells, toggling_states
+    from zoma.cell.checkpoints import CheckPoint
+    from zoma.cell.sigmacheck import EdgeCheck, SigmaCheck
+    from zoma.cell.sources import TransistorSigma
 
     cell = load_cells()["sky130_fd_sc_hd__dfrtp_2"]
     arc = cell.arcs[0]
@@ -71,7 +74,7 @@ def summary_check(fit_scale):
 
 @pytest.mark.parametrize("fit_scale, marks", [(1.0, 0), (0.6, 4)])
 def test_summary_row_per_edge_and_point_with_misses_marked(fit_scale, marks):
-    text = report.sigma_summary([(summary_check(fit_scale), "measured")], "zoma sigma --all", "abc1234")
+    text = cellreport.sigma_summary([(summary_check(fit_scale), "measured")], "zoma sigma --all", "abc1234")
     rows = [line for line in text.splitlines() if line.startswith("dfrtp_2 ")]
     assert len(rows) == 2 and [row.split()[4] for row in rows] == ["rise", "fall"]
     assert all("sizes" in row and row.endswith("X1 90%, X2 10%") for row in rows)
@@ -79,35 +82,36 @@ def test_summary_row_per_edge_and_point_with_misses_marked(fit_scale, marks):
 
 
 def test_grid_sizes_name_each_arc():
-    from zoma.cellsigma import Grid
+    from zoma.cell.sigmagrid import Grid
     grid = Grid({("CLK", "Q"): ((0.01, 1.5), (0.0005, 0.01, 0.17)), ("CLK", "Q_N"): ((0.01,) * 4, (0.0005,) * 5)},
                 [], 0, 0)
-    assert report.grid_sizes(grid) == "CLK to Q 2 by 3, CLK to Q_N 4 by 5"
+    assert cellreport.grid_sizes(grid) == "CLK to Q 2 by 3, CLK to Q_N 4 by 5"
 
 
 def test_cell_section_with_tables_read_back():
     from types import SimpleNamespace
-    from zoma.cellsigma import Grid, judge
+    from zoma.cell.mccheck import judge
+    from zoma.cell.sigmagrid import Grid
     check = summary_check(1.0)
     check.corner = SimpleNamespace(name="tt")
     edge, point = check.edges[0], check.edges[0].points[0]
     read_back = [(edge, point, "delay", "early", judge(1e-12, edge.samples.delay["ci"]))]
     grid = Grid({("CLK", "Q"): ((0.01,) * 7, (0.0005,) * 7)}, [], 14, 14)
-    text = report.sigma_section(check, "zoma sigma --all", "abc1234", "measured", read_back, Path("lib/tt/x.lib"), grid)
+    text = cellreport.sigma_section(check, "zoma sigma --all", "abc1234", "measured", read_back, Path("lib/tt/x.lib"), grid)
     assert text.startswith("Cell sigma of sky130_fd_sc_hd__dfrtp_2\n")
     assert "CLK to Q 7 by 7; 14 decks" in text
 
 
 def test_gain_section_gives_every_gain_and_the_step_check():
-    from zoma import gain, sweeps
-    from zoma.sweeps import Geometry
+    from zoma.device import gain, sweeps
+    from zoma.device.sweeps import Geometry
 
     device = sweeps.DEVICES["sky130_fd_pr__pfet_01v8_hvt"]
     rows = [gain.Gain(device, Geometry("target", 1.0, 0.15), extractor, 0.85, 0.85 + 2 * gain.SHIFT * value)
             for extractor, value in zip(gain.EXTRACTORS, (0.9128, 0.8555, 0.9626))]
     check = gain.StepCheck(device.name, 1.0, 0.15, 200, 0.0118838, 0.0118838, 0.8555, 0.0118838 / 0.8555, 0.013904,
                            0.8547)
-    text = report.gain_section(gain.Outcome(rows, 1, 1, 8.0), gain.StepRun(check, [11, 12], 2, 2, 18.0), "zoma gain",
+    text = devicereport.gain_section(gain.Outcome(rows, 1, 1, 8.0), gain.StepRun(check, [11, 12], 2, 2, 18.0), "zoma gain",
                                "abc1234")
     assert "sky130_fd_pr__pfet_01v8_hvt       1/0.15                 0.9128            0.8555            0.9626" in text
     assert "step 13.891 mV, delvto spread 13.904 mV, -0.09% pass; without the gain -14.53%, with it twice +16.78%" in text

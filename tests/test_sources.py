@@ -4,8 +4,8 @@ from pathlib import Path
 import pytest
 
 from zoma import kit as kitmod
-from zoma import sources
-from zoma.sources import SourceError
+from zoma.cell import sources
+from zoma.cell.sources import SourceError
 
 ROOT = Path(__file__).resolve().parent.parent
 FITS = ROOT / "reports" / "mismatch.csv"

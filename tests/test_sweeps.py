@@ -5,7 +5,8 @@ import numpy as np
 import pytest
 
 from zoma import kit as kitmod
-from zoma import sim, sweeps
+from zoma import sim
+from zoma.device import sweeps
 
 NFET = sweeps.DEVICES["sky130_fd_pr__nfet_01v8"]
 PFET = sweeps.DEVICES["sky130_fd_pr__pfet_01v8_hvt"]

@@ -5,8 +5,8 @@ import numpy as np
 import pytest
 from scipy import stats
 
-from zoma import variance
-from zoma.variance import Ratio, VarianceError
+from zoma.device import variance
+from zoma.device.variance import Ratio, VarianceError
 
 from planted import apply_patch, copy_tree, own_module, run_tests
 
@@ -225,7 +225,7 @@ def test_sigmas_summed_fault_is_caught(tmp_path):
     assert done.returncode == 0, done.stdout + done.stderr
 
     for folder in (clean, faulty):
-        found, error = own_module(folder, "zoma.variance")
+        found, error = own_module(folder, "zoma.device.variance")
         assert found, error
 
     passed = run_tests(clean, TOTAL_TEST)

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from zoma import mcrun, montecarlo, vt, vtable
+from zoma.device import mcrun, montecarlo, vt, vtable
 
 from planted import apply_patch, copy_tree, own_module, run_tests
 
@@ -403,7 +403,7 @@ def test_ri_dropped_fault_is_caught(tmp_path):
 
     # the copies must import their own zoma, not the installed one
     for folder in (clean, faulty):
-        found, error = own_module(folder, "zoma.vt")
+        found, error = own_module(folder, "zoma.device.vt")
         assert found, error
 
     passed = run_synthetic(clean)

@@ -2,10 +2,11 @@ from pathlib import Path
 
 import numpy as np
 import pytest
-
 from cases import synthetic_device as synthetic
-from zoma import sim, sweeps, vtable
-from zoma.sweeps import Geometry
+
+from zoma import sim
+from zoma.device import sweeps, vtable
+from zoma.device.sweeps import Geometry
 
 NFET = sweeps.DEVICES["sky130_fd_pr__nfet_01v8"]
 SQUARE = Geometry("square", 5.0, 5.0)

@@ -8,11 +8,15 @@ from pathlib import Path
 
 import numpy as np
 
-from zoma import cells as celldefs
 from zoma import kit as kitmod
-from zoma import (cellsigma, gain, liberty, lut, mcrun, mismatch, nested, nldm, orthogonal, report, sources, sweeps,
-                  vtable)
+from zoma import sim
+from zoma.cell import cells as celldefs
+from zoma.cell import checkpoints, liberty, nldm, orthogonal, pendingrows, sigmacheck, sigmafiles, sigmagrid, sources
+from zoma.device import gain, lut, lutrun, mcrun, mismatch, nested, sweeps, vtable
 from zoma.errors import ZomaError
+from zoma.report import cell as cellreport
+from zoma.report import device as devicereport
+from zoma.report import study as studyreport
 
 DEFAULT_CELL = "sky130_fd_sc_hd__dfrtp_2"
 DEFAULT_DEVICE = "sky130_fd_pr__nfet_01v8"
@@ -65,7 +69,7 @@ GAIN_NOTE = "each over the extraction gain dVT/d(delvto) at the transistor's siz
 
 
 def _sigma_tables(kit, corner, cell, netlist, transistors, check, source, args, build):
-    grid = cellsigma.run_grid(kit, corner, cell, netlist, transistors, args.jobs, build)
+    grid = sigmagrid.run_grid(kit, corner, cell, netlist, transistors, args.jobs, build)
     runs = orthogonal.order_for(len(transistors))
     note = f"propagated from delvto sensitivities ({runs}-run orthogonal design) with {SIGMA_NOTE[source]}, {GAIN_NOTE}"
     print(f"{cell.name} {corner.name}: full-grid design, {grid.decks} decks, {grid.simulated} simulated")
@@ -73,11 +77,11 @@ def _sigma_tables(kit, corner, cell, netlist, transistors, check, source, args, 
 
 
 def _read_back(check, path: Path, source: str) -> tuple[int, list]:
-    found = cellsigma.read_back(check, path, source)
+    found = sigmagrid.read_back(check, path, source)
     status = 0
     for edge, point, quantity, kind, verdict in found:
         print(f"{check.cell.name} {edge.name} {point.key} {quantity} {kind}, read back from {path}: "
-              f"{verdict.propagated / cellsigma.PS:.3f} ps, ratio {verdict.ratio:.3f} "
+              f"{verdict.propagated / checkpoints.PS:.3f} ps, ratio {verdict.ratio:.3f} "
               f"(band {verdict.low:.3f} to {verdict.high:.3f}) {'pass' if verdict.passed else 'miss'}")
         if not verdict.passed:
             status = 1
@@ -88,16 +92,16 @@ def _committed_ratios(kit, corner, cell, netlist, transistors, committed, path: 
                       keys: set[str]) -> int:
     """A file without sigma tables of a cell that CI does not sample: the winning fit from fresh sensitivities at
     the CI points, against the study's Monte Carlo sigma in the committed table."""
-    grid = cellsigma.run_grid(kit, corner, cell, netlist, transistors, args.jobs, build, sample=True)
+    grid = sigmagrid.run_grid(kit, corner, cell, netlist, transistors, args.jobs, build, sample=True)
     fresh = [(grid_edge.arc, grid_edge.edge, point, grid_edge.sensitivities[point.key])
              for grid_edge in grid.edges for point in grid_edge.points]
     sigmas = np.array([transistor.step("winning_fit") for transistor in transistors])
     status, misses = 0, []
-    for found in cellsigma.committed_verdicts(committed, cell.name, corner.name, fresh, sigmas):
+    for found in sigmafiles.committed_verdicts(committed, cell.name, corner.name, fresh, sigmas):
         verdict = found.verdict
         print(f"{path}: no sigma tables; winning fit {found.arc} {found.edge} {found.point} {found.quantity} "
-              f"{found.recomputed / cellsigma.PS:.4f} ps, {cellsigma.TABLE} {found.written / cellsigma.PS:.4g} ps "
-              f"({'agrees' if found.agrees else 'differs by over'} {100 * cellsigma.COMMITTED_BOUND:g}%), ratio "
+              f"{found.recomputed / checkpoints.PS:.4f} ps, {sigmafiles.TABLE} {found.written / checkpoints.PS:.4g} ps "
+              f"({'agrees' if found.agrees else 'differs by over'} {100 * sigmafiles.COMMITTED_BOUND:g}%), ratio "
               f"{verdict.ratio:.3f} to the study's Monte Carlo (band {verdict.low:.3f} to {verdict.high:.3f}, "
               f"N {verdict.samples}) {'pass' if verdict.passed else 'miss'}")
         if not found.agrees:
@@ -106,19 +110,19 @@ def _committed_ratios(kit, corner, cell, netlist, transistors, committed, path: 
             misses.append(f"{found.arc} {found.edge} {found.point} {found.quantity} {verdict.ratio:.2f}")
     ran = {(f"{grid_edge.arc.related}>{grid_edge.arc.output}", grid_edge.edge, point.key) for grid_edge in grid.edges
            for point in grid_edge.points}
-    misses += cellsigma.study_misses(committed, cell.name, corner.name, ran)
-    for problem in cellsigma.pending_problems(cell.name, misses, "the CI points and the study's other points", keys):
+    misses += pendingrows.study_misses(committed, cell.name, corner.name, ran)
+    for problem in pendingrows.pending_problems(cell.name, misses, "the CI points and the study's other points", keys):
         print(f"{path}: {problem}")
         status = 1
     return status
 
 
 def _committed_files(kit, check, fits, measured, gains, args, build, root: Path = Path("lib"),
-                     pending: Path = cellsigma.PENDING) -> int:
+                     pending: Path = pendingrows.PENDING) -> int:
     """Every committed Liberty file's sigma at its CI point against a fresh propagation, within 1%."""
     descriptions = celldefs.load_cells()
-    committed = cellsigma.read_table()
-    keys = cellsigma.pending_keys(pending)
+    committed = sigmafiles.read_table()
+    keys = pendingrows.pending_keys(pending)
     files = sorted(root.glob("*/*.lib"))
     if not files:
         print(f"no committed Liberty file under {root}")
@@ -135,21 +139,22 @@ def _committed_files(kit, check, fits, measured, gains, args, build, root: Path 
 
         # a cell whose sigma is not studied yet stands in the pending list
         if not any(row.fields["cell"] == name and row.fields["corner"] == corner.name for row in committed):
-            key = cellsigma.pending_key(name)
+            key = pendingrows.pending_key(name)
             if source is not None:
-                print(f"{path}: sigma tables from the {source}, though {cellsigma.TABLE} has no rows of {name}")
+                print(f"{path}: sigma tables from the {source}, though {sigmafiles.TABLE} has no rows of {name}")
                 status = 1
             elif key not in keys:
-                print(f"{path}: no sigma tables and no rows in {cellsigma.TABLE}, and signoff/pending has no row {key}")
+                print(f"{path}: no sigma tables and no rows in {sigmafiles.TABLE}, and signoff/pending has no row "
+                      f"{key}")
                 status = 1
             else:
                 print(f"{path}: no sigma tables; the sigma of {name} is not studied yet ({key} stands)")
             continue
         netlist = _netlist(kit, build, name, False)
         transistors = sources.transistor_sigmas(kitmod.read_transistors(netlist, name), fits, measured, gains)
-        chosen, _ = cellsigma.committed_choice(committed, name, corner.name)
+        chosen, _ = sigmafiles.committed_choice(committed, name, corner.name)
         if source != chosen:
-            print(f"{path}: its sigma tables name the source {source}, {cellsigma.TABLE} chose {chosen}")
+            print(f"{path}: its sigma tables name the source {source}, {sigmafiles.TABLE} chose {chosen}")
             status = 1
             continue
         own = check if check is not None and (check.cell.name, check.corner.name) == (name, corner.name) else None
@@ -161,7 +166,7 @@ def _committed_files(kit, check, fits, measured, gains, args, build, root: Path 
                     if source_name == "winning_fit":
                         print(f"{path}: no sigma tables; winning fit {edge.name} {point.key} {quantity} ratio "
                               f"{verdict.ratio:.3f} ({'pass' if verdict.passed else 'miss'})")
-                problems = cellsigma.row_problems(own, keys, committed)
+                problems = pendingrows.row_problems(own, keys, committed)
             else:
                 status = _committed_ratios(kit, corner, cell, netlist, transistors, committed, path, args, build,
                                            keys) or status
@@ -176,14 +181,14 @@ def _committed_files(kit, check, fits, measured, gains, args, build, root: Path 
             fresh = [(edge.arc, edge.edge, point, edge.sensitivities[point.key])
                      for edge in own.edges for point in edge.points]
         else:
-            grid = cellsigma.run_grid(kit, corner, cell, netlist, transistors, args.jobs, build, sample=True)
+            grid = sigmagrid.run_grid(kit, corner, cell, netlist, transistors, args.jobs, build, sample=True)
             fresh = [(grid_edge.arc, grid_edge.edge, point, grid_edge.sensitivities[point.key])
                      for grid_edge in grid.edges for point in grid_edge.points]
         sigmas = np.array([transistor.step(source) for transistor in transistors])
-        for comparison in cellsigma.compare_file(path, name, fresh, sigmas):
+        for comparison in sigmafiles.compare_file(path, name, fresh, sigmas):
             print(f"{path}: {comparison.arc} {comparison.edge} {comparison.quantity} {comparison.kind} at the CI point, "
-                  f"file {comparison.written / cellsigma.PS:.4f} ps, recomputed {comparison.recomputed / cellsigma.PS:.4f} "
-                  f"ps, {100 * comparison.error:+.3f}% (bound {100 * cellsigma.COMMITTED_BOUND:g}%) "
+                  f"file {comparison.written / checkpoints.PS:.4f} ps, recomputed "
+                  f"{comparison.recomputed / checkpoints.PS:.4f} ps, {100 * comparison.error:+.3f}% (bound {100 * sigmafiles.COMMITTED_BOUND:g}%) "
                   f"{'pass' if comparison.passed else 'miss'}")
             if not comparison.passed:
                 status = 1
@@ -196,9 +201,9 @@ def _sigma(args) -> int:
     fits = sources.device_fits(sources.read_fits(), shrinks)
     measured = sources.read_measured()
     gains = sources.read_gains()
-    committed = cellsigma.read_table() if args.sample else None
-    keys = cellsigma.pending_keys()
-    commit = lut.commit()
+    committed = sigmafiles.read_table() if args.sample else None
+    keys = pendingrows.pending_keys()
+    commit = sim.commit()
     every = getattr(args, "all", False)
     command = "zoma sigma" + (" --sample" if args.sample else "") + (
         " --all" if every else "".join(f" --cell {name}" for name in args.cell or []))
@@ -214,12 +219,12 @@ def _sigma(args) -> int:
         transistors = sources.transistor_sigmas(drawn, fits, measured, gains)
         chosen, counts = (None, None)
         if args.sample:
-            chosen, counts = cellsigma.committed_choice(committed, name, corner.name)
-        check = cellsigma.run_check(kit, corner, cell, netlist, transistors, fits, args.sample, args.jobs, build,
+            chosen, counts = sigmafiles.committed_choice(committed, name, corner.name)
+        check = sigmacheck.run_check(kit, corner, cell, netlist, transistors, fits, args.sample, args.jobs, build,
                                     samples=counts)
         check.extractors = sources.by_extractor(drawn, shrinks)
         sample_check = check if args.sample else sample_check
-        text = cellsigma.table_text(check, command, commit)
+        text = sigmafiles.table_text(check, command, commit)
         tables.append(text)
 
         # the three ratios at every point
@@ -230,27 +235,28 @@ def _sigma(args) -> int:
 
         # second simulation
         for edge, point, quantity, source, design, central in check.central_checks():
-            if not cellsigma.central_agrees(design, central):
+            if not sigmacheck.central_agrees(design, central):
                 print(f"{name} {edge.name} {point.key} {quantity} {sources.SOURCE_NAMES[source]}: design "
-                      f"{design / cellsigma.PS:.3f} ps against central differences {central / cellsigma.PS:.3f} ps, "
-                      f"over {100 * cellsigma.CENTRAL_BOUND:g}%")
+                      f"{design / checkpoints.PS:.3f} ps against central differences "
+                      f"{central / checkpoints.PS:.3f} ps, "
+                      f"over {100 * sigmacheck.CENTRAL_BOUND:g}%")
                 status = 1
 
         # the chosen source is gated where CI runs it
         if args.sample:
             if chosen is None:
-                print(f"{name}: no source passed in the study ({cellsigma.TABLE}); the ratios above are figures")
+                print(f"{name}: no source passed in the study ({sigmafiles.TABLE}); the ratios above are figures")
             elif not check.source_passes(chosen):
                 print(f"{name}: the chosen source, {sources.SOURCE_NAMES[chosen]}, misses at the CI point")
                 status = 1
-            for line in cellsigma.compare_rows(text, committed):
-                print(f"differs from {cellsigma.TABLE}: {line}")
+            for line in sigmafiles.compare_rows(text, committed):
+                print(f"differs from {sigmafiles.TABLE}: {line}")
                 status = 1
         else:
             chosen = check.chosen()
             print(f"{name} {corner.name}: source of the sigma tables: "
                   f"{sources.SOURCE_NAMES[chosen] if chosen else 'none, both sources miss'}")
-        for problem in cellsigma.row_problems(check, keys, committed):
+        for problem in pendingrows.row_problems(check, keys, committed):
             print(f"{name}: {problem}")
             status = 1
 
@@ -274,7 +280,7 @@ def _sigma(args) -> int:
                 committed_lib = Path("lib") / corner.name / f"{name}.lib"
                 status = _read_back(check, committed_lib, chosen)[0] or status
         checks.append((check, held))
-        sections.append(report.sigma_section(check, command, commit, chosen, read_back,
+        sections.append(cellreport.sigma_section(check, command, commit, chosen, read_back,
                                              path.relative_to(build) if chosen else None, grid))
         print(f"{name} {corner.name}: {check.decks} decks, {check.simulated} simulated, "
               f"{time.monotonic() - start:.1f} s; ngspice CPU-s simulated here: design {check.cpu['design']:.0f}, "
@@ -289,12 +295,12 @@ def _sigma(args) -> int:
     (build / "sigma" / f"{stem}.csv").write_text(table)
     section = build / "report" / f"{stem}.txt"
     section.parent.mkdir(parents=True, exist_ok=True)
-    section.write_text("\n".join([report.sigma_summary(checks, command, commit)] + sections))
+    section.write_text("\n".join([cellreport.sigma_summary(checks, command, commit)] + sections))
     if not args.sample and every:
-        cellsigma.TABLE.write_text(table)
-        print(f"zoma sigma: wrote {cellsigma.TABLE}")
+        sigmafiles.TABLE.write_text(table)
+        print(f"zoma sigma: wrote {sigmafiles.TABLE}")
     elif not args.sample:
-        print(f"zoma sigma: {cellsigma.TABLE} is written by zoma sigma --all alone; left as it stands")
+        print(f"zoma sigma: {sigmafiles.TABLE} is written by zoma sigma --all alone; left as it stands")
     print(f"zoma sigma: report {section}")
     return status
 
@@ -318,16 +324,16 @@ def _lut(args) -> int:
     names, command = _devices(args, "lut", lut.DEVICES)
     build = Path(args.build)
     start = time.monotonic()
-    outcomes = lut.run_tables(kit, names, args.sample, args.jobs, build, command)
+    outcomes = lutrun.run_tables(kit, names, args.sample, args.jobs, build, command)
     elapsed = time.monotonic() - start
 
     stem = "lut_sample" if args.sample else "lut"
-    text = report.lut_section(outcomes, command, lut.commit())
+    text = devicereport.lut_section(outcomes, command, sim.commit())
     section = build / "report" / f"{stem}.txt"
     section.parent.mkdir(parents=True, exist_ok=True)
     section.write_text(text)
-    (build / "report" / f"{stem}_unwritten.txt").write_text(report.unwritten_list(outcomes))
-    histogram = report.lut_histogram(outcomes, build / "report" / f"{stem}_errors.png")
+    (build / "report" / f"{stem}_unwritten.txt").write_text(devicereport.unwritten_list(outcomes))
+    histogram = devicereport.lut_histogram(outcomes, build / "report" / f"{stem}_errors.png")
 
     status = 0
     for outcome in outcomes:
@@ -368,7 +374,7 @@ def _vt(args) -> int:
 
     status = 0
     stem = "vt_sample" if args.sample else "vt"
-    text = vtable.table_text(outcome.results, command, lut.commit())
+    text = vtable.table_text(outcome.results, command, sim.commit())
     (build / "vt").mkdir(parents=True, exist_ok=True)
     (build / "vt" / f"{stem}.csv").write_text(text)
     if not args.sample and set(names) == set(sweeps.DEVICES):
@@ -376,7 +382,7 @@ def _vt(args) -> int:
         print(f"zoma vt: wrote {table}")
     section = build / "report" / f"{stem}.txt"
     section.parent.mkdir(parents=True, exist_ok=True)
-    section.write_text(report.vt_section(outcome, command, lut.commit()))
+    section.write_text(devicereport.vt_section(outcome, command, sim.commit()))
 
     for check in outcome.checks:
         if not check.passed:
@@ -408,14 +414,14 @@ def _mc(args) -> int:
     checks = [mcrun.shift_check(run) for run in runs]
     elapsed = time.monotonic() - start
 
-    commit = lut.commit()
+    commit = sim.commit()
     geometries = mcrun.geometry_text(runs, command, commit)
     stem = "mismatch_sample" if args.sample else "mismatch"
     (build / "mc").mkdir(parents=True, exist_ok=True)
     (build / "mc" / f"{stem}_geometries.csv").write_text(geometries)
     section = build / "report" / f"{stem}.txt"
     section.parent.mkdir(parents=True, exist_ok=True)
-    section.write_text(report.mismatch_section(runs, checks, command, commit))
+    section.write_text(devicereport.mismatch_section(runs, checks, command, commit))
 
     status = 0
     table = Path("reports/mismatch_geometries.csv")
@@ -456,7 +462,7 @@ def _gain(args) -> int:
     build = Path(args.build)
     start = time.monotonic()
     outcome = gain.run_gains(kit, names, args.jobs, build)
-    commit = lut.commit()
+    commit = sim.commit()
     text = gain.table_text(outcome.gains, command, commit)
     stem = "gain_sample" if args.sample else "gain"
     (build / "gain").mkdir(parents=True, exist_ok=True)
@@ -492,7 +498,7 @@ def _gain(args) -> int:
 
     section = build / "report" / f"{stem}.txt"
     section.parent.mkdir(parents=True, exist_ok=True)
-    section.write_text(report.gain_section(outcome, step, command, commit))
+    section.write_text(devicereport.gain_section(outcome, step, command, commit))
     print(f"zoma gain: {len(names)} devices, {len(outcome.gains)} rows, {outcome.decks + step.decks} decks, "
           f"{outcome.simulated + step.simulated} simulated, {time.monotonic() - start:.1f} s, report {section}")
     return status
@@ -509,15 +515,15 @@ def _variance(args) -> int:
     powers = nested.alpha_power(run)
     elapsed = time.monotonic() - start
 
-    commit = lut.commit()
+    commit = sim.commit()
     text = nested.variance_text(results, command, commit)
     stem = "variance_sample" if args.sample else "variance"
     (build / "variance").mkdir(parents=True, exist_ok=True)
     (build / "variance" / f"{stem}.csv").write_text(text)
     section = build / "report" / f"{stem}.txt"
     section.parent.mkdir(parents=True, exist_ok=True)
-    section.write_text(report.variance_section(run, results, gate, powers, command, commit))
-    report.propagation_histogram(powers, build / "report" / f"{stem}_propagation.png")
+    section.write_text(devicereport.variance_section(run, results, gate, powers, command, commit))
+    devicereport.propagation_histogram(powers, build / "report" / f"{stem}_propagation.png")
 
     status = 0
     sample_table = Path("reports/variance_sample.csv")
@@ -564,7 +570,7 @@ def _study(args) -> int:
     if args.all:
         names = ("vt.txt", "mismatch.txt", "gain.txt", "variance.txt", "lut.txt", "sigma.txt")
         sections = [(Path(args.build) / "report" / name).read_text() for name in names]
-        path = report.write_study(Path("reports/study.txt"), sections, "zoma study --all", lut.commit(),
+        path = studyreport.write_study(Path("reports/study.txt"), sections, "zoma study --all", sim.commit(),
                                   Path("signoff/pending"))
         print(f"zoma study: wrote {path}")
     print("not built yet, see signoff/pending: the constraint and asynchronous arcs, the ss and ff corners, "

@@ -100,6 +100,19 @@ def ngspice_version() -> str:
     raise SimError("ngspice -v names no version", Path.cwd())
 
 
+def commit() -> str:
+    try:
+        done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
+                              cwd=Path(__file__).parent)
+    except FileNotFoundError:
+        return "unknown"
+    # the generated reports and Liberty files change during a study run and do not make the code dirty
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":(exclude)reports",
+                            ":(exclude)lib"], capture_output=True, text=True, cwd=Path(__file__).parent.parent).stdout.strip()
+    commit = done.stdout.strip() if done.returncode == 0 else "unknown"
+    return commit + ("+changes" if dirty else "")
+
+
 def _worker_folder(build: Path) -> Path:
     run_dir = Path(build).resolve() / "runs" / f"w{os.getpid()}"
     run_dir.mkdir(parents=True, exist_ok=True)

@@ -3,8 +3,9 @@ import sys
 from pathlib import Path
 
 from zoma import kit as kitmod
-from zoma import mcrun, montecarlo, sim, sweeps
-from zoma.sweeps import Geometry
+from zoma import sim
+from zoma.device import mcrun, montecarlo, sweeps
+from zoma.device.sweeps import Geometry
 
 ROOT = Path(__file__).resolve().parents[2]
 NFET = "sky130_fd_pr__nfet_01v8"

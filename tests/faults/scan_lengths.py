@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from zoma import kit as kitmod
-from zoma import lut
+from zoma import sim
 
 CELL = "sky130_fd_sc_hd__dfrtp_2"
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -62,7 +62,7 @@ def rebuild(kit: kitmod.Kit, transistor: kitmod.Transistor, jobs: int) -> dict[s
 
 
 def main() -> int:
-    commit = lut.commit()
+    commit = sim.commit()
     kit = kitmod.open_kit()
     with tempfile.TemporaryDirectory() as folder:
         transistors = kitmod.read_transistors(kitmod.copy_cell_netlist(kit, CELL, Path(folder)), CELL)

@@ -8,9 +8,11 @@ from pathlib import Path
 import numpy as np
 
 from zoma import kit as kitmod
-from zoma import mcrun, sim, sources, sweeps
+from zoma import sim
+from zoma.cell import sources
+from zoma.device import mcrun, sweeps
+from zoma.device.sweeps import Device, Geometry
 from zoma.errors import ZomaError
-from zoma.sweeps import Device, Geometry
 
 SHIFT = 0.01            # V, delvto moved each way from its nominal value
 SHIFT_TOLERANCE = 1e-7  # V, on the move that the deck prints back

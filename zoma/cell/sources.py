@@ -4,7 +4,7 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from zoma import mcrun, mismatch, vt, vtable
+from zoma.device import mcrun, mismatch, vt, vtable
 from zoma.errors import ZomaError
 
 SOURCES = ("winning_fit", "other_fit", "measured")

@@ -10,9 +10,10 @@ from pathlib import Path
 import numpy as np
 
 from zoma import kit as kitmod
-from zoma import sim, sweeps, vt
+from zoma import sim
+from zoma.device import sweeps, vt
+from zoma.device.sweeps import Curve, Device, Geometry
 from zoma.errors import ZomaError
-from zoma.sweeps import Curve, Device, Geometry
 
 EXTRACTORS = ("constant_current", "peak_gm", "intrinsic")
 ICRIT = 100e-9

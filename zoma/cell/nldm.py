@@ -6,9 +6,9 @@ from pathlib import Path
 
 import numpy as np
 
-from zoma import cells as celldefs
 from zoma import kit as kitmod
 from zoma import sim
+from zoma.cell import cells as celldefs
 from zoma.errors import ZomaError
 
 NS = 1e-9

@@ -10,9 +10,10 @@ import joblib
 import numpy as np
 
 from zoma import kit as kitmod
-from zoma import mismatch, montecarlo, sim, sweeps, vt, vtable
+from zoma import sim
+from zoma.device import mismatch, montecarlo, sweeps, vt, vtable
+from zoma.device.sweeps import Device, Geometry
 from zoma.errors import ZomaError
-from zoma.sweeps import Device, Geometry
 
 STUDY_SEED = 130
 FIRST_BATCH = 50

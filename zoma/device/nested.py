@@ -10,9 +10,10 @@ import joblib
 import numpy as np
 
 from zoma import kit as kitmod
-from zoma import mcrun, montecarlo, propagation, sim, sweeps, variance, vt, vtable
+from zoma import propagation, sim
+from zoma.device import mcrun, montecarlo, sweeps, variance, vt, vtable
+from zoma.device.sweeps import Device, Geometry
 from zoma.errors import ZomaError
-from zoma.sweeps import Device, Geometry
 
 DEVICES_ON_DIE = 20
 FIRST_DIES = 50

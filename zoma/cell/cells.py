@@ -7,7 +7,7 @@ from pathlib import Path
 
 from zoma.errors import ZomaError
 
-DEFAULT_CELLS = Path(__file__).with_name("cells.toml")
+DEFAULT_CELLS = Path(__file__).parent.parent / "cells.toml"
 
 POWER_TYPES = ("primary_power", "nwell")
 GROUND_TYPES = ("primary_ground", "pwell")

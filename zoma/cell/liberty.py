@@ -8,9 +8,9 @@ from pathlib import Path
 import numpy as np
 
 from zoma import kit as kitmod
+from zoma.cell.nldm import ArcTables, CellTables
 from zoma.errors import ZomaError
 from zoma.kit.header import _Group, _parse_library, _unquote
-from zoma.nldm import ArcTables, CellTables
 
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 SIGMA_GROUPS = {"cell_rise": "ocv_sigma_cell_rise", "cell_fall": "ocv_sigma_cell_fall",

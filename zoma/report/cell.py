@@ -1,0 +1,230 @@
+from __future__ import annotations
+
+from pathlib import Path
+
+import numpy as np
+
+from zoma.cell import checkpoints, mccheck, orthogonal, sigmacheck, sigmafiles, sources
+
+SUMMARY_TERMS = 2
+
+
+def grid_sizes(grid) -> str:
+    """Each arc's index size, as slews by loads."""
+    return ", ".join(f"{related} to {output} {len(slews)} by {len(loads)}"
+                     for (related, output), (slews, loads) in grid.indexes.items())
+
+
+def regression_terms(samples, delays, names: list[str], count: int = SUMMARY_TERMS) -> str:
+    """The largest shares of the Monte Carlo delay variance that the regression gives single transistors."""
+    fit = mccheck.regression(samples.delvto, delays)
+    spread = samples.delvto.std(axis=0, ddof=1)
+    terms = np.where(fit.varied, (np.nan_to_num(fit.slopes) * spread) ** 2, 0.0)
+    total = mccheck.sample_sigma(delays) ** 2
+    order = [index for index in np.argsort(-terms, kind="stable") if terms[index] > 0][:count]
+    return ", ".join(f"{names[index]} {100 * terms[index] / total:.0f}%" for index in order) or "none"
+
+
+def sigma_summary(checks, command: str, commit: str) -> str:
+    """One table of every cell's check: the three ratios an edge and point, the chosen source and the largest
+    regression terms."""
+    if not checks:
+        raise ValueError("a sigma summary needs at least one cell's check")
+    lines = ["Cell sigma", "==========", "",
+             f"Made by '{command}' at commit {commit}. Propagated over Monte Carlo sigma of each clocked arc at its "
+             f"check points, delay then transition, for the winning fit (win), the other fit (other) and the "
+             f"measured sizes (sizes); a ratio outside its band is marked *. The source is the one whose tables the "
+             f"cell's file holds; terms are the transistors whose regression slope times sampled delvto spread "
+             f"carries the largest shares of the Monte Carlo delay variance. Cell names drop sky130_fd_sc_hd__.", "",
+             f"{'':38s}delay{'':19s}transition",
+             f"{'cell':10s} {'arc':11s} {'edge':5s} {'point':8s} " + "".join(
+                 f"{name:8s}" for name in ("win", "other", "sizes") * 2) + "source  largest regression terms"]
+    for check, chosen in checks:
+        name = check.cell.name.removeprefix("sky130_fd_sc_hd__")
+        found: dict[tuple, dict] = {}
+        for edge, point, quantity, source, verdict in check.verdicts():
+            found.setdefault((id(edge), point.key), {})[(quantity, source)] = verdict
+        names = [transistor.name for transistor in check.transistors]
+        for edge in check.edges:
+            for point in edge.points:
+                verdicts = found[(id(edge), point.key)]
+                ratios = [f"{verdicts[(quantity, source)].ratio:.3f}"
+                          f"{' ' if verdicts[(quantity, source)].passed else '*'}"
+                          for quantity in ("delay", "transition") for source in sources.SOURCES]
+                lines.append(f"{name:10s} {edge.arc.related + ' to ' + edge.arc.output:11s} {edge.edge:5s} "
+                             f"{point.key:8s} " + "".join(f"{ratio:8s}" for ratio in ratios)
+                             + f"{SHORT_SOURCE.get(chosen, 'none'):8s}"
+                             + regression_terms(edge.samples, edge.samples.delay[point.key], names))
+    lines.append("")
+    return "\n".join(lines)
+
+
+SHORT_SOURCE = {"winning_fit": "win", "other_fit": "other", "measured": "sizes"}
+QUANTITY_NAMES = ("delay", "transition")
+
+
+def sigma_section(check, command: str, commit: str, chosen: str | None, read_back=(), path: Path | None = None,
+                  grid=None) -> str:
+    cell = check.cell.name
+    ps = checkpoints.PS
+    runs = orthogonal.order_for(len(check.transistors))
+    counts = ", ".join(f"{edge.name} {edge.samples.count}" for edge in check.edges)
+    lines = [f"Cell sigma of {cell}", "-" * len(f"Cell sigma of {cell}"), "",
+             f"Made by '{command}' at commit {commit}. {cell} at {check.corner.name}: the delay and transition "
+             f"sensitivities to each transistor's delvto come from a two-level orthogonal design of {runs} runs for "
+             f"{len(check.transistors)} transistors, each stepped by plus and minus the measured sigma(VT) at its "
+             f"size (peak gm, VSB 0) from its nominal delvto, and are taken per millivolt. Each source's sigma(VT) is "
+             f"turned into a delvto sigma by the extraction gain g = dVT/d(delvto) of its extractor at the "
+             f"transistor's size (reports/vt_gain.csv), and sigma^2 = sum of (S_i sigma_i / g_i)^2. The kit's Monte "
+             f"Carlo runs "
+             f"in {check.twin}, at most {mccheck.MAX_COPIES} cell copies a deck, study seed {mccheck.STUDY_SEED}, "
+             f"with N samples an edge ({counts}). A propagated sigma passes when it lies within sigma_MC "
+             f"(1 - {mccheck.BAND:.2f} - a) to sigma_MC (1 + {mccheck.BAND:.2f} + b), (1 - a, 1 + b) being the 95% "
+             f"chi-square interval of the sample sigma. {check.decks} decks, {check.simulated} simulated in this run.",
+             ""]
+
+    # sources
+    lines += ["Winning fit of each device, peak gm at VSB 0 (the lower AIC of Pelgrom and the best three-term subset):",
+              "device                            winning fit     AIC       other fit       AIC"]
+    used = sorted({transistor.model for transistor in check.transistors})
+    for device in used:
+        fits = check.fits.get(device)
+        if fits is None:
+            lines.append(f"{device:33s} none: the measured sigma at each size stands in every source")
+            continue
+        lines.append(f"{device:33s} {sources.fit_label(fits.winner):15s} {fits.winner.aic:8.2f}  "
+                     f"{sources.fit_label(fits.other):15s} {fits.other.aic:8.2f}")
+    lines.append("")
+
+    lines += ["Per-transistor sigma(VT) from the three sources (mV), the peak-gm extraction gain at its size, and the "
+              "measured sizes' delvto step sigma(VT)/g (mV):",
+              "name  device                            W/L (um)     winning fit  other fit  measured    gain    step"]
+    for transistor in check.transistors:
+        sigmas = transistor.sigmas
+        lines.append(f"{transistor.name:5s} {transistor.model:33s} {transistor.width:g}/{transistor.length:g}"
+                     f"{'':{12 - len(f'{transistor.width:g}/{transistor.length:g}')}s} "
+                     f"{sigmas['winning_fit'] * 1e3:11.2f}  {sigmas['other_fit'] * 1e3:9.2f}  "
+                     f"{sigmas['measured'] * 1e3:8.2f}  {transistor.gain:6.4f}  {transistor.step('measured') * 1e3:6.2f}")
+    lines.append("")
+
+    # check
+    lines += ["Propagated over Monte Carlo sigma at the check points, with the gain (gated) and without it (figures):",
+              "edge             point    slew (ps)  load (fF)  quantity    MC sigma (ps)    N  band           "
+              "winning fit   other fit  measured sizes  without gain: win  other  sizes"]
+    grouped: dict[tuple, dict] = {}
+    for (edge, point, quantity, source, verdict), without in zip(check.verdicts(), check.verdicts(gain=False)):
+        grouped.setdefault((edge.name, point, quantity), {})[source] = (verdict, without[4])
+    for (edge, point, quantity), found in grouped.items():
+        first = found["measured"][0]
+
+        def cell_text(verdict):
+            return f"{verdict.ratio:.3f} {'pass' if verdict.passed else 'miss'}"
+
+        lines.append(f"{edge:16s} {point.key:7s}  {point.slew * 1e3:9.4g}  {point.load * 1e3:9.4g}  {quantity:10s} "
+                     f"{first.measured / ps:13.3f}  {first.samples:3d}  "
+                     f"{first.low:.3f}-{first.high:.3f}  {cell_text(found['winning_fit'][0]):>11s}  "
+                     f"{cell_text(found['other_fit'][0]):>10s}  {cell_text(found['measured'][0]):>14s}  "
+                     f"{found['winning_fit'][1].ratio:17.3f}  {found['other_fit'][1].ratio:5.3f}  "
+                     f"{found['measured'][1].ratio:5.3f}")
+    found = check.chosen()
+    if check.sample:
+        lines.append(f"The study chose {sources.SOURCE_NAMES[chosen] if chosen else 'no source'} ({sigmafiles.TABLE}); "
+                     f"here the CI point alone was run.")
+    else:
+        lines.append("Source of the sigma tables (the first of the winning fit and the measured sizes that passes at "
+                     f"every point, edge and quantity): {sources.SOURCE_NAMES[found] if found else 'none'}.")
+    lines.append("")
+
+    # read back
+    if path is None:
+        lines += ["No sigma tables were written, because no source passed at every check point.", ""]
+    else:
+        missed = [verdict for *_, verdict in read_back if not verdict.passed]
+        lines += [f"Sigma tables in {path} of the build folder (ocv_sigma_cell_rise, ocv_sigma_cell_fall, ocv_sigma_rise_transition and "
+                  f"ocv_sigma_fall_transition, early and late, on the delay index), from the "
+                  f"{sources.SOURCE_NAMES[chosen]}, made by the design at every point of each edge on its arc's own index ("
+                  f"{grid_sizes(grid)}; {grid.decks} decks, {grid.simulated} simulated in this run), "
+                  f"read back from the file at the check points and judged against "
+                  f"the same Monte Carlo band" + (f"; {len(missed)} values miss, so the tables are left out of the "
+                                                  f"file:" if missed else ":"),
+                  "edge             point    quantity    type    read back (ps)  MC sigma (ps)  ratio  band"]
+        for edge, point, quantity, kind, verdict in read_back:
+            lines.append(f"{edge.name:16s} {point.key:7s}  {quantity:10s}  {kind:6s}  {verdict.propagated / ps:14.3f}  "
+                         f"{verdict.measured / ps:13.3f}  {verdict.ratio:5.3f}  {verdict.low:.3f}-{verdict.high:.3f} "
+                         f"{'pass' if verdict.passed else 'miss'}")
+        lines.append("")
+
+    # other extractors
+    if check.extractors:
+        lines += ["Propagated delay sigma over Monte Carlo sigma with the fits, sigmas and gains of each extractor "
+                  "(figures, not gated; the design steps are the peak-gm sigmas):",
+                  "edge             point    " + "  ".join(f"{name + ' fit':>22s}  {name + ' sizes':>24s}"
+                                                          for name in check.extractors)]
+        for edge in check.edges:
+            for point in edge.points:
+                delays = edge.samples.delay[point.key]
+                mc = mccheck.sample_sigma(delays)
+                design = edge.sensitivities[point.key]["delay"]
+                texts = []
+                for transistors in check.extractors.values():
+                    for source in ("winning_fit", "measured"):
+                        sigmas = np.array([transistor.step(source) for transistor in transistors])
+                        texts.append(f"{sigmacheck.propagated(design, sigmas) / mc:.3f}")
+                lines.append(f"{edge.name:16s} {point.key:7s}  " + "  ".join(
+                    f"{texts[2 * n]:>22s}  {texts[2 * n + 1]:>24s}" for n in range(len(check.extractors))))
+        lines.append("")
+
+    # second simulation
+    lines += [f"Second simulation: the sum over every transistor's central difference against the orthogonal design, "
+              f"bound {100 * sigmacheck.CENTRAL_BOUND:g}%:",
+              "edge             point   quantity    source           design (ps)  central (ps)  difference"]
+    for edge, point, quantity, source, design, central in check.central_checks():
+        agrees = sigmacheck.central_agrees(design, central)
+        lines.append(f"{edge.name:16s} {point.key:7s} {quantity:10s}  {sources.SOURCE_NAMES[source]:15s} "
+                     f"{design / ps:11.3f}  {central / ps:12.3f}  {100 * (design / central - 1):+9.2f}%  "
+                     f"{'pass' if agrees else 'miss'}")
+    lines.append("")
+
+    # regression
+    lines += ["Regression of the Monte Carlo delays on each sample's delvto, beside the design sensitivities "
+              "(ps/mV), largest propagated terms (measured sizes) first; a transistor whose kit mismatch is not a "
+              "delvto draw has no regression slope:"]
+    measured = check.sigmas("measured")
+    for edge in check.edges:
+        for point in edge.points:
+            delays = edge.samples.delay[point.key]
+            fit = mccheck.regression(edge.samples.delvto, delays)
+            design = edge.sensitivities[point.key]["delay"]
+            spread = edge.samples.delvto.std(axis=0, ddof=1)
+            terms = (design * measured) ** 2
+            lines.append(f"  {edge.name}, {point.key} point: R^2 {fit.r_squared:.4f}, Monte Carlo sigma "
+                         f"{mccheck.sample_sigma(delays) / ps:.3f} ps, design sensitivities times the sampled delvto "
+                         f"spread {sigmacheck.propagated(design, np.where(fit.varied, spread, measured)) / ps:.3f} ps")
+            lines.append("  name  design   regression      delvto spread (mV)  step (mV)  share of variance")
+            for index in np.argsort(-terms)[:8]:
+                transistor = check.transistors[index]
+                if fit.varied[index]:
+                    slope = f"{fit.slopes[index] * 1e9:+.4f} +- {fit.errors[index] * 1e9:.4f}"
+                    sampled = f"{spread[index] * 1e3:8.2f}"
+                else:
+                    slope, sampled = f"{'none':>17s}", f"{'none':>8s}"
+                lines.append(f"  {transistor.name:5s} {design[index] * 1e9:+.4f}  {slope}  {sampled:>18s}  "
+                             f"{measured[index] * 1e3:9.2f}  {100 * terms[index] / terms.sum():16.1f}%")
+    lines.append("")
+
+    # the device whose kit mismatch is not a delvto draw
+    special = [index for index, transistor in enumerate(check.transistors) if not transistor.fitted]
+    if special:
+        names = ", ".join(check.transistors[index].name for index in special)
+        lines.append(f"Share of the propagated variance (measured sizes) carried by the transistors without fits "
+                     f"({names}), whose kit mismatch varies vth0, voff and toxe and which are stepped by sigma(VT)/g "
+                     f"like the rest:")
+        for edge in check.edges:
+            for point in edge.points:
+                shares = []
+                for quantity in QUANTITY_NAMES:
+                    terms = (edge.sensitivities[point.key][quantity] * measured) ** 2
+                    shares.append(f"{quantity} {100 * terms[special].sum() / terms.sum():.1f}%")
+                lines.append(f"  {edge.name}, {point.key} point: {', '.join(shares)}")
+        lines.append("")
+    return "\n".join(lines)
