@@ -62,7 +62,7 @@ inputs at their levels and the related pin at its first level.
 
 Only the side states in which the edge moves the output are simulated. They are
 derived from each cell's ``next_state``, ``clear``, ``preset`` or latch group in
-``zoma/cells.toml`` (``zoma.cells.toggling_states``). A table entry is the
+``zoma/cells.toml`` (``zoma.cell.cells.toggling_states``). A table entry is the
 slowest of the states that give that output edge.
 
 Measurements
@@ -184,7 +184,7 @@ In every clocked state the stored value before the edge is the opposite of the
 one the edge stores. sdfxtp_1 has four states for each output edge, and its
 table entry is the slowest of them. The states in which the edge leaves the
 output alone (DE = 0, SCE = 1 with SCD equal to Q, GATE low on the D arc, SET_B or
-RESET_B low, D equal to Q) are never simulated (``tests/test_nldm.py``). The
+RESET_B low, D equal to Q) are never simulated (``tests/cell/test_nldm.py``). The
 ``when`` of each arc is left empty, because every entry is the slowest state
 that the arc allows.
 
@@ -236,7 +236,7 @@ last point of its load axis).
 The four flip-flops share one clock input stage, so their CLK capacitances are
 equal. dfrtp_2's capacitances lie within 11% of the intrinsic gate capacitance
 of the transistors on each pin (Cox W L from the models' ``toxe``), which
-``tests/test_capacitance_hand.py`` checks against a band of 0.7 to 1.4.
+``tests/cell/test_capacitance_hand.py`` checks against a band of 0.7 to 1.4.
 
 Results at tt
 -------------
@@ -380,7 +380,7 @@ judged again at the check points.
      - 153.819
 
 Each arc keeps its own index, so dfbbp_1's Q and Q_N have check points and a
-grid of their own (``zoma.cellsigma.sigma_indexes``). dlxtp_1's D to Q is a
+grid of their own (``zoma.cell.checkpoints.sigma_indexes``). dlxtp_1's D to Q is a
 combinational arc and gets no sigma tables; it stands in ``signoff/pending``.
 
 Each transistor's threshold is stepped through the BSIM4 instance parameter
@@ -389,7 +389,7 @@ which the deck reads first because a corner may set it. The steps are plus and
 minus the measured sigma(VT) at the transistor's own size (peak gm, VSB 0, from
 ``reports/mismatch_geometries.csv``), laid out as a two-level orthogonal design:
 the columns after the first of a normalised Hadamard matrix whose order is the
-smallest above the transistor count (``zoma/orthogonal.py``, Sylvester doubling
+smallest above the transistor count (``zoma/cell/orthogonal.py``, Sylvester doubling
 and Paley's two constructions). dfrtp_2 has 30 transistors, so a point costs 32
 transients. The main effect of each column divided by its step gives the
 sensitivity of delay and transition per volt of ``delvto``. Every source gives
@@ -510,9 +510,9 @@ transistor's own W and L (peak gm, VSB 0), each over the extraction gain
 dVT/d(delvto) at the transistor's size */``. With
 ``sta::set_pocv_mode normal``, OpenSTA 3.1 reports each group as the delay or
 slew sigma, early and late, of its own output edge (``report_dcalc``, in
-``tests/test_liberty.py``).
+``tests/cell/test_liberty.py``).
 
-The gate reads the written file back (``zoma/liberty.py``, ``read_sigma``) by
+The gate reads the written file back (``zoma/cell/liberty.py``, ``read_sigma``) by
 slew, load, edge and sigma type at every check point, and applies the Monte
 Carlo band to delay and transition there. A table written with its axes
 exchanged therefore fails, because it puts about 70 ps of far-point delay sigma

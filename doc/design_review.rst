@@ -51,13 +51,13 @@ Cases from the design review
        ``tests/test_bins.py`` (``test_upper_edges_exclusive``, ``test_lower_edges_inclusive``,
        ``test_special_nfet_bins``, and ``test_ngspice_upper_edge_exclusive``, in which ngspice
        refuses L = 20.2 um). Every L of the look-up tables is checked against the bins
-       (``tests/test_lut.py``, ``test_device_grid_is_legal``), and so is every geometry of the
+       (``tests/device/test_lut.py``, ``test_device_grid_is_legal``), and so is every geometry of the
        VT grid, special_nfet_01v8 included, whose grid lies inside its bins with no square
-       family (``tests/test_sweeps.py``, ``test_grid_is_legal_and_spread``). ``zoma mc``
+       family (``tests/device/test_sweeps.py``, ``test_grid_is_legal_and_spread``). ``zoma mc``
        measures its sigma at 0.36 by 0.15 um (21.5 mV by peak gm, in ``reports/study.txt``)
        and fits no model to it, saying that AIC cannot separate the fits over its bins. Its
        measured sigma at 0.36 by 0.15 um stands in every source of the cell sigma
-       (``tests/test_sources.py``), and the cell Monte Carlo gate of dfrtp_2 runs in the study
+       (``tests/cell/test_sources.py``), and the cell Monte Carlo gate of dfrtp_2 runs in the study
        at three points an edge and in CI at the ci point (``zoma sigma``).
      - built
    * - 2
@@ -75,8 +75,8 @@ Cases from the design review
        draws each live kit statistic once a die in the project and writes it as ``.func
        NAME() {value}`` after the ``.lib`` line, and the plain ``*_mc`` terms as ``.param``
        lines. Every die prints the kit's statistics to 12 digits, and
-       ``zoma.nested.check_statistics`` stops the run when a live one sits at nominal or differs
-       from the die's draw. Tests: ``tests/test_nested.py`` (``test_die_deck_draws_after_the_library``,
+       ``zoma.device.nested.check_statistics`` stops the run when a live one sits at nominal or differs
+       from the die's draw. Tests: ``tests/device/test_nested.py`` (``test_die_deck_draws_after_the_library``,
        ``test_live_statistic_at_nominal_fails``, ``test_printed_statistic_against_the_die_draw``,
        ``test_identical_devices_share_the_die_draw``, in which 20 equal nfet_01v8 carry
        equal currents with the die's functions and spread by more than 0.1% without them, and
@@ -122,9 +122,9 @@ Cases from the design review
        rendered deck. The nominal sweep runs first, and a geometry whose gm peak lies at the
        sweep edge is replaced or listed by name as a miss. The intrinsic loop starts from the
        constant-current VT.
-     - ``tests/test_sweeps.py``, ``test_deck_biases_relative_to_source`` (body at -0.5 V for
-       NMOS and +0.5 V for PMOS in the rendered deck); ``tests/test_vtable.py``,
-       ``test_edge_peak_is_a_named_miss``; ``tests/test_vt.py`` for the edge peak and the start
+     - ``tests/device/test_sweeps.py``, ``test_deck_biases_relative_to_source`` (body at -0.5 V for
+       NMOS and +0.5 V for PMOS in the rendered deck); ``tests/device/test_vtable.py``,
+       ``test_edge_peak_is_a_named_miss``; ``tests/device/test_vt.py`` for the edge peak and the start
        of the intrinsic loop. The run of ``zoma vt`` behind ``reports/vt_table.csv`` found no
        gm peak on a sweep edge.
      - built
@@ -133,14 +133,14 @@ Cases from the design review
        for example) leaves the edge without an output change, and the failed measurement stops
        the run.
      - medium
-     - ``toggling_states`` in ``zoma/cells.py`` derives the states in which an edge changes the
+     - ``toggling_states`` in ``zoma/cell/cells.py`` derives the states in which an edge changes the
        output from each cell's storage group in ``zoma/cells.toml``. Only those states are
        simulated, and a failed measurement in one of them remains an error.
-     - ``tests/test_cells.py::test_dfrtp_2``, ``tests/test_cells.py::test_sdfxtp_1``,
-       ``tests/test_cells.py::test_edfxtp_1``, ``tests/test_cells.py::test_dlxtp_1``,
-       ``tests/test_cells.py::test_dfbbp_1`` and
-       ``tests/test_cells.py::test_arc_that_never_toggles_fails``. For every arc of the five
-       cells, ``tests/test_nldm.py`` checks that the planned decks are exactly the toggling
+     - ``tests/cell/test_cells.py::test_dfrtp_2``, ``tests/cell/test_cells.py::test_sdfxtp_1``,
+       ``tests/cell/test_cells.py::test_edfxtp_1``, ``tests/cell/test_cells.py::test_dlxtp_1``,
+       ``tests/cell/test_cells.py::test_dfbbp_1`` and
+       ``tests/cell/test_cells.py::test_arc_that_never_toggles_fails``. For every arc of the five
+       cells, ``tests/cell/test_nldm.py`` checks that the planned decks are exactly the toggling
        states (``test_planned_decks_are_the_toggling_states``), that eight holding states are
        not among them (``test_holding_state_is_not_simulated``) and that a missing delay in a
        toggling state stops the run (``test_failed_measurement_in_a_toggling_state_fails``).
@@ -153,7 +153,7 @@ Cases from the design review
      - The gate is the pair ratio pooled over a device, with each pair normalised by the sigma
        of its geometry, and it must lie within 15% of 1. A seeded synthetic set of 10,000 pairs
        must give 1 within 2%. The ratios of single geometries appear in figures only.
-     - ``tests/test_mismatch_fits.py``, ``test_pooled_ratio_ten_thousand_pairs``, and the
+     - ``tests/device/test_mismatch_fits.py``, ``test_pooled_ratio_ten_thousand_pairs``, and the
        ``missing_sqrt2`` fault of ``signoff/zoma.toml``, which that test catches at 1.417. The
        pooled gate runs on every device in ``zoma mc`` and on the CI sample (nfet_01v8 at four
        small geometries, 400 pairs) in ``make test``.
@@ -166,7 +166,7 @@ Cases from the design review
        each fit with the measured sigma at those sizes before propagation.
      - The mismatch section of ``reports/study.txt`` gives the Pelgrom fit and the winning
        three-term fit beside the measured sigma at every size that the cells use, for each
-       extractor; ``tests/test_sweeps.py``, ``test_grid_is_legal_and_spread``, checks that the
+       extractor; ``tests/device/test_sweeps.py``, ``test_grid_is_legal_and_spread``, checks that the
        small target family holds those sizes. The cell sigma propagates the fits and the
        measured sigma at each size side by side (``zoma sigma --all``), and the winning fit
        misses the kit's Monte Carlo on all five cells (rows ``study:sigma:CELL``).
@@ -180,7 +180,7 @@ Cases from the design review
        design of 32 runs a point for dfrtp_2.
      - The stage times printed by ``.ci/run``, and signoff run ``signoff/zoma.toml``, check
        faults, item x23_length_doubled, whose build uses ``--nominal``. The orthogonal design
-       (``zoma/orthogonal.py``, ``tests/test_orthogonal.py``) gives dfrtp_2 32 runs a point, and
+       (``zoma/cell/orthogonal.py``, ``tests/cell/test_orthogonal.py``) gives dfrtp_2 32 runs a point, and
        CI builds the sample's full-grid sigma tables with it (stage times in
        ``reports/benchmark.txt``).
      - built
@@ -192,7 +192,8 @@ Cases from the design review
        share decks through ``alterparam`` and ``reset``. The budget on 8 cores is 40 minutes for
        tt and 20 minutes for each further corner.
      - The orthogonal design and the shared Monte Carlo decks are built for dfrtp_2 at tt
-       (``tests/test_cellsigma.py``), and ``reports/benchmark.txt`` gives the tt study's time
+       (``tests/cell/test_sensitivity.py``, ``tests/cell/test_mccheck.py``), and
+       ``reports/benchmark.txt`` gives the tt study's time
        against 40 minutes. The ss and ff corners are not built (pending rows
        ``zoma:liberty:ss/present`` and ``zoma:liberty:ff/present``).
      - partly built
@@ -204,9 +205,10 @@ Cases from the design review
        replicate formula, which narrows the band to 0.81 to 1.21 of the Monte Carlo sigma. A
        central-difference sum at one point per edge must agree with the propagated sigma within
        5%.
-     - ``cellsigma.sample_count`` gives N = 200 an edge for dfrtp_2 and ``cellsigma.band`` 0.811
+     - ``zoma.cell.mccheck.sample_count`` gives N = 200 an edge for dfrtp_2 and ``zoma.cell.mccheck.band`` 0.811
        to 1.209 there (a hand value by Wilson-Hilferty, a factor of 2 both ways and exchanged
-       unequal edges in ``tests/test_cellsigma.py``); the central differences agree within
+       unequal edges in ``tests/cell/test_mccheck.py`` and ``tests/cell/test_sigmacheck.py``);
+       the central differences agree within
        0.13% at the ci point (``reports/study.txt``).
      - built
    * - 12
@@ -233,7 +235,7 @@ Cases from the design review
        7.78 ps, with sensitivities within 3% of a regression of the sample delays on their
        ``delvto``.
      - The design decks alter ``delvto`` from the nominal value read first
-       (``zoma/decks/cell_sens.sp``, ``tests/test_cellsigma.py``), and ``reports/study.txt``
+       (``zoma/decks/cell_sens.sp``, ``tests/cell/test_sensitivity.py``), and ``reports/study.txt``
        gives the regression of the Monte Carlo delays on each sample's ``delvto`` beside the
        design sensitivities (R^2 0.993 to 0.999).
      - built
@@ -260,8 +262,8 @@ Cases from the second review
      - ``zoma sigma --sample`` in CI recomputes every committed file under ``lib/`` at its CI
        point (smallest slew, largest load of its index) from fresh sensitivities and the source
        that ``reports/cell_sigma.csv`` chose, and fails past 1% for any arc, edge, quantity and
-       sigma type (``cellsigma.compare_file``; cases just inside and just past 1% both ways, and
-       a file of another CI point, in ``tests/test_cellsigma.py``).
+       sigma type (``zoma.cell.sigmafiles.compare_file``; cases just inside and just past 1% both ways, and
+       a file of another CI point, in ``tests/cell/test_sigmafiles.py``).
      - built
    * - 2
      - A file whose sigma tables have slew and load exchanged passes the sigma gate, because the
@@ -271,12 +273,12 @@ Cases from the second review
      - The gated sigma is read back from the written Liberty file by slew, load and edge. A
        Monte Carlo point is added at the smallest slew and the largest load, and it becomes the
        CI point.
-     - ``cellsigma.read_back`` reads the sigma from the written file by slew, load, edge and
+     - ``zoma.cell.sigmagrid.read_back`` reads the sigma from the written file by slew, load, edge and
        sigma type at every check point and applies the band; the study runs it at the three
        points, CI at the ci point on the fresh and the committed file. Tables written with the
        axes exchanged, with the edges exchanged, twice too large, of another source, with a
-       garbled or missing group, or a missing file fail (``tests/test_cellsigma.py``,
-       ``tests/test_liberty.py``).
+       garbled or missing group, or a missing file fail (``tests/cell/test_sigmagrid.py``,
+       ``tests/cell/test_liberty.py``).
      - built
    * - 3
      - The transition sigma tables are never compared with Monte Carlo, so a wrong slew edge or
@@ -318,8 +320,8 @@ Cases from the review of the next work orders
      - Sixty per-comparison 95% intervals used as gates fail a correct build by chance.
      - high
      - Ratios are figures; one gate a run with a Bonferroni bound over all its ratios.
-     - ``zoma.variance.family_gate`` over every ratio of a nested run (Bonferroni, 5% overall);
-       ``tests/test_variance.py`` shows about 5% of correct runs failing with 60 ratios, against
+     - ``zoma.device.variance.family_gate`` over every ratio of a nested run (Bonferroni, 5% overall);
+       ``tests/device/test_variance.py`` shows about 5% of correct runs failing with 60 ratios, against
        over 90% with a 95% gate on each.
      - built
    * - 16
@@ -327,7 +329,7 @@ Cases from the review of the next work orders
      - high
      - One die deck holds 20 devices of every study device at two geometries; D from the
        replicate formula on the die means, clamped to 50 to 200.
-     - ``zoma.nested``: one die deck holds 20 devices of each study device at its smallest target
+     - ``zoma.device.nested``: one die deck holds 20 devices of each study device at its smallest target
        and its largest square (200 instances); D comes from the replicate formula on the spread of
        the die means of the first 50 dies, clamped to 50 to 200. The run's decks and time are in
        ``reports/benchmark.txt``.
@@ -351,7 +353,7 @@ Cases from the review of the next work orders
      - ``reports/mismatch_geometries.csv`` (device, bias, extractor, W, L, n, seeds, sigma,
        pair ratio and its interval), written by ``zoma mc``; ``zoma mc --sample`` in
        ``make test`` compares its four geometries with those rows to the last printed digit
-       (``zoma.mcrun.compare_rows``, tested in ``tests/test_mcrun.py``).
+       (``zoma.device.mcrun.compare_rows``, tested in ``tests/device/test_mcrun.py``).
      - built
 
 Cases from the second device review
@@ -379,19 +381,19 @@ Cases from the second device review
        (winning fit, then the measured sigma at each size); the file names its source; the
        fit's miss stands in ``signoff/pending`` by cell with all three ratios; CI recomputes the
        fit's sigma where no table is written and fails if it passes while its row stands.
-     - ``zoma sigma`` (``zoma/cellsigma.py``) runs the three propagations against one kit
+     - ``zoma sigma`` (``zoma/cell/sigmacheck.py``) runs the three propagations against one kit
        Monte Carlo of 200 samples an edge at three points of each edge of dfrtp_2, chooses the
        first passing source (the measured sizes; the winning fit misses at five of six points,
        0.595 to 0.795 of the delay sigma there) and writes ``reports/cell_sigma.csv``; the
        fit's ratios stand in ``study:sigma:sky130_fd_sc_hd__dfrtp_2``. ``zoma sigma --sample``
        in CI runs the CI point with the study's N, gates the chosen source there and fails when
-       the winning fit passes there while its row stands (``tests/test_cellsigma.py``). The
+       the winning fit passes there while its row stands (``tests/cell/test_pendingrows.py``). The
        full-grid tables of the measured sizes are written with a comment that names the source,
        and CI recomputes every committed file at its CI point; a file without sigma tables gets
        a design deck at its CI points, whose winning-fit sigma must agree with
        ``reports/cell_sigma.csv`` within 1% and whose ratio to the study's Monte Carlo there
        applies the row rule (``cli._committed_ratios``, tested in
-       ``tests/test_cellsigma.py``). ``zoma sigma --all`` at 0077c63 ran the same check on the
+       ``tests/cell/test_sigmafiles.py``). ``zoma sigma --all`` at 0077c63 ran the same check on the
        other four cells, each clocked arc on its own index: the winning fit misses on every
        cell (4 to 17 of its 12 or 24 ratios), the measured sizes pass on sdfxtp_1 and dlxtp_1,
        whose files carry their tables, and miss on the rise at the ci point of edfxtp_1 and of
@@ -407,10 +409,10 @@ Cases from the second device review
        source that passed the three-point check; a CPU-s figure per cell in the benchmark; the
        budget row states the device half's share.
      - The design and Monte Carlo decks of ``zoma sigma`` end each transient at the nominal
-       run's last output crossing plus a margin (``zoma.cellsigma.window``, tested in
-       ``tests/test_cellsigma.py``), and every deck, tables included, puts the measured edge
-       as early as the point's load lets the output settle (``zoma.nldm.table_window``, with a
-       check that the output moved less than 1% of VDD in the nanosecond before the edge). The
+       run's last output crossing plus a margin (``zoma.cell.sensitivity.window``, tested in
+       ``tests/cell/test_sensitivity.py``), and every deck, tables included, puts the measured
+       edge as early as the point's load lets the output settle (``zoma.cell.nldm.table_window``,
+       with a check that the output moved less than 1% of VDD in the nanosecond before the edge). The
        full-grid design runs only after a source has passed at the three points.
        ``reports/benchmark.txt`` gives the three-point check, the full grid of dfrtp_2 and the
        five cells' nominal tables in CPU-s and wall time, and, from the ngspice CPU-s that each
@@ -454,17 +456,17 @@ Cases from the second device review
      - Gate points off the grid in L, VGS and VDS together, with points in the first VDS
        interval, in the knee, at VDD/2 and in the last interval; the grid gains VDS points where
        2% is missed; pygmid's error is reported as a figure.
-     - ``zoma.lut.gate_biases`` puts every gate VGS at the middle of the first VDS interval, of
-       the intervals holding 0.5, 1 and 1.5 times VGS - VT (or times 0.1 V where that is less),
+     - ``zoma.device.lutgate.gate_biases`` puts every gate VGS at the middle of the first VDS
+       interval, of the intervals holding 0.5, 1 and 1.5 times VGS - VT (or times 0.1 V where that is less),
        of the interval holding VDD/2 and of the last interval, at gate lengths in every model
        bin and both VSB. The VDS grid steps by 3.125 to 50 mV, finest at VDS = 0, and the reader
        takes logarithms over L, VGS and VSB at each VDS node, so the zeros at VDS = 0 no longer
        turn a stencil raw (``doc/lut.rst``). The review's probe and a point in the next VDS
        interval are the written cases ``tests/cases/lut_knee_pfet_01v8_hvt.toml`` and gate points
-       of pfet_01v8_hvt. Tests: ``tests/test_lut.py`` (``test_gate_points_lie_off_the_grid``,
+       of pfet_01v8_hvt. Tests: ``tests/device/test_lutgate.py`` (``test_gate_points_lie_off_the_grid``,
        ``test_gate_knee_follows_the_overdrive``, ``test_gate_deck_holds_the_knee_cases``,
        ``test_knee_case_reproduces``, ``test_pygmid_error_against_hand_values``) and
-       ``tests/test_lookup.py`` (``test_zero_vds_slice_keeps_logarithms_in_the_other_axes``,
+       ``tests/device/test_lookup.py`` (``test_zero_vds_slice_keeps_logarithms_in_the_other_axes``,
        ``test_capacitance_read_raw_even_where_positive``). Run: the gate of ``zoma study --all``
        at commit 30134f5, 2,426 gate points of the five devices, worst 1.89% (pfet_01v8 CGS
        in the first VDS interval); pygmid's own reading stands beside it in the same section of
@@ -565,10 +567,10 @@ Cases from the fourth review
      - high
      - Measure g = dVT/d(delvto) per device, size and extractor, and propagate sigma_i/g_i
        from every source.
-     - ``zoma gain`` writes ``reports/vt_gain.csv`` (doc/vt.rst); ``tests/test_gain.py``
+     - ``zoma gain`` writes ``reports/vt_gain.csv`` (doc/vt.rst); ``tests/device/test_gain.py``
        recovers gains of 1, 0.5 and 0.855 from a synthetic device and tells 1 from 0.5;
-       ``tests/test_cellsigma.py`` checks sigma_i/g_i against a hand sum with unequal gains
-       in both orders; ``tests/test_sources.py`` stops on a size without a gain row and on a
+       ``tests/cell/test_sigmacheck.py`` checks sigma_i/g_i against a hand sum with unequal gains
+       in both orders; ``tests/cell/test_sources.py`` stops on a size without a gain row and on a
        garbled, missing or non-positive row. The five cells' sigma at commit 3055fec: the
        measured sizes' ratios on the rise at the ci point went from 0.763 to 0.892 without
        the gain to 0.887 to 1.042 with it, and edfxtp_1 and dfbbp_1 now carry sigma tables;
@@ -587,7 +589,7 @@ Cases from the fourth review
        3055fec -0.09% and -0.09%; without the gain it reads -14.5% and with it twice +16.8%.
        It runs on the device Monte Carlo's own 200 samples of that size rather than on a
        separate 50-instance deck, because the first 50 alone put the recorded step 3.4%
-       off their spread. ``tests/test_gain.py`` covers the bounds just inside and past on
+       off their spread. ``tests/device/test_gain.py`` covers the bounds just inside and past on
        both sides, a missing and a doubled gain, a signed PMOS slope, other samples and
        samples whose ``delvto`` was not printed.
      - built
@@ -597,7 +599,7 @@ Cases from the fourth review
      - medium
      - Measure g once under the Monte Carlo's own conditions (tt, 25 C, VDS 50 mV, VSB 0) and
        use it at every corner.
-     - ``tests/test_gain.py`` renders the gain deck and the device Monte Carlo deck and
+     - ``tests/device/test_gain.py`` renders the gain deck and the device Monte Carlo deck and
        requires the same temperature, drain and body voltages, and the gain deck's section
        to be the plain twin of the Monte Carlo's. The ss and ff sigma are not built yet
        (``zoma:liberty:ss/present``, ``zoma:liberty:ff/present``).

@@ -5,7 +5,7 @@ Look-up tables
 from its own ngspice runs at the tt section of
 ``libs.tech/combined/sky130.lib.spice`` and 25 C, at a reference width of 5 um.
 The archive uses pygmid's key names and axis order, so pygmid reads the same
-numbers, and ``zoma.lookup.Table`` reads and interpolates it inside ZOMA.
+numbers, and ``zoma.device.lookup.Table`` reads and interpolates it inside ZOMA.
 
 One sweep deck holds up to 20 instances of the device, each behind its own 0 V
 ammeter, with the gate, drain, source and body driven by shared sources (one
@@ -127,7 +127,7 @@ where the rest of the noise already rises with frequency at 10 Hz.
 Reader
 ------
 
-``zoma.lookup.Table(quantity, L, VGS, VDS, VSB)`` interpolates with fixed
+``zoma.device.lookup.Table(quantity, L, VGS, VDS, VSB)`` interpolates with fixed
 Lagrange weights, separable over the four axes.
 
 .. list-table::
@@ -292,7 +292,7 @@ L 20 um, VGS 1.0 V and VDS 0.9 V gave its channel generator alone as 3.04 times
 pygmid
 ------
 
-``zoma.lookup.export_pygmid`` writes the table as a pickle in the layout of
+``zoma.device.lookup.export_pygmid`` writes the table as a pickle in the layout of
 pygmid's own sweep, with TEMP in kelvin, which is what its ``gamma`` expects.
 ``zoma lut`` reads that pickle back with ``pygmid.Lookup`` (pygmid 1.2.12) and
 compares it with ``Table(..., linear=True)`` at the gate points, where they must

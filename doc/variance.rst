@@ -53,7 +53,7 @@ supply.
 Every die prints the kit's statistics as the devices read them, to 12 digits. A
 live one at its nominal value, a live one with no draw of the die, or a printed
 value that differs from the die's draw by more than 1e-8 of it stops the run
-(``zoma.nested.check_statistics``). The first 50 dies set the number of dies by
+(``zoma.device.nested.check_statistics``). The first 50 dies set the number of dies by
 the replicate formula on the spread of the die means of the constant-current VT
 (the widest slot decides), clamped to 50 to 200.
 
@@ -81,7 +81,7 @@ the mismatch run, which keeps the switch at 0, against a family-wise band of
 
 A ``.func`` of the same name after the ``.lib`` line takes the place of the
 kit's function, and every reference then reads the die's one value. The test
-``test_identical_devices_share_the_die_draw`` of ``tests/test_nested.py`` runs
+``test_identical_devices_share_the_die_draw`` of ``tests/device/test_nested.py`` runs
 20 equal nfet_01v8 in plain tt with the switch at 1: with the die's functions
 their currents at VDD agree within 1e-9 of their mean, and without them they
 spread by more than 0.1%.
@@ -113,7 +113,7 @@ the switch at 0 and the critical dimensions at 0, the constant-current sigma was
 22.21 mV. With the switch at 1 and critical dimensions of +2 nm (poly) and -5 nm
 (active), it was 22.22 mV. The per-device difference between the two had a
 spread of 0.006 mV: the die's draws move every device together and add nothing
-to the local part. ``test_die_draws_add_nothing_local`` of ``tests/test_nested.py``
+to the local part. ``test_die_draws_add_nothing_local`` of ``tests/device/test_nested.py``
 repeats this on 20 devices.
 
 Components

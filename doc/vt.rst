@@ -80,7 +80,7 @@ magnitude.
 Extractors
 ----------
 
-All three work on the sweep at VDS = 50 mV (``zoma/vt.py``).
+All three work on the sweep at VDS = 50 mV (``zoma/device/vt.py``).
 
 .. list-table::
    :header-rows: 1
@@ -163,7 +163,7 @@ from it with ``alter``. The deck prints the move back, and a move other than
 10 mV stops the run. The sweep is that of the device Monte Carlo (VDS 50 mV, VSB
 0, 25 C, 5 mV steps), in its plain section tt, because the twin would draw a
 mismatch for every instance. Each sweep goes through the extractors of the Monte
-Carlo (``zoma.mcrun.extract_samples``), and
+Carlo (``zoma.device.mcrun.extract_samples``), and
 
     g = (VT(+10 mV) - VT(-10 mV)) / 20 mV
 
@@ -183,7 +183,7 @@ printed digits.
 
 The gain of the intrinsic extractor carries that extractor's window steps: a
 point entering or leaving the fit window moves its VT by up to about 0.2 mV,
-which is 1% of the 20 mV span. On a synthetic device (``tests/test_gain.py``)
+which is 1% of the 20 mV span. On a synthetic device (``tests/device/test_gain.py``)
 the constant-current and peak-gm gains come within 0.1% of the generating
 slope, the intrinsic gain within 2%.
 

@@ -188,7 +188,8 @@ def _committed_files(kit, check, fits, measured, gains, args, build, root: Path 
         for comparison in sigmafiles.compare_file(path, name, fresh, sigmas):
             print(f"{path}: {comparison.arc} {comparison.edge} {comparison.quantity} {comparison.kind} at the CI point, "
                   f"file {comparison.written / checkpoints.PS:.4f} ps, recomputed "
-                  f"{comparison.recomputed / checkpoints.PS:.4f} ps, {100 * comparison.error:+.3f}% (bound {100 * sigmafiles.COMMITTED_BOUND:g}%) "
+                  f"{comparison.recomputed / checkpoints.PS:.4f} ps, {100 * comparison.error:+.3f}% "
+                  f"(bound {100 * sigmafiles.COMMITTED_BOUND:g}%) "
                   f"{'pass' if comparison.passed else 'miss'}")
             if not comparison.passed:
                 status = 1
@@ -221,7 +222,7 @@ def _sigma(args) -> int:
         if args.sample:
             chosen, counts = sigmafiles.committed_choice(committed, name, corner.name)
         check = sigmacheck.run_check(kit, corner, cell, netlist, transistors, fits, args.sample, args.jobs, build,
-                                    samples=counts)
+                                     samples=counts)
         check.extractors = sources.by_extractor(drawn, shrinks)
         sample_check = check if args.sample else sample_check
         text = sigmafiles.table_text(check, command, commit)
@@ -281,7 +282,7 @@ def _sigma(args) -> int:
                 status = _read_back(check, committed_lib, chosen)[0] or status
         checks.append((check, held))
         sections.append(cellreport.sigma_section(check, command, commit, chosen, read_back,
-                                             path.relative_to(build) if chosen else None, grid))
+                                                 path.relative_to(build) if chosen else None, grid))
         print(f"{name} {corner.name}: {check.decks} decks, {check.simulated} simulated, "
               f"{time.monotonic() - start:.1f} s; ngspice CPU-s simulated here: design {check.cpu['design']:.0f}, "
               f"Monte Carlo {check.cpu['mc']:.0f}, grid {grid.cpu if grid else 0:.0f}")
@@ -571,7 +572,7 @@ def _study(args) -> int:
         names = ("vt.txt", "mismatch.txt", "gain.txt", "variance.txt", "lut.txt", "sigma.txt")
         sections = [(Path(args.build) / "report" / name).read_text() for name in names]
         path = studyreport.write_study(Path("reports/study.txt"), sections, "zoma study --all", sim.commit(),
-                                  Path("signoff/pending"))
+                                       Path("signoff/pending"))
         print(f"zoma study: wrote {path}")
     print("not built yet, see signoff/pending: the constraint and asynchronous arcs, the ss and ff corners, "
           "timed paths")

@@ -144,7 +144,7 @@ def run_check(kit: kitmod.Kit, corner: nldm.Corner, cell: celldefs.Cell, netlist
         for first in range(start, start + count, mccheck.MAX_COPIES):
             copies = min(mccheck.MAX_COPIES, start + count - first)
             made.append(mccheck.mc_deck(kit, corner, twin, cell, edge.arc, edge.state, netlist, edge.points, windows,
-                                knob_list, copies, first // mccheck.MAX_COPIES, edge.state_index))
+                                        knob_list, copies, first // mccheck.MAX_COPIES, edge.state_index))
         return made
 
     def run_batches(planned: list[tuple[EdgeCheck, mccheck.McJob]]) \

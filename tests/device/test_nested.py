@@ -168,7 +168,7 @@ def test_sample_comparison_refuses_an_empty_or_garbled_table(tmp_path):
 
 
 def test_committed_sample_reads_back():
-    committed = Path(__file__).parent.parent / "reports" / "variance_sample.csv"
+    committed = Path(__file__).parents[2] / "reports" / "variance_sample.csv"
     assert nested.compare_text(committed.read_text(), committed) == []
 
 

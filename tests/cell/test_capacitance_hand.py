@@ -10,7 +10,7 @@ EPSILON_OX = 3.9 * 8.854e-12
 # toxe of the kit's continuous models, tt
 TOXE = {"sky130_fd_pr__nfet_01v8": 4.148e-9, "sky130_fd_pr__pfet_01v8_hvt": 4.23e-9}
 
-SAMPLE = Path(__file__).parent.parent / "lib" / "tt" / "sky130_fd_sc_hd__dfrtp_2.lib"
+SAMPLE = Path(__file__).parents[2] / "lib" / "tt" / "sky130_fd_sc_hd__dfrtp_2.lib"
 
 
 def gate_capacitance_pf(transistors, pin):

@@ -9,7 +9,7 @@ import pytest
 from zoma.cell import liberty, nldm
 from zoma.cell.cells import load_cells
 
-CASES = Path(__file__).parent / "cases"
+CASES = Path(__file__).parents[1] / "cases"
 DFRTP = "sky130_fd_sc_hd__dfrtp_2"
 DLXTP = "sky130_fd_sc_hd__dlxtp_1"
 DFBBP = "sky130_fd_sc_hd__dfbbp_1"

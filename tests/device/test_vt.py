@@ -10,13 +10,13 @@ from zoma.device import mcrun, montecarlo, vt, vtable
 
 from planted import apply_patch, copy_tree, own_module, run_tests
 
-CASES = Path(__file__).parent / "cases"
+CASES = Path(__file__).parents[1] / "cases"
 SYNTHETIC = CASES / "synthetic_device.txt"
 GENERATOR = CASES / "synthetic_device.py"
 UNCONVERGED = sorted((CASES / "intrinsic_unconverged").glob("*.txt"))
 UNCONVERGED_PASSES = 8
-FAULT = Path(__file__).parent / "faults" / "ri_dropped.patch"
-SYNTHETIC_TEST = "tests/test_vt.py::test_synthetic_device_intrinsic"
+FAULT = Path(__file__).parents[1] / "faults" / "ri_dropped.patch"
+SYNTHETIC_TEST = "tests/device/test_vt.py::test_synthetic_device_intrinsic"
 
 # hand-made sweeps, currents in A
 CC_VGS = np.array([0.1, 0.2, 0.3, 0.4, 0.5])
@@ -156,7 +156,7 @@ def test_unconverged_cases_present():
         assert values["vsb"] == ("0.5" if values["device"] == "sky130_fd_pr__nfet_01v8" else "0")
         assert vgs.size == 361 and vds == 0.05
 
-        # the seed and index that zoma.mcrun gives the sample
+        # the seed and index that zoma.device.mcrun gives the sample
         size = (float(values["width"]), float(values["length"]))
         batch = int(values["batch"])
         vsb = float(values["vsb"])

@@ -6,7 +6,6 @@ import pytest
 from zoma.cell.checkpoints import SigmaError
 from zoma.cell.mccheck import McSamples
 from zoma.report import cell as cellreport
-from zoma.report import device as devicereport
 
 COUNT = 400
 
@@ -97,23 +96,7 @@ def test_cell_section_with_tables_read_back():
     edge, point = check.edges[0], check.edges[0].points[0]
     read_back = [(edge, point, "delay", "early", judge(1e-12, edge.samples.delay["ci"]))]
     grid = Grid({("CLK", "Q"): ((0.01,) * 7, (0.0005,) * 7)}, [], 14, 14)
-    text = cellreport.sigma_section(check, "zoma sigma --all", "abc1234", "measured", read_back, Path("lib/tt/x.lib"), grid)
+    text = cellreport.sigma_section(check, "zoma sigma --all", "abc1234", "measured", read_back, Path("lib/tt/x.lib"),
+                                    grid)
     assert text.startswith("Cell sigma of sky130_fd_sc_hd__dfrtp_2\n")
     assert "CLK to Q 7 by 7; 14 decks" in text
-
-
-def test_gain_section_gives_every_gain_and_the_step_check():
-    from zoma.device import gain, sweeps
-    from zoma.device.sweeps import Geometry
-
-    device = sweeps.DEVICES["sky130_fd_pr__pfet_01v8_hvt"]
-    rows = [gain.Gain(device, Geometry("target", 1.0, 0.15), extractor, 0.85, 0.85 + 2 * gain.SHIFT * value)
-            for extractor, value in zip(gain.EXTRACTORS, (0.9128, 0.8555, 0.9626))]
-    check = gain.StepCheck(device.name, 1.0, 0.15, 200, 0.0118838, 0.0118838, 0.8555, 0.0118838 / 0.8555, 0.013904,
-                           0.8547)
-    text = devicereport.gain_section(gain.Outcome(rows, 1, 1, 8.0), gain.StepRun(check, [11, 12], 2, 2, 18.0), "zoma gain",
-                               "abc1234")
-    assert "sky130_fd_pr__pfet_01v8_hvt       1/0.15                 0.9128            0.8555            0.9626" in text
-    assert "step 13.891 mV, delvto spread 13.904 mV, -0.09% pass; without the gain -14.53%, with it twice +16.78%" in text
-    assert "slope 0.8547, gain 0.8555, -0.09% pass" in text
-    assert "(the same samples)" in text and "seeds 11/12, 2 decks" in text

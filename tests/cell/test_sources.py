@@ -7,7 +7,7 @@ from zoma import kit as kitmod
 from zoma.cell import sources
 from zoma.cell.sources import SourceError
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 FITS = ROOT / "reports" / "mismatch.csv"
 GEOMETRIES = ROOT / "reports" / "mismatch_geometries.csv"
 VT_TABLE = ROOT / "reports" / "vt_table.csv"

@@ -8,7 +8,7 @@ import pytest
 
 from zoma.device import montecarlo
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 NFET = "sky130_fd_pr__nfet_01v8"
 BASE = dict(study=130, device=NFET, geometry=(0.42, 0.15), bias=0.0, batch=0)
 

@@ -12,7 +12,7 @@ from zoma.cell import nldm
 from zoma.cell.cells import evaluate, load_cells, toggling_states
 from zoma.cell.nldm import CharacterisationError, SIDE_MOVE
 
-CASES = Path(__file__).parent / "cases"
+CASES = Path(__file__).parents[1] / "cases"
 DFRTP = "sky130_fd_sc_hd__dfrtp_2"
 VDD = 1.8
 CLEAR_PRESET_LEVELS = {"L": 0, "H": 1}

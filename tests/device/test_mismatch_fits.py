@@ -11,9 +11,9 @@ from zoma.device.mismatch import FitError, GeometryVariance, PairError
 
 from planted import apply_patch, copy_tree, own_module, run_tests
 
-FAULTS = Path(__file__).parent / "faults"
-THREE_TERM_TEST = "tests/test_mismatch_fits.py::test_three_term_synthetic_coefficients"
-POOLED_TEST = "tests/test_mismatch_fits.py::test_pooled_ratio_ten_thousand_pairs"
+FAULTS = Path(__file__).parents[1] / "faults"
+THREE_TERM_TEST = "tests/device/test_mismatch_fits.py::test_three_term_synthetic_coefficients"
+POOLED_TEST = "tests/device/test_mismatch_fits.py::test_pooled_ratio_ten_thousand_pairs"
 
 # synthetic set: coefficients in V^2 um^2, V^2 um^3 and V^2 um, shrinks and sizes in um
 C1, C2, C3 = 2.5e-5, 2e-7, 4e-6

@@ -10,8 +10,8 @@ from zoma.device.variance import Ratio, VarianceError
 
 from planted import apply_patch, copy_tree, own_module, run_tests
 
-FAULTS = Path(__file__).parent / "faults"
-TOTAL_TEST = "tests/test_variance.py::test_total_sigma_of_equal_parts"
+FAULTS = Path(__file__).parents[1] / "faults"
+TOTAL_TEST = "tests/device/test_variance.py::test_total_sigma_of_equal_parts"
 
 # nested sample, VT in V
 DIES, DEVICES = 2000, 20

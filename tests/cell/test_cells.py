@@ -5,7 +5,7 @@ import pytest
 
 from zoma.cell.cells import CellError, evaluate, load_cells, toggling_states
 
-CASES = Path(__file__).parent / "cases"
+CASES = Path(__file__).parents[1] / "cases"
 CELL_NAMES = {
     "sky130_fd_sc_hd__dfrtp_2",
     "sky130_fd_sc_hd__sdfxtp_1",

@@ -29,7 +29,7 @@ Built today: the kit readers (model bins and legal sizes, mismatch twins and the
 
 VDD is 1.8 V, and 5.0 V for nfet_g5v0d10v5. PMOS values are stored as magnitudes, with VGS, VDS and VSB as magnitudes too. ID, GM, GDS and GMB are the device's operating-point values. CGG, CGS and CGD are its intrinsic capacitances plus the overlap terms (CGG = cgg + cgso + cgdo + cgbo, CGS = cgso - cgs, CGD = cgdo - cgd). STH and SFL are in A^2/Hz. A point where ngspice gives a negative or NaN noise holds NaN in STH and SFL and is listed in the report.
 
-`zoma.lookup.Table` reads an archive and interpolates in log L within one model bin (cubic where the bin has four points), cubic in VGS and VDS and linear in VSB, on the logarithm of each quantity where it is positive, over L, VGS and VSB at each VDS node first, so that the zeros at VDS = 0 do not turn the whole stencil to raw values. A request outside the table fails and is never extrapolated. `zoma.lookup.export_pygmid` writes the same data as a pickle for `pygmid.Lookup`; the tests use pygmid 1.2.12, the newest version on PyPI.
+`zoma.device.lookup.Table` reads an archive and interpolates in log L within one model bin (cubic where the bin has four points), cubic in VGS and VDS and linear in VSB, on the logarithm of each quantity where it is positive, over L, VGS and VSB at each VDS node first, so that the zeros at VDS = 0 do not turn the whole stencil to raw values. A request outside the table fails and is never extrapolated. `zoma.device.lookup.export_pygmid` writes the same data as a pickle for `pygmid.Lookup`; the tests use pygmid 1.2.12, the newest version on PyPI.
 
 ## Tools
 
@@ -46,12 +46,50 @@ VDD is 1.8 V, and 5.0 V for nfet_g5v0d10v5. PMOS values are stored as magnitudes
 
 | path | contents |
 |---|---|
-| `zoma/` | the package, one module a stage |
+| `zoma/` | the command line (`cli.py`), the ngspice runner with its cache and commit stamp (`sim.py`), the propagation module (`propagation.py`), the errors (`errors.py`) |
+| `zoma/device/` | the device study: sweeps, extractors and the VT table, extraction gains, Monte Carlo, mismatch fits, variance components, look-up tables |
+| `zoma/cell/` | the cell half: cell descriptions, nominal tables, sigma sources, the orthogonal design, the sensitivities, the Monte Carlo check, the sigma grid and read-back, the committed-file checks, the Liberty writer |
+| `zoma/report/` | the sections of `reports/study.txt`, device and cell apart |
+| `zoma/kit/` | the kit readers: library sections and bins, the mismatch switch, process statistics, the hd Liberty header, cell netlists |
 | `zoma/decks/` | SPICE deck templates |
 | `zoma/cells.toml` | pins, functions, storage groups and arcs of the five cells |
 | `signoff/` | `zoma.toml`, the locked `zoma.limits.toml`, `pending` |
 | `lib/tt/` | committed Liberty files |
 | `reports/` | short committed reports |
-| `tests/` | unit tests, `cases/` (own inputs), `fixtures/` (inputs from elsewhere), `faults/` (deliberate test bugs) |
+| `tests/` | unit tests of `zoma/` and `zoma/kit/`; `device/`, `cell/` and `report/` hold the tests of those packages, a file a module; `cases/` (own inputs), `fixtures/` (inputs from elsewhere), `faults/` (deliberate test bugs) |
 | `doc/` | reference manual and the design review table |
 | `build/` | runs, cache, netlists and fresh Liberty files, never committed |
+
+## Modules
+
+| module | step |
+|---|---|
+| `zoma/device/sweeps.py` | the six devices, their geometry grids and the ID-VGS sweep decks |
+| `zoma/device/vt.py` | the three extractors: constant current, peak gm, intrinsic with Ri |
+| `zoma/device/vtable.py` | the VT table of every device, geometry and body bias, its `.meas` second simulation, `reports/vt_table.csv` |
+| `zoma/device/gain.py` | the extraction gain dVT/d(`delvto`) and its step check, `reports/vt_gain.csv` |
+| `zoma/device/montecarlo.py` | the replicate formula and the deck seeds |
+| `zoma/device/mcrun.py` | the device Monte Carlo decks, sample VT, pair ratios, `reports/mismatch.csv` and `reports/mismatch_geometries.csv` |
+| `zoma/device/mismatch.py` | the Pelgrom and three-term fits with AIC, the pooled pair ratio |
+| `zoma/device/variance.py` | global and local variance components and their family-wise gate |
+| `zoma/device/nested.py` | the nested die run, `reports/variance.csv` and the alpha-power inputs |
+| `zoma/device/lookup.py` | the look-up table reader, its interpolation and the pygmid export |
+| `zoma/device/lut.py` | the table grid, the sweep and point decks, the noise split and the table build |
+| `zoma/device/lutgate.py` | the 2% gate at points off the grid, and pygmid as a peer reader |
+| `zoma/device/lutcheck.py` | the second simulations and the thermal-noise hand check |
+| `zoma/device/lutrun.py` | one table run of each device |
+| `zoma/cell/cells.py` | the cell descriptions of `zoma/cells.toml` and the toggling states of each arc |
+| `zoma/cell/nldm.py` | the nominal NLDM tables and pin capacitances |
+| `zoma/cell/liberty.py` | the Liberty writer and the reader of its sigma tables |
+| `zoma/cell/sources.py` | the three sources of per-transistor sigma, each over its extraction gain |
+| `zoma/cell/orthogonal.py` | two-level orthogonal designs, main effects and central differences |
+| `zoma/cell/checkpoints.py` | the check points and grid points of an arc's index, the slowest toggling state at each |
+| `zoma/cell/sigmadeck.py` | the deck context and printed-value readers of the sigma decks |
+| `zoma/cell/sensitivity.py` | the design and central-difference decks and the sensitivities they give |
+| `zoma/cell/mccheck.py` | the cell Monte Carlo decks, the band, the verdicts and the regression on `delvto` |
+| `zoma/cell/sigmacheck.py` | the three-point check of the three sources and the choice of one |
+| `zoma/cell/sigmagrid.py` | the full-grid sensitivities and the read-back of the written tables |
+| `zoma/cell/sigmafiles.py` | `reports/cell_sigma.csv`, and the committed files against a fresh propagation |
+| `zoma/cell/pendingrows.py` | the `study:sigma` rows of `signoff/pending` against the verdicts |
+| `zoma/report/device.py`, `zoma/report/cell.py` | the device and cell sections of `reports/study.txt` and their histograms |
+| `zoma/report/study.py` | the head of `reports/study.txt` with what ran and the pending rows |
