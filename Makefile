@@ -40,6 +40,7 @@ sample: venv
 	$(PY) -m zoma variance --sample --jobs $(JOBS)
 	$(PY) -m zoma lut --sample --device $(SAMPLE_DEVICE) --jobs $(JOBS)
 	$(PY) -m zoma sigma --sample --cell $(SAMPLE_CELL) --jobs $(JOBS)
+	$(PY) -m zoma paths --jobs $(JOBS)
 
 signoff:
 	signoff run signoff/zoma.toml

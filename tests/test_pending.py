@@ -5,7 +5,7 @@ PENDING = Path(__file__).parent.parent / "signoff" / "pending"
 
 # gates of parts that are built; each fails CI when missed and never waits on the list
 BUILT_GATES = ("study:lut:", "study:lut_gate:", "study:variance:", "study:sigma:read_back", "study:sigma:committed_files",
-               "study:sigma:transition", "study:gain:", "study:sigma:step")
+               "study:sigma:transition", "study:gain:", "study:sigma:step", "study:paths ", "study:paths:")
 
 
 def rows():

@@ -11,7 +11,8 @@ import numpy as np
 from zoma import kit as kitmod
 from zoma import sim
 from zoma.cell import cells as celldefs
-from zoma.cell import checkpoints, liberty, nldm, orthogonal, pendingrows, sigmacheck, sigmafiles, sigmagrid, sources
+from zoma.cell import (checkpoints, liberty, nldm, orthogonal, paths, pendingrows, sigmacheck, sigmafiles, sigmagrid,
+                       sources)
 from zoma.device import gain, lut, lutrun, mcrun, mismatch, nested, sweeps, vtable
 from zoma.errors import ZomaError
 from zoma.report import cell as cellreport
@@ -546,6 +547,40 @@ def _variance(args) -> int:
     return status
 
 
+def _paths(args) -> int:
+    kit = kitmod.open_kit()
+    build = Path(args.build)
+    corner = nldm.open_corner(kit, args.corner)
+    netlists = {cell: _netlist(kit, build, cell, False) for _, cell, _ in paths.STAGES}
+    start = time.monotonic()
+    outcome = paths.run_paths(kit, corner, netlists, args.jobs, build, with_mc=args.mc)
+    command = "zoma paths" + (" --mc" if args.mc else "")
+    section = build / "report" / "paths.txt"
+    section.parent.mkdir(parents=True, exist_ok=True)
+    section.write_text(cellreport.paths_section(outcome, command, sim.commit()))
+
+    status = 0
+    for comparison in outcome.comparisons:
+        print(f"{comparison.port} {comparison.edge} ({comparison.cell}, from {comparison.clock}): OpenSTA "
+              f"{comparison.sta_delay / paths.NS:.4f} ns, ngspice {comparison.spice / paths.NS:.4f} ns, "
+              f"{100 * comparison.error:+.2f}% (bound {100 * paths.BOUND:g}%) {'pass' if comparison.passed else 'miss'}")
+    for name, fired in outcome.latch.items():
+        if not fired:
+            print(f"{name}: the latch output did not switch on its GATE edge in the ngspice run")
+    worst = paths.worst(outcome.comparisons)
+    key = "study:paths"
+    keys = pendingrows.pending_keys()
+    if not outcome.passed:
+        print(f"zoma paths: the path gate misses; worst {worst.port} {worst.edge} {100 * worst.error:+.2f}%")
+        status = 1
+    elif key in keys:
+        print(f"zoma paths: every path passes while signoff/pending still holds {key}")
+        status = 1
+    print(f"zoma paths: worst {worst.port} {worst.edge} {100 * worst.error:+.2f}%, {time.monotonic() - start:.1f} s, "
+          f"report {section}")
+    return status
+
+
 def _study(args) -> int:
     args.cell = list(celldefs.load_cells()) if args.all else [DEFAULT_CELL]
     args.corner = "tt"
@@ -568,14 +603,17 @@ def _study(args) -> int:
     args.sample = False
     status = _sigma(args) or status
 
+    # the timed paths read the Liberty files that the cells have just written
+    args.mc = args.all
+    status = _paths(args) or status
+
     if args.all:
-        names = ("vt.txt", "mismatch.txt", "gain.txt", "variance.txt", "lut.txt", "sigma.txt")
+        names = ("vt.txt", "mismatch.txt", "gain.txt", "variance.txt", "lut.txt", "sigma.txt", "paths.txt")
         sections = [(Path(args.build) / "report" / name).read_text() for name in names]
         path = studyreport.write_study(Path("reports/study.txt"), sections, "zoma study --all", sim.commit(),
                                        Path("signoff/pending"))
         print(f"zoma study: wrote {path}")
-    print("not built yet, see signoff/pending: the constraint and asynchronous arcs, the ss and ff corners, "
-          "timed paths")
+    print("not built yet, see signoff/pending: the constraint and asynchronous arcs, the ss and ff corners")
     return status
 
 
@@ -639,6 +677,13 @@ def main(argv: list[str] | None = None) -> int:
     components.add_argument("--write-sample", action="store_true",
                             help="with --sample, write reports/variance_sample.csv first")
     _common(components, _variance)
+
+    timed = commands.add_parser("paths", help="the shift register: Yosys, OpenSTA and ngspice arrivals and the 10%% "
+                                "path gate")
+    timed.add_argument("--corner", default="tt")
+    timed.add_argument("--mc", action="store_true",
+                       help="and the chain's kit Monte Carlo against OpenSTA's POCV path sigma, a figure")
+    _common(timed, _paths)
 
     study = commands.add_parser("study", help="the default job: dfrtp_2 and nfet_01v8 at tt")
     study.add_argument("--all", action="store_true",

@@ -100,3 +100,25 @@ def test_cell_section_with_tables_read_back():
                                     grid)
     assert text.startswith("Cell sigma of sky130_fd_sc_hd__dfrtp_2\n")
     assert "CLK to Q 7 by 7; 14 decks" in text
+
+
+def path_outcome(sigmas):
+    from zoma.cell import paths
+    comparisons = [paths.Comparison(port, cell, edge, clock, (0.25 + paths.launch(clock)) * 1e-9, 0.24e-9)
+                   for port, cell, clock in paths.STAGES for edge in paths.EDGES]
+    return paths.Outcome("tt", comparisons, {"q4 rise": True, "q4 fall": True}, [], sigmas, 3.0, simulated=1,
+                         cpu=14.0)
+
+
+def test_path_section_gives_every_output_both_delays_and_the_error():
+    text = cellreport.paths_section(path_outcome({("q1", "rise"): None}), "zoma paths", "abc1234")
+    rows = [line for line in text.splitlines() if line.startswith("q")]
+    assert len(rows) == 10
+    assert rows[6].split() == ["q4", "sky130_fd_sc_hd__dlxtp_1", "rise", "gate", "0.2500", "0.2400", "+4.17", "pass"]
+    assert "No cell on the chain has sigma tables, so this figure was not made." in text
+
+
+def test_path_section_names_the_sigmas_it_has_without_a_monte_carlo():
+    text = cellreport.paths_section(path_outcome({("q1", "rise"): None, ("q2", "rise"): 4.7e-12}), "zoma paths",
+                                    "abc1234")
+    assert "q1 rise none, q2 rise 4.70 ps" in text

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from zoma.cell import checkpoints, mccheck, orthogonal, sigmacheck, sigmafiles, sources
+from zoma.cell import checkpoints, mccheck, orthogonal, paths, sigmacheck, sigmafiles, sources
 
 SUMMARY_TERMS = 2
 
@@ -227,4 +227,52 @@ def sigma_section(check, command: str, commit: str, chosen: str | None, read_bac
                     shares.append(f"{quantity} {100 * terms[special].sum() / terms.sum():.1f}%")
                 lines.append(f"  {edge.name}, {point.key} point: {', '.join(shares)}")
         lines.append("")
+    return "\n".join(lines)
+
+
+def paths_section(outcome, command: str, commit: str) -> str:
+    title = f"Timed paths at {outcome.corner}"
+    worst = paths.worst(outcome.comparisons)
+    lines = [title, "-" * len(title), "",
+             f"Made by '{command}' at commit {commit}. The shift register of {paths.DESIGN} mapped by Yosys onto the "
+             f"written Liberty files of {outcome.corner} ({paths.SCRIPT}) and timed by OpenSTA ({paths.TCL}) with "
+             f"POCV off: period {paths.PERIOD:g} ns, clock transition {paths.CLOCK_SLEW:g} ns (20 to 80%), the "
+             f"latch's gate a clock of opposite phase, {paths.LOAD * 1e3:g} fF on every output port. ngspice runs "
+             f"the same netlist at transistor level with the kit's cells and the same ramps and loads "
+             f"({outcome.simulated} deck simulated, {outcome.cpu:.0f} CPU-s). Each path delay runs from its "
+             f"launching clock edge (the gate edge for the latch) to the output's 50% crossing; the gate is "
+             f"{100 * paths.BOUND:g}% on each. Yosys warned: {'; '.join(outcome.warnings) or 'nothing'}.", "",
+             f"{'output':7s} {'cell':26s} {'edge':5s} {'from':5s} {'OpenSTA ns':>11s} {'ngspice ns':>11s} "
+             f"{'error %':>8s}  verdict"]
+    for comparison in outcome.comparisons:
+        lines.append(f"{comparison.port:7s} {comparison.cell:26s} {comparison.edge:5s} {comparison.clock:5s} "
+                     f"{comparison.sta_delay / paths.NS:11.4f} {comparison.spice / paths.NS:11.4f} "
+                     f"{100 * comparison.error:+8.2f}  {'pass' if comparison.passed else 'MISS'}")
+    lines += ["", f"Worst: {worst.port} {worst.edge} {100 * worst.error:+.2f}%. The latch output switched on its "
+              f"GATE edge: " + ", ".join(f"{name} {'yes' if fired else 'NO'}" for name, fired in outcome.latch.items())
+              + ".", ""]
+    lines.append(f"Path sigma (a figure, not gated): OpenSTA with POCV set before any query gives arrivals at the "
+                 f"{outcome.quantile:g}-sigma quantile, so its sigma is (POCV arrival - arrival) / {outcome.quantile:g}.")
+    if outcome.mc is None:
+        if all(sigma is None for sigma in outcome.sigmas.values()):
+            lines.append("No cell on the chain has sigma tables, so this figure was not made.")
+        else:
+            lines.append("The chain's kit Monte Carlo was not run here (zoma paths --mc and zoma study --all run it); "
+                         "OpenSTA's sigmas: " + ", ".join(
+                             f"{port} {edge} {sigma / paths.PS:.2f} ps" if sigma is not None else f"{port} {edge} none"
+                             for (port, edge), sigma in outcome.sigmas.items()) + ".")
+    else:
+        mc = outcome.mc
+        lines.append(f"The chain's kit Monte Carlo: {mc.count} samples in {mc.decks} decks of {mc.copies} copies "
+                     f"in the mismatch twin, seeds {mc.seeds[0]} and on, N from the replicate formula on the first "
+                     f"{paths.FIRST_BATCH} ({mc.simulated} decks simulated, {mc.cpu:.0f} CPU-s).")
+        lines += ["", f"{'output':7s} {'edge':5s} {'OpenSTA ps':>11s} {'ngspice ps':>11s} {'ratio':>7s}"]
+        for figure in outcome.figures:
+            if figure.sta is None:
+                lines.append(f"{figure.port:7s} {figure.edge:5s} {'none':>11s} {figure.mc / paths.PS:11.3f} "
+                             f"{'-':>7s}   (no sigma tables)")
+            else:
+                lines.append(f"{figure.port:7s} {figure.edge:5s} {figure.sta / paths.PS:11.3f} "
+                             f"{figure.mc / paths.PS:11.3f} {figure.sta / figure.mc:7.3f}")
+    lines.append("")
     return "\n".join(lines)

@@ -14,9 +14,9 @@ def write_study(path: Path, sections: list[str], command: str, commit: str, pend
             "arcs against the kit's Monte Carlo at three points an edge, and their sigma tables at every point",
             "of each arc's index where a source passed (doc/cells.rst), the threshold voltages, the Monte",
             "Carlo and the extraction gains of the six devices with the gain's step check, the nested die run",
-            "and the look-up tables of the five study devices (below). A deck not counted as simulated came",
-            "from build/cache, left there by an earlier run of the same deck text, model files and ngspice",
-            "version.", "",
+            "and the look-up tables of the five study devices, and the shift register's timed paths with",
+            "the chain's kit Monte Carlo (below). A deck not counted as simulated came from build/cache, left",
+            "there by an earlier run of the same deck text, model files and ngspice version.", "",
             "What did not run, or missed its figure: the rows of signoff/pending.", *rows, ""]
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(head + sections))
