@@ -428,8 +428,14 @@ Cases from the second device review
      - GATE from its own port, declared as a clock of the same period and opposite phase, so
        that D settles first and GATE to Q fires; a test that the latch output switches at the
        GATE edge in the ngspice run.
-     - Not built yet. Pending row ``study:paths``.
-     - not built yet
+     - ``designs/shift_register.v`` drives the latch's GATE from the port ``gate``, which
+       ``sta/shift_register.tcl`` declares as a clock of the same period and opposite phase.
+       ``zoma paths`` fails unless the latch's D crosses before ``gate`` and its Q after, in
+       both measured cycles (``zoma.cell.paths.latch_checks``); the test on the real chain run
+       is ``test_the_latch_switches_at_its_gate_edge_in_the_ngspice_run`` in
+       ``tests/cell/test_paths.py``. ``zoma study --all`` at 74c13ce: the latch's path delay
+       from the gate edge is +0.34% (rise) and -0.32% (fall) from ngspice (doc/paths.rst).
+     - built
    * - 22
      - OpenSTA reports other arrivals than ngspice runs, or crashes. ``set_input_transition`` on
        an ideal clock's port is ignored (CLK to Q 12% off), POCV arrivals are 3-sigma quantiles,
@@ -438,16 +444,25 @@ Cases from the second device review
      - ``set_clock_transition`` at the ramp's 20 to 80% time; gated arrivals with POCV off; path
        sigma from a separate ``sta`` run with POCV set first; a non-zero exit or an unparsed line
        fails.
-     - Not built yet. Pending row ``study:paths``.
-     - not built yet
+     - ``sta/shift_register.tcl`` sets ``set_clock_transition`` to the 0.05 ns of the ngspice
+       ramp's 20 to 80% time; the gated arrivals come from a run in POCV mode ``scalar``, the
+       path sigma from a second run whose first line is ``sta::set_pocv_mode normal``, and
+       every line of ``sta`` must be a ``pocv`` or ``arrival`` line (``tests/cell/test_paths.py``:
+       an unparsed, repeated or garbled line, a missing arrival, a non-zero exit and a tool not
+       on the path fail). The POCV sigma of ``q5`` equals the late ``ocv_sigma_cell_rise`` and
+       ``ocv_sigma_cell_fall`` of dfbbp_1 at its point within 1%, interpolated by hand.
+     - built
    * - 23
      - dfbbp_1 inferred by ``dfflibmap`` brings set and clear priority glue that no written
        library maps, and OpenSTA stops with a syntax error.
      - medium
      - Instantiate dfbbp_1 with SET_B and RESET_B from ports, as sdfxtp_1 is instantiated; the
        README names both and says why.
-     - Not built yet. Pending row ``study:paths``; dfbbp_1's Liberty file at tt is built.
-     - not built yet
+     - ``designs/shift_register.v`` instantiates sdfxtp_1 and dfbbp_1 (SET_B from ``set_n``,
+       RESET_B from ``clr_n``); Yosys maps the other three with ``dfflibmap`` and OpenSTA reads
+       the netlist with no warning in every CI run of ``zoma paths``; a netlist that does not
+       hold one of each cell, wired as the chain, fails (``tests/cell/test_paths.py``).
+     - built
    * - 24
      - The table gate never tests the VDS knee. It held VDS on its 50 mV grid except in its
        last interval. A direct run of pfet_01v8_hvt at W 5 um, L 1.3348 um, VGS 1.1375 V,
