@@ -153,8 +153,106 @@ samples), and gives each output's sample sigma beside OpenSTA's.
 Results
 -------
 
-See ``reports/study.txt``, section "Timed paths at tt", for the figures of the
-run named there.
+``zoma study --all`` at commit 74c13ce (``reports/study.txt``, section "Timed
+paths at tt"): every path passes, the worst at -1.01%, and the latch switched
+on its gate edge in both cycles. The chain's kit Monte Carlo drew 200 samples
+(N from the replicate formula, capped at 200) in 100 decks of 2 copies.
+
+.. list-table:: Path delays and sigma at tt
+   :header-rows: 1
+
+   * - output
+     - cell
+     - edge
+     - OpenSTA (ns)
+     - ngspice (ns)
+     - error (%)
+     - POCV sigma (ps)
+     - Monte Carlo sigma (ps)
+   * - ``q1``
+     - dfrtp_2
+     - rise
+     - 0.2280
+     - 0.2303
+     - -1.01
+     - none
+     - 8.044
+   * - ``q1``
+     - dfrtp_2
+     - fall
+     - 0.2584
+     - 0.2601
+     - -0.62
+     - none
+     - 6.641
+   * - ``q2``
+     - edfxtp_1
+     - rise
+     - 0.2076
+     - 0.2070
+     - +0.30
+     - 4.726
+     - 4.764
+   * - ``q2``
+     - edfxtp_1
+     - fall
+     - 0.2874
+     - 0.2876
+     - -0.07
+     - 9.152
+     - 8.722
+   * - ``q3``
+     - sdfxtp_1
+     - rise
+     - 0.2286
+     - 0.2283
+     - +0.17
+     - 5.330
+     - 5.820
+   * - ``q3``
+     - sdfxtp_1
+     - fall
+     - 0.1915
+     - 0.1913
+     - +0.11
+     - 4.340
+     - 4.437
+   * - ``q4``
+     - dlxtp_1
+     - rise
+     - 0.2443
+     - 0.2435
+     - +0.34
+     - 5.792
+     - 5.777
+   * - ``q4``
+     - dlxtp_1
+     - fall
+     - 0.1866
+     - 0.1872
+     - -0.32
+     - 4.018
+     - 3.952
+   * - ``q5``
+     - dfbbp_1
+     - rise
+     - 0.3446
+     - 0.3453
+     - -0.18
+     - 9.388
+     - 10.057
+   * - ``q5``
+     - dfbbp_1
+     - fall
+     - 0.2993
+     - 0.3001
+     - -0.27
+     - 6.808
+     - 6.563
+
+dfrtp_2 has no sigma tables at tt (``study:sigma:sky130_fd_sc_hd__dfrtp_2``), so
+OpenSTA gives ``q1`` no sigma. Where it does, its sigma lies within 0.916 to
+1.049 of the Monte Carlo's; this is a figure, not a gate.
 
 Tests
 -----
