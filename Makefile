@@ -44,6 +44,7 @@ sample: venv
 
 signoff:
 	signoff run signoff/zoma.toml
+	$(PY) -m zoma signoff-report
 
 pending:
 	@echo "signoff/pending:"

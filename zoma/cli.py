@@ -17,6 +17,7 @@ from zoma.device import gain, lut, lutrun, mcrun, mismatch, nested, sweeps, vtab
 from zoma.errors import ZomaError
 from zoma.report import cell as cellreport
 from zoma.report import device as devicereport
+from zoma.report import signoff as signoffreport
 from zoma.report import study as studyreport
 
 DEFAULT_CELL = "sky130_fd_sc_hd__dfrtp_2"
@@ -282,8 +283,9 @@ def _sigma(args) -> int:
                 committed_lib = Path("lib") / corner.name / f"{name}.lib"
                 status = _read_back(check, committed_lib, chosen)[0] or status
         checks.append((check, held))
+        figures = build / "report" / f"sigma{'_sample' if args.sample else ''}_{name.removeprefix('sky130_fd_sc_hd__')}"
         sections.append(cellreport.sigma_section(check, command, commit, chosen, read_back,
-                                                 path.relative_to(build) if chosen else None, grid))
+                                                 path.relative_to(build) if chosen else None, grid, prefix=figures))
         print(f"{name} {corner.name}: {check.decks} decks, {check.simulated} simulated, "
               f"{time.monotonic() - start:.1f} s; ngspice CPU-s simulated here: design {check.cpu['design']:.0f}, "
               f"Monte Carlo {check.cpu['mc']:.0f}, grid {grid.cpu if grid else 0:.0f}")
@@ -330,12 +332,11 @@ def _lut(args) -> int:
     elapsed = time.monotonic() - start
 
     stem = "lut_sample" if args.sample else "lut"
-    text = devicereport.lut_section(outcomes, command, sim.commit())
+    text = devicereport.lut_section(outcomes, command, sim.commit(), build / "report" / stem)
     section = build / "report" / f"{stem}.txt"
     section.parent.mkdir(parents=True, exist_ok=True)
     section.write_text(text)
     (build / "report" / f"{stem}_unwritten.txt").write_text(devicereport.unwritten_list(outcomes))
-    histogram = devicereport.lut_histogram(outcomes, build / "report" / f"{stem}_errors.png")
 
     status = 0
     for outcome in outcomes:
@@ -361,7 +362,7 @@ def _lut(args) -> int:
                   f"{100 * check.error:.1f}% against {100 * check.bound:g}%")
             if check.gating:
                 status = 1
-    print(f"zoma lut: {elapsed:.1f} s, report {section}, histogram {histogram}")
+    print(f"zoma lut: {elapsed:.1f} s, report {section}, histogram {section.with_name(f'{stem}_errors.png')}")
     return status
 
 
@@ -384,7 +385,7 @@ def _vt(args) -> int:
         print(f"zoma vt: wrote {table}")
     section = build / "report" / f"{stem}.txt"
     section.parent.mkdir(parents=True, exist_ok=True)
-    section.write_text(devicereport.vt_section(outcome, command, sim.commit()))
+    section.write_text(devicereport.vt_section(outcome, command, sim.commit(), build / "report" / stem))
 
     for check in outcome.checks:
         if not check.passed:
@@ -423,7 +424,7 @@ def _mc(args) -> int:
     (build / "mc" / f"{stem}_geometries.csv").write_text(geometries)
     section = build / "report" / f"{stem}.txt"
     section.parent.mkdir(parents=True, exist_ok=True)
-    section.write_text(devicereport.mismatch_section(runs, checks, command, commit))
+    section.write_text(devicereport.mismatch_section(runs, checks, command, commit, build / "report" / stem))
 
     status = 0
     table = Path("reports/mismatch_geometries.csv")
@@ -500,7 +501,7 @@ def _gain(args) -> int:
 
     section = build / "report" / f"{stem}.txt"
     section.parent.mkdir(parents=True, exist_ok=True)
-    section.write_text(devicereport.gain_section(outcome, step, command, commit))
+    section.write_text(devicereport.gain_section(outcome, step, command, commit, build / "report" / stem))
     print(f"zoma gain: {len(names)} devices, {len(outcome.gains)} rows, {outcome.decks + step.decks} decks, "
           f"{outcome.simulated + step.simulated} simulated, {time.monotonic() - start:.1f} s, report {section}")
     return status
@@ -524,8 +525,8 @@ def _variance(args) -> int:
     (build / "variance" / f"{stem}.csv").write_text(text)
     section = build / "report" / f"{stem}.txt"
     section.parent.mkdir(parents=True, exist_ok=True)
-    section.write_text(devicereport.variance_section(run, results, gate, powers, command, commit))
-    devicereport.propagation_histogram(powers, build / "report" / f"{stem}_propagation.png")
+    section.write_text(devicereport.variance_section(run, results, gate, powers, command, commit,
+                                                     build / "report" / stem))
 
     status = 0
     sample_table = Path("reports/variance_sample.csv")
@@ -557,7 +558,7 @@ def _paths(args) -> int:
     command = "zoma paths" + (" --mc" if args.mc else "")
     section = build / "report" / "paths.txt"
     section.parent.mkdir(parents=True, exist_ok=True)
-    section.write_text(cellreport.paths_section(outcome, command, sim.commit()))
+    section.write_text(cellreport.paths_section(outcome, command, sim.commit(), build / "report" / "paths"))
 
     status = 0
     for comparison in outcome.comparisons:
@@ -579,6 +580,18 @@ def _paths(args) -> int:
     print(f"zoma paths: worst {worst.port} {worst.edge} {100 * worst.error:+.2f}%, {time.monotonic() - start:.1f} s, "
           f"report {section}")
     return status
+
+
+def _signoff_report(args) -> int:
+    build = Path(args.build)
+    command = f"zoma signoff-report --corner {args.corner}"
+    text = signoffreport.section(args.corner, build / "report" / f"signoff_{args.corner}", command, sim.commit(),
+                                 build / "signoff" / "zoma")
+    section = build / "report" / f"signoff_{args.corner}.txt"
+    section.parent.mkdir(parents=True, exist_ok=True)
+    section.write_text(text)
+    print(text)
+    return 0
 
 
 def _study(args) -> int:
@@ -684,6 +697,10 @@ def main(argv: list[str] | None = None) -> int:
     timed.add_argument("--mc", action="store_true",
                        help="and the chain's kit Monte Carlo against OpenSTA's POCV path sigma, a figure")
     _common(timed, _paths)
+
+    drawn = commands.add_parser("signoff-report", help="histograms of signoff's own comparisons, after signoff run")
+    drawn.add_argument("--corner", default="tt")
+    _common(drawn, _signoff_report)
 
     study = commands.add_parser("study", help="the default job: dfrtp_2 and nfet_01v8 at tt")
     study.add_argument("--all", action="store_true",

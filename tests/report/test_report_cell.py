@@ -87,7 +87,7 @@ def test_grid_sizes_name_each_arc():
     assert cellreport.grid_sizes(grid) == "CLK to Q 2 by 3, CLK to Q_N 4 by 5"
 
 
-def test_cell_section_with_tables_read_back():
+def test_cell_section_with_tables_read_back(tmp_path):
     from types import SimpleNamespace
     from zoma.cell.mccheck import judge
     from zoma.cell.sigmagrid import Grid
@@ -97,9 +97,11 @@ def test_cell_section_with_tables_read_back():
     read_back = [(edge, point, "delay", "early", judge(1e-12, edge.samples.delay["ci"]))]
     grid = Grid({("CLK", "Q"): ((0.01,) * 7, (0.0005,) * 7)}, [], 14, 14)
     text = cellreport.sigma_section(check, "zoma sigma --all", "abc1234", "measured", read_back, Path("lib/tt/x.lib"),
-                                    grid)
+                                    grid, prefix=tmp_path / "sigma_dfrtp_2")
     assert text.startswith("Cell sigma of sky130_fd_sc_hd__dfrtp_2\n")
     assert "CLK to Q 7 by 7; 14 decks" in text
+    for name in ("ratios", "read_back", "regression"):
+        assert f"{tmp_path / 'sigma_dfrtp_2'}_{name}.png" in text and (tmp_path / f"sigma_dfrtp_2_{name}.png").is_file()
 
 
 def path_outcome(sigmas):
@@ -110,15 +112,15 @@ def path_outcome(sigmas):
                          cpu=14.0)
 
 
-def test_path_section_gives_every_output_both_delays_and_the_error():
-    text = cellreport.paths_section(path_outcome({("q1", "rise"): None}), "zoma paths", "abc1234")
-    rows = [line for line in text.splitlines() if line.startswith("q")]
+def test_path_section_gives_every_output_both_delays_and_the_error(tmp_path):
+    text = cellreport.paths_section(path_outcome({("q1", "rise"): None}), "zoma paths", "abc1234", tmp_path / "paths")
+    rows = [line for line in text.splitlines() if line.startswith("q") and "sky130" in line]
     assert len(rows) == 10
     assert rows[6].split() == ["q4", "sky130_fd_sc_hd__dlxtp_1", "rise", "gate", "0.2500", "0.2400", "+4.17", "pass"]
     assert "No cell on the chain has sigma tables, so this figure was not made." in text
 
 
-def test_path_section_names_the_sigmas_it_has_without_a_monte_carlo():
+def test_path_section_names_the_sigmas_it_has_without_a_monte_carlo(tmp_path):
     text = cellreport.paths_section(path_outcome({("q1", "rise"): None, ("q2", "rise"): 4.7e-12}), "zoma paths",
-                                    "abc1234")
+                                    "abc1234", tmp_path / "paths")
     assert "q1 rise none, q2 rise 4.70 ps" in text

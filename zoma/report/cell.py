@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from zoma.cell import checkpoints, mccheck, orthogonal, paths, sigmacheck, sigmafiles, sources
+from zoma.report import histogram
 
 SUMMARY_TERMS = 2
 
@@ -64,7 +65,7 @@ QUANTITY_NAMES = ("delay", "transition")
 
 
 def sigma_section(check, command: str, commit: str, chosen: str | None, read_back=(), path: Path | None = None,
-                  grid=None) -> str:
+                  grid=None, *, prefix: Path) -> str:
     cell = check.cell.name
     ps = checkpoints.PS
     runs = orthogonal.order_for(len(check.transistors))
@@ -134,6 +135,12 @@ def sigma_section(check, command: str, commit: str, chosen: str | None, read_bac
         lines.append("Source of the sigma tables (the first of the winning fit and the measured sizes that passes at "
                      f"every point, edge and quantity): {sources.SOURCE_NAMES[found] if found else 'none'}.")
     lines.append("")
+    title = f"{command} at {commit}, {cell}"
+    ratios = {sources.SOURCE_NAMES[source]: [verdict.ratio for *_, name, verdict in check.verdicts() if name == source]
+              for source in sources.SOURCES}
+    lines += histogram.section("cell_sigma", ratios, "each source's propagated sigma against the kit's Monte Carlo, "
+                               "delay and transition at every checked point and edge", Path(f"{prefix}_ratios.png"),
+                               title)
 
     # read back
     if path is None:
@@ -153,8 +160,12 @@ def sigma_section(check, command: str, commit: str, chosen: str | None, read_bac
                          f"{verdict.measured / ps:13.3f}  {verdict.ratio:5.3f}  {verdict.low:.3f}-{verdict.high:.3f} "
                          f"{'pass' if verdict.passed else 'miss'}")
         lines.append("")
+        lines += histogram.section("cell_sigma", {"read back": [verdict.ratio for *_, verdict in read_back]},
+                                   "the sigma read back from the written file against the kit's Monte Carlo",
+                                   Path(f"{prefix}_read_back.png"), title)
 
     # other extractors
+    others: dict[str, list[float]] = {}
     if check.extractors:
         lines += ["Propagated delay sigma over Monte Carlo sigma with the fits, sigmas and gains of each extractor "
                   "(figures, not gated; the design steps are the peak-gm sigmas):",
@@ -172,7 +183,12 @@ def sigma_section(check, command: str, commit: str, chosen: str | None, read_bac
                         texts.append(f"{sigmacheck.propagated(design, sigmas) / mc:.3f}")
                 lines.append(f"{edge.name:16s} {point.key:7s}  " + "  ".join(
                     f"{texts[2 * n]:>22s}  {texts[2 * n + 1]:>24s}" for n in range(len(check.extractors))))
+                for n, name in enumerate(check.extractors):
+                    others.setdefault(f"{name} fit", []).append(float(texts[2 * n]))
+                    others.setdefault(f"{name} sizes", []).append(float(texts[2 * n + 1]))
         lines.append("")
+        lines += histogram.section("cell_sigma", others, "the propagated delay sigma of each extractor against the "
+                                   "kit's Monte Carlo", Path(f"{prefix}_extractors.png"), title)
 
     # second simulation
     lines += [f"Second simulation: the sum over every transistor's central difference against the orthogonal design, "
@@ -184,6 +200,11 @@ def sigma_section(check, command: str, commit: str, chosen: str | None, read_bac
                      f"{design / ps:11.3f}  {central / ps:12.3f}  {100 * (design / central - 1):+9.2f}%  "
                      f"{'pass' if agrees else 'miss'}")
     lines.append("")
+    central = [100 * (design / central - 1) for *_, design, central in check.central_checks()]
+    if central:
+        lines += histogram.section("central", {"design / central": central},
+                                   "the orthogonal design against the sum of central differences",
+                                   Path(f"{prefix}_central.png"), title)
 
     # regression
     lines += ["Regression of the Monte Carlo delays on each sample's delvto, beside the design sensitivities "
@@ -211,6 +232,10 @@ def sigma_section(check, command: str, commit: str, chosen: str | None, read_bac
                 lines.append(f"  {transistor.name:5s} {design[index] * 1e9:+.4f}  {slope}  {sampled:>18s}  "
                              f"{measured[index] * 1e3:9.2f}  {100 * terms[index] / terms.sum():16.1f}%")
     lines.append("")
+    lines += histogram.section("regression", {"delay": regression_ratios(check)},
+                               "the regression slopes against the design sensitivities, delay, every transistor "
+                               f"whose design term carries at least {100 * REGRESSION_SHARE:g}% of the propagated "
+                               "variance (measured sizes)", Path(f"{prefix}_regression.png"), title)
 
     # the device whose kit mismatch is not a delvto draw
     special = [index for index, transistor in enumerate(check.transistors) if not transistor.fitted]
@@ -230,7 +255,25 @@ def sigma_section(check, command: str, commit: str, chosen: str | None, read_bac
     return "\n".join(lines)
 
 
-def paths_section(outcome, command: str, commit: str) -> str:
+REGRESSION_SHARE = 0.01
+
+
+def regression_ratios(check) -> list[float]:
+    measured = check.sigmas("measured")
+    found = []
+    for edge in check.edges:
+        for point in edge.points:
+            fit = mccheck.regression(edge.samples.delvto, edge.samples.delay[point.key])
+            design = edge.sensitivities[point.key]["delay"]
+            terms = (design * measured) ** 2
+            if not terms.sum() > 0:
+                continue
+            for index in np.flatnonzero(fit.varied & (terms >= REGRESSION_SHARE * terms.sum())):
+                found.append(float(fit.slopes[index] / design[index]))
+    return found
+
+
+def paths_section(outcome, command: str, commit: str, prefix: Path) -> str:
     title = f"Timed paths at {outcome.corner}"
     worst = paths.worst(outcome.comparisons)
     lines = [title, "-" * len(title), "",
@@ -248,11 +291,16 @@ def paths_section(outcome, command: str, commit: str) -> str:
         lines.append(f"{comparison.port:7s} {comparison.cell:26s} {comparison.edge:5s} {comparison.clock:5s} "
                      f"{comparison.sta_delay / paths.NS:11.4f} {comparison.spice / paths.NS:11.4f} "
                      f"{100 * comparison.error:+8.2f}  {'pass' if comparison.passed else 'MISS'}")
-    lines += ["", f"Worst: {worst.port} {worst.edge} {100 * worst.error:+.2f}%. The latch output switched on its "
+    lines += [""] + histogram.section("paths", {"path delay": [100 * comparison.error
+                                                               for comparison in outcome.comparisons]},
+                                      "OpenSTA's path delays against ngspice", Path(f"{prefix}_errors.png"),
+                                      f"{command} at {commit}")
+    lines += [f"Worst: {worst.port} {worst.edge} {100 * worst.error:+.2f}%. The latch output switched on its "
               f"GATE edge: " + ", ".join(f"{name} {'yes' if fired else 'NO'}" for name, fired in outcome.latch.items())
               + ".", ""]
     lines.append(f"Path sigma (a figure, not gated): OpenSTA with POCV set before any query gives arrivals at the "
-                 f"{outcome.quantile:g}-sigma quantile, so its sigma is (POCV arrival - arrival) / {outcome.quantile:g}.")
+                 f"{outcome.quantile:g}-sigma quantile, so its sigma is (POCV arrival - arrival) / "
+                 f"{outcome.quantile:g}.")
     if outcome.mc is None:
         if all(sigma is None for sigma in outcome.sigmas.values()):
             lines.append("No cell on the chain has sigma tables, so this figure was not made.")
@@ -274,5 +322,9 @@ def paths_section(outcome, command: str, commit: str) -> str:
             else:
                 lines.append(f"{figure.port:7s} {figure.edge:5s} {figure.sta / paths.PS:11.3f} "
                              f"{figure.mc / paths.PS:11.3f} {figure.sta / figure.mc:7.3f}")
+        lines += [""] + histogram.section("path_sigma", {"POCV / Monte Carlo": [
+            figure.sta / figure.mc for figure in outcome.figures if figure.sta is not None]},
+            "OpenSTA's POCV path sigma against the chain's Monte Carlo", Path(f"{prefix}_sigma.png"),
+            f"{command} at {commit}")
     lines.append("")
     return "\n".join(lines)

@@ -7,11 +7,16 @@ from pathlib import Path
 import numpy as np
 
 from zoma.device import gain, lut, lutcheck, lutgate, lutrun, mcrun, mismatch, nested, sweeps, vtable
+from zoma.report import histogram
 
 
 
 def _percent(value: float) -> str:
     return f"{100 * value:.3f}" if math.isfinite(value) else "inf"
+
+
+def _short(name: str) -> str:
+    return name.removeprefix("sky130_fd_pr__")
 
 
 def _pygmid_version() -> str:
@@ -53,7 +58,7 @@ def unwritten_list(outcomes: list[lutrun.DeviceOutcome]) -> str:
     return "\n".join(lines) + "\n"
 
 
-def lut_section(outcomes: list[lutrun.DeviceOutcome], command: str, commit: str) -> str:
+def lut_section(outcomes: list[lutrun.DeviceOutcome], command: str, commit: str, prefix: Path) -> str:
     lines = ["Look-up tables", "==============", "",
              f"Made by '{command}' at commit {commit}. Every table is at W {lut.WIDTH:g} um, kit section "
              f"{lut.SECTION}, {lut.TEMPERATURE:g} C; archives are in build/lut/.", ""]
@@ -161,6 +166,20 @@ def lut_section(outcomes: list[lutrun.DeviceOutcome], command: str, commit: str)
                          f"{int((~read).sum()):10d}  ({worst.length:g}, {worst.vgs:g}, {worst.vds:g}, {worst.vsb:g})")
     lines.append("")
 
+    checks = [check for outcome in outcomes for check in outcome.checks]
+    lines += histogram.section("lut_check", {"second simulation": [100 * c.error for c in checks if c.gating],
+                                             "hand": [100 * c.error for c in checks if not c.gating]},
+                               "the table against its second simulations and the hand check",
+                               Path(f"{prefix}_checks.png"), f"{command} at {commit}")
+    points = [p for outcome in outcomes for p in outcome.gate if p.in_domain]
+    read = [p for p in points if math.isfinite(p.pygmid)]
+    lines += histogram.section("lut_gate", {"zoma": np.log10(np.maximum([p.error for p in points], 1e-9)),
+                                            "pygmid": np.log10(np.maximum([p.pygmid for p in read], 1e-9))},
+                               f"the gate points against the direct runs, every quantity and device ({len(points)} "
+                               f"points in the domain, {len(points) - len(read)} that pygmid gave as NaN left out of "
+                               "its series; an error of 0 falls below the first bin)", Path(f"{prefix}_errors.png"),
+                               f"{command} at {commit}")
+
     lines.append(f"pygmid {_pygmid_version()} as a peer reader: the table exported to its pickle layout, read "
                  "with pygmid.Lookup and compared with zoma's linear mode at the gate points:")
     for outcome in outcomes:
@@ -178,30 +197,8 @@ def lut_section(outcomes: list[lutrun.DeviceOutcome], command: str, commit: str)
     return "\n".join(lines)
 
 
-def lut_histogram(outcomes: list[lutrun.DeviceOutcome], path: Path) -> Path:
-    import matplotlib
-    matplotlib.use("Agg")
-    from matplotlib import pyplot
 
-    figure, axes = pyplot.subplots(3, 3, figsize=(12, 9), sharex=True)
-    bins = np.linspace(-8, 0, 33)
-    for axis, quantity in zip(axes.ravel(), lut.QUANTITIES):
-        for outcome in outcomes:
-            errors = [p.error for p in outcome.gate if p.quantity == quantity and p.in_domain]
-            errors = np.log10(np.clip(errors, 1e-8, 1)) if errors else []
-            axis.hist(errors, bins=bins, histtype="step", label=outcome.build.grid.device.short)
-        axis.axvline(math.log10(lutgate.GATE_BOUND), color="black", linestyle="--")
-        axis.set_title(quantity)
-    axes[-1, 1].set_xlabel("log10 |table / direct - 1|")
-    axes[0, 0].legend(fontsize="small")
-    figure.tight_layout()
-    path.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(path, dpi=80)
-    pyplot.close(figure)
-    return path
-
-
-def vt_section(outcome, command: str, commit: str) -> str:
+def vt_section(outcome, command: str, commit: str, prefix: Path) -> str:
     lines = ["Threshold voltages", "==================", "",
              f"Made by '{command}' at commit {commit}. ID-VGS sweeps at VDS = 50 mV, tt, 25 C, magnitudes for PMOS; "
              f"constant current at {vtable.ICRIT * 1e9:g} nA * W/L, peak gm, and intrinsic linear VT. "
@@ -229,6 +226,11 @@ def vt_section(outcome, command: str, commit: str) -> str:
                 lines.append(f"{result.device.name:33s} {vsb:7.1f}  {np.median(offsets):11.1f}  "
                              f"{offsets.min():10.1f}  {offsets.max():13.1f}")
     lines.append("")
+    offsets = {_short(result.device.name): np.concatenate([result.offsets(vsb) * 1e3 for vsb in (0.0, 0.5)])
+               for result in outcome.results}
+    lines += histogram.section("vt_offset", {name: values for name, values in offsets.items() if values.size},
+                               "intrinsic minus peak-gm VT at every geometry and bias", Path(f"{prefix}_offset.png"),
+                               f"{command} at {commit}")
 
     lines.append("Second simulation: constant-current VT against an ngspice .meas of the gate voltage at that current "
                  f"(1 mV steps), VDS 50 mV, VSB 0, bound {vtable.MEAS_BOUND * 1e3:g} mV:")
@@ -237,6 +239,10 @@ def vt_section(outcome, command: str, commit: str) -> str:
                      f"{check.extracted:.5f} V  measured {check.measured:.5f} V  "
                      f"{'pass' if check.passed else 'MISS'}")
     lines.append("")
+    lines += histogram.section("vt_meas", {"extracted - .meas": [(check.extracted - check.measured) * 1e3
+                                                                  for check in outcome.checks]},
+                               "constant-current VT against the .meas second simulation", Path(f"{prefix}_meas.png"),
+                               f"{command} at {commit}")
 
     misses = [miss for result in outcome.results for miss in result.misses]
     lines.append(f"Named misses (gm peak on the edge of the sweep): {len(misses)}")
@@ -246,7 +252,7 @@ def vt_section(outcome, command: str, commit: str) -> str:
     return "\n".join(lines)
 
 
-def mismatch_section(runs, checks, command: str, commit: str) -> str:
+def mismatch_section(runs, checks, command: str, commit: str, prefix: Path) -> str:
     lines = ["Mismatch", "========", "",
              f"Made by '{command}' at commit {commit}. Kit Monte Carlo in the mismatch twin of tt, one geometry a deck, "
              f"up to 200 samples a deck at VDS = 50 mV, study seed {mcrun.STUDY_SEED}; the first {mcrun.FIRST_BATCH} "
@@ -305,6 +311,16 @@ def mismatch_section(runs, checks, command: str, commit: str) -> str:
                  "Voltage\", section 3) reports 13 to 14 mV for its small NMOS and 10 to 13 mV for its small PMOS "
                  "devices at zero and 0.5 V reverse bias; compared here, never gated.")
     lines.append("")
+    for run in runs:
+        errors = fit_errors(run)
+        if errors["Pelgrom"]:
+            lines += histogram.section("fit_error", errors, f"each fit of {run.device.name} against the measured "
+                                       "sigma at every geometry, bias and extractor",
+                                       Path(f"{prefix}_fits_{_short(run.device.name)}.png"), f"{command} at {commit}")
+    ratios = {_short(run.device.name): [figure.ratio.ratio for geometry in run.geometries
+                                        for figure in mcrun.geometry_figures(geometry)] for run in runs}
+    lines += histogram.section("pair_ratio", ratios, "the pair ratio of every geometry, bias and extractor",
+                               Path(f"{prefix}_pairs.png"), f"{command} at {commit}")
 
     lines.append(f"Pooled pair ratio sigma(dVT)/sqrt(2) over sigma(VT), gate within {mismatch.POOLED_BOUND:g} of 1:")
     for run in runs:
@@ -323,10 +339,31 @@ def mismatch_section(runs, checks, command: str, commit: str) -> str:
             lines.append(f"  {check.device:33s} {check.geometry.label}: {check.sigma_vt * 1e3:.2f} mV against "
                          f"{check.sigma_shift * 1e3:.2f} mV, {'pass' if check.passed else 'MISS'}")
     lines.append("")
+    compared = [check.sigma_vt / check.sigma_shift for check in checks if not check.note]
+    if compared:
+        lines += histogram.section("shift_ratio", {"sigma VT / sigma delvto": compared},
+                                   "sigma of the constant-current VT against sigma of the kit's delvto",
+                                   Path(f"{prefix}_shift.png"), f"{command} at {commit}")
     return "\n".join(lines)
 
 
-def gain_section(outcome, step, command: str, commit: str) -> str:
+def fit_errors(run) -> dict[str, list[float]]:
+    """Pelgrom and the winning three-term fit against the measured sigma, in %, at every geometry, bias and
+    extractor that has a fit."""
+    found = {"Pelgrom": [], "three-term": []}
+    for geometry in run.geometries:
+        g = geometry.geometry
+        for figure in mcrun.geometry_figures(geometry):
+            comparison = run.fits.get((geometry.vsb, figure.extractor))
+            if comparison is None:
+                continue
+            le, we = g.length - run.shrink[0], g.width - run.shrink[1]
+            found["Pelgrom"].append(100 * (comparison.pelgrom.sigma(g.width, g.length) / figure.sigma - 1))
+            found["three-term"].append(100 * (comparison.winner.sigma(g.width, g.length, le, we) / figure.sigma - 1))
+    return found
+
+
+def gain_section(outcome, step, command: str, commit: str, prefix: Path) -> str:
     lines = ["Extraction gain", "===============", "",
              f"Made by '{command}' at commit {commit}. delvto moved by plus and minus {gain.SHIFT * 1e3:g} mV from "
              f"its nominal value at every size of each device's target family, in {sweeps.SECTION} at "
@@ -357,10 +394,13 @@ def gain_section(outcome, step, command: str, commit: str) -> str:
               f"{100 * (check.step / check.gain / check.spread - 1):+.2f}%",
               f"  slope {check.slope:.4f}, gain {check.gain:.4f}, {100 * check.slope_error:+.2f}% "
               f"{'pass' if check.slope_passed else 'MISS'}", ""]
+    lines += histogram.section("gain_step", {"step": [100 * check.step_error], "slope": [100 * check.slope_error]},
+                               "the recorded step against the delvto spread, and the slope against g",
+                               Path(f"{prefix}_step.png"), f"{command} at {commit}")
     return "\n".join(lines)
 
 
-def variance_section(run, results, gate, powers, command: str, commit: str) -> str:
+def variance_section(run, results, gate, powers, command: str, commit: str, prefix: Path) -> str:
     lines = ["Variance components", "===================", "",
              f"Made by '{command}' at commit {commit}. {len(run.dies)} dies of {nested.DEVICES_ON_DIE} devices of every "
              f"slot (a device at one geometry), VSB 0, the mismatch twin of tt with MC_PR_SWITCH = 1; {run.decks} "
@@ -398,6 +438,9 @@ def variance_section(run, results, gate, powers, command: str, commit: str) -> s
                      f"{'inside' if bound.inside else 'OUTSIDE'}")
     lines.append(f"Family-wise gate: {'pass' if gate.passed else 'MISS'} ({len(gate.bounds)} ratios, each band at "
                  f"{gate.ratio_level:.5f}).")
+    lines += [""] + histogram.section(
+        "variance_ratio", {"ratios": [band_position(bound) for bound in gate.bounds]},
+        "each variance ratio's place in its family-wise band", Path(f"{prefix}_ratios.png"), f"{command} at {commit}")
     lines.append("")
 
     lines.append("Alpha-power fits at each device's target, nominal supply sweep with gate and drain together, and "
@@ -421,21 +464,17 @@ def variance_section(run, results, gate, powers, command: str, commit: str) -> s
                  "covariance, and no VDDmin is given per device. Between dies, the critical-dimension and oxide "
                  "draws move beta on their own, and VDDmin is given from the die means.")
     lines.append("")
+    errors = [100 * (prop / mc - 1) for power in powers for prop, mc in zip(power.propagation.sigma_rel,
+                                                                             power.monte_carlo)]
+    lines += histogram.section("propagation", {"supply points": errors},
+                               "the alpha-power propagation against the Monte Carlo", Path(f"{prefix}_propagation.png"),
+                               f"{command} at {commit}")
     return "\n".join(lines)
 
 
-def propagation_histogram(powers, path: Path) -> Path:
-    import matplotlib
-    matplotlib.use("Agg")
-    from matplotlib import pyplot
+def band_position(bound) -> float:
+    """0 at 1, -1 and 1 at the band's low and high edges."""
+    if bound.estimate >= 1:
+        return (bound.estimate - 1) / (bound.high - 1)
+    return (bound.estimate - 1) / (1 - bound.low)
 
-    errors = [prop / mc - 1 for power in powers for prop, mc in zip(power.propagation.sigma_rel, power.monte_carlo)]
-    figure, axis = pyplot.subplots(figsize=(6, 4))
-    axis.hist(np.array(errors) * 100, bins=20)
-    axis.set_xlabel("propagated / Monte Carlo sigma(ID)/ID - 1 (%)")
-    axis.set_ylabel("supply points")
-    figure.tight_layout()
-    path.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(path, dpi=80)
-    pyplot.close(figure)
-    return path

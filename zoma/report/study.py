@@ -16,7 +16,9 @@ def write_study(path: Path, sections: list[str], command: str, commit: str, pend
             "Carlo and the extraction gains of the six devices with the gain's step check, the nested die run",
             "and the look-up tables of the five study devices, and the shift register's timed paths with",
             "the chain's kit Monte Carlo (below). A deck not counted as simulated came from build/cache, left",
-            "there by an earlier run of the same deck text, model files and ngspice version.", "",
+            "there by an earlier run of the same deck text, model files and ngspice version. Each comparison",
+            "has an error histogram in build/report/, named in its section beside its bin table (doc/histograms.rst).",
+            "",
             "What did not run, or missed its figure: the rows of signoff/pending.", *rows, ""]
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(head + sections))

@@ -1,0 +1,71 @@
+import json
+
+import pytest
+
+from zoma.report import signoff
+from zoma.report.signoff import SignoffDataError
+
+HEADER = "cell,arc,timing_type,table,index,own_ps,kit_ps\n"
+
+
+def reference(folder, rows):
+    path = folder / "models" / "reference.tt.csv"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(rows)
+    return path
+
+
+def test_reference_errors_by_hand(tmp_path):
+    path = reference(tmp_path, HEADER + "c,CLK-Q,rising_edge,cell_fall,0 0,300,400\nc,CLK-Q,rising_edge,cell_rise,0 1,"
+                                        "440,400\n")
+    assert signoff.reference_errors(path) == pytest.approx([-25.0, 10.0])
+
+
+@pytest.mark.parametrize("text, says", [
+    ("cell,arc,timing_type,table,index,own_ps\nc,a,t,cell_fall,0 0,300\n", "no column kit_ps"),
+    (HEADER + "c,a,t,cell_fall,0 0,3OO,400\n", "line 2: '3OO' is not a number"),
+    (HEADER + "c,a,t,cell_fall,0 0,300,0\n", "kit_ps 0.0 is not positive"),
+    (HEADER, "no column"),
+])
+def test_a_garbled_reference_fails(tmp_path, text, says):
+    with pytest.raises(SignoffDataError, match=says):
+        signoff.reference_errors(reference(tmp_path, text))
+
+
+def test_a_missing_file_fails(tmp_path):
+    with pytest.raises(SignoffDataError, match="reference.tt.csv not found"):
+        signoff.reference_errors(tmp_path / "models" / "reference.tt.csv")
+    with pytest.raises(SignoffDataError, match="report.json not found"):
+        signoff.report(tmp_path / "report.json")
+
+
+def items(*entries):
+    return {"checks": {"arcs": {"status": "pass", "items": list(entries)}}}
+
+
+def test_arc_errors_by_hand():
+    found = items({"name": "c/tt/capacitance/CLK", "status": "pass", "text": "x"},
+                  {"name": "c/tt/delay/CLK-Q/fall", "table_ps": 210.0, "ngspice_ps": [200.0, 200.0]},
+                  {"name": "c/tt/slew/CLK-Q/fall", "table_ps": 19.0, "ngspice_ps": [20.0]})
+    assert signoff.arc_errors(found, "report.json") == pytest.approx([5.0, -5.0])
+
+
+@pytest.mark.parametrize("found, says", [
+    ({"checks": {}}, "no arcs items"),
+    (items({"name": "a", "text": "x"}), "no arcs item holds"),
+    (items({"name": "a", "table_ps": 10.0}), "a has no ngspice_ps"),
+    (items({"name": "a", "table_ps": "ten", "ngspice_ps": [10.0]}), "a table_ps: 'ten' is not a number"),
+])
+def test_garbled_arcs_fail(found, says):
+    with pytest.raises(SignoffDataError, match=says):
+        signoff.arc_errors(found, "report.json")
+
+
+def test_the_section_quotes_signoffs_figure_and_draws_both(tmp_path):
+    reference(tmp_path, HEADER + "c,CLK-Q,rising_edge,cell_fall,0 0,300,400\n")
+    found = items({"name": "c/tt/delay/CLK-Q/fall", "table_ps": 210.0, "ngspice_ps": [200.0]})
+    found["figures"] = {"kit_median_error_tt_plain_pct": 25.0}
+    (tmp_path / "report.json").write_text(json.dumps(found))
+    text = signoff.section("tt", tmp_path / "signoff_tt", "zoma signoff-report", "abc1234", tmp_path)
+    assert "kit_median_error_tt_plain_pct 25.00" in text
+    assert (tmp_path / "signoff_tt_reference.png").is_file() and (tmp_path / "signoff_tt_arcs.png").is_file()
