@@ -47,4 +47,6 @@ def test_the_bin_table_equals_the_drawn_figure(tmp_path):
 
 def test_a_section_names_its_figure(tmp_path):
     lines = histogram.section("paths", {"path": [1.0, -2.0]}, "path delays", tmp_path / "paths.png", "zoma paths")
-    assert lines[0] == f"Histogram of path delays (OpenSTA / ngspice path delay - 1 (%)): {tmp_path / 'paths.png'}"
+    assert lines[0] == ("Histogram of path delays (OpenSTA / ngspice path delay - 1 (%)): report/paths.png in the build "
+                        "folder")
+    assert (tmp_path / "paths.png").is_file()

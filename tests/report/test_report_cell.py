@@ -101,7 +101,8 @@ def test_cell_section_with_tables_read_back(tmp_path):
     assert text.startswith("Cell sigma of sky130_fd_sc_hd__dfrtp_2\n")
     assert "CLK to Q 7 by 7; 14 decks" in text
     for name in ("ratios", "read_back", "regression"):
-        assert f"{tmp_path / 'sigma_dfrtp_2'}_{name}.png" in text and (tmp_path / f"sigma_dfrtp_2_{name}.png").is_file()
+        assert f"report/sigma_dfrtp_2_{name}.png in the build folder" in text
+        assert (tmp_path / f"sigma_dfrtp_2_{name}.png").is_file()
 
 
 def path_outcome(sigmas):

@@ -159,4 +159,5 @@ def section(name: str, series: dict[str, object], what: str, path: Path, title: 
     """Draws the figure and gives the report's lines: what it compares, its path and its bin table."""
     found = histogram(name, series, what)
     draw(found, path, title)
-    return [f"Histogram of {what} ({found.kind.label}): {path}", *table(found), ""]
+    return [f"Histogram of {what} ({found.kind.label}): report/{Path(path).name} in the build folder",
+            *table(found), ""]
