@@ -238,6 +238,61 @@ equal. dfrtp_2's capacitances lie within 11% of the intrinsic gate capacitance
 of the transistors on each pin (Cox W L from the models' ``toxe``), which
 ``tests/cell/test_capacitance_hand.py`` checks against a band of 0.7 to 1.4.
 
+Corners
+-------
+
+The corners are the ``[[corner]]`` rows of the locked limits,
+``signoff/zoma.limits.toml`` (``zoma.cell.corners``): tt at 1.80 V and 25 C, ss
+at 1.60 V and 100 C, and ff at 1.95 V and -40 C. Each takes the kit section of
+its process and the header of the shipped hd file of the same name, whose
+operating conditions must name the row's supply and temperature, and each arc
+takes its index from that file. The written tables must lie on the corner's own
+index, and an index that ends past the output's ``max_capacitance`` fails
+(``nldm.check_index``), as sdfxtp_1 on dfrtp_2's index at tt would (322 fF
+against 163 fF). The kit's own ss file runs its index past ``max_capacitance``
+(dfrtp_2 to 686 fF against 203 fF, the _1 cells to 336 to 362 fF against 99 to
+107 fF), so at ss the index must be the cell's own, and the written
+``max_capacitance`` is the kit's limit where its index runs past it. The tt
+method is otherwise unchanged, except that each transient's window is three times
+as long at ss (``WINDOW_SCALE``), because the largest ss load switches in up to
+4.9 ns: dfrtp_2's rise transition at 5 ns and 686 fF failed its measurement in the
+tt window.
+
+.. list-table:: Corners (``zoma cells --nominal --corner CORNER`` on the five cells)
+   :header-rows: 1
+
+   * - corner
+     - slew axis (ns)
+     - last load (pF)
+     - kit median (signoff)
+     - written library
+   * - tt
+     - 0.01 to 1.5
+     - 0.153819 to 0.322276
+     - 22.46%
+     - ``lib/tt/``
+   * - ss
+     - 0.01 to 5.0
+     - 0.335703 to 0.685892
+     - 35.15% (edfxtp_1 furthest, 38%)
+     - left out (``zoma:liberty:ss/present``)
+   * - ff
+     - 0.01 to 1.5
+     - 0.201426 to 0.42573
+     - 20.58%
+     - ``lib/ff/``
+
+The kit medians are signoff's ``kit_median_error_CORNER_plain_pct`` from
+``signoff run signoff/zoma.toml`` on the files of ``zoma cells --nominal`` at ss
+and ff on the working tree that became commit 8fb54f1, with ss still listed in the
+configuration for that run. ``arcs`` passed all 216 items at the three corners
+(within 5% or 2 ps of ngspice, on and between grid points) and ``logic`` all 18.
+The ss median misses its 25% bound, so the ss corner is dropped from the
+configuration and from ``lib/``, and stands in ``signoff/pending`` with that
+figure. As at tt, the kit's tables come from extracted layouts, whose wiring
+weighs more at 1.6 V, while the netlists here are the plain ones; the next
+release's extracted netlists are the way back for ss.
+
 Results at tt
 -------------
 

@@ -31,7 +31,7 @@ def test_unknown_device(tmp_path, capsys, no_decks):
 
 def test_unknown_corner(tmp_path, capsys, no_decks):
     argv = ["cells", "--nominal", "--cell", "sky130_fd_sc_hd__dfrtp_2", "--corner", "xx", "--build", str(tmp_path)]
-    assert "unknown corner 'xx'" in fails(capsys, argv)
+    assert "signoff/zoma.limits.toml has no corner xx; it names tt, ss, ff" in fails(capsys, argv)
 
 
 def test_no_pdk_root(tmp_path, capsys, monkeypatch, no_decks):

@@ -626,7 +626,8 @@ def _study(args) -> int:
         path = studyreport.write_study(Path("reports/study.txt"), sections, "zoma study --all", sim.commit(),
                                        Path("signoff/pending"))
         print(f"zoma study: wrote {path}")
-    print("not built yet, see signoff/pending: the constraint and asynchronous arcs, the ss and ff corners")
+    print("not built yet, see signoff/pending: the constraint and asynchronous arcs, the sigma at ss and ff; the ss "
+          "corner is left out of the written library")
     return status
 
 

@@ -192,9 +192,11 @@ def cell_lines(tables: CellTables, sigma: SigmaTables | None = None) -> list[str
             f'      related_power_pin : "{power}";',
             f'      related_ground_pin : "{ground}";',
         ]
+        # the index's last load, or the kit's own limit where its index runs past it (ss)
         loads = [arc.loads[-1] for arc in tables.arcs if arc.arc.output == pin]
         if loads:
-            lines.append(f"      max_capacitance : {_number(min(loads))};")
+            limit = min(min(loads), tables.max_capacitance.get(pin, math.inf))
+            lines.append(f"      max_capacitance : {_number(limit)};")
         for arc_tables in tables.arcs:
             arc = arc_tables.arc
             if arc.output != pin:

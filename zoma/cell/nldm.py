@@ -9,6 +9,7 @@ import numpy as np
 from zoma import kit as kitmod
 from zoma import sim
 from zoma.cell import cells as celldefs
+from zoma.cell import corners
 from zoma.errors import ZomaError
 
 NS = 1e-9
@@ -25,6 +26,8 @@ TABLE_EDGE = 3.5
 TABLE_EDGE_SPAN = 3.5
 TABLE_SETTLE = 1.5
 TABLE_SETTLE_SPAN = 4.5
+# the same window stretched at a corner whose largest load switches slowly: ss drives 686 fF at 1.6 V
+WINDOW_SCALE = {"ss": 3.0}
 SETTLED_WITHIN = 0.01
 SETTLED_OVER = 1.0
 FINAL_BEFORE_END = 0.1
@@ -46,6 +49,7 @@ class Corner:
     name: str
     section: str
     header: kitmod.Header
+    window: float = 1.0
 
     @property
     def vdd(self) -> float:
@@ -56,15 +60,38 @@ class Corner:
         return self.header.operating_conditions["temperature"]
 
 
-def open_corner(kit: kitmod.Kit, name: str) -> Corner:
+def open_corner(kit: kitmod.Kit, name: str, limits: Path = corners.LIMITS) -> Corner:
+    """A corner row of the locked limits, its process's kit section and the header of the shipped file."""
+    row = corners.corner_row(name, limits)
     header = kitmod.read_header(kit.liberty(name))
-    kitmod.section_files(kit.model_library, name)
-    return Corner(name=name, section=name, header=header)
+    conditions = header.operating_conditions
+    corners.check_header(row, conditions["voltage"], conditions["temperature"], str(header.source))
+    kitmod.section_files(kit.model_library, row.process)
+    return Corner(name=name, section=row.process, header=header, window=WINDOW_SCALE.get(name, 1.0))
 
 
 def arc_index(kit: kitmod.Kit, corner: Corner, cell: celldefs.Cell, arc: celldefs.Arc):
     """Slew and load axes, ns and pF, of the arc's tables in the shipped file of the corner."""
     return kitmod.arc_index(kit.liberty(corner.name), cell.name, arc.related, arc.output)
+
+
+def check_index(kit: kitmod.Kit, corner: Corner, cell: celldefs.Cell, tables: list[ArcTables]) -> None:
+    """Each arc's tables on the index of the corner's own shipped file. An index that ends past the pin's
+    max_capacitance fails, except where the shipped file's own index does so too (ss), where the index must
+    still be the cell's own."""
+    path = kit.liberty(corner.name)
+    for arc_tables in tables:
+        arc = arc_tables.arc
+        slews, loads = arc_index(kit, corner, cell, arc)
+        limit = kitmod.pin_max_capacitance(path, cell.name, arc.output)
+        if arc_tables.loads[-1] > limit * (1 + 1e-6) and not loads[-1] > limit * (1 + 1e-6):
+            raise CharacterisationError(f"{cell.name} {arc.related} to {arc.output}: the index ends at "
+                                        f"{arc_tables.loads[-1]:g} pF, past the pin's max_capacitance {limit:g} pF "
+                                        f"at {corner.name}")
+        for axis, own, shipped in (("slew", arc_tables.slews, slews), ("load", arc_tables.loads, loads)):
+            if len(own) != len(shipped) or any(abs(a - b) > 1e-9 * max(1.0, abs(b)) for a, b in zip(own, shipped)):
+                raise CharacterisationError(f"{cell.name} {arc_tables.arc.related} to {arc_tables.arc.output}: the "
+                                            f"{axis} axis is not the index of {corner.name}")
 
 
 def ramp_per_slew(header: kitmod.Header) -> float:
@@ -222,7 +249,7 @@ def _state_label(state: celldefs.SideState) -> str:
     return f"{state.input_edge} to {state.output_edge}, {side or 'no side inputs'}"
 
 
-def table_window(ramp: float, share: float) -> tuple[float, float]:
+def table_window(ramp: float, share: float, scale: float = 1.0) -> tuple[float, float]:
     """Edge time and end of a transient, ns, from the full ramp and the load's share of the largest.
 
     The output settles after the loading clock edge as slowly as it switches at that load, so a small load
@@ -230,8 +257,8 @@ def table_window(ramp: float, share: float) -> tuple[float, float]:
     """
     if not 0 < share <= 1:
         raise CharacterisationError(f"load share {share} is outside (0, 1]")
-    edge = TABLE_EDGE + TABLE_EDGE_SPAN * share
-    return edge, edge + ramp + TABLE_SETTLE + TABLE_SETTLE_SPAN * share
+    edge = (TABLE_EDGE + TABLE_EDGE_SPAN * share) * scale
+    return edge, edge + ramp + (TABLE_SETTLE + TABLE_SETTLE_SPAN * share) * scale
 
 
 def settled(result: sim.Result, start: str, before: str, vdd: float) -> float:
@@ -257,7 +284,7 @@ def arc_deck(kit: kitmod.Kit, corner: Corner, cell: celldefs.Cell, arc: celldefs
         for j, load in enumerate(loads):
             key = f"{i}_{j}"
             keys[(i, j)] = key
-            edge, tstop = table_window(slew * per_slew, load / max(loads))
+            edge, tstop = table_window(slew * per_slew, load / max(loads), corner.window)
             points.append({"key": key, "slew": f"{slew:g}n", "load": f"{load:g}p",
                            "edge": f"{edge:g}n", "settled": f"{edge - SETTLED_OVER:g}n",
                            "tstop": f"{tstop:g}n", "final": f"{tstop - FINAL_BEFORE_END:g}n"})
@@ -449,6 +476,7 @@ class CellTables:
     decks: int
     simulated: int
     points: int
+    max_capacitance: dict[str, float] = field(default_factory=dict)     # pF by output pin, the shipped file's
 
 
 @dataclass
@@ -495,12 +523,15 @@ def _cell_tables(kit: kitmod.Kit, corner: Corner, plan: _Plan, results: list[sim
         if missing and arc.timing_sense == "non_unate":
             raise CharacterisationError(f"{cell.name} {arc.related} to {arc.output}: no state gives {sorted(missing)}")
         arcs.append(ArcTables(arc=arc, slews=tuple(slews), loads=tuple(loads), tables=merged, states=states))
+    check_index(kit, corner, cell, arcs)
 
     return CellTables(
         cell=cell, corner=corner, area=kitmod.cell_area(kit, cell.name),
         capacitance=capacitances(results[-1], plan.windows, corner.vdd), arcs=arcs,
         decks=len(results), simulated=sum(result.simulated for result in results),
         points=sum(len(job.keys) for job in plan.arc_jobs),
+        max_capacitance={pin: kitmod.pin_max_capacitance(kit.liberty(corner.name), cell.name, pin)
+                         for pin in cell.outputs},
     )
 
 

@@ -5,7 +5,7 @@ from pathlib import Path
 from zoma.kit.errors import KitError
 from zoma.kit.header import (NUMBER_ATTRIBUTES, REQUIRED_SIMPLE, THRESHOLD_ATTRIBUTES, UNIT_ATTRIBUTES, DriverWaveform,
                              Header, read_header)
-from zoma.kit.index import arc_index
+from zoma.kit.index import arc_index, pin_max_capacitance
 from zoma.kit.library import (GRID_DIGITS, LIMITS, Bin, _existing, check_size, is_legal, length_edges, library_bins,
                               read_bins, section_files)
 from zoma.kit.netlists import Transistor, cell_area, cell_ports, copy_cell_netlist, read_transistors

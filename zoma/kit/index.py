@@ -85,3 +85,19 @@ def arc_index(path: Path, cell: str, related: str, output: str) -> tuple[tuple[f
     if len(axes) != 1:
         raise KitError(f"{path}: {cell} {related} to {output} tables differ in their index: {sorted(found)}")
     return axes.pop()
+
+
+def pin_max_capacitance(path: Path, cell: str, pin: str) -> float:
+    """An output pin's max_capacitance in a shipped Liberty file, pF."""
+    path = Path(path)
+    group = _cell_group(path, cell)
+    pins = [found for found in group.groups_named("pin") if found.args == [pin]]
+    if len(pins) != 1:
+        raise KitError(f"{path}: {cell} has {len(pins)} pins named {pin}")
+    if "max_capacitance" not in pins[0].simple:
+        raise KitError(f"{path}: {cell} pin {pin} has no max_capacitance")
+    value, line = pins[0].simple["max_capacitance"]
+    try:
+        return float(_unquote(value))
+    except ValueError:
+        raise KitError(f"{path}:{line}: {cell} pin {pin} max_capacitance {value!r} is not a number") from None

@@ -4,7 +4,7 @@ ZOMA characterises devices and sequential cells of the SkyWater sky130 kit in ng
 
 Every number in its outputs comes from its own ngspice runs on the kit's models and transistor netlists. The kit's shipped Liberty is read only for its header (units, thresholds, slew derate, operating conditions, driver waveform), for the slew and load axes of each arc, and as the reference that the tables are compared against.
 
-Built today: the kit readers (model bins and legal sizes, mismatch twins and the mismatch switch among them), the ngspice runner and its cache, the cell descriptions of all five cells, the nominal tables and pin capacitances of the five cells at tt (CLK to Q of dfrtp_2, sdfxtp_1 and edfxtp_1, GATE to Q and D to Q of dlxtp_1, CLK to Q and Q_N of dfbbp_1, each on the axes of the kit's own file, in `lib/tt/`), the threshold voltages of the six devices by three extractors (`reports/vt_table.csv`), their kit Monte Carlo with the Pelgrom and three-term fits and pair ratios (`reports/mismatch.csv`, `reports/mismatch_geometries.csv`), the extraction gain dVT/d(`delvto`) of the six devices at their target sizes by the three extractors with its step check (`reports/vt_gain.csv`), the global and local VT variance of the five study devices from a nested die run with the alpha-power propagation (`reports/variance.csv`), and the gm/ID look-up tables of the five study devices with their 2% gate, and the sigma check of the clocked arcs of the five cells (CLK to Q, GATE to Q of dlxtp_1, CLK to Q and Q_N of dfbbp_1): `delvto` sensitivities by a two-level orthogonal design, propagated from three sources of per-transistor sigma, each over its extraction gain, and compared with the kit's Monte Carlo at three points an edge (`reports/cell_sigma.csv`), and the `ocv_sigma` tables at every point of each arc's own index from the source that passed, read back from the written file at those points (sdfxtp_1, edfxtp_1, dlxtp_1 and dfbbp_1; on dfrtp_2 no source passed, so its file carries none), and the timed paths of a shift register of the five cells: Yosys maps it onto the written Liberty files, OpenSTA times it, and ngspice runs it at transistor level, with every register output's path delay within 10% (doc/paths.rst). Each comparison of the study has an error histogram, drawn into `build/report/` by the command that makes it and printed as a bin table in its report section, and `zoma signoff-report` draws signoff's own comparisons from its data after `signoff run` (doc/histograms.rst). Everything else is listed in `signoff/pending`.
+Built today: the kit readers (model bins and legal sizes, mismatch twins and the mismatch switch among them), the ngspice runner and its cache, the cell descriptions of all five cells, the nominal tables and pin capacitances of the five cells at tt (CLK to Q of dfrtp_2, sdfxtp_1 and edfxtp_1, GATE to Q and D to Q of dlxtp_1, CLK to Q and Q_N of dfbbp_1, each on the axes of the kit's own file, in `lib/tt/`), the same nominal tables at ff in `lib/ff/` (at ss they are made, in `build/lib/ss/`, and left out of the written library because they miss the kit-table median; doc/cells.rst), the threshold voltages of the six devices by three extractors (`reports/vt_table.csv`), their kit Monte Carlo with the Pelgrom and three-term fits and pair ratios (`reports/mismatch.csv`, `reports/mismatch_geometries.csv`), the extraction gain dVT/d(`delvto`) of the six devices at their target sizes by the three extractors with its step check (`reports/vt_gain.csv`), the global and local VT variance of the five study devices from a nested die run with the alpha-power propagation (`reports/variance.csv`), and the gm/ID look-up tables of the five study devices with their 2% gate, and the sigma check of the clocked arcs of the five cells (CLK to Q, GATE to Q of dlxtp_1, CLK to Q and Q_N of dfbbp_1): `delvto` sensitivities by a two-level orthogonal design, propagated from three sources of per-transistor sigma, each over its extraction gain, and compared with the kit's Monte Carlo at three points an edge (`reports/cell_sigma.csv`), and the `ocv_sigma` tables at every point of each arc's own index from the source that passed, read back from the written file at those points (sdfxtp_1, edfxtp_1, dlxtp_1 and dfbbp_1; on dfrtp_2 no source passed, so its file carries none), and the timed paths of a shift register of the five cells: Yosys maps it onto the written Liberty files, OpenSTA times it, and ngspice runs it at transistor level, with every register output's path delay within 10% (doc/paths.rst). Each comparison of the study has an error histogram, drawn into `build/report/` by the command that makes it and printed as a bin table in its report section, and `zoma signoff-report` draws signoff's own comparisons from its data after `signoff run` (doc/histograms.rst). Everything else is listed in `signoff/pending`.
 
 ## Commands
 
@@ -57,7 +57,7 @@ VDD is 1.8 V, and 5.0 V for nfet_g5v0d10v5. PMOS values are stored as magnitudes
 | `zoma/decks/` | SPICE deck templates |
 | `zoma/cells.toml` | pins, functions, storage groups and arcs of the five cells |
 | `signoff/` | `zoma.toml`, the locked `zoma.limits.toml`, `pending` |
-| `lib/tt/` | committed Liberty files |
+| `lib/tt/`, `lib/ff/` | committed Liberty files |
 | `reports/` | short committed reports |
 | `tests/` | unit tests of `zoma/` and `zoma/kit/`; `device/`, `cell/` and `report/` hold the tests of those packages, a file a module; `cases/` (own inputs), `fixtures/` (inputs from elsewhere), `faults/` (deliberate test bugs) |
 | `doc/` | reference manual and the design review table |
