@@ -284,7 +284,7 @@ tt window.
 
 The kit medians are signoff's ``kit_median_error_CORNER_plain_pct`` from
 ``signoff run signoff/zoma.toml`` on the files of ``zoma cells --nominal`` at ss
-and ff on the working tree that became commit 8fb54f1, with ss still listed in the
+and ff on the working tree that became commit a8dc1e8, with ss still listed in the
 configuration for that run. ``arcs`` passed all 216 items at the three corners
 (within 5% or 2 ps of ngspice, on and between grid points) and ``logic`` all 18.
 The ss median misses its 25% bound, so the ss corner is dropped from the
