@@ -44,7 +44,8 @@ sample: venv
 
 signoff:
 	signoff run signoff/zoma.toml
-	$(PY) -m zoma signoff-report
+	$(PY) -m zoma signoff-report --corner tt
+	$(PY) -m zoma signoff-report --corner ff
 
 pending:
 	@echo "signoff/pending:"
