@@ -47,18 +47,20 @@ def test_arc_errors_by_hand():
     found = items({"name": "c/tt/capacitance/CLK", "status": "pass", "text": "x"},
                   {"name": "c/tt/delay/CLK-Q/fall", "table_ps": 210.0, "ngspice_ps": [200.0, 200.0]},
                   {"name": "c/tt/slew/CLK-Q/fall", "table_ps": 19.0, "ngspice_ps": [20.0]})
-    assert signoff.arc_errors(found, "report.json") == pytest.approx([5.0, -5.0])
+    assert signoff.arc_errors(found, "report.json", "tt") == pytest.approx([5.0, -5.0])
+    found["checks"]["arcs"]["items"].append({"name": "c/ff/delay/CLK-Q/fall", "table_ps": 100.0, "ngspice_ps": [50.0]})
+    assert signoff.arc_errors(found, "report.json", "ff") == pytest.approx([100.0])
 
 
 @pytest.mark.parametrize("found, says", [
     ({"checks": {}}, "no arcs items"),
-    (items({"name": "a", "text": "x"}), "no arcs item holds"),
-    (items({"name": "a", "table_ps": 10.0}), "a has no ngspice_ps"),
-    (items({"name": "a", "table_ps": "ten", "ngspice_ps": [10.0]}), "a table_ps: 'ten' is not a number"),
+    (items({"name": "a/tt/x", "text": "x"}), "no arcs item at tt holds"),
+    (items({"name": "a/tt/x", "table_ps": 10.0}), "a/tt/x has no ngspice_ps"),
+    (items({"name": "a/tt/x", "table_ps": "ten", "ngspice_ps": [10.0]}), "a/tt/x table_ps: 'ten' is not a number"),
 ])
 def test_garbled_arcs_fail(found, says):
     with pytest.raises(SignoffDataError, match=says):
-        signoff.arc_errors(found, "report.json")
+        signoff.arc_errors(found, "report.json", "tt")
 
 
 def test_the_section_quotes_signoffs_figure_and_draws_both(tmp_path):

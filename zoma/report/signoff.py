@@ -59,8 +59,8 @@ def report(path: Path) -> dict:
         raise SignoffDataError(f"{path}: {error}") from None
 
 
-def arc_errors(found: dict, where: str) -> list[float]:
-    """Table over ngspice less 1, in %, of every arcs item that holds table_ps and ngspice_ps."""
+def arc_errors(found: dict, where: str, corner: str) -> list[float]:
+    """Table over ngspice less 1, in %, of every arcs item of the corner that holds table_ps and ngspice_ps."""
     try:
         items = found["checks"]["arcs"]["items"]
     except (KeyError, TypeError):
@@ -68,6 +68,8 @@ def arc_errors(found: dict, where: str) -> list[float]:
     errors = []
     for item in items:
         if "table_ps" not in item and "ngspice_ps" not in item:
+            continue
+        if f"/{corner}/" not in item.get("name", ""):
             continue
         name = item.get("name", "?")
         table = _number(item.get("table_ps"), f"{where}: {name} table_ps")
@@ -79,14 +81,14 @@ def arc_errors(found: dict, where: str) -> list[float]:
             raise SignoffDataError(f"{where}: {name} ngspice_ps {ngspice} is not positive")
         errors.append(100 * (table / ngspice - 1))
     if not errors:
-        raise SignoffDataError(f"{where}: no arcs item holds table_ps and ngspice_ps")
+        raise SignoffDataError(f"{where}: no arcs item at {corner} holds table_ps and ngspice_ps")
     return errors
 
 
 def section(corner: str, prefix: Path, command: str, commit: str, folder: Path = FOLDER) -> str:
     reference = reference_errors(folder / "models" / f"reference.{corner}.csv")
     found = report(folder / "report.json")
-    arcs = arc_errors(found, str(folder / "report.json"))
+    arcs = arc_errors(found, str(folder / "report.json"), corner)
     figures = found.get("figures") or {}
     median = [f"{name} {value:.2f}" for name, value in figures.items() if name.startswith(f"kit_median_error_{corner}")]
     title = f"signoff's comparisons at {corner}"
