@@ -557,9 +557,13 @@ Cases from the third device review
        differ between an arc's tables, axes that do not ascend and a garbled number
        (``tests/test_kit.py``, with the written case ``tests/cases/index_cases.lib``). Every
        arc of the five files in ``lib/tt`` uses its shipped axes, dfbbp_1's Q_N its own, and
-       signoff's ``arcs`` and ``reference`` checks pass on them. The ss and ff files are not
-       built (pending rows ``zoma:liberty:ss/present`` and ``zoma:liberty:ff/present``).
-     - partly built
+       signoff's ``arcs`` and ``reference`` checks pass on them. ``nldm.check_index`` requires
+       each written arc to lie on its corner's own index and fails an index past the pin's
+       ``max_capacitance`` (``tests/cell/test_corners.py``: tt's index at ss, and sdfxtp_1 on
+       dfrtp_2's index). The ff files are built in ``lib/ff`` on ff's index; the ss files are
+       made on ss's own index (to 5 ns and 686 fF) and left out of the written library for
+       their kit-table median, 35.15% against 25% (``zoma:liberty:ss/present``, doc/cells.rst).
+     - built
 
 Cases from the fourth review
 ----------------------------
