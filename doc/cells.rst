@@ -252,7 +252,12 @@ index, and an index that ends past the output's ``max_capacitance`` fails
 against 163 fF). The kit's own ss file runs its index past ``max_capacitance``
 (dfrtp_2 to 686 fF against 203 fF, the _1 cells to 336 to 362 fF against 99 to
 107 fF), so at ss the index must be the cell's own, and the written
-``max_capacitance`` is the kit's limit where its index runs past it. The tt
+``max_capacitance`` is the kit's limit where its index runs past it. In the
+flow the fresh tables take their axes from the same shipped file, so the check
+there guards only a change of how the index is chosen; the unit tests also read
+every committed file under ``lib/`` back and check it against its corner's
+shipped index (``nldm.check_file_index``), which fails, for instance, on the tt
+file of dfrtp_2 checked as ff. The tt
 method is otherwise unchanged, except that each transient's window is three times
 as long at ss (``WINDOW_SCALE``), because the largest ss load switches in up to
 4.9 ns: dfrtp_2's rise transition at 5 ns and 686 fF failed its measurement in the

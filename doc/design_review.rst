@@ -560,7 +560,7 @@ Cases from the third device review
        signoff's ``arcs`` and ``reference`` checks pass on them. ``nldm.check_index`` requires
        each written arc to lie on its corner's own index and fails an index past the pin's
        ``max_capacitance`` (``tests/cell/test_corners.py``: tt's index at ss, and sdfxtp_1 on
-       dfrtp_2's index). The ff files are built in ``lib/ff`` on ff's index; the ss files are
+       dfrtp_2's index; every committed file read back against its corner). The ff files are built in ``lib/ff`` on ff's index; the ss files are
        made on ss's own index (to 5 ns and 686 fF) and left out of the written library for
        their kit-table median, 35.15% against 25% (``zoma:liberty:ss/present``, doc/cells.rst).
      - built

@@ -92,7 +92,8 @@ def test_an_index_past_the_pins_max_capacitance_fails(kit):
     dfrtp, sdfxtp = load_cells()["sky130_fd_sc_hd__dfrtp_2"], load_cells()["sky130_fd_sc_hd__sdfxtp_1"]
     slews, loads = nldm.arc_index(kit, tt, dfrtp, dfrtp.arcs[0])
     borrowed = arc_tables(kit, tt, sdfxtp, sdfxtp.arcs[0], list(slews), list(loads))
-    with pytest.raises(nldm.CharacterisationError, match="ends at 0.322276 pF, past the pin's max_capacitance 0.162974"):
+    with pytest.raises(nldm.CharacterisationError,
+                       match="ends at 0.322276 pF, past the pin's max_capacitance 0.162974"):
         nldm.check_index(kit, tt, sdfxtp, [borrowed])
 
 
@@ -109,3 +110,17 @@ def test_the_window_stretches_at_ss_alone(kit):
     assert nldm.table_window(0.1, 0.5) == pytest.approx((5.25, 5.25 + 0.1 + 3.75))
     windows = {name: nldm.open_corner(kit, name, LIMITS).window for name in ("tt", "ss", "ff")}
     assert windows == {"tt": 1.0, "ss": 3.0, "ff": 1.0}
+
+
+@pytest.mark.parametrize("path", sorted((ROOT / "lib").glob("*/*.lib")),
+                         ids=lambda path: f"{path.parent.name}/{path.stem}")
+def test_every_committed_file_lies_on_its_corners_own_index(kit, path):
+    corner = nldm.open_corner(kit, path.parent.name, LIMITS)
+    nldm.check_file_index(kit, corner, load_cells()[path.stem], path)
+
+
+def test_a_committed_file_under_another_corner_fails(kit):
+    ff = nldm.open_corner(kit, "ff", LIMITS)
+    path = ROOT / "lib" / "tt" / "sky130_fd_sc_hd__dfrtp_2.lib"
+    with pytest.raises(nldm.CharacterisationError, match="load axis is not the index of ff"):
+        nldm.check_file_index(kit, ff, load_cells()["sky130_fd_sc_hd__dfrtp_2"], path)

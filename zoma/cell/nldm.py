@@ -249,6 +249,11 @@ def _state_label(state: celldefs.SideState) -> str:
     return f"{state.input_edge} to {state.output_edge}, {side or 'no side inputs'}"
 
 
+def check_file_index(kit: kitmod.Kit, corner: Corner, cell: celldefs.Cell, path: Path) -> None:
+    """A written Liberty file's arcs on the index of its corner's shipped file, as check_index asks of fresh tables."""
+    tables = [ArcTables(arc, *kitmod.arc_index(path, cell.name, arc.related, arc.output), {}, {}) for arc in cell.arcs]
+    check_index(kit, corner, cell, tables)
+
 def table_window(ramp: float, share: float, scale: float = 1.0) -> tuple[float, float]:
     """Edge time and end of a transient, ns, from the full ramp and the load's share of the largest.
 
