@@ -19,7 +19,10 @@ def test_reads_the_committed_tables():
 
 @pytest.mark.parametrize("cut", ["cell_fall (", "related_pin : \"CLK\";"])
 def test_refuses_a_garbled_file(tmp_path, cut):
-    text = scan.CLEAN.read_text().replace(cut, "broken (", 1)
+    # garbled in the output pin's group, after the inputs' constraint groups
+    head, tail = scan.CLEAN.read_text().split('pin ("Q")', 1)
+    assert cut in tail
+    text = head + 'pin ("Q")' + tail.replace(cut, "broken (", 1)
     path = tmp_path / "broken.lib"
     path.write_text(text)
     with pytest.raises(SystemExit):

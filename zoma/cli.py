@@ -11,8 +11,8 @@ import numpy as np
 from zoma import kit as kitmod
 from zoma import sim
 from zoma.cell import cells as celldefs
-from zoma.cell import (checkpoints, liberty, nldm, orthogonal, paths, pendingrows, sigmacheck, sigmafiles, sigmagrid,
-                       sources)
+from zoma.cell import (characterise, checkpoints, constraints, liberty, nldm, orthogonal, paths, pendingrows, sigmacheck,
+                       sigmafiles, sigmagrid, sources)
 from zoma.device import gain, lut, lutrun, mcrun, mismatch, nested, sweeps, vtable
 from zoma.errors import ZomaError
 from zoma.report import cell as cellreport
@@ -48,19 +48,53 @@ def _cells(args) -> int:
     kit, corner, descriptions, build, names = _cell_job(args)
     start = time.monotonic()
     cells = [(descriptions[name], _netlist(kit, build, name, args.fresh_netlist)) for name in names]
-    for tables in nldm.characterise_cells(kit, corner, cells, jobs=args.jobs, build=build):
+    status = 0
+    built, reruns = [], {}
+    for tables, (_, netlist) in zip(characterise.characterise_cells(kit, corner, cells, jobs=args.jobs, build=build),
+                                    cells):
         name = tables.cell.name
         command = f"zoma cells --nominal --cell {name} --corner {corner.name}"
         path = liberty.write(tables, build / "lib" / corner.name / f"{name}.lib", command)
         print(f"{name} {corner.name}: {tables.decks} decks, {tables.simulated} simulated, "
               f"{tables.points} points in the arc decks, wrote {path}")
-    print(f"zoma cells: {len(cells)} cells at {corner.name}, {time.monotonic() - start:.1f} s")
+        reruns[name] = _constraint_reruns(kit, corner, tables, path, netlist, args, build)
+        status = int(any(not rerun.passed for rerun in reruns[name])) or status
+        built.append(tables)
+    command = "zoma cells --nominal" + "".join(f" --cell {name}" for name in names) + f" --corner {corner.name}"
+    section = build / "report" / "constraints.txt"
+    section.parent.mkdir(parents=True, exist_ok=True)
+    section.write_text(cellreport.constraint_section(built, reruns, corner.name, command, sim.commit()))
+    print(f"zoma cells: {len(cells)} cells at {corner.name}, {time.monotonic() - start:.1f} s; report {section}")
+    if status:
+        return status
     if args.nominal:
         return 0
 
     # the sigma tables, which rewrite the file
     args.sample = False
     return _sigma(args)
+
+
+def _constraint_reruns(kit, corner, tables, path: Path, netlist: Path, args, build: Path) -> list:
+    """Each constraint table's bisection, and its second simulation at the written value plus and minus 1 ps."""
+    if not tables.constraints:
+        return []
+    name = tables.cell.name
+    for found in tables.constraints:
+        c = found.constraint
+        for table, states in found.found.items():
+            runs = sum(point.runs for points in states for point in points.values())
+            floors = sum(point.floor for points in states for point in points.values())
+            print(f"{name} {corner.name} {c.timing_type} of {c.pin} to {c.related}, {table}: {len(states)} starting "
+                  f"states, {runs} transients, {floors} points at one full ramp, the largest "
+                  + " ".join(f"{1e3 * value:.1f}" for value in np.ravel(found.tables[table])) + " ps")
+    reruns = constraints.rerun(kit, corner, tables.cell, tables.constraints, path, netlist, args.jobs, build)
+    for rerun in reruns:
+        c = rerun.constraint
+        verdicts = f"{'pass' if rerun.plus else 'fail'} at +1 ps, {'pass' if rerun.minus else 'fail'} at -1 ps"
+        print(f"{name} {corner.name} {c.timing_type} of {c.pin} {rerun.table} rerun at point {rerun.place}, "
+              f"written {1e3 * rerun.value:.2f} ps: {verdicts}, {'as it should' if rerun.passed else 'a miss'}")
+    return reruns
 
 
 SIGMA_NOTE = {
@@ -269,7 +303,7 @@ def _sigma(args) -> int:
         path = build / "lib" / corner.name / f"{name}.lib"
         if chosen:
             sigma, grid = _sigma_tables(kit, corner, cell, netlist, transistors, check, chosen, args, build)
-            nominal = nldm.characterise(kit, corner, cell, netlist, jobs=args.jobs, build=build)
+            nominal = characterise.characterise(kit, corner, cell, netlist, jobs=args.jobs, build=build)
             liberty.write(nominal, path, f"{command} --corner {corner.name}", sigma)
             missed, read_back = _read_back(check, path, chosen)
             if missed:
@@ -621,13 +655,14 @@ def _study(args) -> int:
     status = _paths(args) or status
 
     if args.all:
-        names = ("vt.txt", "mismatch.txt", "gain.txt", "variance.txt", "lut.txt", "sigma.txt", "paths.txt")
+        names = ("vt.txt", "mismatch.txt", "gain.txt", "variance.txt", "lut.txt", "constraints.txt", "sigma.txt",
+                 "paths.txt")
         sections = [(Path(args.build) / "report" / name).read_text() for name in names]
         path = studyreport.write_study(Path("reports/study.txt"), sections, "zoma study --all", sim.commit(),
                                        Path("signoff/pending"))
         print(f"zoma study: wrote {path}")
-    print("not built yet, see signoff/pending: the constraint and asynchronous arcs, the sigma at ss and ff; the ss "
-          "corner is left out of the written library")
+    print("not built yet, see signoff/pending: the constraint and asynchronous arcs of four cells and at ff, the sigma "
+          "at ss and ff; the ss corner is left out of the written library")
     return status
 
 

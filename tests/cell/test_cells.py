@@ -53,6 +53,11 @@ def test_dfrtp_2(cells):
             ("rise", "rise", {"D": 1, "RESET_B": 1}, ZERO),
             ("rise", "fall", {"D": 0, "RESET_B": 1}, ONE),
         ],
+        # the clear arc with the clock held low
+        ("RESET_B", "Q", "clear"): [
+            ("fall", "fall", {"CLK": 0, "D": 0}, ONE),
+            ("fall", "fall", {"CLK": 0, "D": 1}, ONE),
+        ],
     }
 
 
@@ -183,3 +188,55 @@ def test_ports_match_kit_netlist(cells):
     assert set(cells) == CELL_NAMES
     for name, cell in cells.items():
         assert cell.ports == kit_ports(name), name
+
+
+# constraints and asynchronous arcs in the description
+
+REAL = Path(__file__).parents[2] / "zoma" / "cells.toml"
+SETUP = '{ pin = "D", related = "CLK", timing_type = "setup_rising" },'
+CLEAR = '{ related = "RESET_B", output = "Q", timing_type = "clear", timing_sense = "positive_unate" },'
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (SETUP, SETUP.replace("setup_rising", "setup_early"), "'setup_early' is not one of"),
+    (SETUP, SETUP.replace('related = "CLK"', 'related = "RESET_B"'), "relates a data pin to the clock CLK"),
+    (SETUP, SETUP.replace("setup_rising", "recovery_rising"), "recovery_rising of D, which is not a clear or preset"),
+    (SETUP, SETUP.replace('pin = "D"', 'pin = "RESET_B"'), "setup_rising of RESET_B, which is a clear or preset"),
+    (SETUP, SETUP.replace("setup_rising", "min_pulse_width"), "a pulse width is related to its own pin"),
+    (SETUP, '{ pin = "D", related = "D", timing_type = "min_pulse_width" },', "D is neither the clock nor a clear"),
+    (SETUP, SETUP + "\n  " + SETUP, "repeats an earlier constraint"),
+    (SETUP, SETUP.replace('pin = "D"', 'pin = "Q"'), "'Q' is not an input"),
+    (SETUP, SETUP.replace('timing_type', 'kind'), "unknown key"),
+    (CLEAR, CLEAR.replace("positive_unate", "non_unate"), "a clear arc is unate"),
+])
+def test_garbled_constraint_or_asynchronous_arc_fails(tmp_path, old, new, message):
+    text = REAL.read_text()
+    assert old in text
+    path = tmp_path / "cells.toml"
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(CellError, match=message):
+        load_cells(path)
+
+
+def test_an_arc_typed_by_its_pin_rather_than_its_level_fails(tmp_path):
+    path = tmp_path / "cells.toml"
+    path.write_text(REAL.read_text().replace(CLEAR, CLEAR.replace('"clear"', '"preset"'), 1))
+    cell = load_cells(path)["sky130_fd_sc_hd__dfrtp_2"]
+    with pytest.raises(CellError, match="the output goes fall, which is not a preset arc"):
+        toggling_states(cell, cell.arcs[1])
+
+
+def test_latch_constraints_are_not_built(tmp_path):
+    text = REAL.read_text().replace(
+        'functions = { Q = "IQ" }\narcs = [\n  { related = "GATE"',
+        'functions = { Q = "IQ" }\nconstraints = [{ pin = "D", related = "GATE", timing_type = "setup_falling" }]\n'
+        'arcs = [\n  { related = "GATE"', 1)
+    path = tmp_path / "cells.toml"
+    path.write_text(text)
+    with pytest.raises(CellError, match="constraints of a latch are not built"):
+        load_cells(path)
+
+
+def test_the_clear_arc_holds_the_clock_low(cells):
+    cell = cells["sky130_fd_sc_hd__dfrtp_2"]
+    assert all(state.side["CLK"] == 0 for state in toggling_states(cell, cell.arcs[1]))

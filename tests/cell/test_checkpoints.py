@@ -89,5 +89,5 @@ def test_state_decks_of_both_edges_carry_the_nominal_names(kit, corner, monkeypa
     with pytest.raises(Stop):
         points = checkpoints.check_points(SLEWS, LOADS)
         checkpoints.edge_states(kit, corner, cell, cell.arcs[0], NETLIST, points, 1, Path("."))
-    nominal = [job.deck.name for job in nldm._plan(kit, corner, cell, NETLIST).arc_jobs]
+    nominal = [job.deck.name for job in nldm.plan(kit, corner, cell, NETLIST).arc_jobs]
     assert len(seen) == len(set(seen)) == 8 and seen == nominal

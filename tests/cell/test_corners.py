@@ -116,7 +116,10 @@ def test_the_window_stretches_at_ss_alone(kit):
                          ids=lambda path: f"{path.parent.name}/{path.stem}")
 def test_every_committed_file_lies_on_its_corners_own_index(kit, path):
     corner = nldm.open_corner(kit, path.parent.name, LIMITS)
-    nldm.check_file_index(kit, corner, load_cells()[path.stem], path)
+    missing = nldm.check_file_index(kit, corner, load_cells()[path.stem], path)
+    # dfrtp_2's clear arc is built at tt alone; its row at ff stands in signoff/pending
+    expected = ["RESET_B"] if (path.parent.name, path.stem) == ("ff", "sky130_fd_sc_hd__dfrtp_2") else []
+    assert [arc.related for arc in missing] == expected
 
 
 def test_a_committed_file_under_another_corner_fails(kit):

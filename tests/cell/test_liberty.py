@@ -6,8 +6,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from zoma import kit as kitmod
 from zoma.cell import liberty, nldm
-from zoma.cell.cells import load_cells
+from zoma.cell.cells import load_cells, toggling_states
 
 CASES = Path(__file__).parents[1] / "cases"
 DFRTP = "sky130_fd_sc_hd__dfrtp_2"
@@ -559,3 +560,74 @@ def test_sigma_index_from_template(sigma_written, tmp_path):
     assert "index_1" not in group(bare, "lu_table_template", "delay_Q_3x4")
     with pytest.raises(liberty.LibertyError, match=r"ocv_sigma_cell_rise \(early\): 0 index_1"):
         read_sigma(saved(tmp_path, bare))
+
+
+# asynchronous arcs in OpenSTA: a swapped clear or preset loads without a warning and times the wrong edge
+
+ROOT = Path(__file__).parents[2]
+EDGE_SIGNS = {"rise": "^", "fall": "v"}
+EDGE_PAIR = re.compile(r"^\s+([v^]) -> ([v^])\s")
+COMMITTED = sorted((ROOT / "lib").glob("*/*.lib"))
+
+
+def reported_pairs(output, related, pin):
+    """Edge pairs of the arc's block in report_edges output."""
+    pairs, inside = [], False
+    for line in output.splitlines():
+        if re.match(rf"^{related} -> {pin}\b", line):
+            inside = True
+            continue
+        if inside and not line.startswith(" "):
+            break
+        match = EDGE_PAIR.match(line) if inside else None
+        if match:
+            pairs.append(f"{match.group(1)} -> {match.group(2)}")
+    return pairs
+
+
+def edges_script(path, cell, arcs):
+    ports = ", ".join(f".{pin}({pin.lower()})" for pin in (*cell.inputs, *cell.outputs))
+    verilog = (f"module top ({', '.join(pin.lower() for pin in (*cell.inputs, *cell.outputs))});\n"
+               + "".join(f"  input {pin.lower()};\n" for pin in cell.inputs)
+               + "".join(f"  output {pin.lower()};\n" for pin in cell.outputs)
+               + f"  {cell.name} u ({ports});\nendmodule\n")
+    lines = [f"read_liberty {path}", "read_verilog top.v", "link_design top"]
+    lines += [f"report_edges -from u/{arc.related} -to u/{arc.output}" for arc in arcs]
+    return verilog, "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("path", COMMITTED, ids=lambda path: f"{path.parent.name}/{path.stem}")
+def test_asynchronous_arcs_time_the_edges_of_cells_toml(path, tmp_path):
+    cell = load_cells()[path.stem]
+    arcs = [arc for arc in cell.arcs if arc.timing_type in ("clear", "preset")
+            and kitmod.timing_count(path, cell.name, arc.output, arc.related)]
+    if not arcs:
+        return
+    verilog, script = edges_script(path, cell, arcs)
+    (tmp_path / "top.v").write_text(verilog)
+    output = run_sta(tmp_path, script)
+    for arc in arcs:
+        expected = sorted({f"{EDGE_SIGNS[state.input_edge]} -> {EDGE_SIGNS[state.output_edge]}"
+                           for state in toggling_states(cell, arc)})
+        assert sorted(reported_pairs(output, arc.related, arc.output)) == expected, arc
+
+
+def test_the_dfrtp_2_clear_arc_is_a_falling_pair(tmp_path):
+    path = ROOT / "lib" / "tt" / f"{DFRTP}.lib"
+    cell = load_cells()[DFRTP]
+    arc = next(arc for arc in cell.arcs if arc.timing_type == "clear")
+    verilog, script = edges_script(path, cell, [arc])
+    (tmp_path / "top.v").write_text(verilog)
+    assert reported_pairs(run_sta(tmp_path, script), "RESET_B", "Q") == ["v -> v"]
+
+
+def test_a_clear_arc_written_as_preset_reports_the_other_edge(tmp_path):
+    path = tmp_path / "swapped.lib"
+    text = (ROOT / "lib" / "tt" / f"{DFRTP}.lib").read_text()
+    assert 'timing_type : "clear";' in text
+    path.write_text(text.replace('timing_type : "clear";', 'timing_type : "preset";'))
+    cell = load_cells()[DFRTP]
+    arc = next(arc for arc in cell.arcs if arc.timing_type == "clear")
+    verilog, script = edges_script(path, cell, [arc])
+    (tmp_path / "top.v").write_text(verilog)
+    assert reported_pairs(run_sta(tmp_path, script), "RESET_B", "Q") != ["v -> v"]

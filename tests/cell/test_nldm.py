@@ -597,7 +597,7 @@ HOLDING = [
 
 @pytest.fixture(scope="module")
 def plans(kit, corner, netlists):
-    return {name: nldm._plan(kit, corner, cell, netlists[name]) for name, cell in CELLS.items()}
+    return {name: nldm.plan(kit, corner, cell, netlists[name]) for name, cell in CELLS.items()}
 
 
 @pytest.mark.parametrize("name", sorted(CELLS))
@@ -654,7 +654,7 @@ def fake_results(plan, change=None):
 
 
 def test_fake_results_make_tables(kit, corner, plans):
-    tables = nldm._cell_tables(kit, corner, plans["sky130_fd_sc_hd__dfbbp_1"], fake_results(plans["sky130_fd_sc_hd__dfbbp_1"]))
+    tables = nldm.cell_tables(kit, corner, plans["sky130_fd_sc_hd__dfbbp_1"], fake_results(plans["sky130_fd_sc_hd__dfbbp_1"]))
     assert [(arc.arc.output, sorted(arc.tables)) for arc in tables.arcs] == [
         (output, ["cell_fall", "cell_rise", "fall_transition", "rise_transition"]) for output in ("Q", "Q_N")]
 
@@ -673,4 +673,4 @@ def test_failed_measurement_in_a_toggling_state_fails(kit, corner, plans, name, 
         return values
 
     with pytest.raises(CharacterisationError, match="delay_3_4 was not printed"):
-        nldm._cell_tables(kit, corner, plan, fake_results(plan, (numbers[-1], drop)))
+        nldm.cell_tables(kit, corner, plan, fake_results(plan, (numbers[-1], drop)))

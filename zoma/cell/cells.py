@@ -15,7 +15,13 @@ TIMING_EDGES = {
     "rising_edge": ("rise",),
     "falling_edge": ("fall",),
     "combinational": ("rise", "fall"),
+    "clear": ("rise", "fall"),
+    "preset": ("rise", "fall"),
 }
+# an asynchronous arc's type follows the level its output goes to, not the pin's name
+ASYNC_EDGES = {"clear": "fall", "preset": "rise"}
+CONSTRAINT_TYPES = ("setup_rising", "setup_falling", "hold_rising", "hold_falling", "recovery_rising",
+                    "recovery_falling", "removal_rising", "removal_falling", "min_pulse_width")
 TIMING_SENSES = ("positive_unate", "negative_unate", "non_unate")
 CLEAR_PRESET_LEVELS = {"L": 0, "H": 1}
 
@@ -25,7 +31,9 @@ STORAGE_KEYS = {
 }
 CLEAR_PRESET_KEYS = ("clear", "preset", "clear_preset_var1", "clear_preset_var2")
 CELL_KEYS = ("inputs", "outputs", "power", "ground", "clock", "functions", "arcs")
+CELL_OPTIONAL = ("constraints",)
 ARC_KEYS = ("related", "output", "timing_type", "timing_sense")
+CONSTRAINT_KEYS = ("pin", "related", "timing_type")
 
 _NAME = re.compile(r"[A-Za-z_]\w*")
 _TOKEN = re.compile(r"[A-Za-z_]\w*|\d+|\S")
@@ -41,6 +49,13 @@ class Arc:
     output: str
     timing_type: str
     timing_sense: str
+
+
+@dataclass(frozen=True)
+class Constraint:
+    pin: str
+    related: str
+    timing_type: str
 
 
 @dataclass(frozen=True)
@@ -61,6 +76,7 @@ class Cell:
     storage: Storage
     functions: dict[str, str]
     arcs: tuple[Arc, ...]
+    constraints: tuple[Constraint, ...] = ()
 
     @property
     def ports(self) -> tuple[str, ...]:
@@ -313,13 +329,53 @@ def _arcs(cell: str, value, inputs: tuple[str, ...], outputs: tuple[str, ...]) -
             raise _problem(cell, f"{where}.timing_type", f"{arc.timing_type!r} is not one of {', '.join(TIMING_EDGES)}")
         if arc.timing_sense not in TIMING_SENSES:
             raise _problem(cell, f"{where}.timing_sense", f"{arc.timing_sense!r} is not one of {', '.join(TIMING_SENSES)}")
-        if arc.timing_type != "combinational" and arc.timing_sense != "non_unate":
+        if arc.timing_type in ("rising_edge", "falling_edge") and arc.timing_sense != "non_unate":
             raise _problem(cell, f"{where}.timing_sense", f"a {arc.timing_type} arc is non_unate")
+        if arc.timing_type in ASYNC_EDGES and arc.timing_sense == "non_unate":
+            raise _problem(cell, f"{where}.timing_sense", f"a {arc.timing_type} arc is unate")
         if arc in arcs:
             raise _problem(cell, where, "repeats an earlier arc")
         arcs.append(arc)
 
     return tuple(arcs)
+
+
+def _constraints(cell: str, value, inputs: tuple[str, ...], storage: Storage, clock: str) -> tuple[Constraint, ...]:
+    if not isinstance(value, list):
+        raise _problem(cell, "constraints", "must be a list of constraint tables")
+    controls = set().union(*(_names(_parse(storage.attributes[key])) for key in ("clear", "preset")
+                             if key in storage.attributes))
+    found = []
+    for index, table in enumerate(value):
+        where = f"constraints[{index}]"
+        _check_keys(cell, where, table, CONSTRAINT_KEYS)
+        constraint = Constraint(**{key: _text(cell, f"{where}.{key}", table[key]) for key in CONSTRAINT_KEYS})
+        kind = constraint.timing_type
+        if kind not in CONSTRAINT_TYPES:
+            raise _problem(cell, f"{where}.timing_type", f"{kind!r} is not one of {', '.join(CONSTRAINT_TYPES)}")
+        for key in ("pin", "related"):
+            if getattr(constraint, key) not in inputs:
+                raise _problem(cell, f"{where}.{key}", f"{getattr(constraint, key)!r} is not an input")
+        if storage.kind != "ff":
+            raise _problem(cell, where, "constraints of a latch are not built")
+
+        # pulse width of a pin against itself, the others against the clock
+        if kind == "min_pulse_width":
+            if constraint.related != constraint.pin:
+                raise _problem(cell, f"{where}.related", "a pulse width is related to its own pin")
+            if constraint.pin != clock and constraint.pin not in controls:
+                raise _problem(cell, f"{where}.pin", f"{constraint.pin} is neither the clock nor a clear or preset")
+        else:
+            if constraint.related != clock or constraint.pin == clock:
+                raise _problem(cell, f"{where}.related", f"a {kind} check relates a data pin to the clock {clock}")
+            asynchronous = kind.startswith(("recovery", "removal"))
+            if asynchronous != (constraint.pin in controls):
+                raise _problem(cell, f"{where}.pin", f"{kind} of {constraint.pin}, which "
+                               f"{'is not' if asynchronous else 'is'} a clear or preset pin")
+        if constraint in found:
+            raise _problem(cell, where, "repeats an earlier constraint")
+        found.append(constraint)
+    return tuple(found)
 
 
 def _cell(name: str, table) -> Cell:
@@ -329,7 +385,7 @@ def _cell(name: str, table) -> Cell:
     if len(kinds) != 1:
         raise CellError(f"{name}: needs exactly one storage group, ff or latch")
     kind = kinds[0]
-    _check_keys(name, "", table, CELL_KEYS + (kind,))
+    _check_keys(name, "", table, CELL_KEYS + (kind,), CELL_OPTIONAL)
 
     # pins
     inputs = _pin_names(name, "inputs", table["inputs"])
@@ -358,7 +414,8 @@ def _cell(name: str, table) -> Cell:
     }
 
     arcs = _arcs(name, table["arcs"], inputs, outputs)
-    return Cell(name, inputs, outputs, power, ground, clock, storage, functions, arcs)
+    constraints = _constraints(name, table.get("constraints", []), inputs, storage, clock)
+    return Cell(name, inputs, outputs, power, ground, clock, storage, functions, arcs, constraints)
 
 
 def load_cells(path: Path | None = None) -> dict[str, Cell]:
@@ -430,6 +487,15 @@ def _updated(storage: Storage, before: dict[str, int], after: dict[str, int], pr
     return prior
 
 
+def _clock_active(storage: Storage, side: dict[str, int]) -> bool:
+    """True if the clock or enable is at its active level; an asynchronous arc is measured with it held low."""
+    trigger = storage.attributes["clocked_on" if storage.kind == "ff" else "enable"]
+    pins = _names(_parse(trigger))
+    if not pins <= set(side):
+        return False
+    return bool(evaluate(trigger, side))
+
+
 def toggling_states(cell: Cell, arc: Arc) -> list[SideState]:
     storage = cell.storage
     function = cell.functions[arc.output]
@@ -439,6 +505,8 @@ def toggling_states(cell: Cell, arc: Arc) -> list[SideState]:
     found = []
     for levels in itertools.product((0, 1), repeat=len(sides)):
         side = dict(zip(sides, levels))
+        if arc.timing_type in ASYNC_EDGES and _clock_active(storage, side):
+            continue
         when = "&".join(pin if level else f"!{pin}" for pin, level in side.items())
         for input_edge in TIMING_EDGES[arc.timing_type]:
             before = side | {arc.related: int(input_edge == "fall")}
@@ -453,6 +521,11 @@ def toggling_states(cell: Cell, arc: Arc) -> list[SideState]:
     name = f"{cell.name}: {arc.related} to {arc.output}"
     if not found:
         raise CellError(f"{name}: no side-input state makes the output toggle")
+    if arc.timing_type in ASYNC_EDGES:
+        for state in found:
+            if state.output_edge != ASYNC_EDGES[arc.timing_type]:
+                raise CellError(f"{name}: with {state.when!r} the output goes {state.output_edge}, which is not a "
+                                f"{arc.timing_type} arc")
     if arc.timing_sense != "non_unate":
         for state in found:
             if (state.input_edge == state.output_edge) != (arc.timing_sense == "positive_unate"):

@@ -68,7 +68,8 @@ def slowest_state(delays: list[tuple[celldefs.SideState, float]]) -> celldefs.Si
 
 
 def timed_arcs(cell: celldefs.Cell) -> list[celldefs.Arc]:
-    arcs = [arc for arc in cell.arcs if arc.timing_type != "combinational"]
+    """The clocked arcs; the combinational and asynchronous arcs have no sigma tables."""
+    arcs = [arc for arc in cell.arcs if arc.timing_type in ("rising_edge", "falling_edge")]
     if not arcs:
         raise SigmaError(f"{cell.name} has no clocked arc")
     return arcs

@@ -249,10 +249,14 @@ def _state_label(state: celldefs.SideState) -> str:
     return f"{state.input_edge} to {state.output_edge}, {side or 'no side inputs'}"
 
 
-def check_file_index(kit: kitmod.Kit, corner: Corner, cell: celldefs.Cell, path: Path) -> None:
-    """A written Liberty file's arcs on the index of its corner's shipped file, as check_index asks of fresh tables."""
-    tables = [ArcTables(arc, *kitmod.arc_index(path, cell.name, arc.related, arc.output), {}, {}) for arc in cell.arcs]
+def check_file_index(kit: kitmod.Kit, corner: Corner, cell: celldefs.Cell, path: Path) -> list[celldefs.Arc]:
+    """A written Liberty file's arcs on the index of its corner's shipped file, as check_index asks of fresh tables;
+    returns the arcs of the description that the file does not hold."""
+    held = [arc for arc in cell.arcs if kitmod.timing_count(path, cell.name, arc.output, arc.related)]
+    tables = [ArcTables(arc, *kitmod.arc_index(path, cell.name, arc.related, arc.output), {}, {}) for arc in held]
     check_index(kit, corner, cell, tables)
+    return [arc for arc in cell.arcs if arc not in held]
+
 
 def table_window(ramp: float, share: float, scale: float = 1.0) -> tuple[float, float]:
     """Edge time and end of a transient, ns, from the full ramp and the load's share of the largest.
@@ -482,10 +486,11 @@ class CellTables:
     simulated: int
     points: int
     max_capacitance: dict[str, float] = field(default_factory=dict)     # pF by output pin, the shipped file's
+    constraints: list = field(default_factory=list)                     # constraints.ConstraintTables
 
 
 @dataclass
-class _Plan:
+class Plan:
     cell: celldefs.Cell
     indexes: dict
     arc_jobs: list[ArcJob]
@@ -497,17 +502,17 @@ class _Plan:
         return [job.deck for job in self.arc_jobs] + [self.cap]
 
 
-def _plan(kit: kitmod.Kit, corner: Corner, cell: celldefs.Cell, netlist: Path) -> _Plan:
+def plan(kit: kitmod.Kit, corner: Corner, cell: celldefs.Cell, netlist: Path) -> Plan:
     indexes = {arc: arc_index(kit, corner, cell, arc) for arc in cell.arcs}
     arc_jobs = []
     for arc in cell.arcs:
         for index, state in enumerate(celldefs.toggling_states(cell, arc)):
             arc_jobs.append(arc_deck(kit, corner, cell, arc, state, netlist, *indexes[arc], index))
     cap, windows = cap_deck(kit, corner, cell, netlist)
-    return _Plan(cell, indexes, arc_jobs, cap, windows)
+    return Plan(cell, indexes, arc_jobs, cap, windows)
 
 
-def _cell_tables(kit: kitmod.Kit, corner: Corner, plan: _Plan, results: list[sim.Result]) -> CellTables:
+def cell_tables(kit: kitmod.Kit, corner: Corner, plan: Plan, results: list[sim.Result]) -> CellTables:
     cell = plan.cell
 
     # slowest toggling state per entry
@@ -538,21 +543,3 @@ def _cell_tables(kit: kitmod.Kit, corner: Corner, plan: _Plan, results: list[sim
         max_capacitance={pin: kitmod.pin_max_capacitance(kit.liberty(corner.name), cell.name, pin)
                          for pin in cell.outputs},
     )
-
-
-def characterise_cells(kit: kitmod.Kit, corner: Corner, cells: list[tuple[celldefs.Cell, Path]],
-                       jobs: int | None = None, build: Path = Path("build")) -> list[CellTables]:
-    """Nominal tables of several cells, their decks run in one pool."""
-    plans = [_plan(kit, corner, cell, netlist) for cell, netlist in cells]
-    results = sim.run_all([deck for plan in plans for deck in plan.decks], jobs=jobs, build=build, label="cells")
-    found = []
-    for plan in plans:
-        count = len(plan.decks)
-        found.append(_cell_tables(kit, corner, plan, results[:count]))
-        results = results[count:]
-    return found
-
-
-def characterise(kit: kitmod.Kit, corner: Corner, cell: celldefs.Cell, netlist: Path,
-                 jobs: int | None = None, build: Path = Path("build")) -> CellTables:
-    return characterise_cells(kit, corner, [(cell, netlist)], jobs, build)[0]

@@ -5,7 +5,7 @@ from pathlib import Path
 from zoma.kit.errors import KitError
 from zoma.kit.header import (NUMBER_ATTRIBUTES, REQUIRED_SIMPLE, THRESHOLD_ATTRIBUTES, UNIT_ATTRIBUTES, DriverWaveform,
                              Header, read_header)
-from zoma.kit.index import arc_index, pin_max_capacitance
+from zoma.kit.index import arc_index, constraint_index, pin_max_capacitance, timing_count
 from zoma.kit.library import (GRID_DIGITS, LIMITS, Bin, _existing, check_size, is_legal, length_edges, library_bins,
                               read_bins, section_files)
 from zoma.kit.netlists import Transistor, cell_area, cell_ports, copy_cell_netlist, read_transistors
@@ -17,7 +17,7 @@ from zoma.kit.switch import (PAIR_SEED, PAIR_SIZE, PLAIN_AGREEMENT, REQUIRED_TWI
 __all__ = [
     "HD_CORNERS", "HD_FOLDER", "KNOWN_KITS", "Kit", "KitError", "open_kit",
     "NUMBER_ATTRIBUTES", "REQUIRED_SIMPLE", "THRESHOLD_ATTRIBUTES", "UNIT_ATTRIBUTES", "DriverWaveform", "Header",
-    "read_header", "arc_index",
+    "read_header", "arc_index", "constraint_index", "timing_count",
     "GRID_DIGITS", "LIMITS", "Bin", "check_size", "is_legal", "length_edges", "library_bins", "read_bins",
     "section_files",
     "Transistor", "cell_area", "cell_ports", "copy_cell_netlist", "read_transistors",

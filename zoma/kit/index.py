@@ -62,6 +62,16 @@ def _axis(table: _Group, name: str, path: Path, where: str) -> tuple[float, ...]
     return values
 
 
+def timing_count(path: Path, cell: str, pin: str, related: str) -> int:
+    """How many timing groups of a pin name the related pin."""
+    group = _cell_group(Path(path), cell)
+    pins = [found for found in group.groups_named("pin") if found.args == [pin]]
+    if len(pins) != 1:
+        raise KitError(f"{path}: {cell} has {len(pins)} pins named {pin}")
+    return sum(_unquote(timing.simple.get("related_pin", ("", 0))[0]) == related
+               for timing in pins[0].groups_named("timing"))
+
+
 def arc_index(path: Path, cell: str, related: str, output: str) -> tuple[tuple[float, ...], tuple[float, ...]]:
     """Slew and load axes of a delay arc's tables in a shipped Liberty file; the values are never read."""
     path = Path(path)
@@ -101,3 +111,36 @@ def pin_max_capacitance(path: Path, cell: str, pin: str) -> float:
         return float(_unquote(value))
     except ValueError:
         raise KitError(f"{path}:{line}: {cell} pin {pin} max_capacitance {value!r} is not a number") from None
+
+
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
+
+
+def constraint_index(path: Path, cell: str, pin: str, related: str,
+                     timing_type: str) -> dict[str, tuple[tuple[float, ...], ...]]:
+    """Axes of a constraint's tables in a shipped Liberty file by table name: index_1 (related pin transition)
+    and, where the table has one, index_2 (constrained pin transition); the values are never read."""
+    path = Path(path)
+    group = _cell_group(path, cell)
+    pins = [found for found in group.groups_named("pin") if found.args == [pin]]
+    if len(pins) != 1:
+        raise KitError(f"{path}: {cell} has {len(pins)} pins named {pin}")
+    where = f"{cell} {timing_type} of {pin} to {related}"
+    timings = [timing for timing in pins[0].groups_named("timing")
+               if _unquote(timing.simple.get("related_pin", ("", 0))[0]) == related
+               and _unquote(timing.simple.get("timing_type", ("", 0))[0]) == timing_type]
+    if len(timings) != 1:
+        raise KitError(f"{path}: {where}: {len(timings)} timing groups, expected one")
+
+    found = {}
+    for name in CONSTRAINT_TABLES:
+        for table in timings[0].groups_named(name):
+            if name in found:
+                raise KitError(f"{path}:{table.line}: {where} has two {name} tables")
+            axes = [_axis(table, "index_1", path, f"{where} {name}")]
+            if table.complex_named("index_2"):
+                axes.append(_axis(table, "index_2", path, f"{where} {name}"))
+            found[name] = tuple(axes)
+    if not found:
+        raise KitError(f"{path}: {where} has no constraint table")
+    return found

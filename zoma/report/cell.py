@@ -328,3 +328,43 @@ def paths_section(outcome, command: str, commit: str, prefix: Path) -> str:
             f"{command} at {commit}")
     lines.append("")
     return "\n".join(lines)
+
+
+def constraint_section(built: list, reruns: dict, corner: str, command: str, commit: str) -> str:
+    """Each cell's constraint tables with their starting states, transients and second simulation."""
+    lines = ["Constraint arcs", "===============", "",
+             f"Made by '{command}' at commit {commit}, corner {corner}. Each table is the largest bisected value over "
+             f"its starting states, ps, by related pin transition (rows) and constrained pin transition (columns), "
+             f"ns; a pulse width has one row. The second simulation reruns the deck of the state that sets the "
+             f"written value at one point, read back from the written file, at that value plus and minus 1 ps; it "
+             f"must pass and then fail. The verdicts are pass and fail, so this section has no error histogram.", ""]
+    missing = []
+    for tables in built:
+        name = tables.cell.name
+        if not tables.constraints:
+            missing.append(name)
+            continue
+        lines.append(f"{name}, output load {1e3 * tables.constraints[0].load:g} fF")
+        for found in tables.constraints:
+            c = found.constraint
+            for table, states in found.found.items():
+                runs = sum(point.runs for points in states for point in points.values())
+                lines.append(f"  {c.timing_type} of {c.pin} to {c.related}, {table}: {len(states)} starting "
+                             f"state{'s' if len(states) > 1 else ''}, {runs} transients")
+                values = np.atleast_2d(found.tables[table])
+                columns = found.index[-1]
+                rows = found.index[0] if len(found.index) == 2 else ("-",)
+                lines.append("    " + f"{'':8s}" + "".join(f"{value:>9g}" for value in columns))
+                for row, entries in zip(rows, values):
+                    lines.append("    " + f"{row!s:8s}" + "".join(f"{1e3 * value:9.1f}" for value in entries))
+                for rerun in reruns.get(name, []):
+                    if rerun.constraint == c and rerun.table == table:
+                        place = ", ".join(f"{found.index[axis][i]:g}" for axis, i in enumerate(rerun.place))
+                        lines.append(f"    rerun at ({place}): written {1e3 * rerun.value:.2f} ps, "
+                                     f"{'pass' if rerun.plus else 'fail'} at +1 ps, "
+                                     f"{'pass' if rerun.minus else 'fail'} at -1 ps"
+                                     f"{'' if rerun.passed else ', a miss'}")
+        lines.append("")
+    if missing:
+        lines += ["Not built, see signoff/pending: the constraint arcs of " + ", ".join(missing) + ".", ""]
+    return "\n".join(lines)
