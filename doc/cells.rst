@@ -188,10 +188,240 @@ RESET_B low, D equal to Q) are never simulated (``tests/cell/test_nldm.py``). Th
 ``when`` of each arc is left empty, because every entry is the slowest state
 that the arc allows.
 
-The constraint arcs of all five cells (setup, hold, recovery, removal and
-minimum pulse width) and the asynchronous arcs of dfrtp_2 and dfbbp_1 are not
-characterised yet. Each cell stands in ``signoff/pending`` as
-``study:arcs:CELL``.
+The constraint arcs and the asynchronous arcs are built for dfrtp_2 at tt
+(next section). Those of the other four cells are not characterised yet, and
+each stands in ``signoff/pending`` as ``study:arcs:CELL``; dfrtp_2's arcs at ff
+stand as ``study:arcs_corner:ff``.
+
+Constraint and asynchronous arcs
+--------------------------------
+
+dfrtp_2's file at tt holds every arc that the kit's shipped file holds for it.
+``zoma/cells.toml`` lists them: the clear arc among the ``arcs`` and the checks
+under ``constraints``, each a constrained pin, its related pin and a Liberty
+timing type (``zoma.cell.constraints``, decks ``zoma/decks/cell_constraint.sp``).
+
+.. list-table:: Arcs of dfrtp_2 at tt
+   :header-rows: 1
+
+   * - pin
+     - related pin
+     - timing type
+     - tables
+     - index
+     - starting states
+   * - Q
+     - RESET_B
+     - ``clear``, ``positive_unate``
+     - ``cell_fall``, ``fall_transition``
+     - the shipped 7 by 7 slew by load index
+     - CLK = 0 with D = 0 and D = 1, Q = 1
+   * - D
+     - CLK
+     - ``setup_rising``
+     - ``rise_constraint``, ``fall_constraint``
+     - 3 by 3, related by constrained pin transition, 10 ps, 0.5 and 1.5 ns
+     - one a table
+   * - D
+     - CLK
+     - ``hold_rising``
+     - ``rise_constraint``, ``fall_constraint``
+     - as setup
+     - two a table
+   * - RESET_B
+     - CLK
+     - ``recovery_rising``
+     - ``rise_constraint``
+     - as setup
+     - one
+   * - RESET_B
+     - CLK
+     - ``removal_rising``
+     - ``rise_constraint``
+     - as setup
+     - one
+   * - CLK
+     - CLK
+     - ``min_pulse_width`` (``related_output_pin`` Q)
+     - ``rise_constraint`` (high pulse), ``fall_constraint`` (low pulse)
+     - 3 points of CLK's own transition
+     - two a table
+   * - RESET_B
+     - RESET_B
+     - ``min_pulse_width`` (``related_output_pin`` Q)
+     - ``fall_constraint`` (low pulse)
+     - 3 points of RESET_B's transition
+     - four
+
+The clear arc is a delay arc on the clock-to-Q method and index, measured from
+RESET_B's 50% crossing with the clock held low, and signoff judges it like any
+delay arc. Its timing type follows the level the output goes to: an arc typed
+``preset`` whose states drive the output low fails in ``cells.toml``'s reader.
+A test loads each committed file in OpenSTA and checks with ``report_edges``
+that every asynchronous arc has the edge pair of its states in ``cells.toml``:
+RESET_B to Q is ``v -> v``, and the same file with the arc typed ``preset``
+reports no falling pair (``tests/cell/test_liberty.py``). The clear arc has no
+sigma tables (``study:sigma_arc:sky130_fd_sc_hd__dfrtp_2:RESET_B``).
+
+Starting states
+~~~~~~~~~~~~~~~
+
+Each table is run from every starting state in which the cell's functions give
+the old and the new level of the constrained pin different stored values at
+the clock edge (``constraints.settings``), and the written value is the
+largest over those states, point by point:
+
+.. list-table:: Verdicts
+   :header-rows: 1
+
+   * - check
+     - starting value
+     - a point passes when the output
+   * - setup, recovery
+     - the old input's
+     - settles at the new input's value, with a clock-to-Q delay at most 10%
+       above that at a long offset
+   * - hold, removal
+     - the old input's
+     - settles at the old input's value and never strays more than 10% of VDD
+       from it
+   * - hold, removal
+     - the new input's
+     - settles at the old input's value, with a clock-to-Q delay at most 10%
+       above that at a long offset
+   * - pulse width
+     - the other one
+     - switches and settles at the value the pulse stores or forces
+
+Where the new input leaves the stored value as it is in every state, the table
+has no state and the plan fails with the pin's name; edfxtp_1's setup of DE
+falling is such a table, and its row says so. A pin with no state at all is an
+error that names it (``tests/cell/test_constraints.py``, on the four
+flip-flops of ``tests/cases/constraint_cells.toml``). Where the starting levels
+force the stored value (RESET_B low in recovery and removal) they stand from
+the operating point on; otherwise a clock pulse at 0.5 ns stores the value and
+the inputs move to their starting levels at 2 ns, as in the arc decks.
+
+Two rules go beyond *ZOMA architecture* ("Constraint and asynchronous arcs"),
+which takes one starting state, the one whose stored value differs from the new
+input's. On that rule signoff's ``arcs`` check failed five of dfrtp_2's items
+at tt (``signoff run signoff/zoma.toml --only liberty,arcs`` on the file of the
+first version of the decks, uncommitted code on commit 1260197):
+it still found the cell failing at 5% above the written value in a state the
+rule leaves out. Hold of D at 10 ps and 0.5 ns: -108.8 ps rising and -278.4 ps
+falling written, failing at -102.3 and -264.5 ps from the new input's value;
+the CLK high pulse at 10 ps: 56.4 ps written, failing at 62.9 ps with Q
+rising; the RESET_B pulse: 162.6 ps written, failing at 170.7 ps with CLK
+high. Hold and removal are therefore also run from the new input's value, the
+pulses from every side state, and the largest value is written; these items
+then pass. The fifth was removal at 10 ps and 0.5 ns: 275.7 ps written after a
+clock load, failing at 289.5 ps from RESET_B held low since the operating
+point. With the same input levels the two histories differ (in the operating
+point's history removal needs 326.7 ps), so a state whose levels force the
+stored value now starts from the operating point, as signoff's does.
+
+Bracket and bisection
+~~~~~~~~~~~~~~~~~~~~~
+
+The offset is the time from the related pin's 50% crossing to the constrained
+pin's, positive when the constrained edge comes first for setup and recovery
+and when it comes after for hold and removal, so a larger offset is always the
+safer one; for a pulse it is the width between the two 50% crossings. The
+bracket starts at plus and minus (1 ns plus the full ramp of the slower input)
+and is doubled, at most four times, until its ends give different verdicts.
+Ends that still agree are an error naming the arc and point, and a pass below a
+fail is an error too. The bracket is then halved until it is under 0.5 ps wide,
+and the written value is its passing end. A pulse width's bracket starts at one
+full ramp of its pin, the shortest pulse that reaches both rails; a pulse that
+passes there is written as that ramp (0.833 ns and 2.5 ns at 0.5 and 1.5 ns on
+dfrtp_2, as in the kit's file). A capture's reference delay is taken at twice
+the bracket's half width, again after each doubling.
+
+All points of a table share one deck: the search runs in ngspice's control
+language, keeps its state in the ``const`` plot between transients and prints
+each point's bracket, verdicts, doublings, transient count and reference once.
+The measurements of each transient are redirected to ``/dev/null`` so that the
+log holds one value a name. The output carries the smallest load of the
+clock-to-Q index (0.5 fF). The step is 10 ps: over the 63 points of the first
+version's nine tables the values moved by at most 2.2 ps from a 2 ps step, at
+305 CPU-s against 1,036 (trial decks, not committed).
+
+Second simulation
+~~~~~~~~~~~~~~~~~
+
+At one point of each table, the smallest related transition with the largest
+constrained one (so that a table written with its axes exchanged fails where
+the two differ), the value is read back from the written file and the deck of
+the state that set it is run again at that value plus and minus 1 ps. The
+verdicts must be pass and then fail, which also fails a rise table written
+under the fall name where the two differ by more than 1 ps. A pulse written at
+one full ramp cannot be run 1 ps shorter, so its table's rerun point must lie
+above the ramp, and does (10 ps). ``zoma cells`` exits 1 on a miss. The
+synthetic cases of ``tests/cell/test_constraints.py`` run the deck's own
+verdict and search on behavioural outputs: a capture 1 ps inside and past the
+10% push-out, a disturbance of 9.9% and 10.1% of VDD, for both edges of D and
+for RESET_B, unequal rise and fall setups in both orders, and a bracket whose
+ends agree.
+
+Results at tt
+~~~~~~~~~~~~~
+
+From ``zoma cells --nominal --cell sky130_fd_sc_hd__dfrtp_2 --corner tt`` at
+commit 6b594f5 (``lib/tt/sky130_fd_sc_hd__dfrtp_2.lib``), ps, at a related
+transition of 10 ps:
+
+.. list-table:: dfrtp_2 constraints at tt, related transition 10 ps
+   :header-rows: 1
+
+   * - check
+     - table
+     - constrained 10 ps
+     - 0.5 ns
+     - 1.5 ns
+     - rerun at 1.5 ns
+   * - setup of D
+     - rise
+     - 40.7
+     - 127.1
+     - 156.8
+     - pass at +1 ps, fail at -1 ps
+   * - setup of D
+     - fall
+     - 82.9
+     - 289.1
+     - 552.9
+     - pass, fail
+   * - hold of D
+     - rise
+     - -21.8
+     - -93.1
+     - -98.3
+     - pass, fail
+   * - hold of D
+     - fall
+     - -36.2
+     - -223.8
+     - -438.8
+     - pass, fail
+   * - recovery of RESET_B
+     - rise
+     - -96.3
+     - 75.2
+     - 487.9
+     - pass, fail
+   * - removal of RESET_B
+     - rise
+     - 171.3
+     - 326.7
+     - 580.2
+     - pass, fail
+
+The pulse widths at a transition of 10 ps are 85.7 ps (CLK high), 117.4 ps
+(CLK low) and 186.4 ps (RESET_B low), each rerun pass then fail, and one full
+ramp at 0.5 and 1.5 ns. The whole tables are in ``reports/study.txt``
+("Constraint arcs"). signoff's ``arcs`` check passes every constraint item of
+dfrtp_2 at tt and both clear-arc items (RESET_B to Q fall delay and slew, on and
+between grid points), CI run of the same commit.
 
 Pins
 ----

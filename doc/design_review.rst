@@ -518,8 +518,14 @@ Cases from the third device review
      - high
      - Every verdict derived from ``next_state``, ``clear`` and ``preset``, from a starting
        state whose stored value differs from the new input's.
-     - Not built yet. Pending rows ``study:arcs:CELL`` of the five cells.
-     - not built yet
+     - ``zoma.cell.constraints.settings`` derives each table's starting states and verdicts from
+       the functions; ``tests/cell/test_constraints.py`` checks every state of dfrtp_2 and the
+       constrained pins of the four flip-flops (``tests/cases/constraint_cells.toml``), where
+       edfxtp_1's DE falling has no setup state and the plan names it. Hold and removal are
+       also run from the new input's value, because signoff's check found the one-state tables
+       short (``doc/cells.rst``). Built for dfrtp_2 at tt; the other cells stand as
+       ``study:arcs:CELL``.
+     - partly built
    * - 27
      - A fixed bracket of plus and minus 2 ns fails at ss, where the shipped constraint index
        reaches 5 ns and dfrtp_2's removal 3.09 ns.
@@ -527,24 +533,34 @@ Cases from the third device review
      - A bracket of plus and minus (1 ns plus the slower input's full ramp), doubled at most
        four times until its ends differ; pulse width from one full ramp; the index read from
        the shipped file of each corner.
-     - Not built yet. Pending rows ``study:arcs:CELL`` and ``zoma:liberty:ss/present``.
-     - not built yet
+     - The deck ``zoma/decks/cell_constraint.sp`` starts, doubles and halves the bracket;
+       ``zoma.kit.constraint_index`` reads each table's index from the corner's shipped file.
+       A bracket whose ends agree after four doublings fails with the arc and point
+       (``tests/cell/test_constraints.py``, on a synthetic output). Run at tt alone, where no
+       dfrtp_2 point needed a doubling; ss is not run (``zoma:liberty:ss/present``,
+       ``study:arcs_corner:ff``).
+     - partly built
    * - 28
      - dfbbp_1's Q_N asynchronous arcs carried swapped timing types, which OpenSTA 3.1.0 loads
        with no warning and times on the wrong edge.
      - medium
      - The timing type follows the value the output goes to; a test checks every written
        asynchronous arc with ``report_edges`` against ``cells.toml``.
-     - Not built yet. Pending row ``study:arcs:sky130_fd_sc_hd__dfbbp_1``.
-     - not built yet
+     - ``cells.toml``'s reader fails an asynchronous arc whose states drive the output to the
+       other level; ``tests/cell/test_liberty.py`` runs ``report_edges`` on every committed file
+       and finds dfrtp_2's RESET_B to Q as ``v -> v`` at tt, and no falling pair with the arc
+       retyped ``preset``. dfbbp_1's four arcs stand as
+       ``study:arcs:sky130_fd_sc_hd__dfbbp_1``.
+     - partly built
    * - 29
      - The constraint arcs had no budget: about 7,000 transients, some 3.8 minutes on 8 cores
        against about 5 minutes left of the tt budget.
      - medium
      - Bisection to 0.5 ps, one deck a table, and a budget row with the figure.
-     - Not built yet. Pending rows ``study:arcs:CELL``; the tt budget row
-       ``study:budget:tt`` stands.
-     - not built yet
+     - One deck a table and starting state, halved to under 0.5 ps, with a 10 ps step;
+       ``reports/benchmark.txt`` gives dfrtp_2's constraint decks and reruns at tt. The other
+       cells' arcs are not built, and ``study:budget:tt`` stands.
+     - partly built
    * - 30
      - One fixed index for every cell and corner runs the _1 cells past their legal load and
        misses the ss range. The base index ended at dfrtp_2's 322 fF, while the four _1 cells

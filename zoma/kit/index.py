@@ -62,25 +62,26 @@ def _axis(table: _Group, name: str, path: Path, where: str) -> tuple[float, ...]
     return values
 
 
-def timing_count(path: Path, cell: str, pin: str, related: str) -> int:
-    """How many timing groups of a pin name the related pin."""
-    group = _cell_group(Path(path), cell)
+def _timings(path: Path, cell: str, pin: str, related: str, timing_type: str | None = None) -> list[_Group]:
+    """The timing groups of a pin that name the related pin, and the timing type where one is given."""
+    group = _cell_group(path, cell)
     pins = [found for found in group.groups_named("pin") if found.args == [pin]]
     if len(pins) != 1:
         raise KitError(f"{path}: {cell} has {len(pins)} pins named {pin}")
-    return sum(_unquote(timing.simple.get("related_pin", ("", 0))[0]) == related
-               for timing in pins[0].groups_named("timing"))
+    return [timing for timing in pins[0].groups_named("timing")
+            if _unquote(timing.simple.get("related_pin", ("", 0))[0]) == related
+            and (timing_type is None or _unquote(timing.simple.get("timing_type", ("", 0))[0]) == timing_type)]
+
+
+def timing_count(path: Path, cell: str, pin: str, related: str) -> int:
+    """How many timing groups of a pin name the related pin."""
+    return len(_timings(Path(path), cell, pin, related))
 
 
 def arc_index(path: Path, cell: str, related: str, output: str) -> tuple[tuple[float, ...], tuple[float, ...]]:
     """Slew and load axes of a delay arc's tables in a shipped Liberty file; the values are never read."""
     path = Path(path)
-    group = _cell_group(path, cell)
-    pins = [pin for pin in group.groups_named("pin") if pin.args == [output]]
-    if len(pins) != 1:
-        raise KitError(f"{path}: {cell} has {len(pins)} pins named {output}")
-    timings = [timing for timing in pins[0].groups_named("timing")
-               if _unquote(timing.simple.get("related_pin", ("", 0))[0]) == related]
+    timings = _timings(path, cell, output, related)
     if len(timings) != 1:
         raise KitError(f"{path}: {cell} pin {output} has {len(timings)} timing groups related to {related}")
 
@@ -121,14 +122,8 @@ def constraint_index(path: Path, cell: str, pin: str, related: str,
     """Axes of a constraint's tables in a shipped Liberty file by table name: index_1 (related pin transition)
     and, where the table has one, index_2 (constrained pin transition); the values are never read."""
     path = Path(path)
-    group = _cell_group(path, cell)
-    pins = [found for found in group.groups_named("pin") if found.args == [pin]]
-    if len(pins) != 1:
-        raise KitError(f"{path}: {cell} has {len(pins)} pins named {pin}")
     where = f"{cell} {timing_type} of {pin} to {related}"
-    timings = [timing for timing in pins[0].groups_named("timing")
-               if _unquote(timing.simple.get("related_pin", ("", 0))[0]) == related
-               and _unquote(timing.simple.get("timing_type", ("", 0))[0]) == timing_type]
+    timings = _timings(path, cell, pin, related, timing_type)
     if len(timings) != 1:
         raise KitError(f"{path}: {where}: {len(timings)} timing groups, expected one")
 
