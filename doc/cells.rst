@@ -419,9 +419,16 @@ transition of 10 ps:
 The pulse widths at a transition of 10 ps are 85.7 ps (CLK high), 117.4 ps
 (CLK low) and 186.4 ps (RESET_B low), each rerun pass then fail, and one full
 ramp at 0.5 and 1.5 ns. The whole tables are in ``reports/study.txt``
-("Constraint arcs"). signoff's ``arcs`` check passes every constraint item of
-dfrtp_2 at tt and both clear-arc items (RESET_B to Q fall delay and slew, on and
-between grid points), CI run of the same commit.
+("Constraint arcs"). In CI at 6b594f5, whose decks are the same, signoff's
+``arcs`` check passed every constraint item of dfrtp_2 at tt (the cell works at
+5% past the written value and is disturbed 30% short of it, at one point each)
+and the clear arc's four items (RESET_B to Q fall delay and slew, on and between
+grid points). Its ``reference`` check puts the constraint tables 33.7% from the
+kit's at the median (``kit_median_error_tt_constraints_pct``, a figure it does
+not judge), and the delay and slew tables of tt, now with the clear arc,
+21.4% (``kit_median_error_tt_plain_pct``, bound 25%). ``zoma signoff-report``
+draws the constraint points as own minus kit in ps, since the kit's hold values
+cross zero.
 
 Pins
 ----
@@ -595,7 +602,10 @@ faster, most of all at small loads: dfbbp_1's cell_fall at 10 ps and 0.5 fF is
 together, and sdfxtp_1 alone lies 0.3% past it.
 
 The netlist fault doubles the length of one transistor in the working netlist
-and rebuilds the nominal tables. The transistor is chosen by a scan
+and rebuilds the nominal delay, transition and capacitance tables
+(``zoma cells --nominal --no-constraints``): with the constraint decks its
+build took 494 s of signoff's faults check on 2 cores (CI at 6b594f5),
+which put CI over its 30 minutes, and the fault is caught on the delay tables. The transistor is chosen by a scan
 (``tests/faults/scan_lengths.py``, report ``reports/netlist_fault_scan.txt``),
 which doubles each transistor of dfrtp_2 in turn and keeps the one whose least
 change over the 7 by 7 grid, in its most affected table, is the largest, as a

@@ -137,7 +137,8 @@ beside them (``build/report/signoff_tt.txt``).
      - kind and unit
      - lines marked
    * - ``signoff_tt_reference.png``
-     - ``own_ps`` over ``kit_ps`` of ``models/reference.tt.csv``
+     - ``own_ps`` over ``kit_ps`` of the delay and slew rows of
+       ``models/reference.tt.csv``
      - ``kit_median``, %
      - 25%
    * - ``signoff_tt_arcs.png``
@@ -145,6 +146,13 @@ beside them (``build/report/signoff_tt.txt``).
        ``report.json``
      - ``signoff_arcs``, %
      - 5%
+   * - ``signoff_tt_constraints.png``
+     - ``own_ps`` less ``kit_ps`` of the constraint rows of
+       ``models/reference.tt.csv`` (setup, hold, recovery, removal, pulse
+       width), whose kit values may be zero or negative; drawn where a file of
+       the corner holds one
+     - ``kit_constraints``, ps
+     - none; signoff gives their median and judges none
 
 A missing file, a missing column or section, or a value that does not parse
 ends the report step with an error that names it.
@@ -155,7 +163,8 @@ Tests
 ``tests/report/test_histogram.py``: bin counts of a small set against a count by
 hand, with values on an edge and beyond each end; an empty set, an empty series
 and a NaN fail with the comparison's name; the bin table equals the bars drawn
-in the figure. ``tests/report/test_signoff_report.py``: both of signoff's
-comparisons against a hand calculation, and missing or garbled files, columns
-and items. The section tests in ``tests/report/`` check that each section names
+in the figure. ``tests/report/test_signoff_report.py``: signoff's
+comparisons against a hand calculation, constraint rows kept out of the
+ratios, a timing type that is neither a delay nor a constraint, and missing or
+garbled files, columns and items. The section tests in ``tests/report/`` check that each section names
 its figure and that the figure exists.

@@ -50,8 +50,9 @@ def _cells(args) -> int:
     cells = [(descriptions[name], _netlist(kit, build, name, args.fresh_netlist)) for name in names]
     status = 0
     built, reruns = [], {}
-    for tables, (_, netlist) in zip(characterise.characterise_cells(kit, corner, cells, jobs=args.jobs, build=build),
-                                    cells):
+    found = characterise.characterise_cells(kit, corner, cells, jobs=args.jobs, build=build,
+                                            with_constraints=not args.no_constraints)
+    for tables, (_, netlist) in zip(found, cells):
         name = tables.cell.name
         command = f"zoma cells --nominal --cell {name} --corner {corner.name}"
         path = liberty.write(tables, build / "lib" / corner.name / f"{name}.lib", command)
@@ -633,6 +634,7 @@ def _study(args) -> int:
     args.corner = "tt"
     args.nominal = True
     args.fresh_netlist = True
+    args.no_constraints = False
     status = _cells(args)
 
     args.sample = False
@@ -681,6 +683,9 @@ def main(argv: list[str] | None = None) -> int:
     cells.add_argument("--corner", default="tt")
     cells.add_argument("--nominal", action="store_true",
                        help="nominal tables only; without it zoma sigma follows and adds the sigma tables")
+    cells.add_argument("--no-constraints", action="store_true",
+                       help="the delay, transition and capacitance tables alone, without the constraint arcs and their "
+                            "reruns; the netlist fault's build takes it to stay inside the CI budget")
     cells.add_argument("--fresh-netlist", action="store_true",
                        help="copy the kit's netlist again; otherwise an existing build/netlists copy is used as it stands")
     _common(cells, _cells)

@@ -21,10 +21,20 @@ def test_reference_errors_by_hand(tmp_path):
     assert signoff.reference_errors(path) == pytest.approx([-25.0, 10.0])
 
 
+def test_constraint_rows_are_differences_and_stay_out_of_the_ratios(tmp_path):
+    path = reference(tmp_path, HEADER + "c,CLK-Q,rising_edge,cell_fall,0 0,300,400\n"
+                                        "c,CLK-D,hold_rising,fall_constraint,0 1,-223.8,-4.7\n"
+                                        "c,CLK-D,setup_rising,rise_constraint,0 1,127.1,175.9\n")
+    assert signoff.reference_errors(path) == pytest.approx([-25.0])
+    assert signoff.reference_constraints(path) == pytest.approx([-219.1, -48.8])
+
+
 @pytest.mark.parametrize("text, says", [
     ("cell,arc,timing_type,table,index,own_ps\nc,a,t,cell_fall,0 0,300\n", "no column kit_ps"),
-    (HEADER + "c,a,t,cell_fall,0 0,3OO,400\n", "line 2: '3OO' is not a number"),
-    (HEADER + "c,a,t,cell_fall,0 0,300,0\n", "kit_ps 0.0 is not positive"),
+    (HEADER + "c,a,rising_edge,cell_fall,0 0,3OO,400\n", "line 2: '3OO' is not a number"),
+    (HEADER + "c,a,rising_edge,cell_fall,0 0,300,0\n", "kit_ps 0.0 is not positive"),
+    (HEADER + "c,a,t,cell_fall,0 0,300,400\n", "timing_type 't' is neither"),
+    (HEADER + "c,a,hold_rising,fall_constraint,0 0,-3,-4\n", "no delay or slew row"),
     (HEADER, "no column"),
 ])
 def test_a_garbled_reference_fails(tmp_path, text, says):
@@ -63,6 +73,12 @@ def test_garbled_arcs_fail(found, says):
         signoff.arc_errors(found, "report.json", "tt")
 
 
+def test_a_garbled_constraint_row_fails(tmp_path):
+    path = reference(tmp_path, HEADER + "c,a,rising_edge,cell_fall,0 0,300,400\nc,a,setup_rising,rise_constraint,0,x,4\n")
+    with pytest.raises(SignoffDataError, match="line 3: 'x' is not a number"):
+        signoff.reference_constraints(path)
+
+
 def test_the_section_quotes_signoffs_figure_and_draws_both(tmp_path):
     reference(tmp_path, HEADER + "c,CLK-Q,rising_edge,cell_fall,0 0,300,400\n")
     found = items({"name": "c/tt/delay/CLK-Q/fall", "table_ps": 210.0, "ngspice_ps": [200.0]})
@@ -71,3 +87,14 @@ def test_the_section_quotes_signoffs_figure_and_draws_both(tmp_path):
     text = signoff.section("tt", tmp_path / "signoff_tt", "zoma signoff-report", "abc1234", tmp_path)
     assert "kit_median_error_tt_plain_pct 25.00" in text
     assert (tmp_path / "signoff_tt_reference.png").is_file() and (tmp_path / "signoff_tt_arcs.png").is_file()
+
+
+def test_the_section_draws_the_constraints_where_signoff_compared_some(tmp_path):
+    reference(tmp_path, HEADER + "c,CLK-Q,rising_edge,cell_fall,0 0,300,400\nc,CLK-D,setup_rising,rise_constraint,0,"
+                                 "127.1,175.9\n")
+    found = items({"name": "c/tt/delay/CLK-Q/fall", "table_ps": 210.0, "ngspice_ps": [200.0]})
+    found["figures"] = {"kit_median_error_tt_constraints_pct": 33.7, "kit_median_error_tt_plain_pct": 21.4}
+    (tmp_path / "report.json").write_text(json.dumps(found))
+    text = signoff.section("tt", tmp_path / "signoff_tt", "zoma signoff-report", "abc1234", tmp_path)
+    assert "kit_median_error_tt_constraints_pct 33.70" in text and "1 points" in text
+    assert (tmp_path / "signoff_tt_constraints.png").is_file()

@@ -1,6 +1,7 @@
 """A cell's nominal run: delay and transition tables, capacitances and constraint tables, in one pool."""
 from __future__ import annotations
 
+import dataclasses
 from pathlib import Path
 
 from zoma import kit as kitmod
@@ -10,8 +11,11 @@ from zoma.cell import constraints, nldm
 
 
 def characterise_cells(kit: kitmod.Kit, corner: nldm.Corner, cells: list[tuple[celldefs.Cell, Path]],
-                       jobs: int | None = None, build: Path = Path("build")) -> list[nldm.CellTables]:
-    plans = [(nldm.plan(kit, corner, cell, netlist), constraints.plan(kit, corner, cell, netlist))
+                       jobs: int | None = None, build: Path = Path("build"),
+                       with_constraints: bool = True) -> list[nldm.CellTables]:
+    """Without the constraints, the delay, transition and capacitance tables alone."""
+    plans = [(nldm.plan(kit, corner, cell, netlist),
+              constraints.plan(kit, corner, cell if with_constraints else _without_constraints(cell), netlist))
              for cell, netlist in cells]
     decks = [deck for delays, checks in plans for deck in delays.decks + checks.decks]
     results = sim.run_all(decks, jobs=jobs, build=build, label="cells")
@@ -25,6 +29,10 @@ def characterise_cells(kit: kitmod.Kit, corner: nldm.Corner, cells: list[tuple[c
         found.append(tables)
         results = results[count + more:]
     return found
+
+
+def _without_constraints(cell: celldefs.Cell) -> celldefs.Cell:
+    return dataclasses.replace(cell, constraints=())
 
 
 def characterise(kit: kitmod.Kit, corner: nldm.Corner, cell: celldefs.Cell, netlist: Path,

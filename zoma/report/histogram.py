@@ -54,6 +54,7 @@ KINDS = {kind.name: kind for kind in (
     Kind("kit_median", "own / kit table - 1 (%)", _steps(-80.0, 80.0, 10.0), ((-25.0, "median bound"),
                                                                                (25.0, "median bound"))),
     Kind("signoff_arcs", "table / ngspice - 1 (%)", _steps(-6.0, 6.0, 1.0), ((-5.0, "5%"), (5.0, "5%"))),
+    Kind("kit_constraints", "own - kit constraint (ps)", _steps(-400.0, 400.0, 50.0)),
 )}
 
 

@@ -28,8 +28,14 @@ def _number(text: str, where: str) -> float:
     return value
 
 
-def reference_errors(path: Path) -> list[float]:
-    """Own table over the kit's table less 1, in %, at every point signoff compared."""
+# signoff's reference file holds delay and slew rows, judged by the median ratio, and constraint rows, whose kit
+# values may be zero or negative, so they are drawn as differences
+DELAY_TYPES = ("rising_edge", "falling_edge", "combinational", "clear", "preset")
+CONSTRAINT_TYPES = ("setup_rising", "setup_falling", "hold_rising", "hold_falling", "recovery_rising",
+                    "recovery_falling", "removal_rising", "removal_falling", "min_pulse_width")
+
+
+def _reference_rows(path: Path) -> list[tuple[int, dict]]:
     path = Path(path)
     if not path.is_file():
         raise SignoffDataError(f"{path} not found; run signoff run signoff/zoma.toml first")
@@ -39,14 +45,33 @@ def reference_errors(path: Path) -> list[float]:
     missing = [name for name in REFERENCE_COLUMNS if name not in columns]
     if missing:
         raise SignoffDataError(f"{path}: no column {', '.join(missing)}")
-    found = []
     for number, row in enumerate(rows, 2):
+        if row["timing_type"] not in DELAY_TYPES + CONSTRAINT_TYPES:
+            raise SignoffDataError(f"{path} line {number}: timing_type {row['timing_type']!r} is neither a delay "
+                                   "nor a constraint")
+    return list(enumerate(rows, 2))
+
+
+def reference_errors(path: Path) -> list[float]:
+    """Own delay or slew table over the kit's less 1, in %, at every point signoff compared."""
+    found = []
+    for number, row in _reference_rows(path):
+        if row["timing_type"] not in DELAY_TYPES:
+            continue
         own = _number(row["own_ps"], f"{path} line {number}")
         kit = _number(row["kit_ps"], f"{path} line {number}")
         if not kit > 0:
             raise SignoffDataError(f"{path} line {number}: kit_ps {kit} is not positive")
         found.append(100 * (own / kit - 1))
+    if not found:
+        raise SignoffDataError(f"{path}: no delay or slew row")
     return found
+
+
+def reference_constraints(path: Path) -> list[float]:
+    """Own constraint less the kit's, ps, at every point signoff compared; empty where no file holds one."""
+    return [_number(row["own_ps"], f"{path} line {number}") - _number(row["kit_ps"], f"{path} line {number}")
+            for number, row in _reference_rows(path) if row["timing_type"] in CONSTRAINT_TYPES]
 
 
 def report(path: Path) -> dict:
@@ -87,6 +112,7 @@ def arc_errors(found: dict, where: str, corner: str) -> list[float]:
 
 def section(corner: str, prefix: Path, command: str, commit: str, folder: Path = FOLDER) -> str:
     reference = reference_errors(folder / "models" / f"reference.{corner}.csv")
+    constraints = reference_constraints(folder / "models" / f"reference.{corner}.csv")
     found = report(folder / "report.json")
     arcs = arc_errors(found, str(folder / "report.json"), corner)
     figures = found.get("figures") or {}
@@ -105,4 +131,11 @@ def section(corner: str, prefix: Path, command: str, commit: str, folder: Path =
     lines += histogram.section("signoff_arcs", {"table / ngspice": arcs}, "the written tables against signoff's "
                                "direct ngspice runs (signoff's arcs check)", Path(f"{prefix}_arcs.png"),
                                f"{command} at {commit}")
+    if constraints:
+        lines += histogram.section("kit_constraints", {"own - kit": constraints}, "the written constraint tables "
+                                   f"against the kit's at {corner}, {len(constraints)} points (signoff's reference "
+                                   "check, which gives their median and judges none)",
+                                   Path(f"{prefix}_constraints.png"), f"{command} at {commit}")
+    else:
+        lines += [f"No written file at {corner} holds a constraint table, so signoff compared none.", ""]
     return "\n".join(lines)
