@@ -2,8 +2,6 @@ PYTHON ?= python3.11
 VENV := .venv
 PY := $(VENV)/bin/python
 JOBS ?= $(shell nproc)
-SAMPLE_CELL := sky130_fd_sc_hd__dfrtp_2
-SAMPLE_DEVICE := sky130_fd_pr__nfet_01v8
 
 .PHONY: study test venv unit sample signoff pending clean
 
@@ -32,15 +30,9 @@ test: venv
 unit: venv
 	$(PY) -m pytest -q
 
+# the samples of dfrtp_2 and nfet_01v8 as one graph of decks on one pool, each step's time printed
 sample: venv
-	$(PY) -m zoma cells --nominal --fresh-netlist --cell $(SAMPLE_CELL) --corner tt --jobs $(JOBS)
-	$(PY) -m zoma vt --sample --jobs $(JOBS)
-	$(PY) -m zoma mc --sample --jobs $(JOBS)
-	$(PY) -m zoma gain --sample --jobs $(JOBS)
-	$(PY) -m zoma variance --sample --jobs $(JOBS)
-	$(PY) -m zoma lut --sample --device $(SAMPLE_DEVICE) --jobs $(JOBS)
-	$(PY) -m zoma sigma --sample --cell $(SAMPLE_CELL) --jobs $(JOBS)
-	$(PY) -m zoma paths --jobs $(JOBS)
+	$(PY) -m zoma study --sample --jobs $(JOBS)
 
 signoff:
 	signoff run signoff/zoma.toml

@@ -2,12 +2,15 @@ from __future__ import annotations
 
 import argparse
 import os
+import shutil
+from concurrent.futures import ThreadPoolExecutor
 import sys
 import time
 from pathlib import Path
 
 import numpy as np
 
+from zoma import graph
 from zoma import kit as kitmod
 from zoma import sim
 from zoma.cell import cells as celldefs
@@ -21,7 +24,15 @@ from zoma.report import signoff as signoffreport
 from zoma.report import study as studyreport
 
 DEFAULT_CELL = "sky130_fd_sc_hd__dfrtp_2"
+REPORTS = Path("reports")
 DEFAULT_DEVICE = "sky130_fd_pr__nfet_01v8"
+
+
+def _table(args, name: str) -> Path:
+    """Where a command writes and reads a study table: reports/, or the graph run's own folder, whose tables go to
+    reports/ once at the end."""
+    folder = getattr(args, "tables", None)
+    return (Path(folder) if folder else REPORTS) / name
 
 
 def _cell_job(args):
@@ -233,12 +244,18 @@ def _committed_files(kit, check, fits, measured, gains, args, build, root: Path 
     return status
 
 
+def _sigma_inputs(args):
+    """dL and dW, the fits, the measured sigma and the gains, from this run's tables where it writes its own."""
+    shrinks = sources.read_shrinks(_table(args, "vt_table.csv"))
+    fits = sources.device_fits(sources.read_fits(_table(args, "mismatch.csv")), shrinks)
+    measured = sources.read_measured(_table(args, "mismatch_geometries.csv"))
+    gains = sources.read_gains(_table(args, "vt_gain.csv"))
+    return shrinks, fits, measured, gains
+
+
 def _sigma(args) -> int:
     kit, corner, descriptions, build, names = _cell_job(args)
-    shrinks = sources.read_shrinks()
-    fits = sources.device_fits(sources.read_fits(), shrinks)
-    measured = sources.read_measured()
-    gains = sources.read_gains()
+    shrinks, fits, measured, gains = _sigma_inputs(args)
     committed = sigmafiles.read_table() if args.sample else None
     keys = pendingrows.pending_keys()
     commit = sim.commit()
@@ -246,10 +263,9 @@ def _sigma(args) -> int:
     command = "zoma sigma" + (" --sample" if args.sample else "") + (
         " --all" if every else "".join(f" --cell {name}" for name in args.cell or []))
 
-    status = 0
-    tables, sections, checks = [], [], []
-    sample_check = None
-    for name in names:
+    def one(name: str):
+        """One cell's check, grid and file; its lines print as they come."""
+        status = 0
         start = time.monotonic()
         cell = descriptions[name]
         netlist = _netlist(kit, build, name, False)
@@ -261,9 +277,7 @@ def _sigma(args) -> int:
         check = sigmacheck.run_check(kit, corner, cell, netlist, transistors, fits, args.sample, args.jobs, build,
                                      samples=counts)
         check.extractors = sources.by_extractor(drawn, shrinks)
-        sample_check = check if args.sample else sample_check
         text = sigmafiles.table_text(check, command, commit)
-        tables.append(text)
 
         # the three ratios at every point
         for (edge, point, quantity, source, verdict), without in zip(check.verdicts(), check.verdicts(gain=False)):
@@ -317,14 +331,26 @@ def _sigma(args) -> int:
             if args.sample:
                 committed_lib = Path("lib") / corner.name / f"{name}.lib"
                 status = _read_back(check, committed_lib, chosen)[0] or status
-        checks.append((check, held))
         figures = build / "report" / f"sigma{'_sample' if args.sample else ''}_{name.removeprefix('sky130_fd_sc_hd__')}"
-        sections.append(cellreport.sigma_section(check, command, commit, chosen, read_back,
-                                                 path.relative_to(build) if chosen else None, grid, prefix=figures))
+        section = cellreport.sigma_section(check, command, commit, chosen, read_back,
+                                           path.relative_to(build) if chosen else None, grid, prefix=figures)
         print(f"{name} {corner.name}: {check.decks} decks, {check.simulated} simulated, "
               f"{time.monotonic() - start:.1f} s; ngspice CPU-s simulated here: design {check.cpu['design']:.0f}, "
               f"Monte Carlo {check.cpu['mc']:.0f}, grid {grid.cpu if grid else 0:.0f}")
 
+        return text, section, (check, held), check, status
+
+    # the cells run side by side where the run shares one pool, one after another otherwise
+    if sim.active_pool() is not None and len(names) > 1:
+        with ThreadPoolExecutor(max_workers=len(names)) as threads:
+            done = list(threads.map(graph.carry(one), names))
+    else:
+        done = [one(name) for name in names]
+    tables = [text for text, _, _, _, _ in done]
+    sections = [section for _, section, _, _, _ in done]
+    checks = [held for _, _, held, _, _ in done]
+    sample_check = done[-1][3] if args.sample else None
+    status = max(found for _, _, _, _, found in done)
     if args.sample:
         status = _committed_files(kit, sample_check, fits, measured, gains, args, build) or status
 
@@ -336,8 +362,8 @@ def _sigma(args) -> int:
     section.parent.mkdir(parents=True, exist_ok=True)
     section.write_text("\n".join([cellreport.sigma_summary(checks, command, commit)] + sections))
     if not args.sample and every:
-        sigmafiles.TABLE.write_text(table)
-        print(f"zoma sigma: wrote {sigmafiles.TABLE}")
+        _table(args, "cell_sigma.csv").write_text(table)
+        print(f"zoma sigma: wrote {_table(args, 'cell_sigma.csv')}")
     elif not args.sample:
         print(f"zoma sigma: {sigmafiles.TABLE} is written by zoma sigma --all alone; left as it stands")
     print(f"zoma sigma: report {section}")
@@ -416,8 +442,8 @@ def _vt(args) -> int:
     (build / "vt").mkdir(parents=True, exist_ok=True)
     (build / "vt" / f"{stem}.csv").write_text(text)
     if not args.sample and set(names) == set(sweeps.DEVICES):
-        table.write_text(text)
-        print(f"zoma vt: wrote {table}")
+        _table(args, table.name).write_text(text)
+        print(f"zoma vt: wrote {_table(args, table.name)}")
     section = build / "report" / f"{stem}.txt"
     section.parent.mkdir(parents=True, exist_ok=True)
     section.write_text(devicereport.vt_section(outcome, command, sim.commit(), build / "report" / stem))
@@ -468,9 +494,9 @@ def _mc(args) -> int:
             print(f"differs from {table}: {line}")
             status = 1
     elif set(names) == set(sweeps.DEVICES):
-        table.write_text(geometries)
-        Path("reports/mismatch.csv").write_text(mcrun.fit_text(runs, command, commit))
-        print(f"zoma mc: wrote {table} and reports/mismatch.csv")
+        _table(args, table.name).write_text(geometries)
+        _table(args, "mismatch.csv").write_text(mcrun.fit_text(runs, command, commit))
+        print(f"zoma mc: wrote {_table(args, table.name)} and {_table(args, 'mismatch.csv')}")
 
     for run in runs:
         for extractor, pooled in run.pooled.items():
@@ -512,15 +538,16 @@ def _gain(args) -> int:
             print(f"differs from {gain.TABLE}: {line}")
             status = 1
     elif set(names) == set(sweeps.DEVICES):
-        gain.TABLE.write_text(text)
-        print(f"zoma gain: wrote {gain.TABLE}")
+        _table(args, gain.TABLE.name).write_text(text)
+        print(f"zoma gain: wrote {_table(args, gain.TABLE.name)}")
 
     # second simulation of the step, with this run's gain where it measured the step device
     if gain.SAMPLE_DEVICE in names:
         gains, gain_from = outcome.by_extractor(sources.EXTRACTOR), "this run"
     else:
-        gains, gain_from = sources.read_gains(), str(gain.TABLE)
-    step = gain.run_step_check(kit, gains, sources.read_measured(), args.jobs, build)
+        gains, gain_from = sources.read_gains(_table(args, gain.TABLE.name)), str(_table(args, gain.TABLE.name))
+    measured = sources.read_measured(_table(args, "mismatch_geometries.csv"))
+    step = gain.run_step_check(kit, gains, measured, args.jobs, build)
     step.gain_from = gain_from
     check = step.check
     print(f"{check.device} {check.width:g}/{check.length:g} um: delvto step {check.step * 1e3:.3f} mV against the "
@@ -549,7 +576,7 @@ def _variance(args) -> int:
     command = "zoma variance" + (" --sample" if args.sample else "")
     start = time.monotonic()
     run = nested.run_nested(kit, names, nested.SAMPLE_DIES if args.sample else None, args.jobs, build)
-    results, gate = nested.analyse(run, nested.mismatch_sigmas(Path("reports/mismatch_geometries.csv")))
+    results, gate = nested.analyse(run, nested.mismatch_sigmas(_table(args, "mismatch_geometries.csv")))
     powers = nested.alpha_power(run)
     elapsed = time.monotonic() - start
 
@@ -573,8 +600,8 @@ def _variance(args) -> int:
             print(f"differs from {sample_table}: {line}")
             status = 1
     else:
-        Path("reports/variance.csv").write_text(text)
-        print("zoma variance: wrote reports/variance.csv")
+        _table(args, "variance.csv").write_text(text)
+        print(f"zoma variance: wrote {_table(args, 'variance.csv')}")
     if not gate.passed:
         print(f"zoma variance: ratios outside the family-wise bound: {', '.join(gate.outside)}")
         status = 1
@@ -629,40 +656,93 @@ def _signoff_report(args) -> int:
     return 0
 
 
+# CPU-s budget of each step of zoma study --all on 8 cores: 40 minutes at 80% packing is about 15,000 CPU-s
+STUDY_BUDGETS = {"cells": 1500, "vt": 100, "mc": 2000, "gain": 100, "lut": 2500, "variance": 2000, "sigma": 5500,
+                 "paths": 1300}
+STUDY_TABLES = ("vt_table.csv", "mismatch.csv", "mismatch_geometries.csv", "vt_gain.csv", "variance.csv",
+                "cell_sigma.csv")
+STUDY_SECTIONS = ("vt.txt", "mismatch.txt", "gain.txt", "variance.txt", "lut.txt", "constraints.txt", "sigma.txt",
+                  "paths.txt")
+
+
+def _step(run, args, **changes):
+    """A step of the graph: the command on its own copy of the arguments."""
+    own = argparse.Namespace(**{**vars(args), **changes})
+    return lambda inputs: run(own)
+
+
+def _study_graph(args) -> graph.Graph:
+    every, sample = args.all, args.sample
+    cells = list(celldefs.load_cells()) if every else [DEFAULT_CELL]
+    devices = None if every else [DEFAULT_DEVICE]
+    tables = Path(args.build) / "tables" if every else None
+    common = dict(corner="tt", tables=tables, write_sample=False)
+    steps = graph.Graph()
+    steps.add("cells", _step(_cells, args, cell=cells, nominal=True, fresh_netlist=True, no_constraints=False,
+                             **common))
+    steps.add("vt", _step(_vt, args, device=None if sample else devices, sample=sample, **common))
+    steps.add("mc", _step(_mc, args, device=None if sample else devices, sample=sample, **common))
+    # the step check and the variance gate take this run's Monte Carlo sigma in the study
+    steps.add("gain", _step(_gain, args, device=None if sample else devices, sample=sample, **common),
+              after=("mc",) if every else ())
+    steps.add("lut", _step(_lut, args, device=devices, sample=sample, **common))
+    steps.add("variance", _step(_variance, args, sample=not every, **common), after=("mc",) if every else ())
+    # the cell sigma takes this run's fits, dL and dW, measured sigma and gains, and the netlists of cells
+    steps.add("sigma", _step(_sigma, args, cell=cells if every else None, all=every, sample=sample, **common),
+              after=("cells", "vt", "mc", "gain") if every else ("cells",))
+    steps.add("paths", _step(_paths, args, mc=every, **common), after=("cells",))
+    return steps
+
+
+def _load_cost(pool, build: Path) -> dict[str, float]:
+    """CPU-s of one model load of each kit section that the run's decks loaded, from a deck that loads it alone;
+    a cached load deck measures nothing."""
+    kit = kitmod.open_kit()
+    sections = sorted({section for usage in pool.usage.values() for section in usage.loads if section != "-"})
+    decks = [graph.load_deck(kit.model_library, section, tuple(kitmod.section_files(kit.model_library, section)))
+             for section in sections]
+    results = sim.run_all(decks, build=build, label="model loads") if decks else []
+    return {section: result.cpu for section, result in zip(sections, results) if result.simulated}
+
+
 def _study(args) -> int:
-    args.cell = list(celldefs.load_cells()) if args.all else [DEFAULT_CELL]
-    args.corner = "tt"
-    args.nominal = True
-    args.fresh_netlist = True
-    args.no_constraints = False
-    status = _cells(args)
-
-    args.sample = False
-    for part in (_vt, _mc, _gain, _lut):
-        args.device = None if args.all else [DEFAULT_DEVICE]
-        status = part(args) or status
-
-    # the nested run holds every study device on a die; the default job runs nfet_01v8 alone
-    args.sample = not args.all
-    args.write_sample = False
-    status = _variance(args) or status
-
-    # the cell sigma reads the fits and sigmas that zoma mc has just written, and rewrites the Liberty files
-    args.cell = None
-    args.sample = False
-    status = _sigma(args) or status
-
-    # the timed paths read the Liberty files that the cells have just written
-    args.mc = args.all
-    status = _paths(args) or status
-
+    build = Path(args.build)
+    if args.all and args.sample:
+        raise ZomaError("zoma study takes --all or --sample, not both")
+    steps = _study_graph(args)
     if args.all:
-        names = ("vt.txt", "mismatch.txt", "gain.txt", "variance.txt", "lut.txt", "constraints.txt", "sigma.txt",
-                 "paths.txt")
-        sections = [(Path(args.build) / "report" / name).read_text() for name in names]
-        path = studyreport.write_study(Path("reports/study.txt"), sections, "zoma study --all", sim.commit(),
+        (build / "tables").mkdir(parents=True, exist_ok=True)
+    start = time.monotonic()
+    with graph.Pool(args.jobs or os.cpu_count(), build) as pool:
+        done = steps.run()
+        load_cost = _load_cost(pool, build)
+    status = 0
+    for step in done.values():
+        if step.status != "done":
+            print(f"zoma study: step {step.name} {step.status}: {step.error}")
+            status = 1
+        elif step.value:
+            status = 1
+    lines = graph.stage_lines(done, pool, load_cost, budgets=STUDY_BUDGETS if args.all else None)
+    lines.append("model load, CPU-s: " + (", ".join(f"{section} {cost:.1f}" for section, cost in load_cost.items())
+                                          or "not measured, since the load decks came from the cache"))
+    lines.append(f"all steps: {time.monotonic() - start:.0f} s wall, "
+                 f"{sum(usage.cpu for usage in pool.usage.values()):.0f} CPU-s of ngspice on {pool.jobs} workers")
+    print("\n".join(lines))
+    (build / "report").mkdir(parents=True, exist_ok=True)
+    (build / "report" / "steps.txt").write_text("\n".join(lines) + "\n")
+
+    # this run's tables go to reports/ once, when every step has finished
+    if args.all:
+        if status:
+            print("zoma study: reports/ is left as it stands, since a step failed or missed")
+            return status
+        for name in STUDY_TABLES:
+            shutil.copyfile(build / "tables" / name, REPORTS / name)
+        sections = [(build / "report" / name).read_text() for name in STUDY_SECTIONS]
+        path = studyreport.write_study(REPORTS / "study.txt", sections, "zoma study --all", sim.commit(),
                                        Path("signoff/pending"))
-        print(f"zoma study: wrote {path}")
+        print(f"zoma study: wrote {', '.join(STUDY_TABLES)} and {path.name} into {REPORTS}")
     print("not built yet, see signoff/pending: the constraint and asynchronous arcs of four cells and at ff, the sigma "
           "at ss and ff; the ss corner is left out of the written library")
     return status
@@ -743,9 +823,13 @@ def main(argv: list[str] | None = None) -> int:
     drawn.add_argument("--corner", default="tt")
     _common(drawn, _signoff_report)
 
-    study = commands.add_parser("study", help="the default job: dfrtp_2 and nfet_01v8 at tt")
+    study = commands.add_parser("study", help="the default job: dfrtp_2 and nfet_01v8 at tt, its steps as one graph "
+                                "of decks on one pool")
     study.add_argument("--all", action="store_true",
-                       help="every built part: all six devices, the five cells, reports/vt_table.csv and reports/study.txt")
+                       help="every built part: all six devices, the five cells, the tables of reports/ and "
+                            "reports/study.txt, written once at the end")
+    study.add_argument("--sample", action="store_true",
+                       help="the CI samples of every step on one pool, each against its committed table")
     _common(study, _study)
 
     args = parser.parse_args(argv)

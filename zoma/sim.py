@@ -1,3 +1,4 @@
+import dataclasses
 import functools
 import hashlib
 import math
@@ -6,8 +7,10 @@ import re
 import resource
 import subprocess
 import sys
+import threading
 import time
 from collections import Counter
+from concurrent.futures import as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -294,6 +297,33 @@ def _run_numbered(index: int, deck: Deck, build: Path) -> tuple[int, Result]:
     return index, run(deck, build)
 
 
+# a run's shared pool (zoma.graph.Pool): while one is set, run_all sends its decks there
+_pool = None
+_lines = threading.Lock()
+
+
+def active_pool():
+    return _pool
+
+
+def set_pool(pool) -> None:
+    global _pool
+    _pool = pool
+
+
+def _pooled(pool, decks: list[Deck]):
+    """Each deck's result as it comes, from the shared pool; equal decks share one run and take their own name."""
+    futures = [pool.submit(deck) for deck in decks]
+    places: dict[int, list[int]] = {}
+    for index, future in enumerate(futures):
+        places.setdefault(id(future), []).append(index)
+    for future in as_completed(set(futures)):
+        result = future.result()
+        for index in places[id(future)]:
+            name = decks[index].name
+            yield index, result if result.name == name else dataclasses.replace(result, name=name)
+
+
 def run_all(decks: list[Deck], jobs: int | None = None, build: Path = Path("build"),
             label: str | None = None) -> list[Result]:
     counts = Counter(deck.name for deck in decks)
@@ -302,17 +332,26 @@ def run_all(decks: list[Deck], jobs: int | None = None, build: Path = Path("buil
         raise ValueError(f"deck names repeat: {', '.join(repeated)}")
 
     global _left
-    progress = Progress(label, len(decks), max(1, _left // 2)) if label else None
+    with _lines:
+        progress = Progress(label, len(decks), max(1, _left // 2)) if label else None
 
     # decks finish out of order; the parent counts them and puts them back in place
     build = Path(build).resolve()
-    pool = joblib.Parallel(n_jobs=jobs or os.cpu_count(), backend="loky", return_as="generator_unordered")
+    shared = active_pool()
+    if shared is not None:
+        if Path(shared.build) != build:
+            raise SimError(f"the run's pool works in {shared.build}, not {build}", build)
+        finished = _pooled(shared, decks)
+    else:
+        pool = joblib.Parallel(n_jobs=jobs or os.cpu_count(), backend="loky", return_as="generator_unordered")
+        finished = pool(joblib.delayed(_run_numbered)(index, deck, build) for index, deck in enumerate(decks))
     results: list[Result | None] = [None] * len(decks)
-    for index, result in pool(joblib.delayed(_run_numbered)(index, deck, build) for index, deck in enumerate(decks)):
+    for index, result in finished:
         results[index] = result
         line = progress.count(result.simulated, result.cpu) if progress else None
         if line:
             print(line, file=sys.stderr, flush=True)
     if progress:
-        _left = max(0, _left - progress.printed)
+        with _lines:
+            _left = max(0, _left - progress.printed)
     return results

@@ -1,6 +1,7 @@
 from __future__ import annotations
 
 import math
+import threading
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -11,6 +12,9 @@ from zoma.errors import ZomaError
 
 class HistogramError(ZomaError, ValueError):
     pass
+
+
+_drawing = threading.Lock()
 
 
 def _steps(first: float, last: float, step: float) -> tuple[float, ...]:
@@ -125,14 +129,16 @@ def table(found: Histogram) -> list[str]:
 
 def draw(found: Histogram, path: Path, title: str) -> dict[str, list[int]]:
     """The figure, its bars from the same counts as the bin table; returns the drawn heights by series."""
-    import matplotlib
-    matplotlib.use("Agg")
-    from matplotlib import pyplot
+    # a figure of its own, not pyplot's shared state, since the steps of a run draw from several threads
+    from matplotlib.backends.backend_agg import FigureCanvasAgg
+    from matplotlib.figure import Figure
 
     edges = np.asarray(found.kind.edges, dtype=float)
     widths = np.diff(edges)
     labels = list(found.series)
-    figure, axis = pyplot.subplots(figsize=(7, 4))
+    figure = Figure(figsize=(7, 4))
+    FigureCanvasAgg(figure)
+    axis = figure.subplots()
     drawn = {}
     share = 1.0 / len(labels)
     for index, (label, counts) in enumerate(found.counts().items()):
@@ -151,8 +157,8 @@ def draw(found: Histogram, path: Path, title: str) -> dict[str, list[int]]:
     figure.tight_layout()
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(path, dpi=80)
-    pyplot.close(figure)
+    with _drawing:
+        figure.savefig(path, dpi=80)
     return drawn
 
 
