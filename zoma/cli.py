@@ -724,8 +724,10 @@ def _study(args) -> int:
         elif step.value:
             status = 1
     lines = graph.stage_lines(done, pool, load_cost, budgets=STUDY_BUDGETS if args.all else None)
-    lines.append("model load, CPU-s: " + (", ".join(f"{section} {cost:.1f}" for section, cost in load_cost.items())
-                                          or "not measured, since the load decks came from the cache"))
+    loaded = any(usage.loads for usage in pool.usage.values())
+    costs = ", ".join(f"{section} {cost:.1f}" for section, cost in load_cost.items())
+    lines.append("model load, CPU-s: " + (costs or ("not measured, since the load decks came from the cache" if loaded
+                                                    else "none, since no deck was simulated")))
     lines.append(f"all steps: {time.monotonic() - start:.0f} s wall, "
                  f"{sum(usage.cpu for usage in pool.usage.values()):.0f} CPU-s of ngspice on {pool.jobs} workers")
     print("\n".join(lines))
