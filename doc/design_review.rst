@@ -17,8 +17,8 @@ second device review, made after the device study was built. The fifth holds
 cases 25 to 30, from the third device review of the constraint and asynchronous
 arcs, the corners and the histograms. The sixth holds cases 31, 32 and 34 of
 the fourth review, on the extraction gain between an extracted VT and
-``delvto``. Its cases 33, 35 and 36 concern the study as one graph of decks and
-its budget, and join the table with that part; cases 37 to 41 concern the
+``delvto``, and its cases 33, 35 and 36 on the study as one graph of decks and
+its budget; cases 37 to 41 concern the
 extracted netlists of the next release.
 
 The status reads "built" when the fix and its test exist and pass, "partly
@@ -628,6 +628,21 @@ Cases from the fourth review
        both sides, a missing and a doubled gain, a signed PMOS slope, other samples and
        samples whose ``delvto`` was not printed.
      - built
+   * - 33
+     - One pool would start a cell's sigma on the previous run's tables: the sources read the
+       fits, the measured sigma, and dL and dW from ``reports/``, which ``zoma mc`` rewrote only
+       after all six devices.
+     - high
+     - Key the graph on this run's data, read from ``build/``, never ``reports/``; write
+       ``reports/`` once at the end; a test corrupts ``reports/mismatch.csv`` before a small
+       graph run and requires an unchanged sigma.
+     - ``zoma study --all`` writes its tables into ``build/tables/`` and copies them to
+       ``reports/`` after every step has finished and passed (doc/study.rst); its sigma step
+       waits for cells, vt, mc and gain and reads their tables there.
+       ``tests/test_graph.py`` garbles ``reports/mismatch.csv`` and runs a graph whose sigma step
+       takes the Monte Carlo step's folder: every transistor's sigma of dfrtp_2 is unchanged,
+       and the same step reading ``reports/`` fails.
+     - built
    * - 34
      - A gain measured at the corner's temperature would convert a sigma extracted at 25 C: g of
        pfet_01v8_hvt at 1 by 0.15 um is 0.856 at tt 25 C and 0.782 at tt 100 C.
@@ -638,4 +653,32 @@ Cases from the fourth review
        requires the same temperature, drain and body voltages, and the gain deck's section
        to be the plain twin of the Monte Carlo's. The ss and ff sigma are not built yet
        (``zoma:liberty:ss/present``, ``zoma:liberty:ff/present``).
+     - built
+   * - 35
+     - The plan's cut of the cell Monte Carlo cannot close the budget: 40 minutes on 8 workers is
+       19,200 CPU-s at perfect packing against about 26,500, and the Monte Carlo gives back 1,500
+       to 2,000 CPU-s.
+     - medium
+     - A CPU-s budget per stage summing to about 15,000, with measured cuts of the device Monte
+       Carlo's loads, the nested run, the tables and the grid; both edges in one transient; the
+       budget row states it.
+     - ``zoma study`` prints each step's decks, CPU-s and model loads against its budget
+       (``STUDY_BUDGETS`` in ``zoma/cli.py``, doc/study.rst). The run from an empty cache at
+       0fc4f61 (``reports/benchmark.txt``) took 66.4 minutes and 30,014 CPU-s, of which 8,323
+       are model loads, over budget in every step but gain. No cut was made: each way found of
+       sharing a load among the Monte Carlo decks changes the draws. Both edges in one transient
+       stand as ``study:sigma_mc_pairs``, the budget as ``study:budget:tt``.
+     - partly built
+   * - 36
+     - Copies a deck chosen at run time change the samples: with one seed a 10-instance and a
+       5-instance deck draw the same first five ``delvto`` values only.
+     - medium
+     - Copies a deck and edges a transient are constants in the code, changed only in a commit
+       that regenerates the rows; a test renders the decks at two worker counts and requires
+       equal text.
+     - The cells' 10 copies (``mccheck.MAX_COPIES``) and the chain's 2 (``paths.COPIES``) are
+       constants, and each Monte Carlo transient holds one output edge. ``tests/test_graph.py``
+       runs one graph at 1 and 3 workers and requires equal deck texts and tables; the run from
+       an empty cache on 8 workers wrote every committed table again byte for byte, and CI's
+       graph on 2 workers compares its rows with them.
      - built

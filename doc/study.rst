@@ -93,6 +93,73 @@ the loads are counted and not costed. The lines are kept in
 ``build/report/steps.txt``; ``reports/benchmark.txt`` gives the figures of a run
 from an empty cache.
 
+Figures
+-------
+
+From ``zoma study --all --jobs 8`` at commit 0fc4f61 from an empty cache
+(``reports/benchmark.txt``):
+
+.. list-table:: Steps against their budgets
+   :header-rows: 1
+
+   * - step
+     - span (s)
+     - ngspice CPU-s
+     - model loads (CPU-s)
+     - budget CPU-s
+   * - cells
+     - 0 to 929
+     - 1,669
+     - 52 (384)
+     - 1,500
+   * - vt
+     - 0 to 32
+     - 104
+     - 12 (89)
+     - 100
+   * - mc
+     - 0 to 1,280
+     - 2,844
+     - 352 (2,483)
+     - 2,000
+   * - gain
+     - 1,280 to 1,533
+     - 56
+     - 6 (44)
+     - 100
+   * - lut
+     - 0 to 660
+     - 3,995
+     - 49 (361)
+     - 2,500
+   * - variance
+     - 1,280 to 2,361
+     - 2,540
+     - 201 (1,418)
+     - 2,000
+   * - sigma
+     - 1,533 to 3,973
+     - 15,965
+     - 396 (2,831)
+     - 5,500
+   * - paths
+     - 929 to 1,544
+     - 2,827
+     - 101 (713)
+     - 1,300
+   * - all
+     - 3,981 wall
+     - 30,014
+     - 1,169 (8,323)
+     - 15,000
+
+The run took 66.4 minutes at 94% packing with a peak of 3.90 GB, against the
+40-minute budget (``study:budget:tt``). A model load costs 7.4 CPU-s in the tt
+section and 7.1 in tt_mm. The pool takes decks in the order they are sent, so
+mc's decks, sent with those of lut and cells, began about 700 s in and every
+step after mc waited for them. Every table the run wrote equals the committed
+one apart from its generator line.
+
 Tests
 -----
 

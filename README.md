@@ -14,7 +14,7 @@ Built today: the kit readers (model bins and legal sizes, mismatch twins and the
 | `zoma study --all` | every built part at tt as one graph of decks on one pool (each step starts when the steps whose data it takes are done, and prints its time, decks, CPU-s and model loads against its CPU-s budget at the end): the six devices, the nominal tables, constraint arcs and sigma of the five cells, the shift register's path gate with the chain's Monte Carlo; the tables go to `build/tables/` and, when every step has finished and passed, to `reports/vt_table.csv`, `reports/mismatch.csv`, `reports/mismatch_geometries.csv`, `reports/vt_gain.csv`, `reports/variance.csv`, `reports/cell_sigma.csv` and `reports/study.txt`; the corners run on their own (`zoma cells --nominal --corner ff` and `--corner ss`), and `make signoff` after it draws signoff's comparisons |
 | `make test` | unit tests, the CI samples as one graph on one pool (`zoma study --sample`, each step's time printed: dfrtp_2 at tt rebuilt into `build/lib/tt/` with its constraint arcs and their reruns, nfet_01v8 VT at two geometries compared with `reports/vt_table.csv`, nfet_01v8 Monte Carlo at four geometries compared with `reports/mismatch_geometries.csv` and its pooled pair ratio, the pfet_01v8_hvt gain deck compared with `reports/vt_gain.csv` and the step check on the Monte Carlo samples of pfet_01v8_hvt at 1 by 0.15 um, the nested run of nfet_01v8 alone compared with `reports/variance_sample.csv`, the nfet_01v8 table sample and its gate, the dfrtp_2 sigma check at its CI point with the study's N compared with `reports/cell_sigma.csv`, its full-grid sigma tables written into the fresh file where the study chose a source, and every committed Liberty file's sigma recomputed at its CI points within 1%, or for a file without sigma tables the winning fit there against `reports/cell_sigma.csv`, and the shift register's path gate of `zoma paths` on the committed files of tt), `signoff run signoff/zoma.toml` on the fresh dfrtp_2 file and the committed files of the other four cells, `zoma signoff-report` with the histograms of signoff's own comparisons, and the pending list printed |
 
-`JOBS=N` sets the number of ngspice workers (default: the core count). The `zoma` command does the same work piece by piece, for example `zoma cells --nominal --cell sky130_fd_sc_hd__dfrtp_2 --corner tt --jobs 8` or `zoma lut --device nfet_01v8 --jobs 8`. `zoma vt` sweeps every geometry of the six devices and writes `reports/vt_table.csv` (doc/vt.rst). `zoma mc` runs the kit's Monte Carlo of the same grid and writes `reports/mismatch.csv` and `reports/mismatch_geometries.csv` (doc/mismatch.rst). `zoma gain` moves `delvto` by plus and minus 10 mV at every target size of the six devices, writes the extraction gain g = dVT/d(`delvto`) of each extractor to `reports/vt_gain.csv`, and checks the step sigma(VT)/g that the cell sigma takes at pfet_01v8_hvt 1 by 0.15 um against the `delvto` that the kit drew for the same Monte Carlo samples (doc/vt.rst). `zoma variance` runs the nested die run, splits each device's VT variance into global and local parts, gates its ratios with one family-wise bound and writes `reports/variance.csv` with the alpha-power propagation in its report (doc/variance.rst). `zoma sigma` steps each transistor's `delvto` in an orthogonal design at three points of each edge of a cell's clocked arcs, propagates each source's sigma(VT) over its extraction gain, runs the kit's Monte Carlo there, and judges the winning fit, the other fit and the measured sizes against it; from the first of the winning fit and the measured sizes that passes everywhere it runs the design at every point of each arc's index and writes the cell's Liberty file again with its `ocv_sigma` tables (doc/cells.rst). `zoma sigma --all` runs the five cells and alone writes `reports/cell_sigma.csv`. `zoma cells` runs the decks of every `--cell` in one pool, the constraint decks of the cells that `cells.toml` gives constraints with them, reruns each constraint table at its written value plus and minus 1 ps, and without `--nominal` runs `zoma sigma` after the nominal tables. `zoma paths` maps `designs/shift_register.v` with Yosys (`designs/shift_register.ys`) onto the Liberty files of `lib/tt/`, times it with OpenSTA (`sta/shift_register.tcl`), runs the same netlist at transistor level in ngspice, and fails when a register output's path delay is more than 10% from ngspice's; `zoma paths --mc` adds the chain's kit Monte Carlo beside OpenSTA's POCV path sigma, as a figure (doc/paths.rst). In the shift register, dfrtp_2, edfxtp_1 and dlxtp_1 are inferred and mapped by `dfflibmap`; sdfxtp_1 is instantiated because `dfflibmap` cannot infer a scan flip-flop, and dfbbp_1 is instantiated with SET_B and RESET_B from ports because inferring it adds set and clear priority logic that no written library can map. `zoma study --all` runs every built part and writes `reports/vt_table.csv` and `reports/study.txt`. While decks run, a command prints progress lines to standard error, about twenty in all (each batch of decks uses at most half of the lines left and always prints its last), such as `zoma lut: 12 of 40 decks, 9 simulated, 3 cached, 85 s, 410 CPU-s` (the ngspice user and system time of the decks simulated so far); a project error ends it with one line `zoma: MESSAGE` on standard error and exit status 1.
+`JOBS=N` sets the number of ngspice workers (default: the core count). The `zoma` command does the same work piece by piece, for example `zoma cells --nominal --cell sky130_fd_sc_hd__dfrtp_2 --corner tt --jobs 8` or `zoma lut --device nfet_01v8 --jobs 8`. `zoma vt` sweeps every geometry of the six devices and writes `reports/vt_table.csv` (doc/vt.rst). `zoma mc` runs the kit's Monte Carlo of the same grid and writes `reports/mismatch.csv` and `reports/mismatch_geometries.csv` (doc/mismatch.rst). `zoma gain` moves `delvto` by plus and minus 10 mV at every target size of the six devices, writes the extraction gain g = dVT/d(`delvto`) of each extractor to `reports/vt_gain.csv`, and checks the step sigma(VT)/g that the cell sigma takes at pfet_01v8_hvt 1 by 0.15 um against the `delvto` that the kit drew for the same Monte Carlo samples (doc/vt.rst). `zoma variance` runs the nested die run, splits each device's VT variance into global and local parts, gates its ratios with one family-wise bound and writes `reports/variance.csv` with the alpha-power propagation in its report (doc/variance.rst). `zoma sigma` steps each transistor's `delvto` in an orthogonal design at three points of each edge of a cell's clocked arcs, propagates each source's sigma(VT) over its extraction gain, runs the kit's Monte Carlo there, and judges the winning fit, the other fit and the measured sizes against it; from the first of the winning fit and the measured sizes that passes everywhere it runs the design at every point of each arc's index and writes the cell's Liberty file again with its `ocv_sigma` tables (doc/cells.rst). `zoma sigma --all` runs the five cells and alone writes `reports/cell_sigma.csv`. `zoma cells` runs the decks of every `--cell` in one pool, the constraint decks of the cells that `cells.toml` gives constraints with them, reruns each constraint table at its written value plus and minus 1 ps (`--no-constraints` leaves the constraint decks out, as the netlist fault's build does), and without `--nominal` runs `zoma sigma` after the nominal tables. `zoma paths` maps `designs/shift_register.v` with Yosys (`designs/shift_register.ys`) onto the Liberty files of `lib/tt/`, times it with OpenSTA (`sta/shift_register.tcl`), runs the same netlist at transistor level in ngspice, and fails when a register output's path delay is more than 10% from ngspice's; `zoma paths --mc` adds the chain's kit Monte Carlo beside OpenSTA's POCV path sigma, as a figure (doc/paths.rst). In the shift register, dfrtp_2, edfxtp_1 and dlxtp_1 are inferred and mapped by `dfflibmap`; sdfxtp_1 is instantiated because `dfflibmap` cannot infer a scan flip-flop, and dfbbp_1 is instantiated with SET_B and RESET_B from ports because inferring it adds set and clear priority logic that no written library can map. `zoma study --all` runs every built part and writes `reports/vt_table.csv` and `reports/study.txt`. While decks run, a command prints progress lines to standard error, about twenty in all (each batch of decks uses at most half of the lines left and always prints its last), such as `zoma lut: 12 of 40 decks, 9 simulated, 3 cached, 85 s, 410 CPU-s` (the ngspice user and system time of the decks simulated so far); a project error ends it with one line `zoma: MESSAGE` on standard error and exit status 1.
 
 ## Look-up tables
 
