@@ -419,9 +419,11 @@ transition of 10 ps:
 The pulse widths at a transition of 10 ps are 85.7 ps (CLK high), 117.4 ps
 (CLK low) and 186.4 ps (RESET_B low), each rerun pass then fail, and one full
 ramp at 0.5 and 1.5 ns. The whole tables are in ``reports/study.txt``
-("Constraint arcs"). In CI at 6b594f5, whose decks are the same, signoff's
-``arcs`` check passed every constraint item of dfrtp_2 at tt (the cell works at
-5% past the written value and is disturbed 30% short of it, at one point each)
+("Constraint arcs"). In CI at 6b594f5 and at 3367d14, whose decks are the same, signoff's
+``arcs`` check passed every constraint item of dfrtp_2 at tt (at one grid point
+each, the cell works a little past the written value and is disturbed short of
+it: setup of D rising at 10 ps and 0.5 ns, 127.1 ps written, works at 133.6 ps
+and is disturbed at 85.45 ps)
 and the clear arc's four items (RESET_B to Q fall delay and slew, on and between
 grid points). Its ``reference`` check puts the constraint tables 33.7% from the
 kit's at the median (``kit_median_error_tt_constraints_pct``, a figure it does
