@@ -3,7 +3,13 @@ Cell characterisation
 
 ZOMA characterises each cell from the kit's own transistor netlist, copied from
 ``sky130_fd_sc_hd.spice`` into ``build/netlists/CELL.spice``, with the models of
-``libs.tech/combined/sky130.lib.spice`` at the corner's section. The decks
+``libs.tech/combined/sky130.lib.spice`` at the corner's section. That netlist
+is the plain schematic one, with no wiring or junction capacitance, so the
+delays are shorter than those of the laid-out cell, and dfrtp_2's written hold,
+removal and CLK high pulse width fail on its laid-out cell. The files serve the
+study and are not for timing a chip. signoff's medians against the kit's
+tables, which come from the laid-out cells, stand under "Results at tt" below,
+for the constraint tables and for the delay and slew tables. The decks
 include that working copy, so a change to it shows up as a disagreement with
 signoff, which simulates the kit's netlist. An existing working copy is used as
 it stands, and ``--fresh-netlist`` copies it again.
@@ -477,6 +483,12 @@ equal. dfrtp_2's capacitances lie within 11% of the intrinsic gate capacitance
 of the transistors on each pin (Cox W L from the models' ``toxe``), which
 ``tests/cell/test_capacitance_hand.py`` checks against a band of 0.7 to 1.4.
 
+Each input is measured in one state that moves no output, the first with clear
+and preset released, the stored value 0 and the other inputs low, in that
+order of preference (``nldm._quiet_state``). edfxtp_1's D is therefore measured
+with DE low and sdfxtp_1's SCD with SCE low, where neither pin is selected.
+Both load more when selected, and the files do not hold that.
+
 Corners
 -------
 
@@ -770,11 +782,14 @@ study seed (130), the cell, corner, arc, edge and deck.
 With (1 - a, 1 + b) the 95% chi-square interval of the true sigma over the
 sample sigma at N - 1 degrees of freedom, a propagated sigma passes when it lies
 within sigma_MC (1 - 0.10 - a) to sigma_MC (1 + 0.10 + b), which is 0.811 to
-1.209 at N = 200. The same band applies to the transition sigma, measured in the
-same transients. The source of a cell's sigma is the first of the winning fit and
-the measured sizes that passes at every point, edge and quantity. The report also
-regresses the sample delays on each sample's ``delvto``, so that a miss can be
-traced to a transistor.
+1.209 at N = 200. The same band applies to the transition sigma at the check
+points, measured in the same transients. Elsewhere the transition sigma is not
+checked, and at the smallest slew and load of the index (10 ps, 0.5 fF) the
+written transition sigma of every cell that carries sigma tables fails the
+band, above the Monte Carlo. The source of a cell's sigma is the first of the
+winning fit and the measured sizes that passes at every point, edge and
+quantity. The report also regresses the sample delays on each sample's
+``delvto``, so that a miss can be traced to a transistor.
 
 Sigma tables
 ~~~~~~~~~~~~
@@ -793,13 +808,15 @@ the sigma is propagated from the chosen source.
    * - group
      - value
    * - ``ocv_sigma_cell_rise``
-     - delay sigma of the rising output
+     - propagated delay sigma of the rising output
    * - ``ocv_sigma_cell_fall``
-     - delay sigma of the falling output
+     - propagated delay sigma of the falling output
    * - ``ocv_sigma_rise_transition``
-     - 20 to 80% transition sigma of the rising output
+     - propagated 20 to 80% transition sigma of the rising output, checked
+       against the Monte Carlo at the check points only
    * - ``ocv_sigma_fall_transition``
-     - 80 to 20% transition sigma of the falling output
+     - propagated 80 to 20% transition sigma of the falling output, checked
+       against the Monte Carlo at the check points only
 
 Each group is written twice, with ``sigma_type`` early and late, holding the
 same value, because a propagated sigma is symmetric. They follow the nominal

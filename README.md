@@ -1,6 +1,6 @@
 # ZOMA
 
-ZOMA characterises devices and sequential cells of the SkyWater sky130 kit in ngspice. It is written for the maintainer of a variability-aware delay engine: device reference data for five sky130 transistors (threshold voltage by three extractors, Pelgrom against the three-term mismatch model by AIC, global and local variance, gm/ID tables with noise), tied to five hd sequential cells, each written as one Liberty file with NLDM clock-to-Q tables and ocv_sigma tables.
+ZOMA characterises devices and sequential cells of the SkyWater sky130 kit in ngspice. It is written for the maintainer of a variability-aware delay engine: device reference data for five sky130 transistors (threshold voltage by three extractors, Pelgrom against the three-term mismatch model by AIC, global and local variance, gm/ID tables with noise), tied to five hd sequential cells, each written as one Liberty file with NLDM clock-to-Q tables and ocv_sigma tables. Every table is made on the kit's plain schematic netlists, which carry no wiring or junction capacitance, so the delays are shorter than those of the laid-out cells, and dfrtp_2's written hold, removal and CLK high pulse width fail on its laid-out cell. At tt signoff puts the delay and slew tables 21.4%, and dfrtp_2's constraint tables 33.7%, from the kit's layout-based tables at the median (CI at 6b594f5, doc/cells.rst). The files serve the study and are not for timing a chip.
 
 Every number in its outputs comes from its own ngspice runs on the kit's models and transistor netlists. The kit's shipped Liberty is read only for its header (units, thresholds, slew derate, operating conditions, driver waveform), for the slew and load axes of each arc, and as the reference that the tables are compared against.
 
